@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan went through one design review before any design work began, and
+its eleven findings are listed in "Design review of the plan". The table
+below gives each finding, the change it made to the plan and the run that
+must cover it. A row stays here until that test exists and passes, and until
+then the last column also names the entry of ``signoff/pending`` that holds
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run
+   * - R1
+     - critical
+     - A pump diode whose p-well is tied to its output-side node
+       forward-biases its other junction by the whole blocking voltage (0.45
+       to 2 V) in every blocking half-cycle. Reverse leakage at 0.7 V grows
+       from 0.22 uA to 12.5 uA, and the pump output stalls near 1 V.
+     - Each diode's p-well follows the lower of its two nodes, through a
+       selector or a tie to the input-side node. The drop while conducting
+       stays under 0.3 V.
+     - Pump bench ``rating_margin_v`` at every corner, and ``pump.vout_v``.
+       Held now by ``pump:spec:ratings``, ``todo:check:ratings`` and
+       ``todo:study:pump_reach``.
+   * - R2
+     - critical
+     - With no load the pump's stage step approaches the 1 V amplitude, so a
+       diode blocks 2.0 V against the 1.95 V rating of nfet_01v8_lvt.
+     - The pump limits its own output (a clamp, for example), and the pump
+       bench runs unloaded.
+     - Pump bench ``rating_margin_v`` with the output unloaded. Held now by
+       ``pump:spec:ratings`` and ``todo:check:ratings``.
+   * - R3
+     - critical
+     - At start-up the battery is present while VDDL and VOUT1 are still at
+       0 V. Every level shifter sees low inputs and its latch settles at
+       random. If MB's shifter settles on, VBAT drives about 2 mA into VIN,
+       400 times the 5 uA leakage row.
+     - Each shifter has a default powered from VDDH that keeps MB, M1 and MD
+       off until VDDL is valid.
+     - Leak bench at VOUT1 = 0 V (locked row leakage) and the startup bench
+       with both ramp orders. Held now by ``sido:spec:leakage`` and
+       ``todo:bench:startup``.
+   * - R4
+     - critical
+     - With MD in deep n-well behind a selector, VX falls from 1.0 V to 0 V
+       in about 1 ns when MLS turns on. The selector's only gate drive is VIN
+       (1.0 V against a threshold of 0.75 to 0.87 V), and the p-well follows
+       a third of the fall. MD's VX junction is then forward-biased by 0.5 to
+       0.6 V at every energize edge.
+     - MD is a plain ``switch_n5`` with its body at GND. This is safe because
+       VX and VIN stay at or above 0 V once the ring is damped. M1's selector
+       is sized for the same edge.
+     - Body and power bench ``rating_margin_v``, and
+       ``body.diode_peak_ua``. Held now by ``sido:spec:ratings_body``,
+       ``sido:spec:ratings_power``, ``sido:spec:bodydiode`` and
+       ``todo:check:ratings``.
+   * - R5
+     - major
+     - The loss on C_X was booked as 0.5*C_X*VIN^2, but MD also discharges VX
+       from the rail to VIN in every packet. The whole loss is
+       0.5*C_VX*((V_rail - VIN)^2 + VIN^2), which is 50 pJ (4.4 %) at 10 pF
+       and 100 pJ (8.9 %) at 20 pF and leaves ss_85 near 80 %.
+     - C_VX is mostly the switches' own capacitance. A MiM C_X is added only
+       where the turn-on window needs it, and the sizing model books the
+       whole term.
+     - Power bench ``model_error_pct`` and the efficiency row at ss_85. Held
+       now by ``todo:study:model_comparison`` and ``sido:spec:efficiency``.
+   * - R6
+     - major
+     - If the destination switch is commanded when MLS turns off, 2 ns of
+       shifter delay at 20 pF turns MB on at VX = 0.6 V, and recharging C_VX
+       from VBAT costs 96 to 116 pJ (8.5 to 10 %). No fixed delay holds both
+       edges of the window, because the shifter current spreads 1.57 to 1
+       over the corners and the VOUT1 window is half the VBAT one. Any
+       overlap with MLS shorts VBAT through about 14 ohm, at 1.1 nJ a
+       nanosecond.
+     - A VX comparator with a threshold set per rail turns the destination
+       switch on. The benches report VX at turn-on, and the model books the
+       residual loss.
+     - Power and body bench ``vx_on_v`` and ``rating_margin_v``, and
+       efficiency at ss_m20 and ff_85. Held now by
+       ``sido:spec:ratings_power``, ``sido:spec:ratings_body``,
+       ``sido:spec:efficiency`` and ``todo:check:ratings``.
+   * - R7
+     - major
+     - The ripple cap on i_pk (8.2 mA) left out droop and controller latency,
+       and the fixed energy per packet pushes the efficiency optimum onto
+       that cap. A packet step of 19.75 mV and 2.1 mV of droop make 21.9 mV
+       against the 20 mV row.
+     - The cap is set from the packet charge, the latency droop and 2.5 mV
+       of margin, which gives i_pk <= 7.3 mA.
+     - Power bench ``ripple_mv`` at every corner, and a sizing model test at
+       the bound. Held now by ``sido:spec:ripple`` and
+       ``todo:study:sizing``.
+   * - R8
+     - major
+     - With the battery full the stage only feeds VOUT1's 200 uW, so VIN on a
+       2.0 V, 1 kohm source climbs to 1.89 V. A VOUT1 packet at VIN 1.39 V
+       already delivers 2.1 nC (21 mV), and above 1.8 V the boost cannot
+       regulate.
+     - When no rail may take a packet, the controller holds VIN with shunt
+       packets (MLS energizes, MD freewheels). Ripple is a locked row at VBAT
+       4.0 and 4.21 V.
+     - Power bench at VBAT 4.21 V (locked row ripple) and the stop rows of
+       the prio bench. Held now by ``sido:spec:ripple`` and
+       ``sido:spec:priority``.
+   * - R9
+     - major
+     - Slow corners ran only with high capacitance and Monte Carlo only at
+       tt. A shifter delay of 7 to 8 ns then passed CI, while ss at -20 C
+       with low capacitance, the narrowest window, failed.
+     - None was needed in the limits. The locked corner list already holds
+       ss_m20 with res and cap low, and the project copies it unchanged. Both
+       Monte Carlo rows run at ss_m20.
+     - The locked corners and the body bench Monte Carlo rows. Held now by
+       ``sido:spec:bodydiode_mc`` and ``sido:spec:ratings_mc``.
+   * - R10
+     - major
+     - Five corners at 5 min per power run, the width fault rerunning
+       efficiency at every corner, and 30 samples at 40 s came to 120 to 130
+       CPU minutes. That is over the 60 minutes allowed on 2 cores.
+     - The power window is one VOUT1 period (under 3 min a run) and the body
+       bench takes under 20 s a sample. The project's one-corner design row
+       catches the width fault, the configurations run in parallel, and CI
+       prints the budget of 90 CPU minutes.
+     - CI prints the timing on every run. The primitives sign-off time is
+       printed from this issue on, and the stage and pump times follow with
+       ``todo:block:sido_stage`` and ``todo:block:dickson_pump``.
+   * - R11
+     - minor
+     - The 50 uW point had a fixed 100 uA VOUT1 sink, which 50 uW cannot
+       feed, so it had no steady state. M1's on-resistance was taken at
+       V_SB = 0, while its p-well floats near VOUT1 - V_T during t_D1 and
+       raises it by 11 %.
+     - The VOUT1 sink is 18 % of the input power, and M1 is characterised at
+       V_SB near 0.75 V.
+     - The efficiency_50uw stretch row and the sizing model's
+       characterisation. Held now by ``todo:study:efficiency_50uw`` and
+       ``todo:study:sizing``.
+
+Cases from later reviews
+------------------------
+
+Each case from a later review that held gains a row in this table.

@@ -1,0 +1,322 @@
+"""Ring enclosure check for 5 V switch tiles (SKY130).
+
+Every 5 V device must sit inside a closed ring of the right kind:
+
+* n-channel (active area not inside nwell): a p-tap ring, i.e. tap covered
+  by psdm, outside nwell;
+* p-channel (active area inside nwell): an n-well ring, i.e. tap covered by
+  nsdm lying inside nwell, with the nwell continuous under the ring and the
+  ring sitting on the same n-well as the device.
+
+A 5 V gate is poly over diff, completely under hvi.  A device's active area
+is the merged diff polygon that carries such a gate.  "Closed" means the
+merged ring polygon has a hole and the active area lies inside that hole; a
+ring with a gap of one database unit has no hole and so does not count.
+
+Tiles: active areas that lie in the same innermost ring hole of the right
+kind form one tile (ok).  The others are grouped by what surrounds them
+(nothing, a hole of the wrong kind, or a right-kind ring on another n-well)
+and then clustered by proximity (CLUSTER_UM) into failing tiles.
+
+Usage: python -m medwell.checks.rings FILE.gds [FILE.gds ...]
+Exit status: 0 all tiles ringed, 1 some tile lacks its ring, 2 a file could
+not be judged (missing, empty, unreadable, no or several top cells, no tile).
+"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+# ---------------------------------------------------------------------------
+# Layer table: name -> (GDS layer, datatype).
+# Source: SkyWater SKY130 PDK documentation, "GDS layers".
+# Keep every layer the check uses here (deep n-well tiles will add "dnwell").
+# ---------------------------------------------------------------------------
+LAYERS: dict[str, tuple[int, int]] = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "hvi": (75, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+}
+
+# Ring kind each channel kind needs.
+RING_FOR_CHANNEL = {"n": "p-tap", "p": "n-well"}
+CHANNEL_NAME = {"n": "n-channel", "p": "p-channel"}
+
+# Unringed active areas closer than this (um, bounding-box distance) form one tile.
+CLUSTER_UM = 3.0
+
+# Every GDSII stream starts with a HEADER record: length 6, record type 0x0002.
+GDS_MAGIC = b"\x00\x06\x00\x02"
+
+# Tile status codes.
+OK = "ok"
+NO_RING = "no-ring"
+WRONG_KIND = "wrong-kind"
+OTHER_WELL = "other-well"
+
+
+class RingCheckError(Exception):
+    """The file cannot be judged (missing, unreadable, no tile, ...)."""
+
+
+@dataclass(frozen=True)
+class TileResult:
+    bbox: tuple[float, float, float, float]  # um: left, bottom, right, top of its active areas
+    channel: str  # "n" or "p"
+    devices: int  # number of 5 V gates
+    active_areas: int
+    status: str  # OK, NO_RING, WRONG_KIND, OTHER_WELL
+    ring: str | None  # ring kind found: the right one (ok, other-well), the wrong one (wrong-kind)
+
+    @property
+    def ok(self) -> bool:
+        return self.status == OK
+
+    @property
+    def verdict(self) -> str:
+        need = RING_FOR_CHANNEL[self.channel]
+        if self.status == OK:
+            return f"ok: {self.ring} ring"
+        if self.status == NO_RING:
+            return f"FAIL: no ring (needs {need} ring)"
+        if self.status == WRONG_KIND:
+            return f"FAIL: wrong ring kind ({self.ring} ring, needs {need} ring)"
+        if self.status == OTHER_WELL:
+            return "FAIL: n-well ring is not on the device's n-well"
+        return f"FAIL: {self.status}"
+
+    def line(self) -> str:
+        x1, y1, x2, y2 = self.bbox
+        n = self.devices
+        return (
+            f"tile ({x1:.3f}, {y1:.3f})-({x2:.3f}, {y2:.3f}) um  "
+            f"{CHANNEL_NAME[self.channel]}  {n} device{'s' if n != 1 else ''}  {self.verdict}"
+        )
+
+
+# ---------------------------------------------------------------------------
+# Reading
+# ---------------------------------------------------------------------------
+def load_top(path: str) -> tuple[kdb.Layout, kdb.Cell]:
+    """Read a GDS file and return (layout, its single top cell)."""
+    if not os.path.exists(path):
+        raise RingCheckError("no such file")
+    if not os.path.isfile(path):
+        raise RingCheckError("not a regular file")
+    try:
+        with open(path, "rb") as f:
+            head = f.read(len(GDS_MAGIC))
+    except OSError as e:
+        raise RingCheckError(f"cannot open: {e.strerror or e}") from None
+    if not head:
+        raise RingCheckError("empty file")
+    if head != GDS_MAGIC:
+        raise RingCheckError("not a GDS file (no GDSII header record)")
+    layout = kdb.Layout()
+    try:
+        layout.read(path)
+    except Exception as e:  # klayout raises RuntimeError on a bad stream
+        raise RingCheckError(f"unreadable GDS: {e}") from None
+    tops = list(layout.top_cells())
+    if not tops:
+        raise RingCheckError("no top cell")
+    if len(tops) > 1:
+        names = ", ".join(sorted(c.name for c in tops))
+        raise RingCheckError(f"several top cells ({names})")
+    return layout, tops[0]
+
+
+def layer_region(layout: kdb.Layout, top: kdb.Cell, name: str) -> kdb.Region:
+    """All shapes of one layer under the top cell, flattened and merged."""
+    ln, dt = LAYERS[name]
+    index = layout.find_layer(ln, dt)
+    if index is None:
+        return kdb.Region()
+    region = kdb.Region(top.begin_shapes_rec(index))
+    return region.merged()
+
+
+# ---------------------------------------------------------------------------
+# Geometry helpers
+# ---------------------------------------------------------------------------
+def _polygons(region: kdb.Region) -> list[kdb.Polygon]:
+    return [kdb.Polygon(p) for p in region.each_merged()]
+
+
+def _inside(poly: kdb.Polygon, container: kdb.Polygon) -> bool:
+    return not kdb.Region(poly).inside(kdb.Region(container)).is_empty()
+
+
+@dataclass
+class _Hole:
+    uid: int
+    kind: str  # ring kind
+    ring: kdb.Polygon  # the merged ring polygon owning the hole
+    hole: kdb.Polygon  # the hole, as a filled polygon
+    area: int
+
+
+def _ring_holes(kind: str, ring_region: kdb.Region, start_uid: int) -> list[_Hole]:
+    holes = []
+    uid = start_uid
+    for ring in _polygons(ring_region):
+        for h in range(ring.holes()):
+            hole = kdb.Polygon(list(ring.each_point_hole(h)))
+            holes.append(_Hole(uid, kind, ring, hole, hole.area()))
+            uid += 1
+    return holes
+
+
+def _innermost(active: kdb.Polygon, holes: list[_Hole]) -> _Hole | None:
+    best = None
+    bbox = active.bbox()
+    for h in holes:
+        if not bbox.inside(h.hole.bbox()):
+            continue
+        if _inside(active, h.hole) and (best is None or h.area < best.area):
+            best = h
+    return best
+
+
+def _cluster(boxes: list[kdb.Box], distance: int) -> list[list[int]]:
+    """Group box indices whose boxes are within `distance` of each other."""
+    parent = list(range(len(boxes)))
+
+    def find(i: int) -> int:
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    grown = [b.enlarged(distance // 2 + distance % 2, distance // 2 + distance % 2) for b in boxes]
+    for i in range(len(boxes)):
+        for j in range(i + 1, len(boxes)):
+            if grown[i].overlaps(grown[j]) or grown[i].touches(grown[j]):
+                parent[find(i)] = find(j)
+    groups: dict[int, list[int]] = {}
+    for i in range(len(boxes)):
+        groups.setdefault(find(i), []).append(i)
+    return list(groups.values())
+
+
+# ---------------------------------------------------------------------------
+# The check
+# ---------------------------------------------------------------------------
+def check_layout(layout: kdb.Layout, top: kdb.Cell) -> list[TileResult]:
+    """Per-tile results for one top cell; raises RingCheckError if no tile."""
+    dbu = layout.dbu
+    reg = {name: layer_region(layout, top, name) for name in LAYERS}
+    nwell = reg["nwell"]
+
+    gates = (reg["poly"] & reg["diff"]).merged().inside(reg["hvi"])
+    actives = _polygons(reg["diff"].interacting(gates))
+    if not actives:
+        raise RingCheckError("no tile found (no 5 V gate: poly over diff under hvi)")
+
+    rings = {
+        "p-tap": ((reg["tap"] & reg["psdm"]) - nwell).merged(),
+        "n-well": ((reg["tap"] & reg["nsdm"]) & nwell).merged(),
+    }
+    holes: dict[str, list[_Hole]] = {}
+    uid = 0
+    for kind, region in rings.items():
+        holes[kind] = _ring_holes(kind, region, uid)
+        uid += len(holes[kind])
+    nwells = _polygons(nwell)
+
+    # Classify every active area.
+    groups: dict[tuple, list[int]] = {}
+    info = []
+    for i, active in enumerate(actives):
+        ar = kdb.Region(active)
+        channel = "p" if not ar.inside(nwell).is_empty() else "n"
+        ndev = gates.interacting(ar).count()
+        need = RING_FOR_CHANNEL[channel]
+        other = RING_FOR_CHANNEL["n" if channel == "p" else "p"]
+        right = _innermost(active, holes[need])
+        if right is not None and channel == "p":
+            well = next((w for w in nwells if _inside(active, w)), None)
+            if well is None or kdb.Region(right.ring).interacting(kdb.Region(well)).is_empty():
+                key = (channel, OTHER_WELL, need, right.uid)
+            else:
+                key = (channel, OK, need, right.uid)
+        elif right is not None:
+            key = (channel, OK, need, right.uid)
+        else:
+            wrong = _innermost(active, holes[other])
+            if wrong is not None:
+                key = (channel, WRONG_KIND, other, wrong.uid)
+            else:
+                key = (channel, NO_RING, None, None)
+        info.append(ndev)
+        groups.setdefault(key, []).append(i)
+
+    tiles: list[TileResult] = []
+    for (channel, status, ring, _uid), members in groups.items():
+        if status == OK:
+            clusters = [members]
+        else:
+            boxes = [actives[i].bbox() for i in members]
+            clusters = [[members[k] for k in c] for c in _cluster(boxes, round(CLUSTER_UM / dbu))]
+        for cl in clusters:
+            box = kdb.Box()
+            for i in cl:
+                box += actives[i].bbox()
+            tiles.append(
+                TileResult(
+                    bbox=(box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu),
+                    channel=channel,
+                    devices=sum(info[i] for i in cl),
+                    active_areas=len(cl),
+                    status=status,
+                    ring=ring,
+                )
+            )
+    tiles.sort(key=lambda t: (round(t.bbox[0], 6), round(t.bbox[1], 6), t.channel))
+    return tiles
+
+
+def check_file(path: str) -> list[TileResult]:
+    """Per-tile results of one GDS file; raises RingCheckError if it cannot be judged."""
+    layout, top = load_top(path)
+    return check_layout(layout, top)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(
+        prog="python -m medwell.checks.rings",
+        description="Check that every 5 V switch tile lies inside a closed ring of the right kind.",
+    )
+    parser.add_argument("files", nargs="+", metavar="FILE.gds")
+    args = parser.parse_args(argv)
+
+    worst = 0
+    for path in args.files:
+        try:
+            tiles = check_file(path)
+        except RingCheckError as e:
+            print(f"{path}: ERROR: {e}")
+            worst = max(worst, 2)
+            continue
+        for t in tiles:
+            print(f"{path}: {t.line()}")
+        bad = sum(1 for t in tiles if not t.ok)
+        verdict = "FAIL" if bad else "ok"
+        n = len(tiles)
+        print(f"{path}: {n} tile{'s' if n != 1 else ''}, {n - bad} ok, {bad} failed: {verdict}")
+        if bad:
+            worst = max(worst, 1)
+    return worst
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Primitive generators and the cells that the blocks use."""

@@ -1,0 +1,55 @@
+"""Parameter checks and cell names shared by the primitive generators."""
+
+from medwell.tech.rules import GRID, RULES
+
+DEVICES = {
+    "nfet_g5v0d10v5": "n",
+    "pfet_g5v0d10v5": "p",
+}
+
+# kit model bins of the 5 V devices, nm
+MIN_WIDTH = RULES["difftap.2"]
+MIN_LENGTH = RULES["hvpoly.13"]
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def to_nm(name, value_um):
+    """Micron value to integer nm on the 5 nm grid, or ParameterError naming the parameter."""
+    try:
+        nm = float(value_um) * 1000.0
+    except (TypeError, ValueError):
+        raise ParameterError(f"{name}={value_um!r} is not a number") from None
+    rounded = round(nm)
+    if abs(nm - rounded) > 1e-6 or rounded % GRID:
+        raise ParameterError(f"{name}={value_um} um is off the {GRID} nm grid")
+    return int(rounded)
+
+
+def check_device(device):
+    if device not in DEVICES:
+        raise ParameterError(f"device={device!r} is not one of ours ({', '.join(sorted(DEVICES))})")
+    return DEVICES[device]
+
+
+def check_count(name, value, least=1):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ParameterError(f"{name}={value!r} must be a whole number")
+    if value < least:
+        raise ParameterError(f"{name}={value} is below the minimum of {least}")
+    return value
+
+
+def check_at_least(name, value_nm, least_nm, rule):
+    if value_nm < least_nm:
+        raise ParameterError(
+            f"{name}={value_nm / 1000:g} um is below the minimum of {least_nm / 1000:g} um ({rule})")
+    return value_nm
+
+
+def um_text(value_nm):
+    """10000 -> '10', 420 -> '0p42' for cell names."""
+    text = f"{value_nm / 1000:.3f}".rstrip("0").rstrip(".")
+    return text.replace(".", "p")

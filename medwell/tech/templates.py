@@ -1,0 +1,150 @@
+"""laygo2 templates of the 5 V MOS finger, its gate bar, tap segments and via arrays."""
+
+import numpy as np
+from laygo2.object.physical import Rect, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+from medwell.tech.layers import layer
+from medwell.tech.rules import RULES
+
+LIBNAME = "medwell"
+
+# finger cross-section, nm
+SD_WIDTH = 2 * RULES["licon.11"] + RULES["licon.1"]          # 280, source/drain column
+CONTACT_END = RULES["licon.5c"]                              # contact ends inside diff
+METAL1_SD_WIDTH = 260                                        # fits a via1 (via.1a + 2 * via.4a)
+
+# gate bar between two rows: the poly contact keeps licon.9 + psdm.5a (235) from both diffs
+BAR_CONTACT_SPACE = 235
+ROW_GAP = 2 * BAR_CONTACT_SPACE + RULES["licon.1"]           # 640, diff to diff across a shared bar
+BAR_POLY = (RULES["poly.8"], ROW_GAP - RULES["poly.8"])
+BAR_CONTACT = (BAR_CONTACT_SPACE, BAR_CONTACT_SPACE + RULES["licon.1"])
+BAR_METAL1 = (BAR_CONTACT[0] - RULES["m1.4"], BAR_CONTACT[1] + RULES["m1.4"])
+
+# tap ring cross-section, nm
+TAP_WIDTH = RULES["licon.1"] + 2 * RULES["licon.7"]          # 410
+TAP_METAL1_WIDTH = RULES["ct.1"] + 2 * RULES["m1.5"]         # 290
+TAP_CONTACT_INSET = 200                                      # contact stripes stop short of corners
+
+
+def _rect(name, x0, y0, x1, y1):
+    return Rect(xy=np.array([[x0, y0], [x1, y1]], dtype=int), layer=layer(name))
+
+
+def _make_template(name, draw):
+    """Wrap draw(params) -> (bbox, rects) as a laygo2 template."""
+
+    def bbox(params):
+        return np.asarray(draw(params)[0], dtype=int)
+
+    def pins(params):
+        return dict()
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        box, rects = draw(params)
+        box = np.asarray(box, dtype=int)
+        return VirtualInstance(
+            name=name, libname=LIBNAME, cellname=template_name, xy=np.array([0, 0]),
+            native_elements=rects, shape=shape, pitch=pitch, transform=transform,
+            unit_size=box[1] - box[0], pins=dict(), params=params,
+        )
+
+    template_name = name
+    return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=name)
+
+
+def _diff_names(kind):
+    return ("ndiff5", "ndiff5_contact") if kind == "n" else ("pdiff5", "pdiff5_contact")
+
+
+# gate finger
+def draw_gate(params):
+    kind, width, length = params["kind"], params["w"], params["l"]
+    diff, _ = _diff_names(kind)
+    rects = {
+        "diff": _rect(diff, 0, 0, length, width),
+        "poly": _rect("poly", 0, -RULES["poly.8"], length, width + RULES["poly.8"]),
+    }
+    return [[0, 0], [length, width]], rects
+
+
+# source/drain column with its contact stack up to met1
+def draw_sd(params):
+    kind, width = params["kind"], params["w"]
+    diff, contact = _diff_names(kind)
+    middle = SD_WIDTH // 2
+    half_contact = RULES["licon.1"] // 2
+    half_metal = METAL1_SD_WIDTH // 2
+    c0, c1 = middle - half_contact, middle + half_contact
+    y0, y1 = CONTACT_END, width - CONTACT_END
+    rects = {
+        "diff": _rect(diff, 0, 0, SD_WIDTH, width),
+        "contact": _rect(contact, c0, y0, c1, y1),
+        "li": _rect("li1", c0, y0 - RULES["li.5"], c1, y1 + RULES["li.5"]),
+        "mcon": _rect("mcon", c0, y0, c1, y1),
+        "met1": _rect("met1", middle - half_metal, 0, middle + half_metal, width),
+    }
+    return [[0, 0], [SD_WIDTH, width]], rects
+
+
+# gate bar above a row edge: poly, poly contact, li, mcon and met1
+def draw_gate_bar(params):
+    x0, x1 = params["x0"], params["x1"]               # outer edges of the first and last gate
+    metal_x0, metal_x1 = params["metal_x0"], params["metal_x1"]
+    inset = RULES["licon.8a"]
+    contact_x0, contact_x1 = x0 + inset, x1 - inset
+    rects = {
+        "poly": _rect("poly", x0, BAR_POLY[0], x1, BAR_POLY[1]),
+        "contact": _rect("poly_contact", contact_x0, BAR_CONTACT[0], contact_x1, BAR_CONTACT[1]),
+        "li": _rect("li1", contact_x0 - RULES["li.5"], BAR_CONTACT[0],
+                    contact_x1 + RULES["li.5"], BAR_CONTACT[1]),
+        "mcon": _rect("mcon", contact_x0, BAR_CONTACT[0], contact_x1, BAR_CONTACT[1]),
+        "met1": _rect("met1", metal_x0, BAR_METAL1[0], metal_x1, BAR_METAL1[1]),
+    }
+    return [[x0, 0], [x1, BAR_POLY[1]]], rects
+
+
+# straight tap segment from 0 to length, along x or along y
+def draw_tap_segment(params):
+    kind, length = params["kind"], params["length"]
+    vertical = params.get("vertical", False)
+    start_inset, end_inset = params.get("contact_inset", (TAP_CONTACT_INSET, TAP_CONTACT_INSET))
+    tap, contact = ("ptap5", "ptap5_contact") if kind == "p" else ("ntap5", "ntap5_contact")
+    middle = TAP_WIDTH // 2
+    half_contact = RULES["licon.1"] // 2
+    half_metal = TAP_METAL1_WIDTH // 2
+    c0, c1 = middle - half_contact, middle + half_contact
+
+    # a segment that abuts others at its ends reaches into their li1 and met1
+    li_reach = c1 if params.get("joined") else 0
+    metal_reach = middle + half_metal if params.get("joined") else 0
+    shapes = {
+        "tap": (tap, 0, 0, length, TAP_WIDTH),
+        "contact": (contact, start_inset, c0, length - end_inset, c1),
+        "li": ("li1", -li_reach, c0, length + li_reach, c1),
+        "mcon": ("mcon", start_inset, c0, length - end_inset, c1),
+        "met1": ("met1", -metal_reach, middle - half_metal, length + metal_reach, middle + half_metal),
+    }
+    if vertical:
+        shapes = {key: (name, y0, x0, y1, x1) for key, (name, x0, y0, x1, y1) in shapes.items()}
+    rects = {key: _rect(*shape) for key, shape in shapes.items()}
+    box = [[0, 0], [TAP_WIDTH, length]] if vertical else [[0, 0], [length, TAP_WIDTH]]
+    return box, rects
+
+
+# via area on one layer pair; Magic fills it with cuts
+def draw_via(params):
+    name, width, height = params["via"], params["width"], params["height"]
+    return [[0, 0], [width, height]], {"via": _rect(name, 0, 0, width, height)}
+
+
+TEMPLATES = {
+    name: _make_template(name, draw)
+    for name, draw in {
+        "mos5_gate": draw_gate,
+        "mos5_sd": draw_sd,
+        "mos5_gate_bar": draw_gate_bar,
+        "tap5_segment": draw_tap_segment,
+        "via_array": draw_via,
+    }.items()
+}
