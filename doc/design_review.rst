@@ -58,7 +58,9 @@ it.
      - MD is a plain ``switch_n5`` with its body at GND. This is safe because
        VX and VIN stay at or above 0 V once the ring is damped. M1's selector
        is sized for the same edge.
-     - Body and power bench ``rating_margin_v``, and
+     - MD as ``switch_n5_nf4_w5_l0p5`` (body tie, the p-tap ring) in
+       ``signoff/primitives.toml``, which passes DRC, LVS and its ron and
+       ioff rows. Body and power bench ``rating_margin_v``, and
        ``body.diode_peak_ua``. Held now by ``sido:spec:ratings_body``,
        ``sido:spec:ratings_power``, ``sido:spec:bodydiode`` and
        ``todo:check:ratings``.
@@ -131,8 +133,9 @@ it.
        bench takes under 20 s a sample. The project's one-corner design row
        catches the width fault, the configurations run in parallel, and CI
        prints the budget of 90 CPU minutes.
-     - CI prints the timing on every run. The primitives sign-off time is
-       printed from this issue on, and the stage and pump times follow with
+     - ``.ci/run`` prints the layout generation time, the wall time of
+       ``signoff run signoff/primitives.toml`` and the whole CI time. The
+       stage and pump times follow with
        ``todo:block:sido_stage`` and ``todo:block:dickson_pump``.
    * - R11
      - minor

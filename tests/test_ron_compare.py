@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from medwell.checks import ron_compare
-from medwell.checks.ron_compare import CompareError, compare, parse_figures, read_report
+from medwell.checks.ron_compare import CompareError, compare, parse_figures, read_values
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "ron_compare"
@@ -36,7 +36,7 @@ def fake_ngspice(tmp_path, monkeypatch):
 
 
 def run_main(tmp_path, report, *extra):
-    return ron_compare.main(["--deck", str(DECK), "--report", str(report),
+    return ron_compare.main(["--deck", str(DECK), "--values", str(report),
                              "--run-dir", str(tmp_path / "run"), *extra])
 
 
@@ -63,46 +63,49 @@ def test_parse_ignores_other_assignments():
     assert parse_figures(text) == KIT
 
 
-# signoff report
+# signoff values table
 def test_report_inside_reads_tt_27():
-    extracted = read_report(case("report_inside.json"))
+    extracted = read_values(case("values_inside.csv"))
     assert extracted["ron_mls_ohm"] == pytest.approx(2.62668 * 1.10, rel=1e-5)
 
 
 @pytest.mark.parametrize("report", [
-    "report_missing_figure.json",
-    "report_other_corner.json",
-    "report_garbled.json",
-    "report_text_value.json",
-    "no_such_report.json",
+    "values_missing_figure.csv",
+    "values_other_corner.csv",
+    "values_garbled.csv",
+    "values_text_value.csv",
+    "values_schematic_only.csv",
+    "values_repeated.csv",
+    "values_wrong_unit.csv",
+    "no_such_values.csv",
 ])
 def test_bad_report_fails(report):
     with pytest.raises(CompareError):
-        read_report(case(report))
+        read_values(case(report))
 
 
 def test_missing_figure_is_named():
-    with pytest.raises(CompareError, match=r"ron\.ron_md_ohm.*tt_27"):
-        read_report(case("report_missing_figure.json"))
+    with pytest.raises(CompareError, match=r"0 rows of ron_md at tt_27"):
+        read_values(case("values_missing_figure.csv"))
 
 
 # ratio limits
-@pytest.mark.parametrize("report", ["report_inside.json", "report_edge_inside.json"])
+@pytest.mark.parametrize("report", ["values_inside.csv", "values_edge_inside.csv"])
 def test_ratio_inside_passes(report):
-    rows = compare(KIT, read_report(case(report)))
+    rows = compare(KIT, read_values(case(report)))
     assert all(row[4] for row in rows)
 
 
 @pytest.mark.parametrize("report, bad", [
-    ("report_past_high_first.json", "ron_mls_ohm"),
-    ("report_past_high_last.json", "ron_md_ohm"),
-    ("report_below_first.json", "ron_mls_ohm"),
-    ("report_below_last.json", "ron_md_ohm"),
-    ("report_double.json", "ron_mb_ohm"),
-    ("report_half.json", "ron_mb_ohm"),
+    ("values_past_high_first.csv", "ron_mls_ohm"),
+    ("values_past_high_last.csv", "ron_md_ohm"),
+    ("values_below_first.csv", "ron_mls_ohm"),
+    ("values_below_last.csv", "ron_md_ohm"),
+    ("values_double.csv", "ron_mb_ohm"),
+    ("values_half.csv", "ron_mb_ohm"),
 ])
 def test_ratio_outside_fails(report, bad):
-    rows = compare(KIT, read_report(case(report)))
+    rows = compare(KIT, read_values(case(report)))
     assert [row[0] for row in rows if not row[4]] == [bad]
 
 
@@ -115,18 +118,18 @@ def test_ratio_is_extracted_over_kit():
 
 # whole command with a stand-in ngspice
 def test_command_passes_inside(fake_ngspice, tmp_path, capsys):
-    assert run_main(tmp_path, case("report_inside.json")) == 0
+    assert run_main(tmp_path, case("values_inside.csv")) == 0
     out = capsys.readouterr().out
     assert "ron_mls_ohm" in out and "1.100" in out and "ron_compare: PASS" in out
 
 
 def test_command_fails_past_high(fake_ngspice, tmp_path, capsys):
-    assert run_main(tmp_path, case("report_past_high_first.json")) == 1
+    assert run_main(tmp_path, case("values_past_high_first.csv")) == 1
     assert "ron_compare: FAIL ron_mls_ohm" in capsys.readouterr().out
 
 
 def test_command_fails_below(fake_ngspice, tmp_path):
-    assert run_main(tmp_path, case("report_below_last.json")) == 1
+    assert run_main(tmp_path, case("values_below_last.csv")) == 1
 
 
 def test_command_fails_missing_report(fake_ngspice, tmp_path):
@@ -134,47 +137,47 @@ def test_command_fails_missing_report(fake_ngspice, tmp_path):
 
 
 def test_command_fails_report_missing_figure(fake_ngspice, tmp_path):
-    assert run_main(tmp_path, case("report_missing_figure.json")) == 2
+    assert run_main(tmp_path, case("values_missing_figure.csv")) == 2
 
 
 def test_command_fails_garbled_output(fake_ngspice, tmp_path):
     fake_ngspice.setenv("FAKE_NGSPICE_LOG", str(case("kit_garbled_number.log")))
-    assert run_main(tmp_path, case("report_inside.json")) == 2
+    assert run_main(tmp_path, case("values_inside.csv")) == 2
 
 
 def test_command_fails_ngspice_error(fake_ngspice, tmp_path):
     fake_ngspice.setenv("FAKE_NGSPICE_LOG", str(case("kit_model_error.log")))
     fake_ngspice.setenv("FAKE_NGSPICE_STATUS", "1")
-    assert run_main(tmp_path, case("report_inside.json")) == 2
+    assert run_main(tmp_path, case("values_inside.csv")) == 2
 
 
 def test_command_fails_timeout(fake_ngspice, tmp_path):
     fake_ngspice.setenv("FAKE_NGSPICE_SLEEP", "5")
-    assert run_main(tmp_path, case("report_inside.json"), "--timeout", "0.5") == 2
+    assert run_main(tmp_path, case("values_inside.csv"), "--timeout", "0.5") == 2
 
 
 def test_command_fails_without_ngspice(fake_ngspice, tmp_path, capsys):
     empty = tmp_path / "empty"
     empty.mkdir()
     fake_ngspice.setenv("PATH", str(empty))
-    assert run_main(tmp_path, case("report_inside.json")) == 2
+    assert run_main(tmp_path, case("values_inside.csv")) == 2
     assert "ngspice is not on PATH" in capsys.readouterr().err
 
 
 def test_command_fails_without_pdk_root(fake_ngspice, tmp_path):
     fake_ngspice.delenv("PDK_ROOT")
-    assert run_main(tmp_path, case("report_inside.json")) == 2
+    assert run_main(tmp_path, case("values_inside.csv")) == 2
 
 
 def test_command_fails_missing_deck(fake_ngspice, tmp_path):
     assert ron_compare.main(["--deck", str(tmp_path / "ron_kit.sp"),
-                             "--report", str(case("report_inside.json")),
+                             "--values", str(case("values_inside.csv")),
                              "--run-dir", str(tmp_path / "run")]) == 2
 
 
 # the one real simulation
 def test_kit_deck_in_ngspice(tmp_path, capsys):
-    assert run_main(tmp_path, case("report_inside.json")) == 0
+    assert run_main(tmp_path, case("values_inside.csv")) == 0
     kit = parse_figures((tmp_path / "run" / "ngspice.log").read_text())
     for name, value in KIT.items():
         assert kit[name] == pytest.approx(value, rel=1e-3)

@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import argparse
-import json
+import csv
 import math
 import os
 import re
@@ -19,9 +19,8 @@ LOW_RATIO = 1.0
 HIGH_RATIO = 1.3
 
 DECK = "benches/hand/ron_kit.sp"
-REPORT = "build/signoff/primitives/report.json"
+VALUES = "build/signoff/primitives/spec/values.csv"
 RUN_DIR = "build/ron_compare"
-BENCH = "ron"
 CORNER = "tt_27"
 TIMEOUT_S = 300
 
@@ -68,34 +67,28 @@ def parse_figures(text: str, names=FIGURES) -> dict[str, float]:
     return figures
 
 
-# The layout of report.json is taken as figures, then BENCH.NAME, then corner
-# name, until the first sign-off run of primitives.toml shows the real one.
-def read_report(path: Path, bench: str = BENCH, corner: str = CORNER,
-                names=FIGURES) -> dict[str, float]:
+def read_values(path: Path, corner: str = CORNER, names=FIGURES) -> dict[str, float]:
+    """Extracted figures at one corner from signoff's spec/values.csv (row, where, value, unit, netlist)."""
     if not path.is_file():
         raise CompareError(f"{path} does not exist; run signoff on signoff/primitives.toml first")
     try:
-        report = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise CompareError(f"{path} cannot be read as JSON: {error}") from None
-
-    figures = report.get("figures") if isinstance(report, dict) else None
-    if not isinstance(figures, dict):
-        raise CompareError(f"{path} has no 'figures' table")
+        rows = list(csv.DictReader(path.read_text().splitlines()))
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise CompareError(f"{path} cannot be read as CSV: {error}") from None
+    if not rows or not {"row", "where", "value", "unit", "netlist"} <= set(rows[0]):
+        raise CompareError(f"{path} lacks the columns row, where, value, unit, netlist")
 
     extracted: dict[str, float] = {}
     for name in names:
-        key = f"{bench}.{name}"
-        by_corner = figures.get(key)
-        if not isinstance(by_corner, dict) or corner not in by_corner:
-            nearby = sorted(k for k in figures if str(k).startswith(f"{bench}."))
-            raise CompareError(
-                f"{path} has no figures['{key}']['{corner}'] "
-                f"(keys under '{bench}.': {', '.join(nearby) or 'none'})")
-        value = by_corner[corner]
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise CompareError(f"{path}: figures['{key}']['{corner}'] is {value!r}, not a number")
-        extracted[name] = positive_number(str(value), f"{path}: figures['{key}']['{corner}']")
+        row_name, unit = name.rsplit("_", 1)
+        found = [row for row in rows
+                 if row["row"] == row_name and row["where"] == corner and row["netlist"] == "layout"]
+        if len(found) != 1:
+            raise CompareError(f"{path} holds {len(found)} rows of {row_name} at {corner} "
+                               "on the extracted netlist, not one")
+        if found[0]["unit"] != unit:
+            raise CompareError(f"{path}: {row_name} is in {found[0]['unit']!r}, not {unit!r}")
+        extracted[name] = positive_number(found[0]["value"] or "", f"{path}: {row_name} at {corner}")
     return extracted
 
 
@@ -147,16 +140,15 @@ def print_rows(rows) -> None:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--deck", type=Path, default=Path(DECK))
-    parser.add_argument("--report", type=Path, default=Path(REPORT))
+    parser.add_argument("--values", type=Path, default=Path(VALUES))
     parser.add_argument("--run-dir", type=Path, default=Path(RUN_DIR))
-    parser.add_argument("--bench", default=BENCH)
     parser.add_argument("--corner", default=CORNER)
     parser.add_argument("--timeout", type=float, default=TIMEOUT_S)
     args = parser.parse_args(argv)
 
-    # report first, so a missing one costs no simulation
+    # values first, so a missing table costs no simulation
     try:
-        extracted = read_report(args.report, args.bench, args.corner)
+        extracted = read_values(args.values, args.corner)
         kit = parse_figures(run_kit_deck(args.deck, args.run_dir, args.timeout))
     except CompareError as error:
         print(f"ron_compare: ERROR {error}", file=sys.stderr)

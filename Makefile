@@ -1,0 +1,67 @@
+# medwell: layouts, netlists and checks of the SKY130 primitives
+
+PYTHON_SYSTEM ?= python3.11
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := signoff/primitives.toml
+
+SOURCES := $(shell find medwell -name '*.py')
+STAMP := build/.layouts
+
+.PHONY: all layouts netlists summary check pytest ring-check ring-net signoff ron-compare pending clean
+
+all: summary
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# one Magic run per cell writes build/gds, the netlist writer build/netlists
+$(STAMP): $(VENV)/.installed $(SOURCES)
+	@mkdir -p build
+	@start=$$(date +%s); \
+	$(PYTHON) -m medwell.build --out build > build/summary.txt || { cat build/summary.txt; exit 1; }; \
+	echo "layout generation wall time: $$(( $$(date +%s) - start )) s (budget 60 s)" >> build/summary.txt
+	touch $@
+
+layouts netlists: $(STAMP)
+
+summary: $(STAMP)
+	@cat build/summary.txt
+
+ring-check: $(STAMP)
+	$(PYTHON) -m medwell.checks.rings build/gds/switch_*.gds
+
+ring-net: $(STAMP)
+	$(PYTHON) -m medwell.checks.ring_net build/gds/ptap_ring_*.gds build/gds/nwell_ring_*.gds
+
+pytest: $(VENV)/.installed
+	$(PYTHON) -m pytest -q tests
+
+# signoff ends OPEN (exit 0) while signoff/pending holds the failing rows
+signoff: $(STAMP)
+	@for config in $(CONFIGS); do \
+		start=$$(date +%s); \
+		signoff run $$config || exit 1; \
+		echo "signoff run $$config wall time: $$(( $$(date +%s) - start )) s (budget 900 s)"; \
+	done
+
+ron-compare: $(VENV)/.installed
+	$(PYTHON) -m medwell.checks.ron_compare
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+check: $(STAMP)
+	@cat build/summary.txt
+	$(MAKE) --no-print-directory pytest
+	$(MAKE) --no-print-directory ring-check
+	$(MAKE) --no-print-directory ring-net
+	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory ron-compare
+	@$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build
