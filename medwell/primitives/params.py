@@ -1,5 +1,7 @@
 """Parameter checks and cell names shared by the primitive generators."""
 
+import math
+
 from medwell.tech.rules import GRID, RULES
 
 DEVICES = {
@@ -18,10 +20,9 @@ class ParameterError(ValueError):
 
 def to_nm(name, value_um):
     """Micron value to integer nm on the 5 nm grid, or ParameterError naming the parameter."""
-    try:
-        nm = float(value_um) * 1000.0
-    except (TypeError, ValueError):
-        raise ParameterError(f"{name}={value_um!r} is not a number") from None
+    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)) or not math.isfinite(value_um):
+        raise ParameterError(f"{name}={value_um!r} is not a number (a finite value in um)")
+    nm = float(value_um) * 1000.0
     rounded = round(nm)
     if abs(nm - rounded) > 1e-6 or rounded % GRID:
         raise ParameterError(f"{name}={value_um} um is off the {GRID} nm grid")
