@@ -13,7 +13,7 @@ from medwell.tech.grids import placement_grid
 from medwell.tech.layers import layer
 from medwell.tech.rules import RULES
 from medwell.tech.templates import (
-    BAR_METAL1, BAR_POLY, METAL1_SD_WIDTH, ROW_GAP, SD_WIDTH, TEMPLATES,
+    BAR_METAL1, BAR_POLY, METAL1_SD_WIDTH, ROW_GAP, SD_WIDTH, TAP_WIDTH, TEMPLATES,
 )
 
 CELL_PREFIX = {"n": "switch_n5", "p": "switch_p5"}
@@ -36,7 +36,6 @@ COMB_LEAST = 600
 VIA2_INSET_X = RULES["m3.4"]
 VIA2_INSET_Y = RULES["via2.4"] + 5
 BUS_SPACE = 400
-BUS_HEIGHT = 1200
 
 # ring clearance around the drawn core
 RING_MARGIN = 700
@@ -166,11 +165,17 @@ def build_switch(device, nf, wf, l=0.5):
         columns = _split(0, row_width, stripes, COMB_SPACE)
         if columns[0][1] - columns[0][0] < COMB_LEAST:
             raise ParameterError(f"nf={nf} with wf={wf} um leaves the met3 comb under {COMB_LEAST} nm")
-        drain_bus = (top + BUS_SPACE, top + BUS_SPACE + BUS_HEIGHT)
-        source_bus = (-BUS_SPACE - BUS_HEIGHT, -BUS_SPACE)
+        # The buses reach over the outermost straps of their own net and out to the ring's
+        # outer edge, so that each carries 7 mA peak at about 1.5 mA/um from its centre.
+        outer_top = top + BAR_POLY[1] + RING_MARGIN + TAP_WIDTH
+        outer_bottom = -ROW_GAP + BAR_POLY[0] - RING_MARGIN - TAP_WIDTH
+        source_top = max(s1 for strap_net, _, s1 in straps if strap_net == "S")
+        drain_bottom = min(s0 for strap_net, s0, _ in straps if strap_net == "D")
+        drain_bus = (source_top + BUS_SPACE, outer_top)
+        source_bus = (outer_bottom, drain_bottom - BUS_SPACE)
         for index, (c0, c1) in enumerate(columns):
             net = "D" if index % 2 == 0 else "S"
-            y0, y1 = (0, drain_bus[1]) if net == "D" else (source_bus[0], top)
+            y0, y1 = (drain_bottom, drain_bus[1]) if net == "D" else (source_bus[0], source_top)
             objects.append(_rect("met3", c0, y0, c1, y1))
             for strap_net, s0, s1 in straps:
                 if strap_net == net:
