@@ -128,7 +128,7 @@ def test_cli_fail_then_ok(good, tmp_path):
 def test_cli_missing_file(good, tmp_path):
     result = run(good, tmp_path / "absent.gds")
     assert result.returncode == 2
-    assert "absent: ERROR cannot read" in result.stdout
+    assert "absent: ERROR no such file" in result.stdout
 
 
 @pytest.mark.parametrize("content", [b"", b"not a layout\n", b"\x00\x06\x00\x02\x02\x58\xff\xff\xff"],

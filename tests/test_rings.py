@@ -14,7 +14,7 @@ Case format (coordinates in um, 1 dbu = 1 nm):
   ring LAYER X1 Y1 X2 Y2 W      a closed rectangular ring: outer box and width
   inst NAME DX DY               place cell NAME in the current cell, shifted
 
-LAYER is a name from LAYERS in medwell/checks/rings.py.  Sizes used: gate poly
+LAYER is a name from rings.LAYERS (medwell/checks/rings.py).  Sizes used: gate poly
 0.5 long over diff 1.0 wide (source/drain 0.55, poly end cap 0.13); tap ring
 0.29 wide, 1.0 from the diff; psdm/nsdm over the tap with 0.125 enclosure
 (0.54 wide); nwell enclosing the tap by 0.33 outside, 0.18 inside; hvi over

@@ -8,25 +8,15 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-LAYERS = {
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "licon1": (66, 44),
-    "li1": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-}
+from medwell.checks.gds import layers, read_top
+from medwell.tech.layers import GDS
+
+LAYERS = layers("nwell", "diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "nsdm", "psdm")
 REQUIRED = ("tap", "licon1", "li1", "mcon", "met1")
 CONDUCTORS = ("tap", "licon1", "li1", "mcon", "met1", "nwell")
 STACK = (("tap", "licon1"), ("licon1", "li1"), ("li1", "mcon"), ("mcon", "met1"))
-MET1_LABEL_LAYERS = ((68, 5), (68, 16))
+MET1_LABEL_LAYERS = (GDS["met1_label"], GDS["met1_pin"])
 LABEL = "B"
-
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 class RingNetError(Exception):
@@ -34,29 +24,14 @@ class RingNetError(Exception):
 
 
 def load_top(path: Path) -> tuple[kdb.Layout, kdb.Cell]:
-    try:
-        with open(path, "rb") as stream:
-            head = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise RingNetError(f"cannot read ({error.strerror})") from None
-    if head != GDS_HEADER:
-        raise RingNetError("not a GDS file")
-
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingNetError(f"unreadable GDS ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise RingNetError(f"{len(tops)} top cells")
+    layout, top = read_top(path, RingNetError)
     missing = [name for name in REQUIRED if layout.find_layer(*LAYERS[name]) is None]
     if missing:
         raise RingNetError(f"no {', '.join(missing)} layer")
 
     # flat, so that every net and label is seen on the top cell
-    tops[0].flatten(True)
-    return layout, tops[0]
+    top.flatten(True)
+    return layout, top
 
 
 def check(path: Path) -> list[tuple[int, str]]:

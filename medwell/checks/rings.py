@@ -26,26 +26,14 @@ not be judged (missing, empty, unreadable, no or several top cells, no tile).
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 from dataclasses import dataclass
 
 import klayout.db as kdb
 
-# ---------------------------------------------------------------------------
-# Layer table: name -> (GDS layer, datatype).
-# Source: SkyWater SKY130 PDK documentation, "GDS layers".
-# Keep every layer the check uses here (deep n-well tiles will add "dnwell").
-# ---------------------------------------------------------------------------
-LAYERS: dict[str, tuple[int, int]] = {
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "hvi": (75, 20),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-}
+from medwell.checks.gds import layers, read_top
+
+LAYERS = layers("nwell", "diff", "tap", "poly", "hvi", "nsdm", "psdm")
 
 # Ring kind each channel kind needs.
 RING_FOR_CHANNEL = {"n": "p-tap", "p": "n-well"}
@@ -53,9 +41,6 @@ CHANNEL_NAME = {"n": "n-channel", "p": "p-channel"}
 
 # Unringed active areas closer than this (um, bounding-box distance) form one tile.
 CLUSTER_UM = 3.0
-
-# Every GDSII stream starts with a HEADER record: length 6, record type 0x0002.
-GDS_MAGIC = b"\x00\x06\x00\x02"
 
 # Tile status codes.
 OK = "ok"
@@ -108,31 +93,7 @@ class TileResult:
 # ---------------------------------------------------------------------------
 def load_top(path: str) -> tuple[kdb.Layout, kdb.Cell]:
     """Read a GDS file and return (layout, its single top cell)."""
-    if not os.path.exists(path):
-        raise RingCheckError("no such file")
-    if not os.path.isfile(path):
-        raise RingCheckError("not a regular file")
-    try:
-        with open(path, "rb") as f:
-            head = f.read(len(GDS_MAGIC))
-    except OSError as e:
-        raise RingCheckError(f"cannot open: {e.strerror or e}") from None
-    if not head:
-        raise RingCheckError("empty file")
-    if head != GDS_MAGIC:
-        raise RingCheckError("not a GDS file (no GDSII header record)")
-    layout = kdb.Layout()
-    try:
-        layout.read(path)
-    except Exception as e:  # klayout raises RuntimeError on a bad stream
-        raise RingCheckError(f"unreadable GDS: {e}") from None
-    tops = list(layout.top_cells())
-    if not tops:
-        raise RingCheckError("no top cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(c.name for c in tops))
-        raise RingCheckError(f"several top cells ({names})")
-    return layout, tops[0]
+    return read_top(path, RingCheckError)
 
 
 def layer_region(layout: kdb.Layout, top: kdb.Cell, name: str) -> kdb.Region:

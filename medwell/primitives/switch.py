@@ -13,7 +13,7 @@ from medwell.tech.grids import placement_grid
 from medwell.tech.layers import layer
 from medwell.tech.rules import RULES
 from medwell.tech.templates import (
-    BAR_METAL1, BAR_POLY, METAL1_SD_WIDTH, ROW_GAP, SD_WIDTH, TAP_WIDTH, TEMPLATES,
+    BAR_METAL1, BAR_POLY, METAL1_SD_WIDTH, ROW_GAP, SD_WIDTH, TEMPLATES,
 )
 
 CELL_PREFIX = {"n": "switch_n5", "p": "switch_p5"}
@@ -135,6 +135,11 @@ def build_switch(device, nf, wf, l=0.5):
     pins = [Pin(xy=np.array([[strap_left[0], gate_bottom], [strap_left[1], gate_top]]),
                 layer=layer("met1", "pin"), netname="G")]
 
+    # body-tie ring around the core
+    core = [[strap_left[0] - RING_MARGIN, -ROW_GAP + BAR_POLY[0] - RING_MARGIN],
+            [strap_right[1] + RING_MARGIN, top + BAR_POLY[1] + RING_MARGIN]]
+    ring, outer, pin_rect = ring_elements(RING_KIND[kind], core)
+
     vias = []
     if nf == 1:
         # one finger: source and drain pins on the column met1
@@ -167,8 +172,7 @@ def build_switch(device, nf, wf, l=0.5):
             raise ParameterError(f"nf={nf} with wf={wf} um leaves the met3 comb under {COMB_LEAST} nm")
         # The buses reach over the outermost straps of their own net and out to the ring's
         # outer edge, so that each carries 7 mA peak at about 1.5 mA/um from its centre.
-        outer_top = top + BAR_POLY[1] + RING_MARGIN + TAP_WIDTH
-        outer_bottom = -ROW_GAP + BAR_POLY[0] - RING_MARGIN - TAP_WIDTH
+        (_, outer_bottom), (_, outer_top) = outer
         source_top = max(s1 for strap_net, _, s1 in straps if strap_net == "S")
         drain_bottom = min(s0 for strap_net, s0, _ in straps if strap_net == "D")
         drain_bus = (source_top + BUS_SPACE, outer_top)
@@ -186,10 +190,7 @@ def build_switch(device, nf, wf, l=0.5):
             pins.append(Pin(xy=np.array([[columns[0][0], b0], [columns[-1][1], b1]]),
                             layer=layer("met3", "pin"), netname=net))
 
-    # body-tie ring around the core
-    core = [[strap_left[0] - RING_MARGIN, -ROW_GAP + BAR_POLY[0] - RING_MARGIN],
-            [strap_right[1] + RING_MARGIN, top + BAR_POLY[1] + RING_MARGIN]]
-    ring, outer, pin_rect = ring_elements(RING_KIND[kind], core)
+    # ring and, for p-channel, the tile's n-well
     objects.extend(ring)
     if kind == "p":
         (x0, y0), (x1, y1) = core
