@@ -31,7 +31,7 @@ summary: $(STAMP)
 	@cat build/summary.txt
 
 ring-check: $(STAMP)
-	$(PYTHON) -m medwell.checks.rings build/gds/switch_*.gds
+	$(PYTHON) -m medwell.checks.rings build/gds/switch_*.gds build/gds/isolated_*.gds
 
 ring-net: $(STAMP)
 	$(PYTHON) -m medwell.checks.ring_net build/gds/ptap_ring_*.gds build/gds/nwell_ring_*.gds
@@ -44,7 +44,7 @@ signoff: $(STAMP)
 	@for config in $(CONFIGS); do \
 		start=$$(date +%s); \
 		signoff run $$config || exit 1; \
-		echo "signoff run $$config wall time: $$(( $$(date +%s) - start )) s (budget 900 s)"; \
+		echo "signoff run $$config wall time: $$(( $$(date +%s) - start )) s on $$(nproc) cores (budget 1200 s on 2 cores)"; \
 	done
 
 ron-compare: $(VENV)/.installed

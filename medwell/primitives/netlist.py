@@ -1,6 +1,6 @@
 """SPICE subcircuits of the primitives, written from the parameters apart from the layout code."""
 
-from medwell.primitives import rings, switch
+from medwell.primitives import isolated, rings, switch
 
 KIT_PREFIX = "sky130_fd_pr__"
 
@@ -32,3 +32,23 @@ def ring_subckt(kind, width, height):
     return name, "\n".join([f"* {name}: tap ring, no devices", f".subckt {name} B", ".ends", ""])
 
 
+
+
+def isolated_subckt(device, nf, wf, l, extras=(), tag=""):
+    """Main device fingers, then each extra device, all with the p-well PW as body.
+
+    The wells carry no device of their own, so DNW and SUB are ports only.
+    """
+    params = isolated.check_params(device, nf, wf, l, extras, tag)
+    name = isolated.cell_name(params)
+    width, length = _number(params.width), _number(params.length)
+    lines = [f"* {name}: {params.nf} x {device} W={width} L={length} in an isolated p-well",
+             f".subckt {name} {' '.join(isolated.port_names(params))}"]
+    for finger in range(params.nf):
+        drain, source = ("D", "S") if finger % 2 == 0 else ("S", "D")
+        lines.append(f"XM{finger} {drain} G {source} PW {KIT_PREFIX}{device} L={length} W={width}")
+    for extra, extra_width, extra_length in params.extras:
+        lines.append(f"X{extra.name} {extra.d} {extra.g} {extra.s} PW {KIT_PREFIX}{device} "
+                     f"L={_number(extra_length)} W={_number(extra_width)}")
+    lines += [".ends", ""]
+    return name, "\n".join(lines)

@@ -18,7 +18,7 @@ def ring_cell_name(kind, width_nm, height_nm):
     return f"{kind}_w{um_text(width_nm)}_h{um_text(height_nm)}"
 
 
-def ring_elements(kind, box, name="ring"):
+def ring_elements(kind, box, name="ring", flavour="hv"):
     """Tap segments (and n-well) of a ring whose inner edge is box [[x0, y0], [x1, y1]] in nm.
 
     Returns (elements, outer_box, pin_rect) with pin_rect the met1 of the bottom segment.
@@ -38,7 +38,7 @@ def ring_elements(kind, box, name="ring"):
         ("right", x1, y0, dict(length=y1 - y0, vertical=True, joined=True)),
     ]
     for side, x, y, params in placements:
-        instance = segment.generate(name=f"{name}_{side}", params=dict(kind=tap_kind, **params))
+        instance = segment.generate(name=f"{name}_{side}", params=dict(kind=tap_kind, flavour=flavour, **params))
         instance.xy = np.array([x, y])
         elements.append(instance)
 

@@ -1,6 +1,7 @@
 """switch_n5 and switch_p5: multi-finger 5 V switches inside their body-tie ring."""
 
 import math
+from dataclasses import dataclass
 
 import numpy as np
 from laygo2.object.physical import Pin, Rect
@@ -36,6 +37,9 @@ COMB_LEAST = 600
 VIA2_INSET_X = RULES["m3.4"]
 VIA2_INSET_Y = RULES["via2.4"] + 5
 BUS_SPACE = 400
+
+# a single short gate widens its bar for the poly contact, licon.1 + 2 * licon.8a
+BAR_LEAST = RULES["licon.1"] + 2 * RULES["licon.8a"]
 
 # ring clearance around the drawn core
 RING_MARGIN = 700
@@ -91,9 +95,27 @@ def _split(start, stop, count, space):
     return [(start + i * (size + space), start + i * (size + space) + size) for i in range(count)]
 
 
-def build_switch(device, nf, wf, l=0.5):
-    """One switch tile. Returns (cellname, objects, ports); nothing is written here."""
-    kind, nf, width, length = check_params(device, nf, wf, l)
+@dataclass
+class Core:
+    """The drawn fingers, gate straps, met2 straps and met3 comb of one multi-finger device."""
+    objects: list
+    vias: list
+    pins: list
+    box: list            # drawn extent [[x0, y0], [x1, y1]], nm
+    rows: int
+    per_row: int
+    pitch: int
+    row_step: int
+    width: int
+    top: int
+    strap_right: tuple
+    bands: list          # met2 strap bands of one row, bottom up
+    straps: list         # (net, y0, y1) of every met2 strap
+    columns: list        # met3 comb stripes (x0, x1)
+
+
+def draw_core(kind, nf, width, length, flavour="hv"):
+    """Fingers folded into rows, gates strapped on met1, sources and drains on met2 and met3."""
     pitch = SD_WIDTH + length
     rows = row_count(nf, width, pitch)
     per_row = nf // rows
@@ -108,10 +130,11 @@ def build_switch(device, nf, wf, l=0.5):
         for column in range(2 * per_row + 1):
             if column % 2 == 0:
                 instance = TEMPLATES["mos5_sd"].generate(
-                    name=f"sd_{row}_{column // 2}", params=dict(kind=kind, w=width))
+                    name=f"sd_{row}_{column // 2}", params=dict(kind=kind, w=width, flavour=flavour))
             else:
                 instance = TEMPLATES["mos5_gate"].generate(
-                    name=f"gate_{row}_{column // 2}", params=dict(kind=kind, w=width, l=length))
+                    name=f"gate_{row}_{column // 2}",
+                    params=dict(kind=kind, w=width, l=length, flavour=flavour))
             instance.xy = grid[column, row]
             objects.append(instance)
 
@@ -120,10 +143,14 @@ def build_switch(device, nf, wf, l=0.5):
     metal_right = per_row * pitch + (SD_WIDTH + METAL1_SD_WIDTH) // 2 + GATE_STRAP_SPACE
     strap_left = (metal_left - GATE_STRAP_WIDTH, metal_left)
     strap_right = (metal_right, metal_right + GATE_STRAP_WIDTH)
+    bar_x0, bar_x1 = SD_WIDTH, per_row * pitch
+    if bar_x1 - bar_x0 < BAR_LEAST:
+        middle = (bar_x0 + bar_x1) // 2
+        bar_x0, bar_x1 = middle - BAR_LEAST // 2, middle + BAR_LEAST // 2
     for bar in range(rows + 1):
         instance = TEMPLATES["mos5_gate_bar"].generate(
             name=f"bar_{bar}",
-            params=dict(x0=SD_WIDTH, x1=per_row * pitch, metal_x0=strap_left[0], metal_x1=strap_right[1]))
+            params=dict(x0=bar_x0, x1=bar_x1, metal_x0=strap_left[0], metal_x1=strap_right[1]))
         instance.xy = np.array([0, bar * row_step - ROW_GAP])
         objects.append(instance)
 
@@ -134,13 +161,10 @@ def build_switch(device, nf, wf, l=0.5):
     objects.append(_rect("met1", strap_right[0], gate_bottom, strap_right[1], gate_top))
     pins = [Pin(xy=np.array([[strap_left[0], gate_bottom], [strap_left[1], gate_top]]),
                 layer=layer("met1", "pin"), netname="G")]
-
-    # body-tie ring around the core
-    core = [[strap_left[0] - RING_MARGIN, -ROW_GAP + BAR_POLY[0] - RING_MARGIN],
-            [strap_right[1] + RING_MARGIN, top + BAR_POLY[1] + RING_MARGIN]]
-    ring, outer, pin_rect = ring_elements(RING_KIND[kind], core)
+    box = [[strap_left[0], -ROW_GAP + BAR_POLY[0]], [strap_right[1], top + BAR_POLY[1]]]
 
     vias = []
+    bands, straps, columns = [], [], []
     if nf == 1:
         # one finger: source and drain pins on the column met1
         for column, net in ((0, "S"), (1, "D")):
@@ -151,7 +175,6 @@ def build_switch(device, nf, wf, l=0.5):
         # met2 straps across each row, alternately source and drain
         count = max(2, (width - 2 * STRAP_END + STRAP_SPACE) // STRAP_PITCH)
         bands = _split(STRAP_END, width - STRAP_END, count, STRAP_SPACE)
-        straps = []
         for row in range(rows):
             base = row * row_step
             for index, (b0, b1) in enumerate(bands):
@@ -165,37 +188,63 @@ def build_switch(device, nf, wf, l=0.5):
                     x = column * pitch + (SD_WIDTH - METAL1_SD_WIDTH) // 2
                     vias.append(_rect("via", x, base + b0 + VIA1_INSET, x + METAL1_SD_WIDTH, base + b1 - VIA1_INSET))
 
-        # met3 comb over the rows, alternately drain and source, with a bus at each end
+        # met3 comb over the rows, alternately drain and source
         stripes = max(2, (row_width + COMB_SPACE) // (COMB_WIDTH + COMB_SPACE))
         columns = _split(0, row_width, stripes, COMB_SPACE)
         if columns[0][1] - columns[0][0] < COMB_LEAST:
-            raise ParameterError(f"nf={nf} with wf={wf} um leaves the met3 comb under {COMB_LEAST} nm")
-        # The buses reach over the outermost straps of their own net and out to the ring's
-        # outer edge, so that each carries 7 mA peak at about 1.5 mA/um from its centre.
+            raise ParameterError(f"nf={nf} with wf={width / 1000:g} um leaves the met3 comb under {COMB_LEAST} nm")
+
+    return Core(objects, vias, pins, box, rows, per_row, pitch, row_step, width, top, strap_right,
+                bands, straps, columns)
+
+
+def draw_buses(core, bottom, top):
+    """met3 comb stripes and the drain bus up to top, the source bus down to bottom.
+
+    The buses reach over the outermost straps of their own net and out to the tile's outer
+    edge, so that each carries 7 mA peak at about 1.5 mA/um from its centre.
+    """
+    objects, vias, pins = [], [], []
+    source_top = max(s1 for strap_net, _, s1 in core.straps if strap_net == "S")
+    drain_bottom = min(s0 for strap_net, s0, _ in core.straps if strap_net == "D")
+    drain_bus = (source_top + BUS_SPACE, top)
+    source_bus = (bottom, drain_bottom - BUS_SPACE)
+    for index, (c0, c1) in enumerate(core.columns):
+        net = "D" if index % 2 == 0 else "S"
+        y0, y1 = (drain_bottom, drain_bus[1]) if net == "D" else (source_bus[0], source_top)
+        objects.append(_rect("met3", c0, y0, c1, y1))
+        for strap_net, s0, s1 in core.straps:
+            if strap_net == net:
+                vias.append(_rect("via2", c0 + VIA2_INSET_X, s0 + VIA2_INSET_Y,
+                                  c1 - VIA2_INSET_X, s1 - VIA2_INSET_Y))
+    for net, (b0, b1) in (("D", drain_bus), ("S", source_bus)):
+        objects.append(_rect("met3", core.columns[0][0], b0, core.columns[-1][1], b1))
+        pins.append(Pin(xy=np.array([[core.columns[0][0], b0], [core.columns[-1][1], b1]]),
+                        layer=layer("met3", "pin"), netname=net))
+    return objects, vias, pins
+
+
+def build_switch(device, nf, wf, l=0.5):
+    """One switch tile. Returns (cellname, objects, ports); nothing is written here."""
+    kind, nf, width, length = check_params(device, nf, wf, l)
+    core = draw_core(kind, nf, width, length)
+    objects, vias, pins = core.objects, core.vias, core.pins
+
+    # body-tie ring around the core
+    (x0, y0), (x1, y1) = core.box
+    inner = [[x0 - RING_MARGIN, y0 - RING_MARGIN], [x1 + RING_MARGIN, y1 + RING_MARGIN]]
+    ring, outer, pin_rect = ring_elements(RING_KIND[kind], inner)
+
+    if nf > 1:
         (_, outer_bottom), (_, outer_top) = outer
-        source_top = max(s1 for strap_net, _, s1 in straps if strap_net == "S")
-        drain_bottom = min(s0 for strap_net, s0, _ in straps if strap_net == "D")
-        drain_bus = (source_top + BUS_SPACE, outer_top)
-        source_bus = (outer_bottom, drain_bottom - BUS_SPACE)
-        for index, (c0, c1) in enumerate(columns):
-            net = "D" if index % 2 == 0 else "S"
-            y0, y1 = (drain_bottom, drain_bus[1]) if net == "D" else (source_bus[0], source_top)
-            objects.append(_rect("met3", c0, y0, c1, y1))
-            for strap_net, s0, s1 in straps:
-                if strap_net == net:
-                    vias.append(_rect("via2", c0 + VIA2_INSET_X, s0 + VIA2_INSET_Y,
-                                      c1 - VIA2_INSET_X, s1 - VIA2_INSET_Y))
-        for net, (b0, b1) in (("D", drain_bus), ("S", source_bus)):
-            objects.append(_rect("met3", columns[0][0], b0, columns[-1][1], b1))
-            pins.append(Pin(xy=np.array([[columns[0][0], b0], [columns[-1][1], b1]]),
-                            layer=layer("met3", "pin"), netname=net))
+        bus_objects, bus_vias, bus_pins = draw_buses(core, outer_bottom, outer_top)
+        objects, vias, pins = objects + bus_objects, vias + bus_vias, pins + bus_pins
 
     # ring and, for p-channel, the tile's n-well
-    objects.extend(ring)
+    objects = objects + ring
     if kind == "p":
-        (x0, y0), (x1, y1) = core
-        objects.append(_rect("nwell", x0 - NWELL_ENCLOSURE, y0 - NWELL_ENCLOSURE,
-                             x1 + NWELL_ENCLOSURE, y1 + NWELL_ENCLOSURE))
+        objects.append(_rect("nwell", x0 - RING_MARGIN - NWELL_ENCLOSURE, y0 - RING_MARGIN - NWELL_ENCLOSURE,
+                             x1 + RING_MARGIN + NWELL_ENCLOSURE, y1 + RING_MARGIN + NWELL_ENCLOSURE))
     pins.append(body_pin(pin_rect))
 
     return cell_name(kind, nf, width, length), objects + vias + pins, ["D", "G", "S", "B"]

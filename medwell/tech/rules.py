@@ -7,6 +7,7 @@ RULES = {
     "hvdifftap.17": 330,    # p+ diff enclosed by hv nwell
     "hvdifftap.19": 330,    # n+ tap enclosed by hv nwell
     "hvpoly.13": 500,       # min gate length inside hvi
+    "poly.1a": 150,         # min gate length, 1.8 V devices
     "poly.2": 210,
     "poly.5": 55,           # poly on field to tap
     "poly.7": 250,          # diff beyond poly

@@ -53,25 +53,44 @@ def _make_template(name, draw):
     return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=name)
 
 
-def _diff_names(kind):
-    return ("ndiff5", "ndiff5_contact") if kind == "n" else ("pdiff5", "pdiff5_contact")
+# diffusion and contact by channel kind and flavour: "hv" is 5 V under hvi, "lv" is 1.8 V
+DIFFUSIONS = {
+    ("n", "hv"): ("ndiff5", "ndiff5_contact"),
+    ("p", "hv"): ("pdiff5", "pdiff5_contact"),
+    ("n", "lv"): ("ndiff", "ndiff_contact"),
+}
+TAPS = {
+    ("p", "hv"): ("ptap5", "ptap5_contact"),
+    ("n", "hv"): ("ntap5", "ntap5_contact"),
+    ("p", "lv"): ("ptap", "ptap_contact"),
+    ("n", "lv"): ("ntap", "ntap_contact"),
+}
+# a 1.8 V channel is painted as its own device type, the low-threshold nfet
+CHANNELS = {("n", "lv"): "nfet_lvt"}
+
+
+def _diff_names(kind, flavour="hv"):
+    return DIFFUSIONS[kind, flavour]
 
 
 # gate finger
 def draw_gate(params):
     kind, width, length = params["kind"], params["w"], params["l"]
-    diff, _ = _diff_names(kind)
+    flavour = params.get("flavour", "hv")
+    diff, _ = _diff_names(kind, flavour)
     rects = {
         "diff": _rect(diff, 0, 0, length, width),
         "poly": _rect("poly", 0, -RULES["poly.8"], length, width + RULES["poly.8"]),
     }
+    if (kind, flavour) in CHANNELS:
+        rects["channel"] = _rect(CHANNELS[kind, flavour], 0, 0, length, width)
     return [[0, 0], [length, width]], rects
 
 
 # source/drain column with its contact stack up to met1
 def draw_sd(params):
     kind, width = params["kind"], params["w"]
-    diff, contact = _diff_names(kind)
+    diff, contact = _diff_names(kind, params.get("flavour", "hv"))
     middle = SD_WIDTH // 2
     half_contact = RULES["licon.1"] // 2
     half_metal = METAL1_SD_WIDTH // 2
@@ -109,7 +128,7 @@ def draw_tap_segment(params):
     kind, length = params["kind"], params["length"]
     vertical = params.get("vertical", False)
     start_inset, end_inset = params.get("contact_inset", (TAP_CONTACT_INSET, TAP_CONTACT_INSET))
-    tap, contact = ("ptap5", "ptap5_contact") if kind == "p" else ("ntap5", "ntap5_contact")
+    tap, contact = TAPS[kind, params.get("flavour", "hv")]
     middle = TAP_WIDTH // 2
     half_contact = RULES["licon.1"] // 2
     half_metal = TAP_METAL1_WIDTH // 2
