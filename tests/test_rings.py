@@ -5,9 +5,12 @@ it into a GDS file in tmp_path with klayout.db (no GDS is committed).
 Case format (coordinates in um, 1 dbu = 1 nm):
 
   # ...                         comment
-  expect channel=n|p status=ok|no-ring|wrong-kind|other-well [ring=p-tap|n-well] [devices=N]
+  expect channel=n|p [isolated=yes|no] status=STATUS [ring=p-tap|n-well] [devices=N]
                                 one line per tile, in the order the check sorts tiles
-                                (left, then bottom edge of the tile's active areas)
+                                (left, then bottom edge of the tile's active areas);
+                                STATUS is ok, no-ring, wrong-kind or other-well, and for
+                                isolated tiles part-dnwell, no-pwell-ring, no-nwell-ring
+                                or no-outer-ring; a key left out is not compared
   expect error TEXT             the file cannot be judged; TEXT is part of the message
   cell NAME                     shapes below go into cell NAME (default: TOP)
   rect LAYER X1 Y1 X2 Y2        a rectangle
@@ -18,7 +21,9 @@ LAYER is a name from rings.LAYERS (medwell/checks/rings.py).  Sizes used: gate p
 0.5 long over diff 1.0 wide (source/drain 0.55, poly end cap 0.13); tap ring
 0.29 wide, 1.0 from the diff; psdm/nsdm over the tap with 0.125 enclosure
 (0.54 wide); nwell enclosing the tap by 0.33 outside, 0.18 inside; hvi over
-the whole tile.
+the whole tile.  Isolated tiles add a deep n-well 1.7 um outside the diff,
+an n-well ring 1.43 wide over its edge (0.4 outside, 1.03 inside) carrying an
+n-tap ring on the deep n-well edge, and an outer p-tap ring 1.0 from the n-well.
 """
 
 from __future__ import annotations
@@ -38,9 +43,7 @@ CASE_FILES = sorted(CASES.glob("*.case"))
 DBU = 0.001
 
 
-# ---------------------------------------------------------------------------
 # case files -> GDS
-# ---------------------------------------------------------------------------
 def _dbu(v: str) -> int:
     return round(float(v) / DBU)
 
@@ -116,7 +119,7 @@ def gds(tmp_path):
 
 
 def describe(tile: rings.TileResult) -> str:
-    s = f"channel={tile.channel} status={tile.status}"
+    s = f"channel={tile.channel} isolated={'yes' if tile.isolated else 'no'} status={tile.status}"
     if tile.ring:
         s += f" ring={tile.ring}"
     return s + f" devices={tile.devices}"
@@ -128,9 +131,7 @@ def _matches(tile: rings.TileResult, expect: str) -> bool:
     return all(got.get(k) == v for k, v in want.items())
 
 
-# ---------------------------------------------------------------------------
 # every case file behaves as its expect lines say
-# ---------------------------------------------------------------------------
 @pytest.mark.parametrize("case", CASE_FILES, ids=[c.stem for c in CASE_FILES])
 def test_case(case: Path, tmp_path):
     expects, _ = parse_case(case)
@@ -157,12 +158,14 @@ def test_all_required_cases_present():
         "nch_ptap_ring", "pch_nwell_ring", "nch_no_ring", "nch_ring_gap_1dbu",
         "nch_in_nwell_ring", "pch_in_ptap_ring", "two_tiles_first_unringed",
         "two_tiles_second_unringed", "two_rows_one_ring", "no_gate",
+        "iso_complete", "iso_no_nwell_ring", "iso_no_outer_ring", "iso_nwell_gap_1dbu",
+        "iso_ntap_gap_1dbu", "iso_dnwell_past_nwell_1dbu", "iso_outer_ring_short",
+        "iso_no_pwell_ring", "iso_two_tiles_first_no_outer", "iso_two_tiles_second_no_outer",
+        "iso_lv_complete",
     } <= names
 
 
-# ---------------------------------------------------------------------------
 # the spelled-out cases, with their verdicts
-# ---------------------------------------------------------------------------
 def test_ring_present_passes(gds):
     (tile,) = rings.check_file(gds("nch_ptap_ring"))
     assert tile.ok and tile.channel == "n" and tile.ring == "p-tap"
@@ -204,9 +207,89 @@ def test_two_rows_of_fingers_one_tile(gds):
     assert tile.ok and tile.devices == 4 and tile.active_areas == 2
 
 
-# ---------------------------------------------------------------------------
+# isolated tiles
+@pytest.mark.parametrize("name", ["iso_complete", "iso_lv_complete", "iso_dnwell_1dbu_inside_nwell"])
+def test_isolated_tile_with_three_rings_passes(gds, name):
+    (tile,) = rings.check_file(gds(name))
+    assert tile.ok and tile.isolated and tile.channel == "n"
+    assert tile.verdict == "ok: p-well tap ring, n-well ring, outer p-tap ring"
+
+
+@pytest.mark.parametrize(
+    "name, status",
+    [
+        ("iso_no_nwell_ring", rings.NO_NWELL_RING),
+        ("iso_nwell_gap_1dbu", rings.NO_NWELL_RING),
+        ("iso_ntap_gap_1dbu", rings.NO_NWELL_RING),
+        ("iso_dnwell_past_nwell_1dbu", rings.NO_NWELL_RING),
+        ("iso_dnwell_flush_nwell", rings.NO_NWELL_RING),
+        ("iso_ntap_on_other_nwell", rings.NO_NWELL_RING),
+        ("iso_no_outer_ring", rings.NO_OUTER_RING),
+        ("iso_outer_ring_short", rings.NO_OUTER_RING),
+        ("iso_outer_ring_over_other_dnwell", rings.NO_OUTER_RING),
+        ("iso_lv_no_outer_ring", rings.NO_OUTER_RING),
+        ("iso_no_pwell_ring", rings.NO_PWELL_RING),
+        ("iso_part_dnwell", rings.PART_DNWELL),
+    ],
+)
+def test_isolated_tile_missing_a_ring_fails(gds, name, status):
+    (tile,) = rings.check_file(gds(name))
+    assert not tile.ok and tile.isolated and tile.status == status
+    assert rings.main([gds(name)]) == 1
+
+
+def test_isolated_verdicts():
+    def verdict(status):
+        return rings.TileResult((0, 0, 1, 1), "n", 1, 1, status, None, isolated=True).verdict
+
+    assert verdict(rings.NO_NWELL_RING) == "FAIL: deep n-well without its n-well ring"
+    assert verdict(rings.NO_OUTER_RING) == "FAIL: isolated tile without an outer p-tap ring"
+    assert verdict(rings.NO_PWELL_RING) == "FAIL: isolated tile without its p-well tap ring"
+    assert verdict(rings.PART_DNWELL) == "FAIL: active area only partly over deep n-well"
+    assert verdict("garbled") == "FAIL: garbled"
+
+
+@pytest.mark.parametrize(
+    "name, bad", [("iso_two_tiles_first_no_outer", 0), ("iso_two_tiles_second_no_outer", 1)]
+)
+def test_one_of_two_isolated_tiles_without_outer_ring_fails(gds, name, bad):
+    tiles = rings.check_file(gds(name))
+    assert [t.ok for t in tiles] == [i != bad for i in range(2)]
+    assert tiles[bad].status == rings.NO_OUTER_RING
+    assert [round(t.bbox[0]) for t in tiles] == [0, 14]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_innermost_hole_wins_in_either_order(order):
+    def ring(x1, y1, x2, y2, width):
+        hole = kdb.Box(x1 + width, y1 + width, x2 - width, y2 - width)
+        return kdb.Region(kdb.Box(x1, y1, x2, y2)) - kdb.Region(hole)
+
+    small = rings._ring_holes("p-tap", ring(-1000, -1000, 2000, 2000, 290), 0)
+    large = rings._ring_holes("p-tap", ring(-5000, -5000, 6000, 6000, 290), 1)
+    holes = (small + large)[::order]
+    active = kdb.Polygon(kdb.Box(0, 0, 1000, 1000))
+    assert rings._innermost(active, holes).uid == 0
+
+
+def test_low_voltage_device_outside_deep_nwell_is_not_judged(gds):
+    (tile,) = rings.check_file(gds("iso_lv_outside_dnwell"))
+    assert tile.ok and tile.isolated and tile.bbox[0] == pytest.approx(0.0)
+
+
+def test_isolated_output_lines(gds, capsys):
+    path = gds("iso_two_tiles_second_no_outer")
+    assert rings.main([path]) == 1
+    assert capsys.readouterr().out.splitlines() == [
+        f"{path}: tile (0.000, 0.000)-(1.600, 1.000) um  isolated n-channel  1 device  "
+        "ok: p-well tap ring, n-well ring, outer p-tap ring",
+        f"{path}: tile (14.000, 0.000)-(15.600, 1.000) um  isolated n-channel  1 device  "
+        "FAIL: isolated tile without an outer p-tap ring",
+        f"{path}: 2 tiles, 1 ok, 1 failed: FAIL",
+    ]
+
+
 # files that cannot be judged
-# ---------------------------------------------------------------------------
 def test_missing_file_fails(tmp_path, capsys):
     path = str(tmp_path / "nope.gds")
     with pytest.raises(rings.RingCheckError, match="no such file"):
@@ -253,9 +336,7 @@ def test_no_gate_fails(gds):
     assert rings.main([gds("no_gate")]) != 0
 
 
-# ---------------------------------------------------------------------------
 # command line
-# ---------------------------------------------------------------------------
 def test_several_files_any_failure_fails(gds, capsys):
     good, bad = gds("nch_ptap_ring"), gds("nch_no_ring")
     assert rings.main([good]) == 0

@@ -1,27 +1,4 @@
-"""Ring enclosure check for 5 V switch tiles (SKY130).
-
-Every 5 V device must sit inside a closed ring of the right kind:
-
-* n-channel (active area not inside nwell): a p-tap ring, i.e. tap covered
-  by psdm, outside nwell;
-* p-channel (active area inside nwell): an n-well ring, i.e. tap covered by
-  nsdm lying inside nwell, with the nwell continuous under the ring and the
-  ring sitting on the same n-well as the device.
-
-A 5 V gate is poly over diff, completely under hvi.  A device's active area
-is the merged diff polygon that carries such a gate.  "Closed" means the
-merged ring polygon has a hole and the active area lies inside that hole; a
-ring with a gap of one database unit has no hole and so does not count.
-
-Tiles: active areas that lie in the same innermost ring hole of the right
-kind form one tile (ok).  The others are grouped by what surrounds them
-(nothing, a hole of the wrong kind, or a right-kind ring on another n-well)
-and then clustered by proximity (CLUSTER_UM) into failing tiles.
-
-Usage: python -m medwell.checks.rings FILE.gds [FILE.gds ...]
-Exit status: 0 all tiles ringed, 1 some tile lacks its ring, 2 a file could
-not be judged (missing, empty, unreadable, no or several top cells, no tile).
-"""
+"""Ring enclosure check for the switch and isolated tiles (SKY130)."""
 
 from __future__ import annotations
 
@@ -33,20 +10,32 @@ import klayout.db as kdb
 
 from medwell.checks.gds import layers, read_top
 
-LAYERS = layers("nwell", "diff", "tap", "poly", "hvi", "nsdm", "psdm")
+LAYERS = layers("nwell", "dnwell", "diff", "tap", "poly", "hvi", "nsdm", "psdm")
 
-# Ring kind each channel kind needs.
+# ring kind each channel kind needs
 RING_FOR_CHANNEL = {"n": "p-tap", "p": "n-well"}
 CHANNEL_NAME = {"n": "n-channel", "p": "p-channel"}
 
-# Unringed active areas closer than this (um, bounding-box distance) form one tile.
+# unringed active areas closer than this (um, bounding-box distance) form one tile
 CLUSTER_UM = 3.0
 
-# Tile status codes.
+# tile status codes
 OK = "ok"
 NO_RING = "no-ring"
 WRONG_KIND = "wrong-kind"
 OTHER_WELL = "other-well"
+PART_DNWELL = "part-dnwell"
+NO_PWELL_RING = "no-pwell-ring"
+NO_NWELL_RING = "no-nwell-ring"
+NO_OUTER_RING = "no-outer-ring"
+
+ISOLATED_VERDICT = {
+    OK: "ok: p-well tap ring, n-well ring, outer p-tap ring",
+    PART_DNWELL: "FAIL: active area only partly over deep n-well",
+    NO_PWELL_RING: "FAIL: isolated tile without its p-well tap ring",
+    NO_NWELL_RING: "FAIL: deep n-well without its n-well ring",
+    NO_OUTER_RING: "FAIL: isolated tile without an outer p-tap ring",
+}
 
 
 class RingCheckError(Exception):
@@ -57,10 +46,11 @@ class RingCheckError(Exception):
 class TileResult:
     bbox: tuple[float, float, float, float]  # um: left, bottom, right, top of its active areas
     channel: str  # "n" or "p"
-    devices: int  # number of 5 V gates
+    devices: int  # number of gates
     active_areas: int
-    status: str  # OK, NO_RING, WRONG_KIND, OTHER_WELL
+    status: str  # one of the status codes above
     ring: str | None  # ring kind found: the right one (ok, other-well), the wrong one (wrong-kind)
+    isolated: bool = False  # n-channel over deep n-well
 
     @property
     def ok(self) -> bool:
@@ -68,6 +58,8 @@ class TileResult:
 
     @property
     def verdict(self) -> str:
+        if self.isolated:
+            return ISOLATED_VERDICT.get(self.status, f"FAIL: {self.status}")
         need = RING_FOR_CHANNEL[self.channel]
         if self.status == OK:
             return f"ok: {self.ring} ring"
@@ -82,15 +74,13 @@ class TileResult:
     def line(self) -> str:
         x1, y1, x2, y2 = self.bbox
         n = self.devices
+        kind = ("isolated " if self.isolated else "") + CHANNEL_NAME[self.channel]
         return (
             f"tile ({x1:.3f}, {y1:.3f})-({x2:.3f}, {y2:.3f}) um  "
-            f"{CHANNEL_NAME[self.channel]}  {n} device{'s' if n != 1 else ''}  {self.verdict}"
+            f"{kind}  {n} device{'s' if n != 1 else ''}  {self.verdict}"
         )
 
 
-# ---------------------------------------------------------------------------
-# Reading
-# ---------------------------------------------------------------------------
 def load_top(path: str) -> tuple[kdb.Layout, kdb.Cell]:
     """Read a GDS file and return (layout, its single top cell)."""
     return read_top(path, RingCheckError)
@@ -106,9 +96,6 @@ def layer_region(layout: kdb.Layout, top: kdb.Cell, name: str) -> kdb.Region:
     return region.merged()
 
 
-# ---------------------------------------------------------------------------
-# Geometry helpers
-# ---------------------------------------------------------------------------
 def _polygons(region: kdb.Region) -> list[kdb.Polygon]:
     return [kdb.Polygon(p) for p in region.each_merged()]
 
@@ -148,6 +135,30 @@ def _innermost(active: kdb.Polygon, holes: list[_Hole]) -> _Hole | None:
     return best
 
 
+def _isolated(active: kdb.Polygon, dnwells: list[kdb.Polygon], nwells: list[kdb.Polygon],
+              holes: dict[str, list[_Hole]]) -> tuple[str, tuple]:
+    """Status of an n-channel active area over deep n-well, and what names its tile."""
+    index = next((k for k, d in enumerate(dnwells) if _inside(active, d)), None)
+    if index is None:
+        return PART_DNWELL, ()
+    dnwell = dnwells[index]
+
+    inner = _innermost(active, holes["p-tap"])
+    if inner is None or not _inside(inner.ring, dnwell):
+        return NO_PWELL_RING, (index,)
+
+    # a deep n-well edge flush with the n-well edge counts as outside it
+    edge = kdb.Edges(list(dnwell.each_edge(0)))
+    well = next((w for w in nwells if edge.outside_part(kdb.Region(w)).is_empty()), None)
+    taps = [h for h in holes["n-well"] if _inside(active, h.hole)]
+    if well is None or all(kdb.Region(h.ring).interacting(kdb.Region(well)).is_empty() for h in taps):
+        return NO_NWELL_RING, (index,)
+
+    if not any(_inside(dnwell, h.hole) and _inside(well, h.hole) for h in holes["outer"]):
+        return NO_OUTER_RING, (index,)
+    return OK, (index, inner.uid)
+
+
 def _cluster(boxes: list[kdb.Box], distance: int) -> list[list[int]]:
     """Group box indices whose boxes are within `distance` of each other."""
     parent = list(range(len(boxes)))
@@ -169,23 +180,28 @@ def _cluster(boxes: list[kdb.Box], distance: int) -> list[list[int]]:
     return list(groups.values())
 
 
-# ---------------------------------------------------------------------------
-# The check
-# ---------------------------------------------------------------------------
 def check_layout(layout: kdb.Layout, top: kdb.Cell) -> list[TileResult]:
     """Per-tile results for one top cell; raises RingCheckError if no tile."""
     dbu = layout.dbu
     reg = {name: layer_region(layout, top, name) for name in LAYERS}
-    nwell = reg["nwell"]
+    nwell, dnwell = reg["nwell"], reg["dnwell"]
 
-    gates = (reg["poly"] & reg["diff"]).merged().inside(reg["hvi"])
+    # 5 V gates, and 1.8 V n-channel gates over deep n-well
+    crossings = (reg["poly"] & reg["diff"]).merged()
+    low = crossings.not_inside(reg["hvi"])
+    low_isolated = reg["diff"].interacting(low).interacting(dnwell).not_inside(nwell)
+    gates = crossings.inside(reg["hvi"]) + low.interacting(low_isolated)
     actives = _polygons(reg["diff"].interacting(gates))
     if not actives:
-        raise RingCheckError("no tile found (no 5 V gate: poly over diff under hvi)")
+        raise RingCheckError("no tile found (no 5 V gate under hvi and no n-channel gate over deep n-well)")
 
+    # A ring counts only through a hole in its merged polygon, so a gap of one
+    # database unit in the tap, or in the well under it, leaves no ring.
+    ptap = ((reg["tap"] & reg["psdm"]) - nwell).merged()
     rings = {
-        "p-tap": ((reg["tap"] & reg["psdm"]) - nwell).merged(),
+        "p-tap": ptap,
         "n-well": ((reg["tap"] & reg["nsdm"]) & nwell).merged(),
+        "outer": (ptap - dnwell).merged(),
     }
     holes: dict[str, list[_Hole]] = {}
     uid = 0
@@ -193,37 +209,44 @@ def check_layout(layout: kdb.Layout, top: kdb.Cell) -> list[TileResult]:
         holes[kind] = _ring_holes(kind, region, uid)
         uid += len(holes[kind])
     nwells = _polygons(nwell)
+    dnwells = _polygons(dnwell)
 
-    # Classify every active area.
+    # classify every active area
     groups: dict[tuple, list[int]] = {}
     info = []
     for i, active in enumerate(actives):
         ar = kdb.Region(active)
         channel = "p" if not ar.inside(nwell).is_empty() else "n"
         ndev = gates.interacting(ar).count()
+        if channel == "n" and not ar.interacting(dnwell).is_empty():
+            status, where = _isolated(active, dnwells, nwells, holes)
+            key = (channel, True, status, "p-tap" if status == OK else None, where)
+            info.append(ndev)
+            groups.setdefault(key, []).append(i)
+            continue
         need = RING_FOR_CHANNEL[channel]
         other = RING_FOR_CHANNEL["n" if channel == "p" else "p"]
         right = _innermost(active, holes[need])
         if right is not None and channel == "p":
             well = next((w for w in nwells if _inside(active, w)), None)
             if well is None or kdb.Region(right.ring).interacting(kdb.Region(well)).is_empty():
-                key = (channel, OTHER_WELL, need, right.uid)
+                key = (channel, False, OTHER_WELL, need, right.uid)
             else:
-                key = (channel, OK, need, right.uid)
+                key = (channel, False, OK, need, right.uid)
         elif right is not None:
-            key = (channel, OK, need, right.uid)
+            key = (channel, False, OK, need, right.uid)
         else:
             wrong = _innermost(active, holes[other])
             if wrong is not None:
-                key = (channel, WRONG_KIND, other, wrong.uid)
+                key = (channel, False, WRONG_KIND, other, wrong.uid)
             else:
-                key = (channel, NO_RING, None, None)
+                key = (channel, False, NO_RING, None, None)
         info.append(ndev)
         groups.setdefault(key, []).append(i)
 
     tiles: list[TileResult] = []
-    for (channel, status, ring, _uid), members in groups.items():
-        if status == OK:
+    for (channel, isolated, status, ring, where), members in groups.items():
+        if status == OK or (isolated and where):
             clusters = [members]
         else:
             boxes = [actives[i].bbox() for i in members]
@@ -240,6 +263,7 @@ def check_layout(layout: kdb.Layout, top: kdb.Cell) -> list[TileResult]:
                     active_areas=len(cl),
                     status=status,
                     ring=ring,
+                    isolated=isolated,
                 )
             )
     tiles.sort(key=lambda t: (round(t.bbox[0], 6), round(t.bbox[1], 6), t.channel))
@@ -255,7 +279,8 @@ def check_file(path: str) -> list[TileResult]:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="python -m medwell.checks.rings",
-        description="Check that every 5 V switch tile lies inside a closed ring of the right kind.",
+        description="Check that every switch and isolated tile lies inside closed rings of the right kind.",
+        epilog="Exit status: 0 every tile ringed, 1 a tile lacks a ring, 2 a file could not be judged.",
     )
     parser.add_argument("files", nargs="+", metavar="FILE.gds")
     args = parser.parse_args(argv)
