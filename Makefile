@@ -49,6 +49,7 @@ signoff: $(STAMP)
 
 ron-compare: $(VENV)/.installed
 	$(PYTHON) -m medwell.checks.ron_compare
+	$(PYTHON) -m medwell.checks.ron_compare --tile m1
 
 pending:
 	@echo "signoff/pending:"

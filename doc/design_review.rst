@@ -60,8 +60,11 @@ it.
        is sized for the same edge.
      - MD as ``switch_n5_nf4_w5_l0p5`` (body tie, the p-tap ring) in
        ``signoff/primitives.toml``, which passes DRC, LVS and its ron and
-       ioff rows. Body and power bench ``rating_margin_v``, and
-       ``body.diode_peak_ua``. Held now by ``sido:spec:ratings_body``,
+       ioff rows. M1's selector meets a 1 ns VX edge in the tile rows
+       ``selector_fwd_bias`` and ``selector_fwd_diode`` (bench
+       ``selector_fwd``, extracted, five corners). Body and power bench
+       ``rating_margin_v``, and ``body.diode_peak_ua``. Held now by
+       ``sido:spec:ratings_body``,
        ``sido:spec:ratings_power``, ``sido:spec:bodydiode`` and
        ``todo:check:ratings``.
    * - R5
@@ -146,10 +149,100 @@ it.
      - The VOUT1 sink is 18 % of the input power, and M1 is characterised at
        V_SB near 0.75 V.
      - The efficiency_50uw stretch row and the sizing model's
-       characterisation. Held now by ``todo:study:efficiency_50uw`` and
-       ``todo:study:sizing``.
+       characterisation. M1's tile row ``ron_m1`` (bench ``iso_ron``) is
+       taken at V_SB 0.75 V. A schematic run of the kit's device
+       (``benches/hand/ron_m1_kit.sp``) puts the rise over V_SB 0 at 17.5 to
+       20 %, not 11 %, which the sizing model must use. Held now by
+       ``todo:study:efficiency_50uw`` and ``todo:study:sizing``.
 
 Cases from later reviews
 ------------------------
 
-Each case from a later review that held gains a row in this table.
+Each case from a later review that held gains a row in this table. R12 to
+R16 came as an issue of their own, and each was run in the shortest way that
+shows it, one block at a time, with the kit's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run
+   * - R12
+     - critical
+     - With its gate at a discharged cell (3.0 V) and its source at VOUT1, M1
+       has 1.2 V of drive. At V_SB 0.75 V the kit's device gives 17.5, 33.2
+       and 22.6 kohm*um at tt 27, ss -20 and ss 85 C, 3.7 to 7.6 times its
+       4.6, 4.4 and 6.1 kohm*um at 1.8 V (``benches/review/m1_drive.sp``).
+       The review quoted 65 kohm*um at ss -20 C, which this run does not
+       reproduce, but the case holds.
+     - M1's gate is driven from VDDG = 2*VDDL, which gives 1.8 V of drive at
+       any cell voltage, and M1 is sized there. The stage gets project rows
+       at VBAT 3.0 V.
+     - Tile row ``ron_m1`` at 1.8 V of drive. The doubler and the rows at
+       VBAT 3.0 V are held by ``todo:case:m1_drive_vbat_3v0``.
+   * - R13
+     - major
+     - A controller that sends shunt packets with VOUT1 at 1.79 V and VBAT at
+       4.21 V puts no charge on a wrong rail and does not stop, so it counts
+       no wrong route. At 100 uA for one nominal VOUT1 period
+       (1.06 nC / 100 uA = 10.6 us) VOUT1 droops only 10.6 mV on 100 nF, so
+       the ripple row passes too. Checked by recomputation only.
+     - In a delivering row, a packet that brings less than half its expected
+       charge to the table's rail is a wrong route.
+     - Prio bench, held by ``todo:case:prio_starved_rail`` and
+       ``sido:spec:priority``.
+   * - R14
+     - critical
+     - After a VBAT packet the selector ties M1's p-well to VOUT1, and MD
+       then returns VX to VIN. A schematic run of M1's tile with the selector
+       joined straight to the p-well gave 0.50 to 0.70 V of forward bias on
+       M1's drain junction and 1.2 to 1.5 mA of body current at tt 27,
+       ss -20 and ff 85 C (``benches/review/selector_return.sp``). The
+       VX-side device's 0.8 V of drive cannot pull the p-well down in time.
+       The same holds after a VOUT1 packet: the extracted tile with MS held
+       closed through the MD return reached 0.34 V at ff 85 C, and a
+       VX-side device four times wider changed it by 3 mV.
+     - MPW holds the p-well at 0 V except in a VOUT1 drain phase, and MS
+       joins the selector to the p-well only then. Our runs add an order:
+       MS opens and MPW takes the p-well to 0 V before MD pulls VX down.
+       Opening MS while VX falls leaves the selector's own node 0.32 V below
+       the floating p-well.
+     - Tile rows ``selector_fwd_bias`` (0.231 V at worst, ff_85) and
+       ``selector_fwd_diode``, with that order. The case with MS held is
+       kept as the stretch rows ``selector_held_bias`` and
+       ``selector_held_diode`` and listed as ``todo:miss:selector_held``. The
+       p-well network that must keep the order is held by
+       ``todo:case:pwell_md_return``.
+   * - R15
+     - major
+     - At 6 mA into 3 pF, VX passes 4.3 V 2.15 ns after MLS releases, so a
+       VX comparator of 2 ns in MB's turn-on path would leave MB's body diode
+       to carry 6 mA in every VBAT packet. Checked by recomputation only.
+     - Every comparator is modelled at 1 to 3 ns with its offset, both ends
+       run. M1 and MB turn on through a delay from the MLS turn-off command
+       that tracks the level shifters, with no comparator in that path.
+     - Power and body benches at both comparator ends, held by
+       ``todo:case:comparator_delay``.
+   * - R16
+     - critical
+     - At cold start the pump feeds VOUT1 and VDDL, and four steps of about
+       0.95 V reach 3.8 V with the logic in reset, against the 1.95 V rating
+       of the 1.8 V devices. The pump rows ask only for at least 1.8 V.
+       Checked by recomputation only, since the pump is not built.
+     - The pump limits its output to 1.95 V light-loaded at every corner and
+       draws under 1 uA at 1.8 V. A project row holds its greatest output.
+     - Pump bench ``vout_max_v``, held by ``todo:case:pump_vout_max``.
+   * - B1
+     - critical
+     - With MPW holding the p-well at 0 V, a selector joined straight to the
+       p-well conducts from VX and VOUT1 to ground. A schematic run of M1's
+       tile with SEL tied to the p-well drew 0.44 to 0.70 mA at VX 1.0 V and
+       2.4 to 3.3 mA at VX 4.2 V over the five corners
+       (``benches/review/isolation_ungated.sp``).
+     - The selector's node reaches the p-well only through MS.
+     - Tile row ``selector_isolation``: the current into the held p-well with
+       MS open, at most 3.2e-4 uA (ff_85) against 1 uA.

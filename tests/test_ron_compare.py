@@ -182,3 +182,111 @@ def test_kit_deck_in_ngspice(tmp_path, capsys):
     for name, value in KIT.items():
         assert kit[name] == pytest.approx(value, rel=1e-3)
     assert "ron_compare: PASS" in capsys.readouterr().out
+
+
+# M1 tile against its own kit deck
+M1_DECK = ROOT / "benches" / "hand" / "ron_m1_kit.sp"
+M1_NAMES = ron_compare.M1_FIGURES
+M1_KIT = {"ron_m1_ohm": 5.14417}
+
+
+def run_m1(tmp_path, report, *extra):
+    return ron_compare.main(["--tile", "m1", "--deck", str(M1_DECK), "--values", str(report),
+                             "--run-dir", str(tmp_path / "run"), *extra])
+
+
+def test_m1_tile_uses_its_own_deck():
+    assert ROOT / ron_compare.TILES["m1"][0] == M1_DECK
+    assert ron_compare.TILES["m1"][1] == ("ron_m1_ohm",)
+
+
+def test_m1_parse_good_output():
+    assert parse_figures(kit_log("kit_m1_good.log"), M1_NAMES) == M1_KIT
+
+
+@pytest.mark.parametrize("log", [
+    "kit_m1_garbled_number.log",
+    "kit_m1_missing_figure.log",
+    "kit_good.log",
+    "kit_model_error.log",
+])
+def test_m1_parse_bad_output_fails(log):
+    with pytest.raises(CompareError):
+        parse_figures(kit_log(log), M1_NAMES)
+
+
+def test_m1_report_reads_tt_27_layout():
+    extracted = read_values(case("values_m1_inside.csv"), names=M1_NAMES)
+    assert extracted == {"ron_m1_ohm": pytest.approx(5.14417 * 1.10, rel=1e-5)}
+
+
+@pytest.mark.parametrize("report", [
+    "values_inside.csv",
+    "values_m1_schematic_only.csv",
+    "values_garbled.csv",
+    "no_such_values.csv",
+])
+def test_m1_bad_report_fails(report):
+    with pytest.raises(CompareError):
+        read_values(case(report), names=M1_NAMES)
+
+
+@pytest.mark.parametrize("report, inside", [
+    ("values_m1_inside.csv", True),
+    ("values_m1_edge_high.csv", True),
+    ("values_m1_edge_low.csv", True),
+    ("values_m1_past_high.csv", False),
+    ("values_m1_below.csv", False),
+])
+def test_m1_ratio_limits(report, inside):
+    rows = compare(M1_KIT, read_values(case(report), names=M1_NAMES), M1_NAMES)
+    assert [row[4] for row in rows] == [inside]
+
+
+def test_m1_ratio_is_extracted_over_kit():
+    higher = {"ron_m1_ohm": M1_KIT["ron_m1_ohm"] * 1.2}
+    assert compare(M1_KIT, higher, M1_NAMES)[0][4]
+    assert not compare(higher, M1_KIT, M1_NAMES)[0][4]
+
+
+def test_m1_command_passes_inside(fake_ngspice, tmp_path, capsys):
+    fake_ngspice.setenv("FAKE_NGSPICE_LOG", str(case("kit_m1_good.log")))
+    assert run_m1(tmp_path, case("values_m1_inside.csv")) == 0
+    out = capsys.readouterr().out
+    assert "ron_m1_ohm" in out and "1.100" in out and "ron_compare: PASS" in out
+
+
+def test_m1_command_fails_past_high(fake_ngspice, tmp_path, capsys):
+    fake_ngspice.setenv("FAKE_NGSPICE_LOG", str(case("kit_m1_good.log")))
+    assert run_m1(tmp_path, case("values_m1_past_high.csv")) == 1
+    assert "ron_compare: FAIL ron_m1_ohm" in capsys.readouterr().out
+
+
+def test_m1_command_fails_without_m1_row(fake_ngspice, tmp_path, capsys):
+    fake_ngspice.setenv("FAKE_NGSPICE_LOG", str(case("kit_m1_good.log")))
+    assert run_m1(tmp_path, case("values_inside.csv")) == 2
+    assert "0 rows of ron_m1 at tt_27" in capsys.readouterr().err
+
+
+def test_m1_command_fails_on_switch_deck_output(fake_ngspice, tmp_path, capsys):
+    assert run_m1(tmp_path, case("values_m1_inside.csv")) == 2
+    assert "ngspice printed no ron_m1_ohm" in capsys.readouterr().err
+
+
+def test_m1_command_fails_timeout(fake_ngspice, tmp_path):
+    fake_ngspice.setenv("FAKE_NGSPICE_SLEEP", "5")
+    assert run_m1(tmp_path, case("values_m1_inside.csv"), "--timeout", "0.5") == 2
+
+
+def test_unknown_tile_is_refused(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        ron_compare.main(["--tile", "m2", "--values", str(case("values_m1_inside.csv")),
+                          "--run-dir", str(tmp_path / "run")])
+    assert stop.value.code == 2
+
+
+def test_m1_kit_deck_in_ngspice(tmp_path, capsys):
+    assert run_m1(tmp_path, case("values_m1_inside.csv")) == 0
+    kit = parse_figures((tmp_path / "run" / "ngspice.log").read_text(), M1_NAMES)
+    assert kit["ron_m1_ohm"] == pytest.approx(M1_KIT["ron_m1_ohm"], rel=1e-3)
+    assert "ron_compare: PASS" in capsys.readouterr().out

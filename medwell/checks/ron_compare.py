@@ -1,4 +1,4 @@
-"""Extracted switch-tile on-resistance against bare kit devices at tt 27 C."""
+"""Extracted on-resistance of the switch tiles and of M1 against bare kit devices at tt 27 C."""
 
 from __future__ import annotations
 
@@ -13,12 +13,21 @@ import sys
 from pathlib import Path
 
 FIGURES = ("ron_mls_ohm", "ron_mb_ohm", "ron_md_ohm")
+M1_FIGURES = ("ron_m1_ohm",)
 
 # Extracted wiring can only add resistance, and a factor of two either way must fail.
 LOW_RATIO = 1.0
 HIGH_RATIO = 1.3
 
 DECK = "benches/hand/ron_kit.sp"
+M1_DECK = "benches/hand/ron_m1_kit.sp"
+
+# tile group: kit deck and the figures it shares with the extracted rows
+TILES = {
+    "switches": (DECK, FIGURES),
+    "m1": (M1_DECK, M1_FIGURES),
+}
+
 VALUES = "build/signoff/primitives/spec/values.csv"
 RUN_DIR = "build/ron_compare"
 CORNER = "tt_27"
@@ -122,9 +131,10 @@ def run_kit_deck(deck: Path, run_dir: Path, timeout_s: float = TIMEOUT_S) -> str
     return output
 
 
-def compare(kit: dict[str, float], extracted: dict[str, float]) -> list[tuple[str, float, float, float, bool]]:
+def compare(kit: dict[str, float], extracted: dict[str, float],
+            names=FIGURES) -> list[tuple[str, float, float, float, bool]]:
     rows = []
-    for name in FIGURES:
+    for name in names:
         ratio = extracted[name] / kit[name]
         rows.append((name, kit[name], extracted[name], ratio, LOW_RATIO <= ratio <= HIGH_RATIO))
     return rows
@@ -139,22 +149,27 @@ def print_rows(rows) -> None:
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--deck", type=Path, default=Path(DECK))
+    parser.add_argument("--tile", choices=sorted(TILES), default="switches")
+    parser.add_argument("--deck", type=Path, help="kit deck (default: the tile group's own)")
     parser.add_argument("--values", type=Path, default=Path(VALUES))
-    parser.add_argument("--run-dir", type=Path, default=Path(RUN_DIR))
+    parser.add_argument("--run-dir", type=Path, help=f"default: {RUN_DIR}/TILE")
     parser.add_argument("--corner", default=CORNER)
     parser.add_argument("--timeout", type=float, default=TIMEOUT_S)
     args = parser.parse_args(argv)
 
+    default_deck, names = TILES[args.tile]
+    deck = args.deck or Path(default_deck)
+    run_dir = args.run_dir or Path(RUN_DIR) / args.tile
+
     # values first, so a missing table costs no simulation
     try:
-        extracted = read_values(args.values, args.corner)
-        kit = parse_figures(run_kit_deck(args.deck, args.run_dir, args.timeout))
+        extracted = read_values(args.values, args.corner, names)
+        kit = parse_figures(run_kit_deck(deck, run_dir, args.timeout), names)
     except CompareError as error:
         print(f"ron_compare: ERROR {error}", file=sys.stderr)
         return 2
 
-    rows = compare(kit, extracted)
+    rows = compare(kit, extracted, names)
     print_rows(rows)
     failed = [row[0] for row in rows if not row[4]]
     if failed:

@@ -1,0 +1,3 @@
+* tile_g with its .ends lost
+.subckt tile_g D G S PW
+X0 D G S PW sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5
