@@ -104,10 +104,11 @@ def test_m1_netlist_devices_and_ports():
     devices = [line.split() for line in lines if line.startswith("X")]
     assert len(devices) == 93
     assert all(device[4] == "PW" and device[5] == "sky130_fd_pr__nfet_g5v0d10v5" for device in devices)
+    alone = ["ad=1.4", "as=1.4", "pd=10.56", "ps=10.56"]
     assert devices[-3:] == [
-        ["XSA", "D", "S", "SEL", "PW", "sky130_fd_pr__nfet_g5v0d10v5", "L=0.5", "W=5"],
-        ["XSB", "S", "D", "SEL", "PW", "sky130_fd_pr__nfet_g5v0d10v5", "L=0.5", "W=5"],
-        ["XMS", "SEL", "GMS", "PW", "PW", "sky130_fd_pr__nfet_g5v0d10v5", "L=0.5", "W=5"],
+        ["XSA", "D", "S", "SEL", "PW", "sky130_fd_pr__nfet_g5v0d10v5", "L=0.5", "W=5", *alone],
+        ["XSB", "S", "D", "SEL", "PW", "sky130_fd_pr__nfet_g5v0d10v5", "L=0.5", "W=5", *alone],
+        ["XMS", "SEL", "GMS", "PW", "PW", "sky130_fd_pr__nfet_g5v0d10v5", "L=0.5", "W=5", *alone],
     ]
     assert sum(1 for device in devices[:90] if device[1:4] == ["D", "G", "S"]) == 45
 
@@ -200,3 +201,26 @@ def test_m1_ports_and_devices(gds):
     assert heights == [5.0] * 3 + [10.0] * 90
     assert all(round(polygon.bbox().width() * layout.dbu, 3) == 0.5 for polygon in gates.each())
     assert found["D"][1].y > found["S"][1].y
+
+
+# junction geometry: a 0.28 um column, whole at a row's end, half where two fingers share it
+def geometry(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(name + " "))
+    return dict(token.split("=") for token in line.split()[8:])
+
+
+def test_junction_geometry_of_a_four_finger_row():
+    text = netlist.switch_subckt(HV, 4, 5, 0.5)[1]
+    # 0.28 * 5 = 1.4 um2 and 2 * (0.28 + 5) = 10.56 um for an end column, half of each inside
+    assert geometry(text, "XM0") == {"ad": "0.7", "as": "1.4", "pd": "5.28", "ps": "10.56"}
+    assert geometry(text, "XM1") == {"ad": "0.7", "as": "0.7", "pd": "5.28", "ps": "5.28"}
+    assert geometry(text, "XM3") == {"ad": "1.4", "as": "0.7", "pd": "10.56", "ps": "5.28"}
+
+
+def test_junction_geometry_follows_the_rows():
+    # M1 folds 90 fingers into two rows of 45, so XM45 starts the second row with its first node
+    # (S, an odd finger) on the row's end column, and XM44 ends the first row on its drain
+    text = netlist.isolated_subckt(**M1)[1]
+    assert geometry(text, "XM44") == {"ad": "2.8", "as": "1.4", "pd": "20.56", "ps": "10.28"}
+    assert geometry(text, "XM45") == {"ad": "2.8", "as": "1.4", "pd": "20.56", "ps": "10.28"}
+    assert geometry(text, "XM46") == {"ad": "1.4", "as": "1.4", "pd": "10.28", "ps": "10.28"}

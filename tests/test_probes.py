@@ -199,7 +199,7 @@ def read_figure(output, name):
 
 
 # D and S apart at the second point, so the two junctions carry unequal currents
-BIAS_POINTS = [(0.6, 0.0, 0.0), (0.5, 0.0, 0.25)]
+BIAS_POINTS = [(0.6, 0.0, 0.0), (0.6, 0.0, 0.3)]
 
 
 @pytest.mark.parametrize("pw_v, drain_v, source_v", BIAS_POINTS)

@@ -1,12 +1,33 @@
 """SPICE subcircuits of the primitives, written from the parameters apart from the layout code."""
 
 from medwell.primitives import isolated, rings, switch
+from medwell.tech.templates import SD_WIDTH
 
 KIT_PREFIX = "sky130_fd_pr__"
 
 
 def _number(value_nm):
     return f"{value_nm / 1000:g}"
+
+
+def _junctions(finger, nf, width, length, first):
+    """Junction geometry of one folded finger, for its first node (D or S) and its other node.
+
+    Fingers fold into rows as the layout folds them. A diffusion column inside a row is shared
+    by two fingers and counted half to each; the columns at a row's ends belong to one finger.
+    """
+    rows = switch.row_count(nf, width, SD_WIDTH + length)
+    per_row = nf // rows
+    column = finger % per_row
+    left_net = "S" if column % 2 == 0 else "D"
+    sides = []
+    for edge in (column == 0, column == per_row - 1):
+        share = 1 if edge else 0.5
+        sides.append((share * SD_WIDTH * width / 1e6, share * 2 * (SD_WIDTH + width) / 1e3))
+    left, right = sides
+    first_side, other_side = (left, right) if left_net == first else (right, left)
+    (first_area, first_perimeter), (other_area, other_perimeter) = first_side, other_side
+    return (f"ad={first_area:g} as={other_area:g} pd={first_perimeter:g} ps={other_perimeter:g}")
 
 
 def switch_subckt(device, nf, wf, l=0.5):
@@ -19,7 +40,7 @@ def switch_subckt(device, nf, wf, l=0.5):
         # adjacent fingers share a diffusion, so drain and source swap every finger
         drain, source = ("D", "S") if finger % 2 == 0 else ("S", "D")
         lines.append(f"XM{finger} {drain} G {source} B {KIT_PREFIX}{device} "
-                     f"L={_number(length)} W={_number(width)}")
+                     f"L={_number(length)} W={_number(width)} {_junctions(finger, nf, width, length, drain)}")
     lines += [".ends", ""]
     return name, "\n".join(lines)
 
@@ -46,9 +67,11 @@ def isolated_subckt(device, nf, wf, l, extras=(), tag=""):
              f".subckt {name} {' '.join(isolated.port_names(params))}"]
     for finger in range(params.nf):
         drain, source = ("D", "S") if finger % 2 == 0 else ("S", "D")
-        lines.append(f"XM{finger} {drain} G {source} PW {KIT_PREFIX}{device} L={length} W={width}")
+        junctions = _junctions(finger, params.nf, params.width, params.length, drain)
+        lines.append(f"XM{finger} {drain} G {source} PW {KIT_PREFIX}{device} L={length} W={width} {junctions}")
     for extra, extra_width, extra_length in params.extras:
+        junctions = _junctions(0, 1, extra_width, extra_length, "D")
         lines.append(f"X{extra.name} {extra.d} {extra.g} {extra.s} PW {KIT_PREFIX}{device} "
-                     f"L={_number(extra_length)} W={_number(extra_width)}")
+                     f"L={_number(extra_length)} W={_number(extra_width)} {junctions}")
     lines += [".ends", ""]
     return name, "\n".join(lines)
