@@ -3,15 +3,13 @@
 from __future__ import annotations
 
 import argparse
-import math
 import os
-import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from medwell.benches import probes
+from medwell.benches import output, probes
 
 CELL = "isolated_n5_nf90_w10_l0p5_sel"
 INSTANCE = "xdut"
@@ -56,11 +54,6 @@ DNW_V = 4.2
 # 0.3 ns already loses 5 %.
 STEP_NS = 0.02
 MAX_STEP_NS = 0.1
-
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|could not find a valid modelname|timestep too small"
-                        r"|simulation\(s\) aborted|no such vector|is not available", re.IGNORECASE)
-
 
 class BenchError(Exception):
     pass
@@ -193,42 +186,12 @@ def write_deck(header: Path, netlist: Path, cell: probes.Subckt, devices: list[p
     return "\n".join(lines)
 
 
-def _number(text: str, where: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{where}: {text} is not finite")
-    return value
-
-
 def parse_output(text: str, ms_held: bool = False) -> dict[str, float]:
     """Both figures from ngspice's output, after checking that the transient reached its end."""
-    names = (*FIGURES, END_FIGURE)
-    lines = [(number, raw.strip()) for number, raw in enumerate(text.splitlines(), start=1)]
-
-    # errors first, since ngspice prints them on stderr after the figures they spoil
-    for number, line in lines:
-        if ERROR_LINE.search(line):
-            raise BenchError(f"ngspice output line {number} reports an error: {line}")
-
-    figures: dict[str, float] = {}
-    for number, line in lines:
-        if not any(line.startswith(name) for name in names):
-            continue
-
-        match = FIGURE_LINE.match(line)
-        if not match or match.group(1) not in names:
-            raise BenchError(f"ngspice output line {number} cannot be read: {line}")
-        name = match.group(1)
-        if name in figures:
-            raise BenchError(f"ngspice output line {number} repeats {name}")
-        figures[name] = _number(match.group(2), f"ngspice output line {number}")
-
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise BenchError(f"ngspice printed no {', '.join(missing)}")
+    try:
+        figures = output.read_figures(text, (*FIGURES, END_FIGURE))
+    except output.OutputError as error:
+        raise BenchError(str(error)) from None
     end_s = stop_ns(ms_held) * 1e-9
     if figures[END_FIGURE] < end_s * (1 - 1e-6):
         raise BenchError(f"the transient ended at {figures[END_FIGURE]:g} s, before {end_s:g} s")

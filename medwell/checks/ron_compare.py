@@ -6,11 +6,12 @@ import argparse
 import csv
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from medwell.benches.output import OutputError, read_figures
 
 FIGURES = ("ron_mls_ohm", "ron_mb_ohm", "ron_md_ohm")
 M1_FIGURES = ("ron_m1_ohm",)
@@ -35,10 +36,6 @@ TIMEOUT_S = 300
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|could not find a valid modelname", re.IGNORECASE)
-
-
 class CompareError(Exception):
     pass
 
@@ -54,25 +51,12 @@ def positive_number(text: str, what: str) -> float:
 
 
 def parse_figures(text: str, names=FIGURES) -> dict[str, float]:
-    figures: dict[str, float] = {}
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if ERROR_LINE.search(line):
-            raise CompareError(f"ngspice output line {number} reports an error: {line}")
-        if not any(name in line for name in names):
-            continue
-
-        match = FIGURE_LINE.match(line)
-        if not match or match.group(1) not in names:
-            raise CompareError(f"ngspice output line {number} cannot be read: {line}")
-        name = match.group(1)
-        if name in figures:
-            raise CompareError(f"ngspice output line {number} repeats {name}")
-        figures[name] = positive_number(match.group(2), f"ngspice output line {number}")
-
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise CompareError(f"ngspice printed no {', '.join(missing)}")
+    try:
+        figures = read_figures(text, names)
+    except OutputError as error:
+        raise CompareError(str(error)) from None
+    for name, value in figures.items():
+        positive_number(repr(value), f"ngspice figure {name}")
     return figures
 
 

@@ -171,7 +171,7 @@ def _band_nets(params):
 
 def _draw_extras(params, core, flavour):
     """Extra devices in a row beside the core's top row, wired on met2 bands across it."""
-    objects, vias, pins = [], [], []
+    objects, vias = [], []
     base = (core.rows - 1) * core.row_step
     nets = _band_nets(params)
     band = {net: (base + core.bands[index][0], base + core.bands[index][1]) for net, index in nets.items()}
@@ -181,7 +181,6 @@ def _draw_extras(params, core, flavour):
 
     for extra, width, length in params.extras:
         gate_x0, gate_x1 = origin + SD_WIDTH, origin + SD_WIDTH + length
-        columns = {extra.d: origin, extra.s: gate_x1}
 
         # diffusion columns, gate and a gate bar reaching left to the riser
         for side, x in (("d", origin), ("s", gate_x1)):
@@ -212,7 +211,7 @@ def _draw_extras(params, core, flavour):
         right = gate_x1 + SD_WIDTH
         origin = right + EXTRA_SPACE + RISER_SPACE + RISER_WIDTH
 
-    return objects, vias, pins, band, right
+    return objects, vias, band, right
 
 
 def build_isolated(device, nf, wf, l, extras=(), tag=""):
@@ -224,7 +223,7 @@ def build_isolated(device, nf, wf, l, extras=(), tag=""):
     box = core.box
 
     if params.extras:
-        extra_objects, extra_vias, extra_pins, band, right = _draw_extras(params, core, flavour)
+        extra_objects, extra_vias, band, right = _draw_extras(params, core, flavour)
         objects += extra_objects
         vias += extra_vias
         box = [box[0], [right + RULES["hvdifftap.15b"] - PWELL_MARGIN, box[1][1]]]
