@@ -44,7 +44,7 @@ signoff: $(STAMP)
 	@for config in $(CONFIGS); do \
 		start=$$(date +%s); \
 		signoff run $$config || exit 1; \
-		echo "signoff run $$config wall time: $$(( $$(date +%s) - start )) s on $$(nproc) cores (budget 1200 s on 2 cores)"; \
+		echo "signoff run $$config wall time: $$(( $$(date +%s) - start )) s on $$(nproc) cores (budget 1500 s on 2 cores)"; \
 	done
 
 ron-compare: $(VENV)/.installed
