@@ -1,6 +1,6 @@
 """SPICE subcircuits of the primitives, written from the parameters apart from the layout code."""
 
-from medwell.primitives import isolated, rings, switch
+from medwell.primitives import isolated, pair, rings, switch
 from medwell.tech.templates import SD_WIDTH
 
 KIT_PREFIX = "sky130_fd_pr__"
@@ -53,6 +53,32 @@ def ring_subckt(kind, width, height):
     return name, "\n".join([f"* {name}: tap ring, no devices", f".subckt {name} B", ".ends", ""])
 
 
+def pair_subckt(device, nf, wf, l):
+    """Both devices finger by finger in layout order, ABBA groups of two-finger units, a dummy at each end.
+
+    A unit's two fingers share its drain; the sources between units are shared by two fingers, and
+    the outer column of each dummy is its own. The dummies have gate, drain and source on S.
+    """
+    params = pair.check_params(device, nf, wf, l)
+    name = pair.cell_name(params)
+    width, length = _number(params.width), _number(params.length)
+    half = (0.5 * SD_WIDTH * params.width / 1e6, (SD_WIDTH + params.width) / 1e3)
+    whole = (SD_WIDTH * params.width / 1e6, 2 * (SD_WIDTH + params.width) / 1e3)
+
+    fingers = [("S", "S", "S", whole, half)]
+    for _ in range(params.nf // 4):
+        for drain, gate in (("D1", "G1"), ("D2", "G2"), ("D2", "G2"), ("D1", "G1")):
+            fingers += [(drain, gate, "S", half, half)] * 2
+    fingers.append(("S", "S", "S", whole, half))
+
+    lines = [f"* {name}: 2 x {params.nf} x {device} W={width} L={length} in common centroid, 2 dummies",
+             f".subckt {name} D1 D2 G1 G2 S B"]
+    for index, (drain, gate, source, (drain_area, drain_perimeter), (source_area, source_perimeter)) \
+            in enumerate(fingers):
+        lines.append(f"XM{index} {drain} {gate} {source} B {KIT_PREFIX}{device} L={length} W={width} "
+                     f"ad={drain_area:g} as={source_area:g} pd={drain_perimeter:g} ps={source_perimeter:g}")
+    lines += [".ends", ""]
+    return name, "\n".join(lines)
 
 
 def isolated_subckt(device, nf, wf, l, extras=(), tag=""):

@@ -43,6 +43,8 @@ MAGIC = {
     "ntap5_contact": "mvnsc",
     "ndiff": "ndiff",
     "ndiff_contact": "ndc",
+    "pdiff": "pdiff",
+    "pdiff_contact": "pdc",
     "nfet_lvt": "nfetlvt",
     "ptap": "psd",
     "ntap": "nsd",

@@ -53,11 +53,14 @@ def _make_template(name, draw):
     return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=name)
 
 
-# diffusion and contact by channel kind and flavour: "hv" is 5 V under hvi, "lv" is 1.8 V
+# diffusion and contact by channel kind and flavour: "hv" is 5 V under hvi, "lv" is the 1.8 V
+# low-threshold nfet, "svt" the 1.8 V standard-threshold nfet and pfet
 DIFFUSIONS = {
     ("n", "hv"): ("ndiff5", "ndiff5_contact"),
     ("p", "hv"): ("pdiff5", "pdiff5_contact"),
     ("n", "lv"): ("ndiff", "ndiff_contact"),
+    ("n", "svt"): ("ndiff", "ndiff_contact"),
+    ("p", "svt"): ("pdiff", "pdiff_contact"),
 }
 TAPS = {
     ("p", "hv"): ("ptap5", "ptap5_contact"),
