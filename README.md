@@ -20,6 +20,7 @@ make check    # pytest, our layout checks, signoff run on each configuration, th
 | `ptap_ring` | `ptap_ring_w5_h5` | laygo2 Magic interface, GDS written by Magic |
 | `nwell_ring` | `nwell_ring_w5_h5` | laygo2 Magic interface, GDS written by Magic |
 | `isolated_nfet` | `isolated_n5_nf90_w10_l0p5_sel` (M1 with its selector pair and MS), `isolated_n5_nf1_w0p42_l0p5`, `isolated_lvt_nf1_w1_l0p15` (pump diode) | laygo2 Magic interface, GDS written by Magic |
+| `matched_pair` | `matched_pair_n_nf8_w4_l1`, `matched_pair_p_nf8_w4_l1` (comparator input pairs) | laygo2 Magic interface, GDS written by Magic |
 
 Cell names carry the parameters: `nf` fingers of `w` um at length `l` um, with `p` for the decimal point. A switch tile is a nfet_g5v0d10v5 or pfet_g5v0d10v5 with its fingers folded into rows. Sources and drains are strapped on met2 across each row and combed on met3, with the drain bus at the top and the source bus at the bottom. Each bus runs from the outermost strap of its own net to the outer edge of the ring, 2.55 um wide on MLS and MB, so that 7 mA peak taken from the middle of a bus is about 1.4 mA/um on each side. The kit's documents give no electromigration limit, and we size met3 against the 1.5 mA/um that the open-source kit's maintainers estimate for met3 and met4. The gate is contacted between the rows and strapped on met1 on both sides. Every n-channel tile sits in a p-tap ring and every p-channel tile in an n-well ring, which is also the tile's body terminal.
 
@@ -51,6 +52,21 @@ laygo2 0.6.9 also has a gdspy export, but it writes pin labels on GDS layer 0 an
 
 A bad parameter (nf below 1, a width or length below the kit's minimum, a value off the 5 nm grid, a device other than the two above) raises `ParameterError` naming the parameter and its limit, before anything is written.
 
+### Matched pair
+
+`matched_pair` places two nfet_01v8 (or two pfet_01v8) devices of `nf` fingers each in one row, in common centroid. A unit is two fingers around their own drain, so every unit has source at both ends, and the units follow the pattern ABBA (nf = 4) or ABBAABBA (nf = 8). A dummy finger at each end of the row shares the end source column. The dummies' gates, sources and drains are all on S, so they stay off and LVS drops them as shorted devices. G1 (device A) is contacted below the row and G2 above it, each strapped on met1 along the row. D1, S and D2 run on met2 bands across the row and drop onto their own columns. The n pair sits in a p-tap ring and the p pair in an n-well ring, which is also its n-well's tap.
+
+| Port | Layer | Place |
+|---|---|---|
+| D1, S, D2 | met2 | bands across the row, bottom up |
+| G1 | met1 | strap below the row |
+| G2 | met1 | strap above the row |
+| B | met1 | bottom side of the ring |
+
+The pairs carry the next release's VOUT1 and VBAT comparators. The comparator table allows 15 mV at VOUT1 and 10 mV at VBAT, the latter after a trim and at the divided 1.2 V node, where it is about 2.9 mV. We sized the pair so that its own 3-sigma offset takes a small part of the VOUT1 budget and sets a trim range of a few mV for VBAT. The kit gives each device a threshold sigma of sw_mm_vth0/sqrt(W*L) with sw_mm_vth0 = 3.356 mV*um for nfet_01v8 and 5.856 mV*um for pfet_01v8 ("Matching constants" in the kit's continuous models_global.spice), drawn once for each finger. The pair's A_VT is therefore sqrt(2) times that, 4.75 and 8.28 mV*um, and the nfet's delvto multiplies its whole threshold shift by a size factor, 1.098 at 4 um by 1 um. With 8 fingers of 4 um by 1 um a side (32 um^2) the Pelgrom 3-sigma is 2.76 mV for the n pair and 4.39 mV for the p pair. A length of 1 um keeps the gate near 0.27 pF a side; halving the area would cost a factor of 1.41 in offset.
+
+A bad parameter raises `ParameterError`: a device other than the two, nf that is not a multiple of 4 (zero, odd, 2 or 6 cannot be common-centroid with source at every unit's end) or above 16, a width or length outside the kit's model bins (0.42 to 1010 um, 0.15 to 20.2 um), a width below 1.62 um (three met2 bands) or above 27.57 um (LU.2).
+
 ## Checks of our own
 
 | Command | What it confirms |
@@ -58,6 +74,7 @@ A bad parameter (nf below 1, a width or length below the kit's minimum, a value 
 | `make ring-check` | `medwell/checks/rings.py`: every switch tile, found by its 5 V gates, lies inside a closed ring of the right kind. An n-channel device over deep n-well, 5 V or 1.8 V, also needs an n-tap ring on an n-well that covers the deep n-well's whole outer edge and an outer p-tap ring clear of every well around both |
 | `make ring-net` | `medwell/checks/ring_net.py`: a bare ring cell is one closed net labelled B with no device (it stands in for LVS, which signoff does not run on a cell with no device) |
 | `make ron-compare` | `medwell/checks/ron_compare.py`: the extracted on-resistance at tt 27 C lies between 1.0 and 1.3 times that of the bare kit devices (`benches/hand/ron_kit.sp`, and `benches/hand/ron_m1_kit.sp` for M1) |
+| `python -m medwell.checks.hand_pair` | the matched pairs' 3-sigma offset at tt 27 C lies between 0.72 and 1.38 times the Pelgrom estimate, read from the kit's model files at run time. Thirty samples hold the sample 3-sigma in that band for about 98 % of seed sets, and the band fails a factor of 2, a lost sqrt(2) and the n and p constants exchanged |
 
 ## Rows of the isolated tile
 
@@ -74,6 +91,15 @@ The selector bench is a command bench, because the devices are renumbered in the
 The bench opens MS and closes MPW before MD pulls VX down. With the p-well still a threshold below VOUT1, a falling VX forward-biases M1's drain junction by 0.34 V at ff 85 C when MS stays closed, and the selector's own node by 0.32 V when MS opens during the fall. The p-well network must therefore keep this order. The sequence with MS held closed still runs, as the stretch rows `selector_held_bias` and `selector_held_diode`, and is listed in `signoff/pending`.
 
 The planted fault `guard_ring_deleted` (`tests/faults/guard_ring_deleted.patch`) removes the ring of the MD tile, and `signoff run` confirms that the ring check catches it.
+
+## Rows of the matched pair
+
+Both rows run `benches/pair_offset.sp` on the extracted netlists at tt 27 C with 30 fixed-seed mismatch samples. Each side of a pair is diode-connected on its own 10 uA source (the p pair's sources at 1.8 V), and the bench prints V_G1 - V_G2. signoff judges the mean minus and plus 3 sigma against both limits, which are 1.4 times the Pelgrom 3-sigma, because the mean plus 3 sigma of 30 samples stays within that factor in more than 99 % of seed sets.
+
+| Row | Limit | Figure (`signoff run signoff/try.toml -j 2`, pair cells only) |
+|---|---|---|
+| `pair_offset_n` | plus or minus 3.87 mV | -3.09 to 3.05 mV (3-sigma 3.07 mV, 1.11 times the estimate) |
+| `pair_offset_p` | plus or minus 6.15 mV | -4.90 to 4.44 mV (3-sigma 4.67 mV, 1.06 times the estimate) |
 
 ## Layout
 
