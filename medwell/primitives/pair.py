@@ -124,7 +124,7 @@ def build_pair(device, nf, wf, l):
             name=f"sd_{column}", params=dict(kind=kind, w=width, flavour="svt"))
         instance.xy = grid[2 * column, 0]
         objects.append(instance)
-    for index, _ in enumerate(fingers):
+    for index in range(len(fingers)):
         instance = TEMPLATES["mos5_gate"].generate(
             name=f"gate_{index}", params=dict(kind=kind, w=width, l=length, flavour="svt"))
         instance.xy = grid[2 * index + 1, 0]
