@@ -2,7 +2,7 @@
 
 from functools import partial
 
-from medwell.primitives import isolated, netlist, rings, switch
+from medwell.primitives import isolated, mim, netlist, rings, switch
 from medwell.primitives.isolated import Extra
 
 # M1's selector pair meets at SEL; MS joins SEL to the p-well only in a VOUT1 drain phase
@@ -14,6 +14,9 @@ M1_SELECTOR = (
 M1 = dict(device="nfet_g5v0d10v5", nf=90, wf=10, l=0.5, extras=M1_SELECTOR, tag="sel")
 ISOLATED_MIN = dict(device="nfet_g5v0d10v5", nf=1, wf=0.42, l=0.5)
 PUMP_DIODE = dict(device="nfet_01v8_lvt", nf=1, wf=1, l=0.15)
+
+# 10 x 10 um units, 4 x 4 active with A placed once in every row and column: 4 on TA, 12 on TB
+MIM = dict(pattern=("BBAB", "ABBB", "BBBA", "BABB"), w=10, l=10)
 
 # name in the plan: (layout builder, netlist writer)
 CELLS = {
@@ -34,4 +37,5 @@ CELLS = {
                   partial(netlist.ring_subckt, "ptap_ring", 5, 5)),
     "nwell_ring": (partial(rings.build_ring, "nwell_ring", 5, 5),
                    partial(netlist.ring_subckt, "nwell_ring", 5, 5)),
+    "mim": (partial(mim.build_mim, **MIM), partial(netlist.mim_subckt, **MIM)),
 }

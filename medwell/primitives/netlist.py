@@ -1,6 +1,6 @@
 """SPICE subcircuits of the primitives, written from the parameters apart from the layout code."""
 
-from medwell.primitives import isolated, rings, switch
+from medwell.primitives import isolated, mim, rings, switch
 from medwell.tech.templates import SD_WIDTH
 
 KIT_PREFIX = "sky130_fd_pr__"
@@ -53,6 +53,27 @@ def ring_subckt(kind, width, height):
     return name, "\n".join([f"* {name}: tap ring, no devices", f".subckt {name} B", ".ends", ""])
 
 
+def mim_subckt(pattern, w, l):
+    """One kit capacitor per unit, top plate first; the dummy ring is shorted to BOT."""
+    params = mim.check_params(pattern, w, l)
+    name = mim.cell_name(params)
+    size = f"w={_number(params.width)} l={_number(params.length)}"
+    device = f"{KIT_PREFIX}cap_mim_m3_1"
+    rows, columns = params.rows, params.columns
+    dummies = 2 * (rows + columns) + 4
+    lines = [f"* {name}: {mim.count(params, 'A')} units on TA, {mim.count(params, 'B')} on TB, "
+             f"{dummies} dummies, {device} {size}",
+             f".subckt {name} {' '.join(mim.PORTS)}"]
+    for letter, port in mim.GROUPS.items():
+        index = 0
+        for row in range(rows):
+            for column in range(columns):
+                if params.group(row, column) == letter:
+                    lines.append(f"X{letter}{index} {port} BOT {device} {size}")
+                    index += 1
+    lines += [f"XD{index} BOT BOT {device} {size}" for index in range(dummies)]
+    lines += [".ends", ""]
+    return name, "\n".join(lines)
 
 
 def isolated_subckt(device, nf, wf, l, extras=(), tag=""):

@@ -17,6 +17,9 @@ GDS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "hvi": (75, 20),
@@ -25,10 +28,12 @@ GDS = {
     "met1_label": (68, 5),
     "met2_label": (69, 5),
     "met3_label": (70, 5),
+    "met4_label": (71, 5),
     "li1_pin": (67, 16),
     "met1_pin": (68, 16),
     "met2_pin": (69, 16),
     "met3_pin": (70, 16),
+    "met4_pin": (71, 16),
 }
 
 # Magic paint types, by what they stand for on our templates
@@ -59,6 +64,10 @@ MAGIC = {
     "met2": "metal2",
     "via2": "via2",
     "met3": "metal3",
+    "via3": "via3",
+    "met4": "metal4",
+    "capm": "mimcap",
+    "capm_contact": "mimcc",
 }
 
 # routing layers, bottom up, and the via above each

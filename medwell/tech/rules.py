@@ -33,6 +33,16 @@ RULES = {
     "m3.1": 300,
     "m3.2": 300,
     "m3.4": 65,
+    "via3.1": 200,
+    "m4.1": 300,
+    "m4.3": 65,
+    "m4.5a": 400,           # spacing within 0.4 um of metal4 wider than 3 um
+    # the Periphery rules leave the capm values blank; these are the kit's KLayout deck and Magic rules
+    "capm.1": 1000,
+    "capm.2a": 840,
+    "capm.3": 140,          # met3 around capm
+    "capm.4": 140,          # capm around via3
+    "capm.5": 140,          # capm to via3 outside it
 }
 
 # manufacturing grid
