@@ -20,6 +20,7 @@ make check    # pytest, our layout checks, signoff run on each configuration, th
 | `ptap_ring` | `ptap_ring_w5_h5` | laygo2 Magic interface, GDS written by Magic |
 | `nwell_ring` | `nwell_ring_w5_h5` | laygo2 Magic interface, GDS written by Magic |
 | `isolated_nfet` | `isolated_n5_nf90_w10_l0p5_sel` (M1 with its selector pair and MS), `isolated_n5_nf1_w0p42_l0p5`, `isolated_lvt_nf1_w1_l0p15` (pump diode) | laygo2 Magic interface, GDS written by Magic |
+| `mim_array` | `mim_array_w10_l10_bbab_abbb_bbba_babb` (pump capacitors, C_X) | laygo2 Magic interface, GDS written by Magic |
 
 Cell names carry the parameters: `nf` fingers of `w` um at length `l` um, with `p` for the decimal point. A switch tile is a nfet_g5v0d10v5 or pfet_g5v0d10v5 with its fingers folded into rows. Sources and drains are strapped on met2 across each row and combed on met3, with the drain bus at the top and the source bus at the bottom. Each bus runs from the outermost strap of its own net to the outer edge of the ring, 2.55 um wide on MLS and MB, so that 7 mA peak taken from the middle of a bus is about 1.4 mA/um on each side. The kit's documents give no electromigration limit, and we size met3 against the 1.5 mA/um that the open-source kit's maintainers estimate for met3 and met4. The gate is contacted between the rows and strapped on met1 on both sides. Every n-channel tile sits in a p-tap ring and every p-channel tile in an n-well ring, which is also the tile's body terminal.
 
@@ -47,6 +48,41 @@ Extra devices in the same p-well stand in a row beside the top row of fingers, e
 
 A bad parameter of the isolated tile raises `ParameterError` as for the switches. It also does so for extra devices that are named twice, that use G, DNW or SUB, that are shorter than 0.4 um (no room for the gate riser), taller than the row, or that need more met2 bands than the row holds.
 
+### MiM array
+
+`mim_array` is a grid of sky130_fd_pr__cap_mim_m3_1 units, each a capm top plate of `w` by `l` um on one met3 sheet that is the common bottom plate BOT. The active units form two groups, TA and TB, given as a pattern of rows read from the top as drawn, and the cell name carries that pattern. A ring of dummy units of the same size surrounds them, so every active unit sees the same neighbours when capm is etched. The library instance has 10 x 10 um units (about 207 fF each at tt) and a 4 x 4 active array, 36 units in all. TA holds 4 units, one in every row and every column, and TB the other 12:
+
+```
+B B A B
+A B B B
+B B B A
+B A B B
+```
+
+A 1:3 array gives 0.83, 2.5 or 3.3 pF depending on how the block ties TA and TB, which covers C_X and the pump's stage capacitors from one instance. The unequal groups also make a swapped group visible in every figure. The 45 pF VDDG reservoir needs about 220 such units, so it is a block-level array of its own and is not the signed-off instance, which keeps the primitives' sign-off short.
+
+Each top plate is covered by a via3 contact area (capm 0.26 um around the cuts, capm.4) under a met4 plate. The met4 plate reaches into the row gap above or below its unit and joins its group's track there. The row gaps alternate between TB and TA tracks, so every active row has one of each beside it and no track crosses another. The TA tracks end on a met4 bus on the left, the TB tracks on one on the right. A pattern is accepted only if both groups have the same centroid, which also rules out an odd group on an even side. Units are 1.5 um apart across a row gap, which holds one 0.8 um track, and 1.2 um apart across a column gap.
+
+The two groups share the bottom plate because a continuous met3 sheet avoids the 1.2 um bottom-plate spacing of capm.2b, and because the pump and C_X both hang their capacitors from one node. A block that needs separate bottom plates places two arrays. The bottom plate has about 76 fF to the substrate (Magic), so it should go to the driven node. The dummies' top plates are tied to BOT through via3 in the column gaps. They hold no charge and need no extra port, and LVS sees them as capacitors from BOT to BOT, which the netlist writer lists too.
+
+| Port | Layer | Place |
+|---|---|---|
+| TA | met4 | bus along the left side |
+| TB | met4 | bus along the right side |
+| BOT | met3 | the bottom plate, labelled along its bottom margin |
+
+Magic extracts the met4 plates as overlapping the met3 sheet, although the capm plate between them shields it, which adds about 8 fF (4 %) to each unit. Tracks, buses and that overlap make the TA group's wiring 86 fF and TB's 187 fF. The cell is extracted with capacitance only (`parasitics = "c"`), because it has no MOS.
+
+A bad parameter raises `ParameterError` before anything is written: a pattern with no unit, rows of unequal length, a letter other than A and B, a group with no unit, groups with different centroids, or `w` or `l` under the 1 um of capm.1 or off the 5 nm grid.
+
+| Row | Bench | Limit | Figure at tt 27 C |
+|---|---|---|---|
+| `mim_ca` | `benches/mim.sp`, 1 MHz on TA, TB and BOT grounded | 0.71 to 1.08 pF | 0.910 pF |
+| `mim_cb` | same, 1 MHz on TB | 2.15 to 3.11 pF | 2.660 pF |
+| `mim_ratio` | same | 0.3267 to 0.36 | 0.342 |
+
+The limits are the kit's unit at the cap low and cap high corners plus the wiring, estimated from Magic's metal4 coefficients before the first run. The figures are from `signoff run` on a configuration that holds this cell alone, with the entries of `signoff/primitives.toml`. `python -m medwell.checks.hand_mim` compares them with the kit's area and perimeter capacitance (2.0 fF/um2 and 0.19 fF/um at tt, with w and l shortened by the model's m3_dw) times the drawn units, and passes between 1.0 and 1.25 times for each group and between 0.98 and 1.10 for the ratio.
+
 laygo2 0.6.9 also has a gdspy export, but it writes pin labels on GDS layer 0 and does not apply instance transforms. The Magic path paints Magic's own layer types, labels the pins as ports, and lets Magic grow the implants, the thick-oxide marker (hvi) and npc when it writes the GDS. `tests/test_export.py` reads the written GDS back and checks its layers, labels, orientation and device sizes.
 
 A bad parameter (nf below 1, a width or length below the kit's minimum, a value off the 5 nm grid, a device other than the two above) raises `ParameterError` naming the parameter and its limit, before anything is written.
@@ -57,6 +93,7 @@ A bad parameter (nf below 1, a width or length below the kit's minimum, a value 
 |---|---|
 | `make ring-check` | `medwell/checks/rings.py`: every switch tile, found by its 5 V gates, lies inside a closed ring of the right kind. An n-channel device over deep n-well, 5 V or 1.8 V, also needs an n-tap ring on an n-well that covers the deep n-well's whole outer edge and an outer p-tap ring clear of every well around both |
 | `make ring-net` | `medwell/checks/ring_net.py`: a bare ring cell is one closed net labelled B with no device (it stands in for LVS, which signoff does not run on a cell with no device) |
+| `python -m medwell.checks.hand_mim` | `medwell/checks/hand_mim.py`: each group of the MiM array at tt 27 C lies between 1.0 and 1.25 times the kit's area and perimeter capacitance of its units, and the ratio between 0.98 and 1.10 times the drawn one |
 | `make ron-compare` | `medwell/checks/ron_compare.py`: the extracted on-resistance at tt 27 C lies between 1.0 and 1.3 times that of the bare kit devices (`benches/hand/ron_kit.sp`, and `benches/hand/ron_m1_kit.sp` for M1) |
 
 ## Rows of the isolated tile
