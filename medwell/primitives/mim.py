@@ -1,11 +1,8 @@
 """mim_array: cap_mim_m3_1 units in two common-centroid groups over one bottom plate, in a ring of dummies.
 
-Every unit is a capm top plate on one met3 sheet, the bottom plate BOT. Each top plate is covered
-by a via3 contact area and a met4 plate, which reaches into the row gap above or below it and
-joins its group's track there: the gaps alternate between a TB track and a TA track, so every
-active row has one of each beside it. The TA tracks end on a met4 bus on the left, the TB tracks
-on one on the right. The dummies' plates go down to the bottom plate through via3 in the column
-gaps, so they carry no charge.
+Each unit's top plate carries a met4 plate that reaches into the row gap above or below and joins
+its group's track there. The row gaps alternate between TB and TA tracks, so no track crosses
+another, and the dummies' plates drop to the met3 bottom plate through via3 in the column gaps.
 """
 
 from dataclasses import dataclass
