@@ -2,7 +2,7 @@
 
 from functools import partial
 
-from medwell.primitives import isolated, netlist, rings, switch
+from medwell.primitives import isolated, netlist, pnp, rings, switch
 from medwell.primitives.isolated import Extra
 
 # M1's selector pair meets at SEL; MS joins SEL to the p-well only in a VOUT1 drain phase
@@ -34,4 +34,6 @@ CELLS = {
                   partial(netlist.ring_subckt, "ptap_ring", 5, 5)),
     "nwell_ring": (partial(rings.build_ring, "nwell_ring", 5, 5),
                    partial(netlist.ring_subckt, "nwell_ring", 5, 5)),
+    "pnp": (partial(pnp.build_pnp_array, emitter=0.68, ratio=8),
+            partial(netlist.pnp_subckt, emitter=0.68, ratio=8)),
 }

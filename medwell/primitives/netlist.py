@@ -1,6 +1,6 @@
 """SPICE subcircuits of the primitives, written from the parameters apart from the layout code."""
 
-from medwell.primitives import isolated, rings, switch
+from medwell.primitives import isolated, pnp, rings, switch
 from medwell.tech.templates import SD_WIDTH
 
 KIT_PREFIX = "sky130_fd_pr__"
@@ -73,5 +73,18 @@ def isolated_subckt(device, nf, wf, l, extras=(), tag=""):
         junctions = _junctions(0, 1, extra_width, extra_length, "D")
         lines.append(f"X{extra.name} {extra.d} {extra.g} {extra.s} PW {KIT_PREFIX}{device} "
                      f"L={_number(extra_length)} W={_number(extra_width)} {junctions}")
+    lines += [".ends", ""]
+    return name, "\n".join(lines)
+
+
+def pnp_subckt(emitter, ratio):
+    """The middle unit on E1, then one device per unit of the other side on E8; terminals c b e."""
+    params = pnp.check_params(emitter, ratio)
+    name = pnp.cell_name(params)
+    lines = [f"* {name}: 1 + {params.ratio} x {params.model}, common centroid",
+             f".subckt {name} E1 E8 B C",
+             f"XQ0 C B E1 {params.model}"]
+    for unit in range(1, params.ratio + 1):
+        lines.append(f"XQ{unit} C B E8 {params.model}")
     lines += [".ends", ""]
     return name, "\n".join(lines)

@@ -18,8 +18,10 @@ def ring_cell_name(kind, width_nm, height_nm):
     return f"{kind}_w{um_text(width_nm)}_h{um_text(height_nm)}"
 
 
-def ring_elements(kind, box, name="ring", flavour="hv"):
+def ring_elements(kind, box, name="ring", flavour="hv", well=True):
     """Tap segments (and n-well) of a ring whose inner edge is box [[x0, y0], [x1, y1]] in nm.
+
+    well=False leaves the n-well out, for a caller that draws its own.
 
     Returns (elements, outer_box, pin_rect) with pin_rect the met1 of the bottom segment.
     """
@@ -42,7 +44,7 @@ def ring_elements(kind, box, name="ring", flavour="hv"):
         instance.xy = np.array([x, y])
         elements.append(instance)
 
-    if tap_kind == "n":
+    if tap_kind == "n" and well:
         margin = NWELL_ENCLOSURE
         well = [
             (ox0 - margin, oy0 - margin, ox1 + margin, y0 + margin),

@@ -1,7 +1,8 @@
 """SKY130 layer map: our layer names, the Magic type that draws each, and its GDS number."""
 
 # GDS numbers from the kit's layer table (SkyWater SKY130 PDK documentation, "GDS layers").
-# Magic grows nsdm, psdm, hvi and npc back from the device types when it writes GDS.
+# Magic grows nsdm, psdm, hvi and npc back from the device types when it writes GDS, and the
+# pnp well type goes out as NWELL under PNPID.
 GDS = {
     "nwell": (64, 20),
     "dnwell": (64, 18),
@@ -21,6 +22,7 @@ GDS = {
     "psdm": (94, 20),
     "hvi": (75, 20),
     "lvtn": (125, 44),
+    "pnpid": (82, 44),
     "li1_label": (67, 5),
     "met1_label": (68, 5),
     "met2_label": (69, 5),
@@ -44,12 +46,15 @@ MAGIC = {
     "ndiff": "ndiff",
     "ndiff_contact": "ndc",
     "nfet_lvt": "nfetlvt",
+    "pdiff": "pdiff",
+    "pdiff_contact": "pdc",
     "ptap": "psd",
     "ntap": "nsd",
     "ptap_contact": "psc",
     "ntap_contact": "nsc",
     "nwell": "nwell",
     "dnwell": "dnwell",
+    "pnp": "pnp",
     "poly": "poly",
     "poly_contact": "pc",
     "li1": "locali",

@@ -3,6 +3,11 @@
 # SkyWater SKY130 PDK documentation, Periphery rules
 RULES = {
     "difftap.2": 420,       # min channel width
+    "difftap.3": 270,       # diff to non-abutting tap
+    "difftap.8": 180,       # p+ diff enclosed by nwell
+    "difftap.10": 180,      # n+ tap enclosed by nwell
+    "difftap.11": 130,      # p+ tap to nwell
+    "nwell.2a": 1270,
     "hvdifftap.15b": 370,   # n+ diff to p+ tap inside hvi
     "hvdifftap.17": 330,    # p+ diff enclosed by hv nwell
     "hvdifftap.19": 330,    # n+ tap enclosed by hv nwell
@@ -13,6 +18,7 @@ RULES = {
     "poly.7": 250,          # diff beyond poly
     "poly.8": 130,          # poly endcap
     "licon.1": 170,
+    "licon.2": 170,
     "licon.5c": 60,         # diff around licon, one pair of sides
     "licon.7": 120,         # isolated tap around licon, one pair of sides
     "licon.8a": 80,
@@ -22,10 +28,12 @@ RULES = {
     "li.3": 170,
     "li.5": 80,
     "ct.1": 170,
+    "ct.2": 190,
     "m1.2": 140,
     "m1.4": 30,
     "m1.5": 60,
     "via.1a": 150,
+    "via.5a": 85,
     "via.4a": 55,
     "m2.2": 140,
     "via2.1a": 200,

@@ -151,6 +151,29 @@ def draw_tap_segment(params):
     return box, rects
 
 
+# square pnp emitter: p+ diff with a licon array, li1 and met1 over it
+def draw_emitter(params):
+    size = params["size"]
+    contact = contact_span(size - 2 * RULES["licon.5c"], RULES["licon.1"], RULES["licon.2"])
+    mcon = contact_span(size - 2 * RULES["m1.5"], RULES["ct.1"], RULES["ct.2"])
+    contact_inset = (size - contact) // 10 * 5
+    mcon_inset = (size - mcon) // 10 * 5
+    rects = {
+        "diff": _rect("pdiff", 0, 0, size, size),
+        "contact": _rect("pdiff_contact", contact_inset, contact_inset, size - contact_inset, size - contact_inset),
+        "li": _rect("li1", 0, 0, size, size),
+        "mcon": _rect("mcon", mcon_inset, mcon_inset, size - mcon_inset, size - mcon_inset),
+        "met1": _rect("met1", 0, 0, size, size),
+    }
+    return [[0, 0], [size, size]], rects
+
+
+def contact_span(room, cut, space):
+    """Side of the largest square array of cuts that fits in room."""
+    count = (room + space) // (cut + space)
+    return count * (cut + space) - space
+
+
 # via area on one layer pair; Magic fills it with cuts
 def draw_via(params):
     name, width, height = params["via"], params["width"], params["height"]
@@ -165,5 +188,6 @@ TEMPLATES = {
         "mos5_gate_bar": draw_gate_bar,
         "tap5_segment": draw_tap_segment,
         "via_array": draw_via,
+        "pnp_emitter": draw_emitter,
     }.items()
 }
