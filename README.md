@@ -20,6 +20,7 @@ make check    # pytest, our layout checks, signoff run on each configuration, th
 | `ptap_ring` | `ptap_ring_w5_h5` | laygo2 Magic interface, GDS written by Magic |
 | `nwell_ring` | `nwell_ring_w5_h5` | laygo2 Magic interface, GDS written by Magic |
 | `isolated_nfet` | `isolated_n5_nf90_w10_l0p5_sel` (M1 with its selector pair and MS), `isolated_n5_nf1_w0p42_l0p5`, `isolated_lvt_nf1_w1_l0p15` (pump diode) | laygo2 Magic interface, GDS written by Magic |
+| `pnp_array` | `pnp_array_w0p68_1to8` (the next release's bandgap reference) | laygo2 Magic interface, GDS written by Magic |
 
 Cell names carry the parameters: `nf` fingers of `w` um at length `l` um, with `p` for the decimal point. A switch tile is a nfet_g5v0d10v5 or pfet_g5v0d10v5 with its fingers folded into rows. Sources and drains are strapped on met2 across each row and combed on met3, with the drain bus at the top and the source bus at the bottom. Each bus runs from the outermost strap of its own net to the outer edge of the ring, 2.55 um wide on MLS and MB, so that 7 mA peak taken from the middle of a bus is about 1.4 mA/um on each side. The kit's documents give no electromigration limit, and we size met3 against the 1.5 mA/um that the open-source kit's maintainers estimate for met3 and met4. The gate is contacted between the rows and strapped on met1 on both sides. Every n-channel tile sits in a p-tap ring and every p-channel tile in an n-well ring, which is also the tile's body terminal.
 
@@ -51,12 +52,39 @@ laygo2 0.6.9 also has a gdspy export, but it writes pin labels on GDS layer 0 an
 
 A bad parameter (nf below 1, a width or length below the kit's minimum, a value off the 5 nm grid, a device other than the two above) raises `ParameterError` naming the parameter and its limit, before anything is written.
 
+### PNP array
+
+`pnp_array` places nine sky130_fd_pr__pnp_05v5 units in a 3 x 3 common centroid: the single unit (E1) in the middle and the eight others (E8) around it. Each unit is a square p+ emitter of 0.68 um (or 3.40 um, the kit's other model) in an n-well of its own, ringed by an n-tap base ring 0.27 um from the emitter (difftap.3) and enclosed by the well by 0.18 um (difftap.10). The wells stand 1.27 um apart (nwell.2a) in a p-tap grid, the collector, so every unit also sits in a collector ring, as the kit asks of this device against latch-up. The collector is the substrate, and C is the array's only substrate tap.
+
+Magic paints the well as its `pnp` type and writes it as NWELL under the PNPID marker (82/44), and it reads NWELL and PNPID back as `pnp`. It extracts one device per `pnp` well, named by the emitter's area (0.45 to 0.47 um2 gives sky130_fd_pr__pnp_05v5_W0p68L0p68). A shared well would come out as one device with one of its emitters, which is why each unit has its own. The netlist writer gives one instance per unit with the model's terminals c, b, e in that order, the middle one on E1.
+
+E8 runs on a met2 ring through the eight outer emitters. E1 rises from the middle emitter through a via stack to a met3 strap out to the top edge. The base rings are joined corner to corner by met2 jumpers across the collector strips, clear of the E8 ring.
+
+| Port | Layer | Place |
+|---|---|---|
+| E1 | met3 | strap from the middle emitter to the top edge |
+| E8 | met2 | bottom side of the ring through the outer emitters |
+| B | met1 | bottom side of the lower left base ring |
+| C | met1 | bottom collector strip |
+
+A bad parameter raises `ParameterError`: an emitter the kit has no model for (anything but 0.68 and 3.40 um), and a ratio other than 8, the only one that a 3 x 3 common centroid around one middle unit gives.
+
+| Row | Bench | Limit | Condition |
+|---|---|---|---|
+| `pnp_dvbe_error` | `benches/pnp_dvbe.sp` | -6 to 6 % | delta V_BE of E1 over E8 against kT/q*ln 8 at the corner's temperature, 1 uA from an ideal source into each emitter, base and collector at 0 V |
+| `pnp_dvbe` | `benches/pnp_dvbe.sp` | 42.7 to 68.0 mV | the same delta V_BE in mV |
+
+At 1 uA the single unit runs at 2.2 uA/um2 and each of the eight at 0.27 uA/um2, both inside the kit's 0.01 to 10 uA/um2. The limit was set from the model's NF of 1.028 (+2.8 %), high injection at IKF (+0.9 to +1.4 %) and the emitter resistance (+0.5 to +0.7 %), about +4.5 % in all. In `signoff run` on a configuration holding this cell alone with the entries of `signoff/primitives.toml`, the error was 5.13 to 5.80 %, worst at ss_85. The estimate left out the model's reverse Early term (VAR of 4.3 V), which raises the base charge of the unit with the higher V_BE. The bare kit devices of `benches/hand/pnp_kit.sp` give 56.70 mV at tt 27 C, and the same deck run by hand on a copy of the model card with VAR, IKF or RE taken out in turn gives 0.51, 0.73 and 0.19 mV less. The extracted array gives 56.84 mV.
+
+`python -m medwell.checks.hand_pnp` compares the `pnp_dvbe` figure at tt_27 with NF*kT/q*ln 8, reading NF from the kit's model file. It fails outside 0.95 to 1.05 of the hand figure, which admits the 3 % that high injection, the Early term and the series resistance add, and catches a 1:4 or 1:16 array (33 % off) and a swapped pair (negative).
+
 ## Checks of our own
 
 | Command | What it confirms |
 |---|---|
 | `make ring-check` | `medwell/checks/rings.py`: every switch tile, found by its 5 V gates, lies inside a closed ring of the right kind. An n-channel device over deep n-well, 5 V or 1.8 V, also needs an n-tap ring on an n-well that covers the deep n-well's whole outer edge and an outer p-tap ring clear of every well around both |
 | `make ring-net` | `medwell/checks/ring_net.py`: a bare ring cell is one closed net labelled B with no device (it stands in for LVS, which signoff does not run on a cell with no device) |
+| `python -m medwell.checks.hand_pnp` | `medwell/checks/hand_pnp.py`: the PNP array's extracted delta V_BE at tt 27 C lies between 0.95 and 1.05 times NF*kT/q*ln 8 of the kit's model (55.29 mV) |
 | `make ron-compare` | `medwell/checks/ron_compare.py`: the extracted on-resistance at tt 27 C lies between 1.0 and 1.3 times that of the bare kit devices (`benches/hand/ron_kit.sp`, and `benches/hand/ron_m1_kit.sp` for M1) |
 
 ## Rows of the isolated tile
