@@ -2,7 +2,7 @@
 
 from functools import partial
 
-from medwell.primitives import isolated, mim, netlist, pair, rings, switch
+from medwell.primitives import isolated, mim, netlist, pair, pnp, rings, switch
 from medwell.primitives.isolated import Extra
 
 # M1's selector pair meets at SEL; MS joins SEL to the p-well only in a VOUT1 drain phase
@@ -43,4 +43,6 @@ CELLS = {
     "nwell_ring": (partial(rings.build_ring, "nwell_ring", 5, 5),
                    partial(netlist.ring_subckt, "nwell_ring", 5, 5)),
     "mim": (partial(mim.build_mim, **MIM), partial(netlist.mim_subckt, **MIM)),
+    "pnp": (partial(pnp.build_pnp_array, emitter=0.68, ratio=8),
+            partial(netlist.pnp_subckt, emitter=0.68, ratio=8)),
 }
