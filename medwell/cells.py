@@ -2,7 +2,7 @@
 
 from functools import partial
 
-from medwell.primitives import isolated, netlist, rings, switch
+from medwell.primitives import isolated, mirror, netlist, rings, switch
 from medwell.primitives.isolated import Extra
 
 # M1's selector pair meets at SEL; MS joins SEL to the p-well only in a VOUT1 drain phase
@@ -14,6 +14,7 @@ M1_SELECTOR = (
 M1 = dict(device="nfet_g5v0d10v5", nf=90, wf=10, l=0.5, extras=M1_SELECTOR, tag="sel")
 ISOLATED_MIN = dict(device="nfet_g5v0d10v5", nf=1, wf=0.42, l=0.5)
 PUMP_DIODE = dict(device="nfet_01v8_lvt", nf=1, wf=1, l=0.15)
+BIAS_MIRROR = dict(inputs=1, outputs=4, nf=2, wf=2, l=16)
 
 # name in the plan: (layout builder, netlist writer)
 CELLS = {
@@ -30,6 +31,7 @@ CELLS = {
     "m1": (partial(isolated.build_isolated, **M1), partial(netlist.isolated_subckt, **M1)),
     "iso_min": (partial(isolated.build_isolated, **ISOLATED_MIN), partial(netlist.isolated_subckt, **ISOLATED_MIN)),
     "pump_diode": (partial(isolated.build_isolated, **PUMP_DIODE), partial(netlist.isolated_subckt, **PUMP_DIODE)),
+    "mirror": (partial(mirror.build_mirror, **BIAS_MIRROR), partial(netlist.mirror_subckt, **BIAS_MIRROR)),
     "ptap_ring": (partial(rings.build_ring, "ptap_ring", 5, 5),
                   partial(netlist.ring_subckt, "ptap_ring", 5, 5)),
     "nwell_ring": (partial(rings.build_ring, "nwell_ring", 5, 5),

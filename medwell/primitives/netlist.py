@@ -1,6 +1,6 @@
 """SPICE subcircuits of the primitives, written from the parameters apart from the layout code."""
 
-from medwell.primitives import isolated, rings, switch
+from medwell.primitives import isolated, mirror, rings, switch
 from medwell.tech.templates import SD_WIDTH
 
 KIT_PREFIX = "sky130_fd_pr__"
@@ -73,5 +73,31 @@ def isolated_subckt(device, nf, wf, l, extras=(), tag=""):
         junctions = _junctions(0, 1, extra_width, extra_length, "D")
         lines.append(f"X{extra.name} {extra.d} {extra.g} {extra.s} PW {KIT_PREFIX}{device} "
                      f"L={_number(extra_length)} W={_number(extra_width)} {junctions}")
+    lines += [".ends", ""]
+    return name, "\n".join(lines)
+
+
+def mirror_subckt(inputs=1, outputs=4, nf=2, wf=2, l=16, device=mirror.DEVICE):
+    """Every finger of every unit, then the two end dummies, whose every terminal is S.
+
+    Each active finger shares both of its diffusion columns with a neighbour, so it takes half
+    of each; a dummy owns its outer column and half of the one it shares.
+    """
+    params = mirror.check_params(inputs, outputs, nf, wf, l, device)
+    name = mirror.cell_name(params)
+    width, length = _number(params.width), _number(params.length)
+    half_area = 0.5 * SD_WIDTH * params.width / 1e6
+    half_perimeter = (SD_WIDTH + params.width) / 1e3
+    shared = f"ad={half_area:g} as={half_area:g} pd={half_perimeter:g} ps={half_perimeter:g}"
+    end = f"ad={2 * half_area:g} as={half_area:g} pd={2 * half_perimeter:g} ps={half_perimeter:g}"
+    device_name = f"{KIT_PREFIX}{mirror.DEVICE}"
+    lines = [f"* {name}: {params.inputs} input and {params.outputs} output units of {params.nf} x "
+             f"{mirror.DEVICE} W={width} L={length}, two dummies",
+             f".subckt {name} {' '.join(mirror.PORTS)}"]
+    for drain, units in (("IN", params.inputs), ("OUT", params.outputs)):
+        for finger in range(units * params.nf):
+            lines.append(f"X{drain}{finger} {drain} IN S B {device_name} L={length} W={width} {shared}")
+    for dummy in range(2):
+        lines.append(f"XDUMMY{dummy} S S S B {device_name} L={length} W={width} {end}")
     lines += [".ends", ""]
     return name, "\n".join(lines)

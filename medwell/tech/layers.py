@@ -44,6 +44,7 @@ MAGIC = {
     "ndiff": "ndiff",
     "ndiff_contact": "ndc",
     "nfet_lvt": "nfetlvt",
+    "nfet": "nfet",
     "ptap": "psd",
     "ntap": "nsd",
     "ptap_contact": "psc",

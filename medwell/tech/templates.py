@@ -58,15 +58,17 @@ DIFFUSIONS = {
     ("n", "hv"): ("ndiff5", "ndiff5_contact"),
     ("p", "hv"): ("pdiff5", "pdiff5_contact"),
     ("n", "lv"): ("ndiff", "ndiff_contact"),
+    ("n", "1v8"): ("ndiff", "ndiff_contact"),
 }
 TAPS = {
     ("p", "hv"): ("ptap5", "ptap5_contact"),
     ("n", "hv"): ("ntap5", "ntap5_contact"),
     ("p", "lv"): ("ptap", "ptap_contact"),
     ("n", "lv"): ("ntap", "ntap_contact"),
+    ("p", "1v8"): ("ptap", "ptap_contact"),
 }
-# a 1.8 V channel is painted as its own device type, the low-threshold nfet
-CHANNELS = {("n", "lv"): "nfet_lvt"}
+# a 1.8 V channel is painted as its own device type: "lv" the low-threshold nfet, "1v8" the plain one
+CHANNELS = {("n", "lv"): "nfet_lvt", ("n", "1v8"): "nfet"}
 
 
 def _diff_names(kind, flavour="hv"):

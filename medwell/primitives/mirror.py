@@ -1,0 +1,194 @@
+"""current_mirror: nfet_01v8 units in one common-centroid row with end dummies, in a p-tap ring."""
+
+from dataclasses import dataclass
+
+import numpy as np
+from laygo2.object.physical import Pin, Rect
+
+from medwell.primitives.params import ParameterError, check_count, to_nm, um_text
+from medwell.primitives.rings import body_pin, ring_elements
+from medwell.primitives.switch import (
+    GATE_STRAP_SPACE, GATE_STRAP_WIDTH, LATCHUP_REACH, RING_MARGIN, STRAP_END, STRAP_SPACE, VIA1_INSET, _split,
+)
+from medwell.tech.layers import layer
+from medwell.tech.templates import BAR_METAL1, BAR_POLY, METAL1_SD_WIDTH, ROW_GAP, SD_WIDTH, TEMPLATES
+
+DEVICE = "nfet_01v8"
+FLAVOUR = "1v8"
+
+# The kit's continuous nfet_01v8 model (models_fet.spice, nshort_model.1 to .48) is binned
+# over L 0.15 to 20.2 um and W 0.42 to 1010 um per finger, nm.
+BIN_LENGTH = (150, 20_200)
+BIN_WIDTH = (420, 1_010_000)
+
+# three met2 bands (S, OUT, IN) across the row, each wide enough for a via1
+BAND_LEAST = 300
+BANDS = ("S", "OUT", "IN")
+LEAST_WIDTH = 2 * STRAP_END + len(BANDS) * BAND_LEAST + (len(BANDS) - 1) * STRAP_SPACE
+
+# a dummy gate's poly contact, licon.1 + 2 * licon.8a
+BAR_LEAST = 330
+
+PORTS = ["IN", "OUT", "S", "B"]
+
+
+@dataclass(frozen=True)
+class Params:
+    inputs: int
+    outputs: int
+    nf: int
+    width: int          # nm, per finger
+    length: int         # nm
+
+
+def _within(name, value_nm, bounds, what):
+    low, high = bounds
+    if not low <= value_nm <= high:
+        raise ParameterError(f"{name}={value_nm / 1000:g} um is outside {low / 1000:g} to {high / 1000:g} um, "
+                             f"the {what} that the kit's nfet_01v8 model bins cover")
+    return value_nm
+
+
+def check_params(inputs, outputs, nf, wf, l, device=DEVICE):
+    """Parameters in nm, or ParameterError naming the parameter and its limit."""
+    if device != DEVICE:
+        raise ParameterError(f"device={device!r} is not {DEVICE}, the only device the mirror draws")
+    inputs = check_count("inputs", inputs)
+    outputs = check_count("outputs", outputs)
+    if inputs % 2 and outputs % 2:
+        raise ParameterError(f"inputs={inputs} and outputs={outputs} are both odd, so the row cannot be "
+                             "common centroid: a device with an odd unit count needs the centre slot")
+    nf = check_count("nf", nf)
+    if nf % 2:
+        raise ParameterError(f"nf={nf} is odd: a unit must begin and end on a source column, "
+                             "so that neighbouring units share only their sources")
+    width = _within("wf", to_nm("wf", wf), BIN_WIDTH, "finger width")
+    length = _within("l", to_nm("l", l), BIN_LENGTH, "length")
+    if width < LEAST_WIDTH:
+        raise ParameterError(f"wf={wf} um is below {LEAST_WIDTH / 1000:g} um, "
+                             "the least that holds the three met2 bands S, OUT and IN")
+    widest = 2 * (LATCHUP_REACH - BAR_POLY[1] - RING_MARGIN) - 10
+    if width > widest:
+        raise ParameterError(f"wf={wf} um is above the maximum of {widest / 1000:g} um "
+                             "that keeps the diffusion within 15 um of the ring (LU.2)")
+    return Params(inputs, outputs, nf, width, length)
+
+
+def cell_name(params):
+    return (f"current_mirror_n_{params.inputs}to{params.outputs}_nf{params.nf}"
+            f"_w{um_text(params.width)}_l{um_text(params.length)}")
+
+
+def arrangement(inputs, outputs):
+    """Unit order along the row, IN or OUT, symmetric about its centre.
+
+    Each half takes half of either device, spread evenly; the device with an odd count
+    takes the centre slot.
+    """
+    half_in, half_out = inputs // 2, outputs // 2
+    total = half_in + half_out
+    left = []
+    for slot in range(total):
+        taken = (slot + 1) * half_in // total
+        left.append("IN" if taken > slot * half_in // total else "OUT")
+    centre = ["IN"] if inputs % 2 else ["OUT"] if outputs % 2 else []
+    return left + centre + left[::-1]
+
+
+def column_nets(params):
+    """Net of every source/drain column: the dummies' outer columns and every source are S."""
+    nets = ["S", "S"]
+    for unit in arrangement(params.inputs, params.outputs):
+        nets += [unit if finger % 2 == 0 else "S" for finger in range(params.nf)]
+    return nets + ["S"]
+
+
+def _rect(name, x0, y0, x1, y1):
+    return Rect(xy=np.array([[x0, y0], [x1, y1]], dtype=int), layer=layer(name))
+
+
+@dataclass
+class Row:
+    objects: list
+    vias: list
+    pins: list
+    box: list
+
+
+def draw_row(params):
+    """Columns and gates of the row, the met2 bands, the gate bar on top and the dummies' bars below."""
+    width, length = params.width, params.length
+    pitch = SD_WIDTH + length
+    nets = column_nets(params)
+    gates = len(nets) - 1
+    metal_inset = (SD_WIDTH - METAL1_SD_WIDTH) // 2
+    objects, vias, pins = [], [], []
+
+    # fingers
+    for column in range(len(nets)):
+        instance = TEMPLATES["mos5_sd"].generate(
+            name=f"sd_{column}", params=dict(kind="n", w=width, flavour=FLAVOUR))
+        instance.xy = np.array([column * pitch, 0])
+        objects.append(instance)
+    for gate in range(gates):
+        instance = TEMPLATES["mos5_gate"].generate(
+            name=f"gate_{gate}", params=dict(kind="n", w=width, l=length, flavour=FLAVOUR))
+        instance.xy = np.array([gate * pitch + SD_WIDTH, 0])
+        objects.append(instance)
+
+    # gate strap right of the row
+    row_right = (len(nets) - 1) * pitch + metal_inset + METAL1_SD_WIDTH
+    strap = (row_right + GATE_STRAP_SPACE, row_right + GATE_STRAP_SPACE + GATE_STRAP_WIDTH)
+
+    # active gates share the bar above the row
+    first_gate, last_gate = pitch + SD_WIDTH, (gates - 2) * pitch + SD_WIDTH + length
+    instance = TEMPLATES["mos5_gate_bar"].generate(
+        name="bar_gate", params=dict(x0=first_gate, x1=last_gate, metal_x0=first_gate, metal_x1=strap[1]))
+    instance.xy = np.array([0, width])
+    objects.append(instance)
+
+    # each dummy gate has its own bar below the row, tied to its outer source column
+    for side, gate, outer in (("left", 0, 0), ("right", gates - 1, len(nets) - 1)):
+        x0 = gate * pitch + SD_WIDTH
+        x1 = x0 + length
+        if length < BAR_LEAST:
+            x0, x1 = (x1 - BAR_LEAST, x1) if side == "left" else (x0, x0 + BAR_LEAST)
+        column_x0 = outer * pitch + metal_inset
+        column_x1 = column_x0 + METAL1_SD_WIDTH
+        metal = (column_x0, x1) if side == "left" else (x0, column_x1)
+        instance = TEMPLATES["mos5_gate_bar"].generate(
+            name=f"bar_dummy_{side}", params=dict(x0=x0, x1=x1, metal_x0=metal[0], metal_x1=metal[1]))
+        instance.xy = np.array([0, -ROW_GAP])
+        objects.append(instance)
+        objects.append(_rect("met1", column_x0, -ROW_GAP + BAR_METAL1[0], column_x1, 0))
+
+    # met2 bands across the row, bottom up S, OUT, IN; IN reaches the gate strap
+    bands = dict(zip(BANDS, _split(STRAP_END, width - STRAP_END, len(BANDS), STRAP_SPACE)))
+    for net, (b0, b1) in bands.items():
+        x1 = strap[1] if net == "IN" else row_right
+        objects.append(_rect("met2", metal_inset, b0, x1, b1))
+        for column, column_net in enumerate(nets):
+            if column_net == net:
+                x = column * pitch + metal_inset
+                vias.append(_rect("via", x, b0 + VIA1_INSET, x + METAL1_SD_WIDTH, b1 - VIA1_INSET))
+        if net != "IN":
+            pins.append(Pin(xy=np.array([[metal_inset, b0], [row_right, b1]]),
+                            layer=layer("met2", "pin"), netname=net))
+    b0, b1 = bands["IN"]
+    gate_top = width + BAR_METAL1[1]
+    objects.append(_rect("met1", strap[0], b0, strap[1], gate_top))
+    vias.append(_rect("via", strap[0], b0 + VIA1_INSET, strap[1], b1 - VIA1_INSET))
+    pins.append(Pin(xy=np.array([[strap[0], b0], [strap[1], gate_top]]), layer=layer("met1", "pin"), netname="IN"))
+
+    box = [[0, -ROW_GAP + BAR_POLY[0]], [strap[1], width + BAR_POLY[1]]]
+    return Row(objects, vias, pins, box)
+
+
+def build_mirror(inputs=1, outputs=4, nf=2, wf=2, l=16, device=DEVICE):
+    """One mirror. Returns (cellname, objects, ports); nothing is written here."""
+    params = check_params(inputs, outputs, nf, wf, l, device)
+    row = draw_row(params)
+    (x0, y0), (x1, y1) = row.box
+    ring, _, pin_rect = ring_elements("ptap_ring", [[x0 - RING_MARGIN, y0 - RING_MARGIN],
+                                                    [x1 + RING_MARGIN, y1 + RING_MARGIN]], "ring", FLAVOUR)
+    return cell_name(params), row.objects + ring + row.vias + row.pins + [body_pin(pin_rect)], list(PORTS)
