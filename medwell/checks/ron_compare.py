@@ -60,8 +60,11 @@ def parse_figures(text: str, names=FIGURES) -> dict[str, float]:
     return figures
 
 
-def read_values(path: Path, corner: str = CORNER, names=FIGURES) -> dict[str, float]:
-    """Extracted figures at one corner from signoff's spec/values.csv (row, where, value, unit, netlist)."""
+def read_values(path: Path, corner: str = CORNER, names=FIGURES, parse=positive_number) -> dict[str, float]:
+    """Extracted figures at one corner from signoff's spec/values.csv (row, where, value, unit, netlist).
+
+    parse(text, what) turns each value into a number or raises CompareError.
+    """
     if not path.is_file():
         raise CompareError(f"{path} does not exist; run signoff on signoff/primitives.toml first")
     try:
@@ -81,7 +84,7 @@ def read_values(path: Path, corner: str = CORNER, names=FIGURES) -> dict[str, fl
                                "on the extracted netlist, not one")
         if found[0]["unit"] != unit:
             raise CompareError(f"{path}: {row_name} is in {found[0]['unit']!r}, not {unit!r}")
-        extracted[name] = positive_number(found[0]["value"] or "", f"{path}: {row_name} at {corner}")
+        extracted[name] = parse(found[0]["value"] or "", f"{path}: {row_name} at {corner}")
     return extracted
 
 
