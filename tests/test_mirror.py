@@ -88,6 +88,11 @@ def test_arrangement_of_the_bias_mirror():
     assert mirror.arrangement(1, 4) == ["OUT", "OUT", "IN", "OUT", "OUT"]
 
 
+def test_inputs_spread_among_outputs():
+    assert "".join(unit[0] for unit in mirror.arrangement(2, 8)) == "OOIOOOOIOO"
+    assert "".join(unit[0] for unit in mirror.arrangement(4, 4)) == "IOIOOIOI"
+
+
 def test_columns_of_the_bias_mirror():
     params = mirror.check_params(**BIAS_MIRROR)
     assert mirror.column_nets(params) == ["S", "S", "OUT", "S", "OUT", "S", "IN", "S", "OUT", "S", "OUT", "S", "S"]

@@ -82,15 +82,16 @@ def cell_name(params):
 def arrangement(inputs, outputs):
     """Unit order along the row, IN or OUT, symmetric about its centre.
 
-    Each half takes half of either device, spread evenly; the device with an odd count
-    takes the centre slot.
+    Each half takes half of either device, the inputs spread evenly among the outputs by
+    rounding; the device with an odd count takes the centre slot.
     """
     half_in, half_out = inputs // 2, outputs // 2
     total = half_in + half_out
     left = []
     for slot in range(total):
-        taken = (slot + 1) * half_in // total
-        left.append("IN" if taken > slot * half_in // total else "OUT")
+        before = (2 * slot * half_in + total) // (2 * total)
+        after = (2 * (slot + 1) * half_in + total) // (2 * total)
+        left.append("IN" if after > before else "OUT")
     centre = ["IN"] if inputs % 2 else ["OUT"] if outputs % 2 else []
     return left + centre + left[::-1]
 
