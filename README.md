@@ -20,6 +20,7 @@ make check    # pytest, our layout checks, signoff run on each configuration, th
 | `ptap_ring` | `ptap_ring_w5_h5` | laygo2 Magic interface, GDS written by Magic |
 | `nwell_ring` | `nwell_ring_w5_h5` | laygo2 Magic interface, GDS written by Magic |
 | `isolated_nfet` | `isolated_n5_nf90_w10_l0p5_sel` (M1 with its selector pair and MS), `isolated_n5_nf1_w0p42_l0p5`, `isolated_lvt_nf1_w1_l0p15` (pump diode) | laygo2 Magic interface, GDS written by Magic |
+| `current_mirror` | `current_mirror_n_1to4_nf2_w2_l16` (next release's bias) | laygo2 Magic interface, GDS written by Magic |
 
 Cell names carry the parameters: `nf` fingers of `w` um at length `l` um, with `p` for the decimal point. A switch tile is a nfet_g5v0d10v5 or pfet_g5v0d10v5 with its fingers folded into rows. Sources and drains are strapped on met2 across each row and combed on met3, with the drain bus at the top and the source bus at the bottom. Each bus runs from the outermost strap of its own net to the outer edge of the ring, 2.55 um wide on MLS and MB, so that 7 mA peak taken from the middle of a bus is about 1.4 mA/um on each side. The kit's documents give no electromigration limit, and we size met3 against the 1.5 mA/um that the open-source kit's maintainers estimate for met3 and met4. The gate is contacted between the rows and strapped on met1 on both sides. Every n-channel tile sits in a p-tap ring and every p-channel tile in an n-well ring, which is also the tile's body terminal.
 
@@ -47,6 +48,21 @@ Extra devices in the same p-well stand in a row beside the top row of fingers, e
 
 A bad parameter of the isolated tile raises `ParameterError` as for the switches. It also does so for extra devices that are named twice, that use G, DNW or SUB, that are shorter than 0.4 um (no room for the gate riser), taller than the row, or that need more met2 bands than the row holds.
 
+### Current mirror
+
+`current_mirror` is a row of nfet_01v8 units of equal W and L, one input unit and N output units, with a dummy finger at each end and a p-tap ring around the row. Each unit has an even number of fingers, so it begins and ends on a source column and neighbouring units share only their sources. The units stand in common centroid: the device with an odd unit count takes the centre slot and each half holds half of either device, mirrored about the centre. The signed-off 1:4 cell is `OUT OUT IN OUT OUT` between the dummies, each unit two fingers of 2 um by 16 um. Sources, the output drains and the input drain run on three met2 bands across the row (S at the bottom, IN at the top). The active gates share a poly bar above the row, strapped on met1 to a strap at the right end that drops onto the IN band, so IN is the diode-connected input. Each dummy has its own poly contact below the row, tied to its outer source column, so every terminal of a dummy is S.
+
+| Port | Layer | Place |
+|---|---|---|
+| IN | met1 | gate strap at the right end of the row |
+| OUT | met2 | middle band |
+| S | met2 | bottom band |
+| B | met1 | bottom side of the ring |
+
+We chose L from the output conductance. At V_DS 0.5 V below the input the output nears saturation, so that side sets the length. Bare kit devices at 5 uA a finger (10 uA into a two-finger unit) gave -1.96 % at ff 85 C with L = 8 um and -1.09 % with L = 16 um, and +0.49 % at 0.5 V above with L = 16 um. We took 16 um, which leaves 0.9 points under the 2 % limit at the worst corner. The highest V_GS is 1.22 V (ss 85 C), so the output at V_GS + 0.5 V stays inside the kit's 1.95 V.
+
+A bad parameter raises `ParameterError` naming it: a zero unit count, an input and an output count that are both odd (no slot for either but the centre), an odd finger count, a width or length outside the kit's nfet_01v8 model bins (W 0.42 to 1010 um, L 0.15 to 20.2 um), a width under 1.62 um (three met2 bands) or over 27.57 um (LU.2). The ring check (`make ring-check`) finds tiles by their 5 V or deep-n-well gates and does not judge this cell. `tests/test_mirror.py` checks that its diffusion lies inside its closed tap ring.
+
 laygo2 0.6.9 also has a gdspy export, but it writes pin labels on GDS layer 0 and does not apply instance transforms. The Magic path paints Magic's own layer types, labels the pins as ports, and lets Magic grow the implants, the thick-oxide marker (hvi) and npc when it writes the GDS. `tests/test_export.py` reads the written GDS back and checks its layers, labels, orientation and device sizes.
 
 A bad parameter (nf below 1, a width or length below the kit's minimum, a value off the 5 nm grid, a device other than the two above) raises `ParameterError` naming the parameter and its limit, before anything is written.
@@ -57,6 +73,7 @@ A bad parameter (nf below 1, a width or length below the kit's minimum, a value 
 |---|---|
 | `make ring-check` | `medwell/checks/rings.py`: every switch tile, found by its 5 V gates, lies inside a closed ring of the right kind. An n-channel device over deep n-well, 5 V or 1.8 V, also needs an n-tap ring on an n-well that covers the deep n-well's whole outer edge and an outer p-tap ring clear of every well around both |
 | `make ring-net` | `medwell/checks/ring_net.py`: a bare ring cell is one closed net labelled B with no device (it stands in for LVS, which signoff does not run on a cell with no device) |
+| `python -m medwell.checks.hand_mirror` | `medwell/checks/hand_mirror.py`: at tt 27 C the extracted current ratio lies within 1 % of the width ratio (4), and each side's conductance term (`mirror_err_up` or `mirror_err_dn` less `mirror_err_eq`) between 0.7 and 1.4 times the hand figure, 0.5 V times gds/id of the bare kit device by Simpson's rule over three operating points (`benches/hand/mirror_kit.sp`) |
 | `make ron-compare` | `medwell/checks/ron_compare.py`: the extracted on-resistance at tt 27 C lies between 1.0 and 1.3 times that of the bare kit devices (`benches/hand/ron_kit.sp`, and `benches/hand/ron_m1_kit.sp` for M1) |
 
 ## Rows of the isolated tile
@@ -74,6 +91,16 @@ The selector bench is a command bench, because the devices are renumbered in the
 The bench opens MS and closes MPW before MD pulls VX down. With the p-well still a threshold below VOUT1, a falling VX forward-biases M1's drain junction by 0.34 V at ff 85 C when MS stays closed, and the selector's own node by 0.32 V when MS opens during the fall. The p-well network must therefore keep this order. The sequence with MS held closed still runs, as the stretch rows `selector_held_bias` and `selector_held_diode`, and is listed in `signoff/pending`.
 
 The planted fault `guard_ring_deleted` (`tests/faults/guard_ring_deleted.patch`) removes the ring of the MD tile, and `signoff run` confirms that the ring check catches it.
+
+## Rows of the current mirror
+
+Each row is measured by `benches/mirror.sp` on the extracted netlist at the five locked corners, with 10 uA into IN and its output held by a follower of V(IN). The figure is I_OUT / (4 I_IN) - 1 in percent, signed.
+
+| Row | Limit | Output V_DS |
+|---|---|---|
+| `mirror_err_eq` | -2 to 2 % | V_DS(in) |
+| `mirror_err_up` | -2 to 2 % | V_DS(in) + 0.5 V |
+| `mirror_err_dn` | -2 to 2 % | V_DS(in) - 0.5 V |
 
 ## Layout
 
