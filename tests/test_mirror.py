@@ -30,9 +30,8 @@ REFUSED = {
     "both_odd": (dict(outputs=3), ["inputs=1 and outputs=3", "common centroid"]),
     "both_odd_larger": (dict(inputs=3, outputs=5), ["inputs=3 and outputs=5", "common centroid"]),
     "nf_zero": (dict(nf=0), ["nf=0", "minimum of 1"]),
-    "nf_odd": (dict(nf=1), ["nf=1", "odd"]),
     "wf_below_bins": (dict(wf=0.415), ["wf=0.415", "0.42 to 1010 um", "model bins"]),
-    "wf_below_bands": (dict(wf=1.615), ["wf=1.615", "1.62 um", "met2 bands"]),
+    "wf_below_bands": (dict(wf=1.675), ["wf=1.675", "1.68 um", "met2 bands"]),
     "wf_above_reach": (dict(wf=27.575), ["wf=27.575", "maximum of 27.57 um", "LU.2"]),
     "l_below_bins": (dict(l=0.145), ["l=0.145", "0.15 to 20.2 um", "model bins"]),
     "l_above_bins": (dict(l=20.205), ["l=20.205", "0.15 to 20.2 um", "model bins"]),
@@ -42,10 +41,12 @@ REFUSED = {
 
 # just inside the limits: (parameters, cell name)
 INSIDE = {
-    "least": (dict(wf=1.62, l=0.15), "current_mirror_n_1to4_nf2_w1p62_l0p15"),
+    "least": (dict(wf=1.68, l=0.15), "current_mirror_n_1to4_nf2_w1p68_l0p15"),
     "longest": (dict(l=20.2), "current_mirror_n_1to4_nf2_w2_l20p2"),
     "widest": (dict(wf=27.57), "current_mirror_n_1to4_nf2_w27p57_l16"),
     "odd_outputs": (dict(inputs=2, outputs=3, nf=4), "current_mirror_n_2to3_nf4_w2_l16"),
+    "one_finger": (dict(nf=1), "current_mirror_n_1to4_nf1_w2_l16"),
+    "three_fingers": (dict(nf=3, l=0.5), "current_mirror_n_1to4_nf3_w2_l0p5"),
 }
 
 
@@ -66,7 +67,7 @@ def test_parameter_inside_passes(entry, case):
     assert ENTRIES[entry]({**GOOD, **changes})[0] == name
 
 
-@pytest.mark.parametrize("case", ["inputs_zero", "both_odd", "nf_odd", "wf_below_bins", "l_above_bins"])
+@pytest.mark.parametrize("case", ["inputs_zero", "both_odd", "nf_zero", "wf_below_bins", "l_above_bins"])
 def test_refused_cell_writes_nothing(monkeypatch, tmp_path, case):
     params = {**GOOD, **REFUSED[case][0]}
     cell = (lambda: mirror.build_mirror(**params), lambda: netlist.mirror_subckt(**params))
@@ -96,6 +97,36 @@ def test_inputs_spread_among_outputs():
 def test_columns_of_the_bias_mirror():
     params = mirror.check_params(**BIAS_MIRROR)
     assert mirror.column_nets(params) == ["S", "S", "OUT", "S", "OUT", "S", "IN", "S", "OUT", "S", "OUT", "S", "S"]
+
+
+def test_one_finger_units_break_the_diffusion_symmetrically():
+    params = mirror.check_params(1, 4, 1, 2, 16)
+    text = " ".join("|" if kind == mirror.BREAK else net for kind, net in mirror.row_tokens(params))
+    assert text == "S DUMMY S OUT OUT OUT S | S IN IN | S OUT OUT OUT S DUMMY S"
+
+
+@pytest.mark.parametrize("inputs, outputs, nf", [(1, 4, 1), (1, 4, 2), (1, 4, 3), (2, 3, 1), (2, 2, 1), (3, 4, 1),
+                                                 (2, 8, 3), (4, 1, 2)])
+def test_gates_stand_in_common_centroid(inputs, outputs, nf):
+    params = mirror.check_params(inputs, outputs, nf, 2, 1)
+    tokens = mirror.row_tokens(params)
+    kinds = [kind for kind, _ in tokens]
+    assert kinds == kinds[::-1]
+    gates = [net for kind, net in tokens if kind == mirror.GATE]
+    assert gates.count("IN") == inputs * nf and gates.count("OUT") == outputs * nf
+    assert gates == gates[::-1]
+
+    # columns and gates alternate within each stretch of diffusion
+    for stretch in " ".join(kinds).split(mirror.BREAK):
+        parts = stretch.split()
+        assert parts[0] == parts[-1] == mirror.COLUMN
+        assert all(part == (mirror.COLUMN if index % 2 == 0 else mirror.GATE) for index, part in enumerate(parts))
+
+    # every gate lies between a source and its own drain
+    for index, (kind, net) in enumerate(tokens):
+        if kind == mirror.GATE:
+            sides = {tokens[index - 1][1], tokens[index + 1][1]}
+            assert sides == ({"S"} if net == "DUMMY" else {"S", net})
 
 
 # netlist

@@ -11,6 +11,7 @@ from medwell.primitives.switch import (
     GATE_STRAP_SPACE, GATE_STRAP_WIDTH, LATCHUP_REACH, RING_MARGIN, STRAP_END, STRAP_SPACE, VIA1_INSET, _split,
 )
 from medwell.tech.layers import layer
+from medwell.tech.rules import RULES
 from medwell.tech.templates import BAR_METAL1, BAR_POLY, METAL1_SD_WIDTH, ROW_GAP, SD_WIDTH, TEMPLATES
 
 DEVICE = "nfet_01v8"
@@ -21,8 +22,9 @@ FLAVOUR = "1v8"
 BIN_LENGTH = (150, 20_200)
 BIN_WIDTH = (420, 1_010_000)
 
-# three met2 bands (S, OUT, IN) across the row, each wide enough for a via1
-BAND_LEAST = 300
+# three met2 bands (S, OUT, IN) across the row; Magic cuts no via1 in an area under
+# via.1a + 2 * via.4a (260 nm), and each via area sits VIA1_INSET inside its band
+BAND_LEAST = RULES["via.1a"] + 2 * RULES["via.4a"] + 2 * VIA1_INSET
 BANDS = ("S", "OUT", "IN")
 LEAST_WIDTH = 2 * STRAP_END + len(BANDS) * BAND_LEAST + (len(BANDS) - 1) * STRAP_SPACE
 
@@ -59,9 +61,6 @@ def check_params(inputs, outputs, nf, wf, l, device=DEVICE):
         raise ParameterError(f"inputs={inputs} and outputs={outputs} are both odd, so the row cannot be "
                              "common centroid: a device with an odd unit count needs the centre slot")
     nf = check_count("nf", nf)
-    if nf % 2:
-        raise ParameterError(f"nf={nf} is odd: a unit must begin and end on a source column, "
-                             "so that neighbouring units share only their sources")
     width = _within("wf", to_nm("wf", wf), BIN_WIDTH, "finger width")
     length = _within("l", to_nm("l", l), BIN_LENGTH, "length")
     if width < LEAST_WIDTH:
@@ -96,12 +95,48 @@ def arrangement(inputs, outputs):
     return left + centre + left[::-1]
 
 
+COLUMN, GATE, BREAK = "column", "gate", "break"
+
+
+def _unit(device, nf, start):
+    """Columns and gates of one unit from its first column's net: S, or the unit's own drain."""
+    tokens = [(COLUMN, start)]
+    for _ in range(nf):
+        tokens += [(GATE, device), (COLUMN, device if tokens[-1][1] == "S" else "S")]
+    return tokens
+
+
+def _start(device, end):
+    return end if end in ("S", device) else "S"
+
+
+def row_tokens(params):
+    """The row, left to right, as (COLUMN, net), (GATE, device or DUMMY) and (BREAK, None).
+
+    The left half is laid from its dummy inwards, each unit turned to share its first column with
+    the one before where the nets allow and set after a diffusion break where they do not, and
+    the right half is its mirror image. A break beside the centre unit is matched on its other
+    side, so that the gates stay symmetric.
+    """
+    order = arrangement(params.inputs, params.outputs)
+    half = len(order) // 2
+    left = [(COLUMN, "S"), (GATE, "DUMMY"), (COLUMN, "S")]
+    for device in order[:half]:
+        unit = _unit(device, params.nf, _start(device, left[-1][1]))
+        left += unit[1:] if unit[0] == left[-1] else [(BREAK, None)] + unit
+    right = left[::-1]
+
+    if len(order) % 2 == 0:
+        return left + right[1:]
+    centre = _unit(order[half], params.nf, _start(order[half], left[-1][1]))
+    if centre[0] == left[-1] and centre[-1] == right[0]:
+        return left + centre[1:-1] + right
+    return left + [(BREAK, None)] + centre + [(BREAK, None)] + right
+
+
 def column_nets(params):
-    """Net of every source/drain column: the dummies' outer columns and every source are S."""
-    nets = ["S", "S"]
-    for unit in arrangement(params.inputs, params.outputs):
-        nets += [unit if finger % 2 == 0 else "S" for finger in range(params.nf)]
-    return nets + ["S"]
+    """Net of every source/drain column, left to right."""
+    return [net for kind, net in row_tokens(params) if kind == COLUMN]
 
 
 def _rect(name, x0, y0, x1, y1):
@@ -119,42 +154,49 @@ class Row:
 def draw_row(params):
     """Columns and gates of the row, the met2 bands, the gate bar on top and the dummies' bars below."""
     width, length = params.width, params.length
-    pitch = SD_WIDTH + length
-    nets = column_nets(params)
-    gates = len(nets) - 1
     metal_inset = (SD_WIDTH - METAL1_SD_WIDTH) // 2
     objects, vias, pins = [], [], []
 
-    # fingers
-    for column in range(len(nets)):
+    # fingers, and a diffusion gap at each break
+    columns, gates = [], []
+    x = 0
+    for kind, net in row_tokens(params):
+        if kind == COLUMN:
+            columns.append((x, net))
+            x += SD_WIDTH
+        elif kind == GATE:
+            gates.append(x)
+            x += length
+        else:
+            x += RULES["difftap.3"]
+    for index, (column_x, _) in enumerate(columns):
         instance = TEMPLATES["mos5_sd"].generate(
-            name=f"sd_{column}", params=dict(kind="n", w=width, flavour=FLAVOUR))
-        instance.xy = np.array([column * pitch, 0])
+            name=f"sd_{index}", params=dict(kind="n", w=width, flavour=FLAVOUR))
+        instance.xy = np.array([column_x, 0])
         objects.append(instance)
-    for gate in range(gates):
+    for index, gate_x in enumerate(gates):
         instance = TEMPLATES["mos5_gate"].generate(
-            name=f"gate_{gate}", params=dict(kind="n", w=width, l=length, flavour=FLAVOUR))
-        instance.xy = np.array([gate * pitch + SD_WIDTH, 0])
+            name=f"gate_{index}", params=dict(kind="n", w=width, l=length, flavour=FLAVOUR))
+        instance.xy = np.array([gate_x, 0])
         objects.append(instance)
 
     # gate strap right of the row
-    row_right = (len(nets) - 1) * pitch + metal_inset + METAL1_SD_WIDTH
+    row_right = columns[-1][0] + metal_inset + METAL1_SD_WIDTH
     strap = (row_right + GATE_STRAP_SPACE, row_right + GATE_STRAP_SPACE + GATE_STRAP_WIDTH)
 
     # active gates share the bar above the row
-    first_gate, last_gate = pitch + SD_WIDTH, (gates - 2) * pitch + SD_WIDTH + length
+    first_gate, last_gate = gates[1], gates[-2] + length
     instance = TEMPLATES["mos5_gate_bar"].generate(
         name="bar_gate", params=dict(x0=first_gate, x1=last_gate, metal_x0=first_gate, metal_x1=strap[1]))
     instance.xy = np.array([0, width])
     objects.append(instance)
 
     # each dummy gate has its own bar below the row, tied to its outer source column
-    for side, gate, outer in (("left", 0, 0), ("right", gates - 1, len(nets) - 1)):
-        x0 = gate * pitch + SD_WIDTH
-        x1 = x0 + length
+    for side, gate, outer in (("left", gates[0], columns[0][0]), ("right", gates[-1], columns[-1][0])):
+        x0, x1 = gate, gate + length
         if length < BAR_LEAST:
             x0, x1 = (x1 - BAR_LEAST, x1) if side == "left" else (x0, x0 + BAR_LEAST)
-        column_x0 = outer * pitch + metal_inset
+        column_x0 = outer + metal_inset
         column_x1 = column_x0 + METAL1_SD_WIDTH
         metal = (column_x0, x1) if side == "left" else (x0, column_x1)
         instance = TEMPLATES["mos5_gate_bar"].generate(
@@ -168,9 +210,9 @@ def draw_row(params):
     for net, (b0, b1) in bands.items():
         x1 = strap[1] if net == "IN" else row_right
         objects.append(_rect("met2", metal_inset, b0, x1, b1))
-        for column, column_net in enumerate(nets):
+        for column_x, column_net in columns:
             if column_net == net:
-                x = column * pitch + metal_inset
+                x = column_x + metal_inset
                 vias.append(_rect("via", x, b0 + VIA1_INSET, x + METAL1_SD_WIDTH, b1 - VIA1_INSET))
         if net != "IN":
             pins.append(Pin(xy=np.array([[metal_inset, b0], [row_right, b1]]),

@@ -80,8 +80,9 @@ def isolated_subckt(device, nf, wf, l, extras=(), tag=""):
 def mirror_subckt(inputs=1, outputs=4, nf=2, wf=2, l=16, device=mirror.DEVICE):
     """Every finger of every unit, then the two end dummies, whose every terminal is S.
 
-    Each active finger shares both of its diffusion columns with a neighbour, so it takes half
-    of each; a dummy owns its outer column and half of the one it shares.
+    Each active finger takes half of each of its diffusion columns and a dummy owns its outer
+    column, as in a row without diffusion breaks. With an odd finger count the layout breaks the
+    diffusion between some units, and only the extracted netlist shows the columns they own.
     """
     params = mirror.check_params(inputs, outputs, nf, wf, l, device)
     name = mirror.cell_name(params)

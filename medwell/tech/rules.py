@@ -3,6 +3,7 @@
 # SkyWater SKY130 PDK documentation, Periphery rules
 RULES = {
     "difftap.2": 420,       # min channel width
+    "difftap.3": 270,       # diff to diff
     "hvdifftap.15b": 370,   # n+ diff to p+ tap inside hvi
     "hvdifftap.17": 330,    # p+ diff enclosed by hv nwell
     "hvdifftap.19": 330,    # n+ tap enclosed by hv nwell
