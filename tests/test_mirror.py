@@ -35,6 +35,7 @@ REFUSED = {
     "wf_above_reach": (dict(wf=27.575), ["wf=27.575", "maximum of 27.57 um", "LU.2"]),
     "l_below_bins": (dict(l=0.145), ["l=0.145", "0.15 to 20.2 um", "model bins"]),
     "l_above_bins": (dict(l=20.205), ["l=20.205", "0.15 to 20.2 um", "model bins"]),
+    "l_at_bin_end": (dict(l=20.2), ["l=20.2", "0.15 to 20.2 um", "upper end excluded"]),
     "l_off_grid": (dict(l=16.0025), ["l=16.0025", "5 nm grid"]),
     "wf_nan": (dict(wf=math.nan), ["wf=nan"]),
 }
@@ -42,7 +43,7 @@ REFUSED = {
 # just inside the limits: (parameters, cell name)
 INSIDE = {
     "least": (dict(wf=1.68, l=0.15), "current_mirror_n_1to4_nf2_w1p68_l0p15"),
-    "longest": (dict(l=20.2), "current_mirror_n_1to4_nf2_w2_l20p2"),
+    "longest": (dict(l=20.195), "current_mirror_n_1to4_nf2_w2_l20p195"),
     "widest": (dict(wf=27.57), "current_mirror_n_1to4_nf2_w27p57_l16"),
     "odd_outputs": (dict(inputs=2, outputs=3, nf=4), "current_mirror_n_2to3_nf4_w2_l16"),
     "one_finger": (dict(nf=1), "current_mirror_n_1to4_nf1_w2_l16"),

@@ -18,7 +18,8 @@ DEVICE = "nfet_01v8"
 FLAVOUR = "1v8"
 
 # The kit's continuous nfet_01v8 model (models_fet.spice, nshort_model.1 to .48) is binned
-# over L 0.15 to 20.2 um and W 0.42 to 1010 um per finger, nm.
+# over L 0.15 to 20.2 um and W 0.42 to 1010 um per finger, nm. ngspice finds no bin at the
+# upper ends themselves, so those are refused.
 BIN_LENGTH = (150, 20_200)
 BIN_WIDTH = (420, 1_010_000)
 
@@ -29,7 +30,7 @@ BANDS = ("S", "OUT", "IN")
 LEAST_WIDTH = 2 * STRAP_END + len(BANDS) * BAND_LEAST + (len(BANDS) - 1) * STRAP_SPACE
 
 # a dummy gate's poly contact, licon.1 + 2 * licon.8a
-BAR_LEAST = 330
+BAR_LEAST = RULES["licon.1"] + 2 * RULES["licon.8a"]
 
 PORTS = ["IN", "OUT", "S", "B"]
 
@@ -45,9 +46,9 @@ class Params:
 
 def _within(name, value_nm, bounds, what):
     low, high = bounds
-    if not low <= value_nm <= high:
-        raise ParameterError(f"{name}={value_nm / 1000:g} um is outside {low / 1000:g} to {high / 1000:g} um, "
-                             f"the {what} that the kit's nfet_01v8 model bins cover")
+    if not low <= value_nm < high:
+        raise ParameterError(f"{name}={value_nm / 1000:g} um is outside {low / 1000:g} to {high / 1000:g} um "
+                             f"(upper end excluded), the {what} that the kit's nfet_01v8 model bins cover")
     return value_nm
 
 
