@@ -3,7 +3,7 @@
 # SkyWater SKY130 PDK documentation, Periphery rules
 RULES = {
     "difftap.2": 420,       # min channel width
-    "difftap.3": 270,       # diff to non-abutting tap
+    "difftap.3": 270,       # diff to diff, and diff to non-abutting tap
     "difftap.8": 180,       # p+ diff enclosed by nwell
     "difftap.10": 180,      # n+ tap enclosed by nwell
     "difftap.11": 130,      # p+ tap to nwell

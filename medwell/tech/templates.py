@@ -67,9 +67,10 @@ TAPS = {
     ("n", "hv"): ("ntap5", "ntap5_contact"),
     ("p", "lv"): ("ptap", "ptap_contact"),
     ("n", "lv"): ("ntap", "ntap_contact"),
+    ("p", "svt"): ("ptap", "ptap_contact"),
 }
-# a 1.8 V channel is painted as its own device type, the low-threshold nfet
-CHANNELS = {("n", "lv"): "nfet_lvt"}
+# a 1.8 V channel is painted as its own device type: "lv" the low-threshold nfet, "svt" the plain one
+CHANNELS = {("n", "lv"): "nfet_lvt", ("n", "svt"): "nfet"}
 
 
 def _diff_names(kind, flavour="hv"):

@@ -23,6 +23,7 @@ make check    # pytest, our layout checks, signoff run on each configuration, th
 | `matched_pair` | `matched_pair_n_nf8_w4_l1`, `matched_pair_p_nf8_w4_l1` (comparator input pairs) | laygo2 Magic interface, GDS written by Magic |
 | `mim_array` | `mim_array_w10_l10_bbab_abbb_bbba_babb` (pump capacitors, C_X) | laygo2 Magic interface, GDS written by Magic |
 | `pnp_array` | `pnp_array_w0p68_1to8` (the next release's bandgap reference) | laygo2 Magic interface, GDS written by Magic |
+| `current_mirror` | `current_mirror_n_1to4_nf2_w2_l16` (next release's bias) | laygo2 Magic interface, GDS written by Magic |
 
 Cell names carry the parameters: `nf` fingers of `w` um at length `l` um, with `p` for the decimal point. A switch tile is a nfet_g5v0d10v5 or pfet_g5v0d10v5 with its fingers folded into rows. Sources and drains are strapped on met2 across each row and combed on met3, with the drain bus at the top and the source bus at the bottom. Each bus runs from the outermost strap of its own net to the outer edge of the ring, 2.55 um wide on MLS and MB, so that 7 mA peak taken from the middle of a bus is about 1.4 mA/um on each side. The kit's documents give no electromigration limit, and we size met3 against the 1.5 mA/um that the open-source kit's maintainers estimate for met3 and met4. The gate is contacted between the rows and strapped on met1 on both sides. Every n-channel tile sits in a p-tap ring and every p-channel tile in an n-well ring, which is also the tile's body terminal.
 
@@ -84,6 +85,20 @@ A bad parameter raises `ParameterError` before anything is written: a pattern wi
 | `mim_ratio` | same | 0.3267 to 0.36 | 0.342 |
 
 The limits are the kit's unit at the cap low and cap high corners plus the wiring, estimated from Magic's metal4 coefficients before the first run. The figures are from `signoff run` on a configuration that holds this cell alone, with the entries of `signoff/primitives.toml`. `python -m medwell.checks.hand_mim` compares them with the kit's area and perimeter capacitance (2.0 fF/um2 and 0.19 fF/um at tt, with w and l shortened by the model's m3_dw) times the drawn units, and passes between 1.0 and 1.25 times for each group and between 0.98 and 1.10 for the ratio.
+### Current mirror
+
+`current_mirror` is a row of nfet_01v8 units of equal W and L, one input unit and N output units, with a dummy finger at each end and a p-tap ring around the row. The units stand in common centroid: the device with an odd unit count takes the centre slot and each half holds half of either device, mirrored about the centre. A unit with an even number of fingers begins and ends on a source column, so neighbouring units share their sources. A unit with an odd number ends on its own drain, and the next unit shares that column only if it belongs to the same device. Otherwise the diffusion is broken (0.27 um, difftap.3), and a break beside the centre unit is matched on its other side so that the gates stay symmetric. The signed-off 1:4 cell is `OUT OUT IN OUT OUT` between the dummies, each unit two fingers of 2 um by 16 um. Sources, the output drains and the input drain run on three met2 bands across the row (S at the bottom, IN at the top). The active gates share a poly bar above the row, strapped on met1 to a strap at the right end that drops onto the IN band, so IN is the diode-connected input. Each dummy has its own poly contact below the row, tied to its outer source column, so every terminal of a dummy is S.
+
+| Port | Layer | Place |
+|---|---|---|
+| IN | met1 | gate strap at the right end of the row |
+| OUT | met2 | middle band |
+| S | met2 | bottom band |
+| B | met1 | bottom side of the ring |
+
+We chose L from the output conductance. At V_DS 0.5 V below the input the output nears saturation, so that side sets the length, and ff 85 C is its worst corner. Bare kit fingers at 5 uA each (10 uA into a two-finger unit) give -1.96 % there with L = 8 um and -1.09 % with L = 16 um, and +0.55 % and +0.39 % at 0.5 V above (`benches/hand/mirror_length.sp`). We took 16 um, which leaves about 0.9 points under the 2 % limit. Longer fingers would help further, but the row is already 196 um long, and a longer finger raises V_GS, while the output at V_GS + 0.5 V must stay inside the kit's 1.95 V. The extracted mirror's V_GS is at most 1.22 V (ss 85 C, in the try run of the mirror rows).
+
+A bad parameter raises `ParameterError` naming it: a zero unit count, an input and an output count that are both odd (no slot for either but the centre), a width or length outside the kit's nfet_01v8 model bins (W from 0.42 um and L from 0.15 um, each up to but not including 1010 um and 20.2 um, where ngspice finds no bin), a width under 1.68 um (three met2 bands, each holding a via1) or over 27.57 um (LU.2). The ring check (`make ring-check`) finds tiles by their 5 V or deep-n-well gates and does not judge this cell. `tests/test_mirror.py` checks that its diffusion lies inside its closed tap ring.
 
 laygo2 0.6.9 also has a gdspy export, but it writes pin labels on GDS layer 0 and does not apply instance transforms. The Magic path paints Magic's own layer types, labels the pins as ports, and lets Magic grow the implants, the thick-oxide marker (hvi) and npc when it writes the GDS. `tests/test_export.py` reads the written GDS back and checks its layers, labels, orientation and device sizes.
 
@@ -137,6 +152,7 @@ At 1 uA the single unit runs at 2.2 uA/um2 and each of the eight at 0.27 uA/um2,
 | `make ring-net` | `medwell/checks/ring_net.py`: a bare ring cell is one closed net labelled B with no device (it stands in for LVS, which signoff does not run on a cell with no device) |
 | `python -m medwell.checks.hand_mim` | `medwell/checks/hand_mim.py`: each group of the MiM array at tt 27 C lies between 1.0 and 1.25 times the kit's area and perimeter capacitance of its units, and the ratio between 0.98 and 1.10 times the drawn one |
 | `python -m medwell.checks.hand_pnp` | `medwell/checks/hand_pnp.py`: the PNP array's extracted delta V_BE at tt 27 C lies between 0.95 and 1.05 times NF*kT/q*ln 8 of the kit's model (55.29 mV) |
+| `python -m medwell.checks.hand_mirror` | `medwell/checks/hand_mirror.py`: at tt 27 C the extracted current ratio lies within 1 % of the width ratio (4), and each side's conductance term (`mirror_err_up` or `mirror_err_dn` less `mirror_err_eq`) between 0.7 and 1.4 times the hand figure, 0.5 V times gds/id of the bare kit device by Simpson's rule over three operating points (`benches/hand/mirror_kit.sp`) |
 | `make ron-compare` | `medwell/checks/ron_compare.py`: the extracted on-resistance at tt 27 C lies between 1.0 and 1.3 times that of the bare kit devices (`benches/hand/ron_kit.sp`, and `benches/hand/ron_m1_kit.sp` for M1) |
 | `python -m medwell.checks.hand_pair` | the matched pairs' 3-sigma offset at tt 27 C lies between 0.72 and 1.38 times the Pelgrom estimate, read from the kit's model files at run time. Thirty samples hold the sample 3-sigma in that band for about 98 % of seed sets, and the band fails a factor of 2, a lost sqrt(2) and the n and p constants exchanged |
 
@@ -164,6 +180,15 @@ Both rows run `benches/pair_offset.sp` on the extracted netlists at tt 27 C with
 |---|---|---|
 | `pair_offset_n` | plus or minus 3.87 mV | -3.09 to 3.05 mV (3-sigma 3.07 mV, 1.11 times the estimate) |
 | `pair_offset_p` | plus or minus 6.15 mV | -4.90 to 4.44 mV (3-sigma 4.67 mV, 1.06 times the estimate) |
+## Rows of the current mirror
+
+Each row is measured by `benches/mirror.sp` on the extracted netlist at the five locked corners, with 10 uA into IN and its output held by a follower of V(IN). The figure is I_OUT / (4 I_IN) - 1 in percent, signed.
+
+| Row | Limit | Output V_DS |
+|---|---|---|
+| `mirror_err_eq` | -2 to 2 % | V_DS(in) |
+| `mirror_err_up` | -2 to 2 % | V_DS(in) + 0.5 V |
+| `mirror_err_dn` | -2 to 2 % | V_DS(in) - 0.5 V |
 
 ## Layout
 
