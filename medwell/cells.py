@@ -2,7 +2,7 @@
 
 from functools import partial
 
-from medwell.primitives import isolated, netlist, rings, switch
+from medwell.primitives import isolated, netlist, resistor, rings, switch
 from medwell.primitives.isolated import Extra
 
 # M1's selector pair meets at SEL; MS joins SEL to the p-well only in a VOUT1 drain phase
@@ -14,6 +14,7 @@ M1_SELECTOR = (
 M1 = dict(device="nfet_g5v0d10v5", nf=90, wf=10, l=0.5, extras=M1_SELECTOR, tag="sel")
 ISOLATED_MIN = dict(device="nfet_g5v0d10v5", nf=1, wf=0.42, l=0.5)
 PUMP_DIODE = dict(device="nfet_01v8_lvt", nf=1, wf=1, l=0.15)
+RESISTOR_STRING = dict(units=8, w=0.35, l=50)
 
 # name in the plan: (layout builder, netlist writer)
 CELLS = {
@@ -34,4 +35,5 @@ CELLS = {
                   partial(netlist.ring_subckt, "ptap_ring", 5, 5)),
     "nwell_ring": (partial(rings.build_ring, "nwell_ring", 5, 5),
                    partial(netlist.ring_subckt, "nwell_ring", 5, 5)),
+    "res": (partial(resistor.build_string, **RESISTOR_STRING), partial(netlist.resistor_subckt, **RESISTOR_STRING)),
 }

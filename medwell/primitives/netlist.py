@@ -1,6 +1,6 @@
 """SPICE subcircuits of the primitives, written from the parameters apart from the layout code."""
 
-from medwell.primitives import isolated, rings, switch
+from medwell.primitives import isolated, resistor, rings, switch
 from medwell.tech.templates import SD_WIDTH
 
 KIT_PREFIX = "sky130_fd_pr__"
@@ -73,5 +73,26 @@ def isolated_subckt(device, nf, wf, l, extras=(), tag=""):
         junctions = _junctions(0, 1, extra_width, extra_length, "D")
         lines.append(f"X{extra.name} {extra.d} {extra.g} {extra.s} PW {KIT_PREFIX}{device} "
                      f"L={_number(extra_length)} W={_number(extra_width)} {junctions}")
+    lines += [".ends", ""]
+    return name, "\n".join(lines)
+
+
+def resistor_subckt(units, w, l):
+    """One kit resistor per unit from A to B through the taps, then the two dummies on SUB.
+
+    l is the length between the slot licons, as Magic extracts it (its body plus 0.16 um).
+    """
+    params = resistor.check_params(units, w, l)
+    name = resistor.cell_name(params)
+    ports = resistor.port_names(params.units)
+    nodes = ports[:params.units + 1]
+    length = _number(params.length)
+    lines = [f"* {name}: {params.units} x {params.model} l={length} in series, "
+             f"a dummy at each end",
+             f".subckt {name} {' '.join(ports)}"]
+    for unit in range(params.units):
+        lines.append(f"XR{unit} {nodes[unit]} {nodes[unit + 1]} SUB {params.model} l={length}")
+    for dummy in range(2 * resistor.DUMMIES):
+        lines.append(f"XD{dummy} SUB SUB SUB {params.model} l={length}")
     lines += [".ends", ""]
     return name, "\n".join(lines)

@@ -12,7 +12,9 @@ RULES = {
     "poly.5": 55,           # poly on field to tap
     "poly.7": 250,          # diff beyond poly
     "poly.8": 130,          # poly endcap
+    "poly.9": 480,          # poly resistor to diff or tap
     "licon.1": 170,
+    "licon.1c": 2000,       # slot licon length inside a precision resistor
     "licon.5c": 60,         # diff around licon, one pair of sides
     "licon.7": 120,         # isolated tap around licon, one pair of sides
     "licon.8a": 80,

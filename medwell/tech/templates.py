@@ -26,6 +26,11 @@ TAP_WIDTH = RULES["licon.1"] + 2 * RULES["licon.7"]          # 410
 TAP_METAL1_WIDTH = RULES["ct.1"] + 2 * RULES["m1.5"]         # 290
 TAP_CONTACT_INSET = 200                                      # contact stripes stop short of corners
 
+# precision resistor segment, nm: a head holds one slot licon with li.5 at both ends
+XRES_HEAD = RULES["licon.1c"] + 2 * RULES["li.5"]            # 2160
+XRES_MCON_INSET = (90, 100)
+XRES_METAL1_INSET = (XRES_MCON_INSET[0] - RULES["m1.4"], XRES_MCON_INSET[1] - RULES["m1.5"])
+
 
 def _rect(name, x0, y0, x1, y1):
     return Rect(xy=np.array([[x0, y0], [x1, y1]], dtype=int), layer=layer(name))
@@ -151,6 +156,21 @@ def draw_tap_segment(params):
     return box, rects
 
 
+# straight resistor segment, bottom head at y = 0, then the body, then the top head
+def draw_xres_segment(params):
+    width, body = params["w"], params["body"]
+    top = 2 * XRES_HEAD + body
+    (mcon_x, mcon_y), (metal_x, metal_y) = XRES_MCON_INSET, XRES_METAL1_INSET
+    rects = {"body": _rect("xres", 0, XRES_HEAD, width, XRES_HEAD + body)}
+    for end, y0 in (("bottom", 0), ("top", XRES_HEAD + body)):
+        y1 = y0 + XRES_HEAD
+        rects[f"{end}_contact"] = _rect("xres_contact", 0, y0, width, y1)
+        rects[f"{end}_li"] = _rect("li1", 0, y0, width, y1)
+        rects[f"{end}_mcon"] = _rect("mcon", mcon_x, y0 + mcon_y, width - mcon_x, y1 - mcon_y)
+        rects[f"{end}_met1"] = _rect("met1", metal_x, y0 + metal_y, width - metal_x, y1 - metal_y)
+    return [[0, 0], [width, top]], rects
+
+
 # via area on one layer pair; Magic fills it with cuts
 def draw_via(params):
     name, width, height = params["via"], params["width"], params["height"]
@@ -165,5 +185,6 @@ TEMPLATES = {
         "mos5_gate_bar": draw_gate_bar,
         "tap5_segment": draw_tap_segment,
         "via_array": draw_via,
+        "xres_segment": draw_xres_segment,
     }.items()
 }
