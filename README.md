@@ -20,6 +20,7 @@ make check    # pytest, our layout checks, signoff run on each configuration, th
 | `ptap_ring` | `ptap_ring_w5_h5` | laygo2 Magic interface, GDS written by Magic |
 | `nwell_ring` | `nwell_ring_w5_h5` | laygo2 Magic interface, GDS written by Magic |
 | `isolated_nfet` | `isolated_n5_nf90_w10_l0p5_sel` (M1 with its selector pair and MS), `isolated_n5_nf1_w0p42_l0p5`, `isolated_lvt_nf1_w1_l0p15` (pump diode) | laygo2 Magic interface, GDS written by Magic |
+| `resistor_string` | `resistor_string_n8_w0p35_l50` (pump gate bias, next release reference) | laygo2 Magic interface, GDS written by Magic |
 
 Cell names carry the parameters: `nf` fingers of `w` um at length `l` um, with `p` for the decimal point. A switch tile is a nfet_g5v0d10v5 or pfet_g5v0d10v5 with its fingers folded into rows. Sources and drains are strapped on met2 across each row and combed on met3, with the drain bus at the top and the source bus at the bottom. Each bus runs from the outermost strap of its own net to the outer edge of the ring, 2.55 um wide on MLS and MB, so that 7 mA peak taken from the middle of a bus is about 1.4 mA/um on each side. The kit's documents give no electromigration limit, and we size met3 against the 1.5 mA/um that the open-source kit's maintainers estimate for met3 and met4. The gate is contacted between the rows and strapped on met1 on both sides. Every n-channel tile sits in a p-tap ring and every p-channel tile in an n-well ring, which is also the tile's body terminal.
 
@@ -51,12 +52,46 @@ laygo2 0.6.9 also has a gdspy export, but it writes pin labels on GDS layer 0 an
 
 A bad parameter (nf below 1, a width or length below the kit's minimum, a value off the 5 nm grid, a device other than the two above) raises `ParameterError` naming the parameter and its limit, before anything is written.
 
+### Resistor string
+
+`resistor_string` places `units` straight res_xhigh_po segments of one kit width side by side and joins them on met1 at alternate ends, so the string runs up one segment and down the next. Every joint is a tap. A dummy segment at each end of the row has both heads tied to the ring, so that the outer units see the same neighbours as the inner ones. The row sits in a p-tap ring, which is the resistors' body terminal SUB.
+
+A segment is a body of Magic's uhrpoly between two xpc heads of 2.16 um, each holding one 0.19 by 2.0 um slot licon. Magic writes the kit's POLYRES marker 80 nm into each head and extracts l as the drawn body plus 0.16 um, which is the length between the front ends of the two slot licons that the kit's model takes. We therefore draw the body l - 0.16 um long. Magic extracts every unit as `sky130_fd_pr__res_xhigh_po_0p35` (or the model of the width chosen) from our drawing.
+
+The library instance is `resistor_string_n8_w0p35_l50`, eight units of 0.35 by 50 um:
+
+- about 2.9 Mohm end to end at tt, a few megohms for the pump's gate precharge, so the string draws 0.6 uA at 1.8 V;
+- each body is 1600 times its unit's two heads, so the heads' spread (12.5 % between the res corners) does not move the taps;
+- the kit's mismatch coefficient (4.64 % over sqrt(w*l) in um) gives 1.1 % one sigma for a unit;
+- seven taps in eighths serve both a precharge divider and a reference ladder;
+- the cell is 10.6 by 57.2 um (608 um2).
+
+| Port | Layer | Place |
+|---|---|---|
+| A | met1 | bottom head of the first unit, next to the left dummy |
+| T1, T3, T5, T7 | met1 | joints along the top |
+| T2, T4, T6 | met1 | joints along the bottom |
+| B | met1 | free head of the last unit (bottom for an even count) |
+| SUB | met1 | bottom side of the ring |
+
+A bad parameter raises `ParameterError`: a unit count below 1 or not a whole number, a width that is none of the kit's five (0.35, 0.69, 1.41, 2.85 and 5.73 um), l below 0.51 um, and a value off the 5 nm grid. The 0.51 um is Magic's uhrpoly width rule of 0.35 um, which also holds along the body, plus the 0.16 um of the heads.
+
+| Row | Bench | Limit | Condition |
+|---|---|---|---|
+| `r_end` | `benches/res_string.sp` | 2095 to 3960 kohm | A at 1 V, B and SUB at 0 V, taps open. The kit's equations give 2182 kohm (res low, 85 C) to 3809 kohm (res high, -20 C), and the limits widen that by 4 % |
+| `tap_error` | `benches/res_string.sp` | 0.1 % | the same bias, worst tap from its ideal drop k/8 of the voltage from A to B |
+
+ngspice 45 leaves out the body's tc1 and tc2 of the kit's model, because the model writes the body as a resistor whose value depends on its own voltage. Only the heads follow temperature, so the simulated string keeps its 25 C value at every temperature. The rows at -20 C and 85 C therefore show the sheet-resistance corner alone, while the kit's equations give about 11 % more at -20 C and 14 % less at 85 C. The limits of `r_end` cover the equations' range.
+
+`python -m medwell.checks.hand_res` compares `r_end` at tt_27 with the kit's equations: eight times the sheet resistance times the squares (l - 0.0592 um over the effective width) plus two heads, at 27 C. It reads the sheet resistance and the head factor from the kit's `parameters_res_nom.spice` and confirms that `models_resistors.spice` still holds the equation lines its constants come from. The band is 0.98 to 1.02, which a missing or extra unit (7/8, 9/8) and a factor of two fall outside. In the try run on this branch (`signoff run` with the resistor string alone) the extracted figure was 2948.3 kohm against 2934.1 kohm by hand, a ratio of 1.0048. Most of that is the body's temperature coefficient from 25 to 27 C (0.49 %), which ngspice leaves out.
+
 ## Checks of our own
 
 | Command | What it confirms |
 |---|---|
 | `make ring-check` | `medwell/checks/rings.py`: every switch tile, found by its 5 V gates, lies inside a closed ring of the right kind. An n-channel device over deep n-well, 5 V or 1.8 V, also needs an n-tap ring on an n-well that covers the deep n-well's whole outer edge and an outer p-tap ring clear of every well around both |
 | `make ring-net` | `medwell/checks/ring_net.py`: a bare ring cell is one closed net labelled B with no device (it stands in for LVS, which signoff does not run on a cell with no device) |
+| `python -m medwell.checks.hand_res` | `medwell/checks/hand_res.py`: the extracted end-to-end resistance of the resistor string at tt 27 C lies between 0.98 and 1.02 times the kit's equations |
 | `make ron-compare` | `medwell/checks/ron_compare.py`: the extracted on-resistance at tt 27 C lies between 1.0 and 1.3 times that of the bare kit devices (`benches/hand/ron_kit.sp`, and `benches/hand/ron_m1_kit.sp` for M1) |
 
 ## Rows of the isolated tile
