@@ -60,11 +60,11 @@ A segment is a body of Magic's uhrpoly between two xpc heads of 2.16 um, each ho
 
 The library instance is `resistor_string_n8_w0p35_l50`, eight units of 0.35 by 50 um:
 
-- about 2.9 Mohm end to end at tt, a few megohms for the pump's gate precharge, so the string draws 0.6 uA at 1.8 V;
-- each body is 1600 times its unit's two heads, so the heads' spread (12.5 % between the res corners) does not move the taps;
-- the kit's mismatch coefficient (4.64 % over sqrt(w*l) in um) gives 1.1 % one sigma for a unit;
-- seven taps in eighths serve both a precharge divider and a reference ladder;
-- the cell is 10.6 by 57.2 um (608 um2).
+- It is about 2.9 Mohm end to end at tt, a few megohms for the pump's gate precharge, and draws 0.6 uA at 1.8 V.
+- Each body is 1600 times its unit's two heads, so the heads' spread (plus or minus 12.5 % at the res corners) does not move the taps.
+- The kit's mismatch coefficient (4.64 % over sqrt(w*l) in um) gives 1.1 % one sigma for a unit.
+- Seven taps in eighths serve both a precharge divider and a reference ladder.
+- The cell is 10.6 by 57.2 um (608 um2).
 
 | Port | Layer | Place |
 |---|---|---|
