@@ -2,7 +2,7 @@
 
 from functools import partial
 
-from medwell.primitives import isolated, mim, mirror, netlist, pair, pnp, rings, switch
+from medwell.primitives import isolated, mim, mirror, netlist, pair, pnp, resistor, rings, switch
 from medwell.primitives.isolated import Extra
 
 # M1's selector pair meets at SEL; MS joins SEL to the p-well only in a VOUT1 drain phase
@@ -21,6 +21,8 @@ PAIR = dict(nf=8, wf=4, l=1)
 
 # 10 x 10 um units, 4 x 4 active with A placed once in every row and column: 4 on TA, 12 on TB
 MIM = dict(pattern=("BBAB", "ABBB", "BBBA", "BABB"), w=10, l=10)
+
+RESISTOR_STRING = dict(units=8, w=0.35, l=50)
 
 # name in the plan: (layout builder, netlist writer)
 CELLS = {
@@ -47,4 +49,5 @@ CELLS = {
     "mim": (partial(mim.build_mim, **MIM), partial(netlist.mim_subckt, **MIM)),
     "pnp": (partial(pnp.build_pnp_array, emitter=0.68, ratio=8),
             partial(netlist.pnp_subckt, emitter=0.68, ratio=8)),
+    "res": (partial(resistor.build_string, **RESISTOR_STRING), partial(netlist.resistor_subckt, **RESISTOR_STRING)),
 }

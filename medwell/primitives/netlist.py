@@ -1,6 +1,6 @@
 """SPICE subcircuits of the primitives, written from the parameters apart from the layout code."""
 
-from medwell.primitives import isolated, mim, mirror, pair, pnp, rings, switch
+from medwell.primitives import isolated, mim, mirror, pair, pnp, resistor, rings, switch
 from medwell.tech.templates import SD_WIDTH
 
 KIT_PREFIX = "sky130_fd_pr__"
@@ -162,5 +162,26 @@ def mirror_subckt(inputs=1, outputs=4, nf=2, wf=2, l=16, device=mirror.DEVICE):
             lines.append(f"X{drain}{finger} {drain} IN S B {device_name} L={length} W={width} {shared}")
     for dummy in range(2):
         lines.append(f"XDUMMY{dummy} S S S B {device_name} L={length} W={width} {end}")
+    lines += [".ends", ""]
+    return name, "\n".join(lines)
+
+
+def resistor_subckt(units, w, l):
+    """One kit resistor per unit from A to B through the taps, then the two dummies on SUB.
+
+    l is the length between the slot licons, as Magic extracts it (its body plus 0.16 um).
+    """
+    params = resistor.check_params(units, w, l)
+    name = resistor.cell_name(params)
+    ports = resistor.port_names(params.units)
+    nodes = ports[:params.units + 1]
+    length = _number(params.length)
+    lines = [f"* {name}: {params.units} x {params.model} l={length} in series, "
+             f"a dummy at each end",
+             f".subckt {name} {' '.join(ports)}"]
+    for unit in range(params.units):
+        lines.append(f"XR{unit} {nodes[unit]} {nodes[unit + 1]} SUB {params.model} l={length}")
+    for dummy in range(2 * resistor.DUMMIES):
+        lines.append(f"XD{dummy} SUB SUB SUB {params.model} l={length}")
     lines += [".ends", ""]
     return name, "\n".join(lines)

@@ -24,6 +24,7 @@ make check    # pytest, our layout checks, signoff run on each configuration, th
 | `mim_array` | `mim_array_w10_l10_bbab_abbb_bbba_babb` (pump capacitors, C_X) | laygo2 Magic interface, GDS written by Magic |
 | `pnp_array` | `pnp_array_w0p68_1to8` (the next release's bandgap reference) | laygo2 Magic interface, GDS written by Magic |
 | `current_mirror` | `current_mirror_n_1to4_nf2_w2_l16` (next release's bias) | laygo2 Magic interface, GDS written by Magic |
+| `resistor_string` | `resistor_string_n8_w0p35_l50` (pump gate bias, next release reference) | laygo2 Magic interface, GDS written by Magic |
 
 Cell names carry the parameters: `nf` fingers of `w` um at length `l` um, with `p` for the decimal point. A switch tile is a nfet_g5v0d10v5 or pfet_g5v0d10v5 with its fingers folded into rows. Sources and drains are strapped on met2 across each row and combed on met3, with the drain bus at the top and the source bus at the bottom. Each bus runs from the outermost strap of its own net to the outer edge of the ring, 2.55 um wide on MLS and MB, so that 7 mA peak taken from the middle of a bus is about 1.4 mA/um on each side. The kit's documents give no electromigration limit, and we size met3 against the 1.5 mA/um that the open-source kit's maintainers estimate for met3 and met4. The gate is contacted between the rows and strapped on met1 on both sides. Every n-channel tile sits in a p-tap ring and every p-channel tile in an n-well ring, which is also the tile's body terminal.
 
@@ -143,6 +144,38 @@ A bad parameter raises `ParameterError`: an emitter the kit has no model for (an
 At 1 uA the single unit runs at 2.2 uA/um2 and each of the eight at 0.27 uA/um2, both inside the kit's 0.01 to 10 uA/um2. The limit was set from the model's NF of 1.028 (+2.8 %), high injection at IKF (+0.9 to +1.4 %) and the emitter resistance (+0.5 to +0.7 %), about +4.5 % in all. In `signoff run` on a configuration holding this cell alone with the entries of `signoff/primitives.toml`, the error was 5.13 to 5.80 %, worst at ss_85. The estimate left out the model's reverse Early term (VAR of 4.3 V), which raises the base charge of the unit with the higher V_BE. The bare kit devices of `benches/hand/pnp_kit.sp` give 56.70 mV at tt 27 C, and the same deck run by hand on a copy of the model card with VAR, IKF or RE taken out in turn gives 0.51, 0.73 and 0.19 mV less. The extracted array gives 56.84 mV.
 
 `python -m medwell.checks.hand_pnp` compares the `pnp_dvbe` figure at tt_27 with NF*kT/q*ln 8, reading NF from the kit's model file. It fails outside 0.95 to 1.05 of the hand figure, which admits the 3 % that high injection, the Early term and the series resistance add, and catches a 1:4 or 1:16 array (33 % off) and a swapped pair (negative).
+### Resistor string
+
+`resistor_string` places `units` straight res_xhigh_po segments of one kit width side by side and joins them on met1 at alternate ends, so the string runs up one segment and down the next. Every joint is a tap. A dummy segment at each end of the row has both heads tied to the ring, so that the outer units see the same neighbours as the inner ones. The row sits in a p-tap ring, which is the resistors' body terminal SUB.
+
+A segment is a body of Magic's uhrpoly between two xpc heads of 2.16 um, each holding one 0.19 by 2.0 um slot licon. Magic writes the kit's POLYRES marker 80 nm into each head and extracts l as the drawn body plus 0.16 um, which is the length between the front ends of the two slot licons that the kit's model takes. We therefore draw the body l - 0.16 um long. Magic extracts every unit as `sky130_fd_pr__res_xhigh_po_0p35` (or the model of the width chosen) from our drawing.
+
+The library instance is `resistor_string_n8_w0p35_l50`, eight units of 0.35 by 50 um:
+
+- It is about 2.9 Mohm end to end at tt, a few megohms for the pump's gate precharge, and draws 0.6 uA at 1.8 V.
+- Each body is 1600 times its unit's two heads, so the heads' spread (plus or minus 12.5 % at the res corners) does not move the taps.
+- The kit's mismatch coefficient (4.64 % over sqrt(w*l) in um) gives 1.1 % one sigma for a unit.
+- Seven taps in eighths serve both a precharge divider and a reference ladder.
+- The cell is 10.6 by 57.2 um (608 um2).
+
+| Port | Layer | Place |
+|---|---|---|
+| A | met1 | bottom head of the first unit, next to the left dummy |
+| T1, T3, T5, T7 | met1 | joints along the top |
+| T2, T4, T6 | met1 | joints along the bottom |
+| B | met1 | free head of the last unit (bottom for an even count) |
+| SUB | met1 | bottom side of the ring |
+
+A bad parameter raises `ParameterError`: a unit count below 1 or not a whole number, a width that is none of the kit's five (0.35, 0.69, 1.41, 2.85 and 5.73 um), l below 0.51 um, and a value off the 5 nm grid. The 0.51 um is Magic's uhrpoly width rule of 0.35 um, which also holds along the body, plus the 0.16 um of the heads.
+
+| Row | Bench | Limit | Condition |
+|---|---|---|---|
+| `r_end` | `benches/res_string.sp` | 2095 to 3960 kohm | A at 1 V, B and SUB at 0 V, taps open. The kit's equations give 2182 kohm (res low, 85 C) to 3809 kohm (res high, -20 C), and the limits widen that by 4 % |
+| `tap_error` | `benches/res_string.sp` | 0.1 % | the same bias, worst tap from its ideal drop k/8 of the voltage from A to B |
+
+ngspice 45 leaves out the body's tc1 and tc2 of the kit's model, because the model writes the body as a resistor whose value depends on its own voltage. Only the heads follow temperature, so the simulated string keeps its 25 C value at every temperature. The rows at -20 C and 85 C therefore show the sheet-resistance corner alone, while the kit's equations give about 11 % more at -20 C and 14 % less at 85 C. The limits of `r_end` cover the equations' range.
+
+`python -m medwell.checks.hand_res` compares `r_end` at tt_27 with the kit's equations: eight times the sheet resistance times the squares (l - 0.0592 um over the effective width) plus two heads, at 27 C. It reads the sheet resistance and the head factor from the kit's `parameters_res_nom.spice` and confirms that `models_resistors.spice` still holds the equation lines its constants come from. The band is 0.98 to 1.02, which a missing or extra unit (7/8, 9/8) and a factor of two fall outside. In the try run on this branch (`signoff run` with the resistor string alone) the extracted figure was 2948.3 kohm against 2934.1 kohm by hand, a ratio of 1.0048. Most of that is the body's temperature coefficient from 25 to 27 C (0.49 %), which ngspice leaves out.
 
 ## Checks of our own
 
@@ -153,6 +186,7 @@ At 1 uA the single unit runs at 2.2 uA/um2 and each of the eight at 0.27 uA/um2,
 | `python -m medwell.checks.hand_mim` | `medwell/checks/hand_mim.py`: each group of the MiM array at tt 27 C lies between 1.0 and 1.25 times the kit's area and perimeter capacitance of its units, and the ratio between 0.98 and 1.10 times the drawn one |
 | `python -m medwell.checks.hand_pnp` | `medwell/checks/hand_pnp.py`: the PNP array's extracted delta V_BE at tt 27 C lies between 0.95 and 1.05 times NF*kT/q*ln 8 of the kit's model (55.29 mV) |
 | `python -m medwell.checks.hand_mirror` | `medwell/checks/hand_mirror.py`: at tt 27 C the extracted current ratio lies within 1 % of the width ratio (4), and each side's conductance term (`mirror_err_up` or `mirror_err_dn` less `mirror_err_eq`) between 0.7 and 1.4 times the hand figure, 0.5 V times gds/id of the bare kit device by Simpson's rule over three operating points (`benches/hand/mirror_kit.sp`) |
+| `python -m medwell.checks.hand_res` | `medwell/checks/hand_res.py`: the extracted end-to-end resistance of the resistor string at tt 27 C lies between 0.98 and 1.02 times the kit's equations |
 | `make ron-compare` | `medwell/checks/ron_compare.py`: the extracted on-resistance at tt 27 C lies between 1.0 and 1.3 times that of the bare kit devices (`benches/hand/ron_kit.sp`, and `benches/hand/ron_m1_kit.sp` for M1) |
 | `python -m medwell.checks.hand_pair` | the matched pairs' 3-sigma offset at tt 27 C lies between 0.72 and 1.38 times the Pelgrom estimate, read from the kit's model files at run time. Thirty samples hold the sample 3-sigma in that band for about 98 % of seed sets, and the band fails a factor of 2, a lost sqrt(2) and the n and p constants exchanged |
 
