@@ -8,7 +8,7 @@ CONFIGS := signoff/primitives.toml
 SOURCES := $(shell find medwell -name '*.py')
 STAMP := build/.layouts
 
-.PHONY: all layouts netlists summary check pytest ring-check ring-net signoff ron-compare pending clean
+.PHONY: all layouts netlists summary check pytest ring-check ring-net signoff ron-compare hand-compare pending clean
 
 all: summary
 
@@ -51,6 +51,14 @@ ron-compare: $(VENV)/.installed
 	$(PYTHON) -m medwell.checks.ron_compare
 	$(PYTHON) -m medwell.checks.ron_compare --tile m1
 
+# each primitive's row at tt 27 C against its hand calculation, from the last signoff run
+hand-compare: $(VENV)/.installed
+	$(PYTHON) -m medwell.checks.hand_pair
+	$(PYTHON) -m medwell.checks.hand_mirror
+	$(PYTHON) -m medwell.checks.hand_mim
+	$(PYTHON) -m medwell.checks.hand_res
+	$(PYTHON) -m medwell.checks.hand_pnp
+
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -62,6 +70,7 @@ check: $(STAMP)
 	$(MAKE) --no-print-directory ring-net
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory ron-compare
+	$(MAKE) --no-print-directory hand-compare
 	@$(MAKE) --no-print-directory pending
 
 clean:
