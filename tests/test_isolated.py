@@ -37,7 +37,7 @@ REFUSED = {
     "l_off_grid": (dict(l=0.5025), ["l=0.5025", "5 nm grid"]),
     "wf_nan": (dict(wf=math.nan), ["wf=nan"]),
     "wf_above": (dict(wf=28.375), ["wf=28.375", "maximum of 28.37 um"]),
-    "wf_below_straps": (dict(wf=1.015), ["wf=1.015", "1.02 um"]),
+    "wf_below_straps": (dict(wf=1.155), ["wf=1.155", "1.16 um"]),
     "extra_twice": (dict(extras=(Extra("SA", "D", "S", "SEL", 5, 0.5), Extra("SA", "S", "D", "SEL", 5, 0.5))),
                     ["SA appears twice"]),
     "extra_named_finger": (dict(extras=(Extra("M0", "D", "S", "SEL", 5, 0.5),)), ["M0", "fingers"]),

@@ -45,7 +45,8 @@ SWITCH_CASES = {
     "device_1v8": (dict(device="nfet_01v8"), ["device='nfet_01v8'", NMOS, PMOS]),
     "device_unknown": (dict(device="nokit_nfet"), ["device='nokit_nfet'", NMOS, PMOS]),
     "wf_above": (dict(wf=27.575), ["wf=27.575", f"maximum of {WIDEST:g} um"]),
-    "wf_below_straps": (dict(nf=2, wf=1.015), ["wf=1.015", "1.02 um", "nf > 1"]),
+    "wf_below_straps": (dict(nf=2, wf=1.155), ["wf=1.155", "1.16 um", "nf > 1"]),
+    "wf_straps_without_vias": (dict(nf=2, wf=1.12), ["wf=1.12", "1.16 um", "via2"]),
     "wf_nan": (dict(wf=math.nan), ["wf=nan"]),
     "wf_inf": (dict(wf=math.inf), ["wf=inf"]),
     "wf_bool": (dict(wf=True), ["wf=True"]),
@@ -54,7 +55,7 @@ SWITCH_CASES = {
 # just inside the limits: (parameters, cell name after the prefix)
 SWITCH_INSIDE = {
     "least": (dict(nf=1, wf=0.42, l=0.5), "nf1_w0p42_l0p5"),
-    "least_strapped": (dict(nf=2, wf=1.02, l=0.5), "nf2_w1p02_l0p5"),
+    "least_strapped": (dict(nf=2, wf=1.16, l=0.5), "nf2_w1p16_l0p5"),
     "widest": (dict(nf=1, wf=WIDEST, l=0.5), "nf1_w27p57_l0p5"),
 }
 
@@ -144,7 +145,7 @@ def refused_cells():
     # layout accepted but its netlist refused, and a netlist of another cell
     layout, _ = switch_cell(GOOD)
     _, bad_netlist = switch_cell({**GOOD, "wf": 0.415})
-    _, other_netlist = switch_cell({**GOOD, "nf": 2, "wf": 1.02})
+    _, other_netlist = switch_cell({**GOOD, "nf": 2, "wf": 1.16})
     cases.append(pytest.param((layout, bad_netlist), ParameterError, id="netlist_only"))
     cases.append(pytest.param((layout, other_netlist), ExportError, id="names_differ"))
     return cases

@@ -9,7 +9,7 @@ from laygo2.object.physical import Pin, Rect
 from medwell.primitives.params import ParameterError, check_at_least, check_count, to_nm, um_text
 from medwell.primitives.rings import ring_elements
 from medwell.primitives.switch import (
-    LATCHUP_REACH, STRAP_END, STRAP_PITCH, STRAP_SPACE, VIA1_INSET, draw_buses, draw_core,
+    LATCHUP_REACH, STRAP_END, STRAP_PITCH, STRAP_SPACE, STRAPPED_WIDTH, VIA1_INSET, draw_buses, draw_core,
 )
 from medwell.tech.layers import layer
 from medwell.tech.rules import RULES
@@ -64,8 +64,9 @@ def check_params(device, nf, wf, l, extras=(), tag=""):
     if width > widest:
         raise ParameterError(f"wf={wf} um is above the maximum of {widest / 1000:g} um "
                              "that keeps the diffusion within 15 um of the p-well tap (LU.2)")
-    if nf > 1 and width < 1020:
-        raise ParameterError(f"wf={wf} um is below 1.02 um, the least that holds two met2 straps when nf > 1")
+    if nf > 1 and width < STRAPPED_WIDTH:
+        raise ParameterError(f"wf={wf} um is below {STRAPPED_WIDTH / 1000:g} um, "
+                             "the least that holds two met2 straps with their via1 and via2 cuts when nf > 1")
 
     checked = []
     names = set()

@@ -8,7 +8,8 @@ from laygo2.object.physical import Pin, Rect
 from medwell.primitives.params import ParameterError, check_count, to_nm, um_text
 from medwell.primitives.rings import body_pin, ring_elements
 from medwell.primitives.switch import (
-    GATE_STRAP_SPACE, GATE_STRAP_WIDTH, LATCHUP_REACH, RING_MARGIN, STRAP_END, STRAP_SPACE, VIA1_INSET, _split,
+    GATE_STRAP_SPACE, GATE_STRAP_WIDTH, LATCHUP_REACH, RING_MARGIN, STRAP_END, STRAP_LEAST, STRAP_SPACE,
+    VIA1_INSET, _split,
 )
 from medwell.tech.layers import layer
 from medwell.tech.rules import RULES
@@ -25,7 +26,7 @@ BIN_WIDTH = (420, 1_010_000)
 
 # three met2 bands (S, OUT, IN) across the row; Magic cuts no via1 in an area under
 # via.1a + 2 * via.4a (260 nm), and each via area sits VIA1_INSET inside its band
-BAND_LEAST = RULES["via.1a"] + 2 * RULES["via.4a"] + 2 * VIA1_INSET
+BAND_LEAST = STRAP_LEAST
 BANDS = ("S", "OUT", "IN")
 LEAST_WIDTH = 2 * STRAP_END + len(BANDS) * BAND_LEAST + (len(BANDS) - 1) * STRAP_SPACE
 

@@ -7,7 +7,7 @@ from laygo2.object.physical import Pin, Rect
 
 from medwell.primitives.params import ParameterError, check_count, to_nm, um_text
 from medwell.primitives.rings import body_pin, ring_elements
-from medwell.primitives.switch import LATCHUP_REACH, RING_MARGIN, STRAP_END, STRAP_SPACE, VIA1_INSET
+from medwell.primitives.switch import LATCHUP_REACH, RING_MARGIN, STRAP_END, STRAP_LEAST, STRAP_SPACE, VIA1_INSET
 from medwell.tech.grids import placement_grid
 from medwell.tech.layers import layer
 from medwell.tech.rules import RULES
@@ -30,7 +30,7 @@ MOST_FINGERS = 16                     # four ABBA groups in the one row we draw
 
 # met2 bands across the row, bottom up; each needs a via1 and its spacing
 BANDS = ("D1", "S", "D2")
-BAND_LEAST = 300
+BAND_LEAST = STRAP_LEAST
 LEAST_WIDTH = 2 * STRAP_END + len(BANDS) * BAND_LEAST + (len(BANDS) - 1) * STRAP_SPACE
 
 # a single-gate bar still holds a poly contact, licon.1 + 2 * licon.8a

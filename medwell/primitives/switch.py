@@ -38,6 +38,12 @@ VIA2_INSET_X = RULES["m3.4"]
 VIA2_INSET_Y = RULES["via2.4"] + 5
 BUS_SPACE = 400
 
+# Magic cuts a via only where its area holds the cut and the enclosure, so a narrower met2 strap
+# is left without via1 (to the columns) or via2 (to the comb) and opens the device
+STRAP_LEAST = RULES["via.1a"] + 2 * RULES["via.4a"] + 2 * VIA1_INSET
+COMBED_STRAP_LEAST = max(STRAP_LEAST, RULES["via2.1a"] + 2 * RULES["via2.4"] + 2 * VIA2_INSET_Y)
+STRAPPED_WIDTH = 2 * STRAP_END + 2 * COMBED_STRAP_LEAST + STRAP_SPACE
+
 # a single short gate widens its bar for the poly contact, licon.1 + 2 * licon.8a
 BAR_LEAST = RULES["licon.1"] + 2 * RULES["licon.8a"]
 
@@ -65,8 +71,9 @@ def check_params(device, nf, wf, l):
     if width > widest:
         raise ParameterError(f"wf={wf} um is above the maximum of {widest / 1000:g} um "
                              "that keeps the diffusion within 15 um of the ring (LU.2)")
-    if nf > 1 and width < 2 * STRAP_END + 2 * 300 + STRAP_SPACE:
-        raise ParameterError(f"wf={wf} um is below 1.02 um, the least that holds two met2 straps when nf > 1")
+    if nf > 1 and width < STRAPPED_WIDTH:
+        raise ParameterError(f"wf={wf} um is below {STRAPPED_WIDTH / 1000:g} um, "
+                             "the least that holds two met2 straps with their via1 and via2 cuts when nf > 1")
     return kind, nf, width, length
 
 

@@ -26,6 +26,8 @@ make check    # pytest, our layout checks, signoff run on each configuration, th
 | `current_mirror` | `current_mirror_n_1to4_nf2_w2_l16` (next release's bias) | laygo2 Magic interface, GDS written by Magic |
 | `resistor_string` | `resistor_string_n8_w0p35_l50` (pump gate bias, next release reference) | laygo2 Magic interface, GDS written by Magic |
 
+### Switch tiles
+
 Cell names carry the parameters: `nf` fingers of `w` um at length `l` um, with `p` for the decimal point. A switch tile is a nfet_g5v0d10v5 or pfet_g5v0d10v5 with its fingers folded into rows. Sources and drains are strapped on met2 across each row and combed on met3, with the drain bus at the top and the source bus at the bottom. Each bus runs from the outermost strap of its own net to the outer edge of the ring, 2.55 um wide on MLS and MB, so that 7 mA peak taken from the middle of a bus is about 1.4 mA/um on each side. The kit's documents give no electromigration limit, and we size met3 against the 1.5 mA/um that the open-source kit's maintainers estimate for met3 and met4. The gate is contacted between the rows and strapped on met1 on both sides. Every n-channel tile sits in a p-tap ring and every p-channel tile in an n-well ring, which is also the tile's body terminal.
 
 | Port | Layer | Place |
@@ -34,6 +36,10 @@ Cell names carry the parameters: `nf` fingers of `w` um at length `l` um, with `
 | S | met3 (met1 when nf = 1) | source bus along the bottom |
 | G | met1 | left gate strap |
 | B | met1 | bottom side of the ring |
+
+A bad parameter (nf below 1, a width or length below the kit's minimum, a value off the 5 nm grid, a device other than the two above) raises `ParameterError` naming the parameter and its limit, before anything is written.
+
+laygo2 0.6.9 also has a gdspy export, but it writes pin labels on GDS layer 0 and does not apply instance transforms. The Magic path paints Magic's own layer types, labels the pins as ports, and lets Magic grow the implants, the thick-oxide marker (hvi) and npc when it writes the GDS. `tests/test_export.py` reads the written GDS back and checks its layers, labels, orientation and device sizes.
 
 ### Isolated tile
 
@@ -51,6 +57,36 @@ Extra devices in the same p-well stand in a row beside the top row of fingers, e
 | SUB | met1 | bottom side of the substrate ring |
 
 A bad parameter of the isolated tile raises `ParameterError` as for the switches. It also does so for extra devices that are named twice, that use G, DNW or SUB, that are shorter than 0.4 um (no room for the gate riser), taller than the row, or that need more met2 bands than the row holds.
+
+### Matched pair
+
+`matched_pair` places two nfet_01v8 (or two pfet_01v8) devices of `nf` fingers each in one row, in common centroid. A unit is two fingers around their own drain, so every unit has source at both ends, and the units follow the pattern ABBA (nf = 4) or ABBAABBA (nf = 8). A dummy finger at each end of the row shares the end source column. The dummies' gates, sources and drains are all on S, so they stay off and LVS drops them as shorted devices. G1 (device A) is contacted below the row and G2 above it, each strapped on met1 along the row. D1, S and D2 run on met2 bands across the row and drop onto their own columns. The n pair sits in a p-tap ring and the p pair in an n-well ring, which is also its n-well's tap.
+
+| Port | Layer | Place |
+|---|---|---|
+| D1, S, D2 | met2 | bands across the row, bottom up |
+| G1 | met1 | strap below the row |
+| G2 | met1 | strap above the row |
+| B | met1 | bottom side of the ring |
+
+The pairs carry the next release's VOUT1 and VBAT comparators. The comparator table allows 15 mV at VOUT1 and 10 mV at VBAT, the latter after a trim and at the divided 1.2 V node, where it is about 2.9 mV. We sized the pair so that its own 3-sigma offset takes a small part of the VOUT1 budget and sets a trim range of a few mV for VBAT. The kit gives each device a threshold sigma of sw_mm_vth0/sqrt(W*L) with sw_mm_vth0 = 3.356 mV*um for nfet_01v8 and 5.856 mV*um for pfet_01v8 ("Matching constants" in the kit's continuous models_global.spice), drawn once for each finger. The pair's A_VT is therefore sqrt(2) times that, 4.75 and 8.28 mV*um, and the nfet's delvto multiplies its whole threshold shift by a size factor, 1.098 at 4 um by 1 um. With 8 fingers of 4 um by 1 um a side (32 um^2) the Pelgrom 3-sigma is 2.76 mV for the n pair and 4.39 mV for the p pair. A length of 1 um keeps the gate near 0.27 pF a side; halving the area would cost a factor of 1.41 in offset.
+
+A bad parameter raises `ParameterError`: a device other than the two, nf that is not a multiple of 4 (zero, odd, 2 or 6 cannot be common-centroid with source at every unit's end) or above 16, a width or length outside the kit's model bins (0.42 to 1010 um, 0.15 to 20.2 um), a width below 1.68 um (three met2 bands, each holding a via1 cut) or above 27.57 um (LU.2).
+
+### Current mirror
+
+`current_mirror` is a row of nfet_01v8 units of equal W and L, one input unit and N output units, with a dummy finger at each end and a p-tap ring around the row. The units stand in common centroid: the device with an odd unit count takes the centre slot and each half holds half of either device, mirrored about the centre. A unit with an even number of fingers begins and ends on a source column, so neighbouring units share their sources. A unit with an odd number ends on its own drain, and the next unit shares that column only if it belongs to the same device. Otherwise the diffusion is broken (0.27 um, difftap.3), and a break beside the centre unit is matched on its other side so that the gates stay symmetric. The signed-off 1:4 cell is `OUT OUT IN OUT OUT` between the dummies, each unit two fingers of 2 um by 16 um. Sources, the output drains and the input drain run on three met2 bands across the row (S at the bottom, IN at the top). The active gates share a poly bar above the row, strapped on met1 to a strap at the right end that drops onto the IN band, so IN is the diode-connected input. Each dummy has its own poly contact below the row, tied to its outer source column, so every terminal of a dummy is S.
+
+| Port | Layer | Place |
+|---|---|---|
+| IN | met1 | gate strap at the right end of the row |
+| OUT | met2 | middle band |
+| S | met2 | bottom band |
+| B | met1 | bottom side of the ring |
+
+We chose L from the output conductance. At V_DS 0.5 V below the input the output nears saturation, so that side sets the length, and ff 85 C is its worst corner. Bare kit fingers at 5 uA each (10 uA into a two-finger unit) give -1.96 % there with L = 8 um and -1.09 % with L = 16 um, and +0.55 % and +0.39 % at 0.5 V above (`benches/hand/mirror_length.sp`). We took 16 um, which leaves about 0.9 points under the 2 % limit. Longer fingers would help further, but the row is already 196 um long, and a longer finger raises V_GS, while the output at V_GS + 0.5 V must stay inside the kit's 1.95 V. The extracted mirror's V_GS is at most 1.22 V (ss 85 C, in the try run of the mirror rows).
+
+A bad parameter raises `ParameterError` naming it: a zero unit count, an input and an output count that are both odd (no slot for either but the centre), a width or length outside the kit's nfet_01v8 model bins (W from 0.42 um and L from 0.15 um, each up to but not including 1010 um and 20.2 um, where ngspice finds no bin), a width under 1.68 um (three met2 bands, each holding a via1) or over 27.57 um (LU.2). The ring check (`make ring-check`) finds tiles by their 5 V or deep-n-well gates and does not judge this cell. `tests/test_mirror.py` checks that its diffusion lies inside its closed tap ring.
 
 ### MiM array
 
@@ -79,71 +115,6 @@ Magic extracts the met4 plates as overlapping the met3 sheet, although the capm 
 
 A bad parameter raises `ParameterError` before anything is written: a pattern with no unit, rows of unequal length, a letter other than A and B, a group with no unit, groups with different centroids, or `w` or `l` under the 1 um of capm.1 or off the 5 nm grid.
 
-| Row | Bench | Limit | Figure at tt 27 C |
-|---|---|---|---|
-| `mim_ca` | `benches/mim.sp`, 1 MHz on TA, TB and BOT grounded | 0.71 to 1.08 pF | 0.910 pF |
-| `mim_cb` | same, 1 MHz on TB | 2.15 to 3.11 pF | 2.660 pF |
-| `mim_ratio` | same | 0.3267 to 0.36 | 0.342 |
-
-The limits are the kit's unit at the cap low and cap high corners plus the wiring, estimated from Magic's metal4 coefficients before the first run. The figures are from `signoff run` on a configuration that holds this cell alone, with the entries of `signoff/primitives.toml`. `python -m medwell.checks.hand_mim` compares them with the kit's area and perimeter capacitance (2.0 fF/um2 and 0.19 fF/um at tt, with w and l shortened by the model's m3_dw) times the drawn units, and passes between 1.0 and 1.25 times for each group and between 0.98 and 1.10 for the ratio.
-### Current mirror
-
-`current_mirror` is a row of nfet_01v8 units of equal W and L, one input unit and N output units, with a dummy finger at each end and a p-tap ring around the row. The units stand in common centroid: the device with an odd unit count takes the centre slot and each half holds half of either device, mirrored about the centre. A unit with an even number of fingers begins and ends on a source column, so neighbouring units share their sources. A unit with an odd number ends on its own drain, and the next unit shares that column only if it belongs to the same device. Otherwise the diffusion is broken (0.27 um, difftap.3), and a break beside the centre unit is matched on its other side so that the gates stay symmetric. The signed-off 1:4 cell is `OUT OUT IN OUT OUT` between the dummies, each unit two fingers of 2 um by 16 um. Sources, the output drains and the input drain run on three met2 bands across the row (S at the bottom, IN at the top). The active gates share a poly bar above the row, strapped on met1 to a strap at the right end that drops onto the IN band, so IN is the diode-connected input. Each dummy has its own poly contact below the row, tied to its outer source column, so every terminal of a dummy is S.
-
-| Port | Layer | Place |
-|---|---|---|
-| IN | met1 | gate strap at the right end of the row |
-| OUT | met2 | middle band |
-| S | met2 | bottom band |
-| B | met1 | bottom side of the ring |
-
-We chose L from the output conductance. At V_DS 0.5 V below the input the output nears saturation, so that side sets the length, and ff 85 C is its worst corner. Bare kit fingers at 5 uA each (10 uA into a two-finger unit) give -1.96 % there with L = 8 um and -1.09 % with L = 16 um, and +0.55 % and +0.39 % at 0.5 V above (`benches/hand/mirror_length.sp`). We took 16 um, which leaves about 0.9 points under the 2 % limit. Longer fingers would help further, but the row is already 196 um long, and a longer finger raises V_GS, while the output at V_GS + 0.5 V must stay inside the kit's 1.95 V. The extracted mirror's V_GS is at most 1.22 V (ss 85 C, in the try run of the mirror rows).
-
-A bad parameter raises `ParameterError` naming it: a zero unit count, an input and an output count that are both odd (no slot for either but the centre), a width or length outside the kit's nfet_01v8 model bins (W from 0.42 um and L from 0.15 um, each up to but not including 1010 um and 20.2 um, where ngspice finds no bin), a width under 1.68 um (three met2 bands, each holding a via1) or over 27.57 um (LU.2). The ring check (`make ring-check`) finds tiles by their 5 V or deep-n-well gates and does not judge this cell. `tests/test_mirror.py` checks that its diffusion lies inside its closed tap ring.
-
-laygo2 0.6.9 also has a gdspy export, but it writes pin labels on GDS layer 0 and does not apply instance transforms. The Magic path paints Magic's own layer types, labels the pins as ports, and lets Magic grow the implants, the thick-oxide marker (hvi) and npc when it writes the GDS. `tests/test_export.py` reads the written GDS back and checks its layers, labels, orientation and device sizes.
-
-A bad parameter (nf below 1, a width or length below the kit's minimum, a value off the 5 nm grid, a device other than the two above) raises `ParameterError` naming the parameter and its limit, before anything is written.
-
-### Matched pair
-
-`matched_pair` places two nfet_01v8 (or two pfet_01v8) devices of `nf` fingers each in one row, in common centroid. A unit is two fingers around their own drain, so every unit has source at both ends, and the units follow the pattern ABBA (nf = 4) or ABBAABBA (nf = 8). A dummy finger at each end of the row shares the end source column. The dummies' gates, sources and drains are all on S, so they stay off and LVS drops them as shorted devices. G1 (device A) is contacted below the row and G2 above it, each strapped on met1 along the row. D1, S and D2 run on met2 bands across the row and drop onto their own columns. The n pair sits in a p-tap ring and the p pair in an n-well ring, which is also its n-well's tap.
-
-| Port | Layer | Place |
-|---|---|---|
-| D1, S, D2 | met2 | bands across the row, bottom up |
-| G1 | met1 | strap below the row |
-| G2 | met1 | strap above the row |
-| B | met1 | bottom side of the ring |
-
-The pairs carry the next release's VOUT1 and VBAT comparators. The comparator table allows 15 mV at VOUT1 and 10 mV at VBAT, the latter after a trim and at the divided 1.2 V node, where it is about 2.9 mV. We sized the pair so that its own 3-sigma offset takes a small part of the VOUT1 budget and sets a trim range of a few mV for VBAT. The kit gives each device a threshold sigma of sw_mm_vth0/sqrt(W*L) with sw_mm_vth0 = 3.356 mV*um for nfet_01v8 and 5.856 mV*um for pfet_01v8 ("Matching constants" in the kit's continuous models_global.spice), drawn once for each finger. The pair's A_VT is therefore sqrt(2) times that, 4.75 and 8.28 mV*um, and the nfet's delvto multiplies its whole threshold shift by a size factor, 1.098 at 4 um by 1 um. With 8 fingers of 4 um by 1 um a side (32 um^2) the Pelgrom 3-sigma is 2.76 mV for the n pair and 4.39 mV for the p pair. A length of 1 um keeps the gate near 0.27 pF a side; halving the area would cost a factor of 1.41 in offset.
-
-A bad parameter raises `ParameterError`: a device other than the two, nf that is not a multiple of 4 (zero, odd, 2 or 6 cannot be common-centroid with source at every unit's end) or above 16, a width or length outside the kit's model bins (0.42 to 1010 um, 0.15 to 20.2 um), a width below 1.62 um (three met2 bands) or above 27.57 um (LU.2).
-### PNP array
-
-`pnp_array` places nine sky130_fd_pr__pnp_05v5 units in a 3 x 3 common centroid: the single unit (E1) in the middle and the eight others (E8) around it. Each unit is a square p+ emitter of 0.68 um (or 3.40 um, the kit's other model) in an n-well of its own, ringed by an n-tap base ring 0.27 um from the emitter (difftap.3) and enclosed by the well by 0.18 um (difftap.10). The wells stand 1.27 um apart (nwell.2a) in a p-tap grid, the collector, so every unit also sits in a collector ring, as the kit asks of this device against latch-up. The collector is the substrate, and C is the array's only substrate tap.
-
-Magic paints the well as its `pnp` type and writes it as NWELL under the PNPID marker (82/44), and it reads NWELL and PNPID back as `pnp`. It extracts one device per `pnp` well, named by the emitter's area (0.45 to 0.47 um2 gives sky130_fd_pr__pnp_05v5_W0p68L0p68). A shared well would come out as one device with one of its emitters, which is why each unit has its own. The netlist writer gives one instance per unit with the model's terminals c, b, e in that order, the middle one on E1.
-
-E8 runs on a met2 ring through the eight outer emitters. E1 rises from the middle emitter through a via stack to a met3 strap out to the top edge. The base rings are joined corner to corner by met2 jumpers across the collector strips, clear of the E8 ring.
-
-| Port | Layer | Place |
-|---|---|---|
-| E1 | met3 | strap from the middle emitter to the top edge |
-| E8 | met2 | bottom side of the ring through the outer emitters |
-| B | met1 | bottom side of the lower left base ring |
-| C | met1 | bottom collector strip |
-
-A bad parameter raises `ParameterError`: an emitter the kit has no model for (anything but 0.68 and 3.40 um), and a ratio other than 8, the only one that a 3 x 3 common centroid around one middle unit gives.
-
-| Row | Bench | Limit | Condition |
-|---|---|---|---|
-| `pnp_dvbe_error` | `benches/pnp_dvbe.sp` | -6 to 6 % | delta V_BE of E1 over E8 against kT/q*ln 8 at the corner's temperature, 1 uA from an ideal source into each emitter, base and collector at 0 V |
-| `pnp_dvbe` | `benches/pnp_dvbe.sp` | 42.7 to 68.0 mV | the same delta V_BE in mV |
-
-At 1 uA the single unit runs at 2.2 uA/um2 and each of the eight at 0.27 uA/um2, both inside the kit's 0.01 to 10 uA/um2. The limit was set from the model's NF of 1.028 (+2.8 %), high injection at IKF (+0.9 to +1.4 %) and the emitter resistance (+0.5 to +0.7 %), about +4.5 % in all. In `signoff run` on a configuration holding this cell alone with the entries of `signoff/primitives.toml`, the error was 5.13 to 5.80 %, worst at ss_85. The estimate left out the model's reverse Early term (VAR of 4.3 V), which raises the base charge of the unit with the higher V_BE. The bare kit devices of `benches/hand/pnp_kit.sp` give 56.70 mV at tt 27 C, and the same deck run by hand on a copy of the model card with VAR, IKF or RE taken out in turn gives 0.51, 0.73 and 0.19 mV less. The extracted array gives 56.84 mV.
-
-`python -m medwell.checks.hand_pnp` compares the `pnp_dvbe` figure at tt_27 with NF*kT/q*ln 8, reading NF from the kit's model file. It fails outside 0.95 to 1.05 of the hand figure, which admits the 3 % that high injection, the Early term and the series resistance add, and catches a 1:4 or 1:16 array (33 % off) and a swapped pair (negative).
 ### Resistor string
 
 `resistor_string` places `units` straight res_xhigh_po segments of one kit width side by side and joins them on met1 at alternate ends, so the string runs up one segment and down the next. Every joint is a tap. A dummy segment at each end of the row has both heads tied to the ring, so that the outer units see the same neighbours as the inner ones. The row sits in a p-tap ring, which is the resistors' body terminal SUB.
@@ -168,6 +139,70 @@ The library instance is `resistor_string_n8_w0p35_l50`, eight units of 0.35 by 5
 
 A bad parameter raises `ParameterError`: a unit count below 1 or not a whole number, a width that is none of the kit's five (0.35, 0.69, 1.41, 2.85 and 5.73 um), l below 0.51 um, and a value off the 5 nm grid. The 0.51 um is Magic's uhrpoly width rule of 0.35 um, which also holds along the body, plus the 0.16 um of the heads.
 
+### PNP array
+
+`pnp_array` places nine sky130_fd_pr__pnp_05v5 units in a 3 x 3 common centroid: the single unit (E1) in the middle and the eight others (E8) around it. Each unit is a square p+ emitter of 0.68 um (or 3.40 um, the kit's other model) in an n-well of its own, ringed by an n-tap base ring 0.27 um from the emitter (difftap.3) and enclosed by the well by 0.18 um (difftap.10). The wells stand 1.27 um apart (nwell.2a) in a p-tap grid, the collector, so every unit also sits in a collector ring, as the kit asks of this device against latch-up. The collector is the substrate, and C is the array's only substrate tap.
+
+Magic paints the well as its `pnp` type and writes it as NWELL under the PNPID marker (82/44), and it reads NWELL and PNPID back as `pnp`. It extracts one device per `pnp` well, named by the emitter's area (0.45 to 0.47 um2 gives sky130_fd_pr__pnp_05v5_W0p68L0p68). A shared well would come out as one device with one of its emitters, which is why each unit has its own. The netlist writer gives one instance per unit with the model's terminals c, b, e in that order, the middle one on E1.
+
+E8 runs on a met2 ring through the eight outer emitters. E1 rises from the middle emitter through a via stack to a met3 strap out to the top edge. The base rings are joined corner to corner by met2 jumpers across the collector strips, clear of the E8 ring.
+
+| Port | Layer | Place |
+|---|---|---|
+| E1 | met3 | strap from the middle emitter to the top edge |
+| E8 | met2 | bottom side of the ring through the outer emitters |
+| B | met1 | bottom side of the lower left base ring |
+| C | met1 | bottom collector strip |
+
+A bad parameter raises `ParameterError`: an emitter the kit has no model for (anything but 0.68 and 3.40 um), and a ratio other than 8, the only one that a 3 x 3 common centroid around one middle unit gives.
+
+## Rows of our own
+
+### Isolated tile
+
+M1's cell is signed off by four rows of our own, each on its extracted netlist at the five locked corners.
+
+| Row | Bench | Limit | Condition |
+|---|---|---|---|
+| `ron_m1` | `benches/iso_ron.sp` | 7.78 ohm | V_GS 1.8 V, V_SB 0.75 V, V_DS 50 mV. The limit is 6.09 kohm*um of the bare kit device at ss 85 C over 900 um, plus 15 % for wiring |
+| `selector_fwd_bias`, `selector_fwd_diode` | `medwell/benches/selector_fwd.py` | 0.3 V, 10 uA | M1 off, VOUT1 1.8 V, MS closed, the p-well released from 0 V 1 ns before VX rises from 0 to 2.0 V in 1 ns. VX is held 300 ns, then MS opens, MPW takes the p-well to 0 V and VX falls to 1.0 V in 2 ns (the MD return) |
+| `selector_isolation` | `benches/isolation.sp` | 1 uA | MS open, the p-well held at 0 V, VOUT1 1.8 V, VX at 1.0 V and at 4.2 V |
+
+The selector bench is a command bench, because the devices are renumbered in the extracted netlist. `medwell/benches/probes.py` finds every device whose bulk is the p-well net or one of its pieces, and the bench sums their forward ibd and ibs and takes the largest forward bias of each junction at the device's own nodes. Both modules run under the system python3 with the standard library only. The probe agrees with an ammeter on a brought-out p-well in a schematic run (`tests/test_probes.py`).
+
+The bench opens MS and closes MPW before MD pulls VX down. With the p-well still a threshold below VOUT1, a falling VX forward-biases M1's drain junction by 0.34 V at ff 85 C when MS stays closed, and the selector's own node by 0.32 V when MS opens during the fall. The p-well network must therefore keep this order. The sequence with MS held closed still runs, as the stretch rows `selector_held_bias` and `selector_held_diode`, and is listed in `signoff/pending`.
+
+### Matched pair
+
+Both rows run `benches/pair_offset.sp` on the extracted netlists at tt 27 C with 30 fixed-seed mismatch samples. Each side of a pair is diode-connected on its own 10 uA source (the p pair's sources at 1.8 V), and the bench prints V_G1 - V_G2. signoff judges the mean minus and plus 3 sigma against both limits, which are 1.4 times the Pelgrom 3-sigma, because the mean plus 3 sigma of 30 samples stays within that factor in more than 99 % of seed sets.
+
+| Row | Limit | Figure (`signoff run signoff/try.toml -j 2`, pair cells only) |
+|---|---|---|
+| `pair_offset_n` | plus or minus 3.87 mV | -3.09 to 3.05 mV (3-sigma 3.07 mV, 1.11 times the estimate) |
+| `pair_offset_p` | plus or minus 6.15 mV | -4.90 to 4.44 mV (3-sigma 4.67 mV, 1.06 times the estimate) |
+
+### Current mirror
+
+Each row is measured by `benches/mirror.sp` on the extracted netlist at the five locked corners, with 10 uA into IN and its output held by a follower of V(IN). The figure is I_OUT / (4 I_IN) - 1 in percent, signed.
+
+| Row | Limit | Output V_DS |
+|---|---|---|
+| `mirror_err_eq` | -2 to 2 % | V_DS(in) |
+| `mirror_err_up` | -2 to 2 % | V_DS(in) + 0.5 V |
+| `mirror_err_dn` | -2 to 2 % | V_DS(in) - 0.5 V |
+
+### MiM array
+
+| Row | Bench | Limit | Figure at tt 27 C |
+|---|---|---|---|
+| `mim_ca` | `benches/mim.sp`, 1 MHz on TA, TB and BOT grounded | 0.71 to 1.08 pF | 0.910 pF |
+| `mim_cb` | same, 1 MHz on TB | 2.15 to 3.11 pF | 2.660 pF |
+| `mim_ratio` | same | 0.3267 to 0.36 | 0.342 |
+
+The limits are the kit's unit at the cap low and cap high corners plus the wiring, estimated from Magic's metal4 coefficients before the first run. The figures are from `signoff run` on a configuration that holds this cell alone, with the entries of `signoff/primitives.toml`. `python -m medwell.checks.hand_mim` compares them with the kit's area and perimeter capacitance (2.0 fF/um2 and 0.19 fF/um at tt, with w and l shortened by the model's m3_dw) times the drawn units, and passes between 1.0 and 1.25 times for each group and between 0.98 and 1.10 for the ratio.
+
+### Resistor string
+
 | Row | Bench | Limit | Condition |
 |---|---|---|---|
 | `r_end` | `benches/res_string.sp` | 2095 to 3960 kohm | A at 1 V, B and SUB at 0 V, taps open. The kit's equations give 2182 kohm (res low, 85 C) to 3809 kohm (res high, -20 C), and the limits widen that by 4 % |
@@ -175,7 +210,14 @@ A bad parameter raises `ParameterError`: a unit count below 1 or not a whole num
 
 ngspice 45 leaves out the body's tc1 and tc2 of the kit's model, because the model writes the body as a resistor whose value depends on its own voltage. Only the heads follow temperature, so the simulated string keeps its 25 C value at every temperature. The rows at -20 C and 85 C therefore show the sheet-resistance corner alone, while the kit's equations give about 11 % more at -20 C and 14 % less at 85 C. The limits of `r_end` cover the equations' range.
 
-`python -m medwell.checks.hand_res` compares `r_end` at tt_27 with the kit's equations: eight times the sheet resistance times the squares (l - 0.0592 um over the effective width) plus two heads, at 27 C. It reads the sheet resistance and the head factor from the kit's `parameters_res_nom.spice` and confirms that `models_resistors.spice` still holds the equation lines its constants come from. The band is 0.98 to 1.02, which a missing or extra unit (7/8, 9/8) and a factor of two fall outside. In the try run on this branch (`signoff run` with the resistor string alone) the extracted figure was 2948.3 kohm against 2934.1 kohm by hand, a ratio of 1.0048. Most of that is the body's temperature coefficient from 25 to 27 C (0.49 %), which ngspice leaves out.
+### PNP array
+
+| Row | Bench | Limit | Condition |
+|---|---|---|---|
+| `pnp_dvbe_error` | `benches/pnp_dvbe.sp` | -6 to 6 % | delta V_BE of E1 over E8 against kT/q*ln 8 at the corner's temperature, 1 uA from an ideal source into each emitter, base and collector at 0 V |
+| `pnp_dvbe` | `benches/pnp_dvbe.sp` | 42.7 to 68.0 mV | the same delta V_BE in mV |
+
+At 1 uA the single unit runs at 2.2 uA/um2 and each of the eight at 0.27 uA/um2, both inside the kit's 0.01 to 10 uA/um2. The limit was set from the model's NF of 1.028 (+2.8 %), high injection at IKF (+0.9 to +1.4 %) and the emitter resistance (+0.5 to +0.7 %), about +4.5 % in all. In `signoff run` on a configuration holding this cell alone with the entries of `signoff/primitives.toml`, the error was 5.13 to 5.80 %, worst at ss_85. The estimate left out the model's reverse Early term (VAR of 4.3 V), which raises the base charge of the unit with the higher V_BE. The bare kit devices of `benches/hand/pnp_kit.sp` give 56.70 mV at tt 27 C, and the same deck run by hand on a copy of the model card with VAR, IKF or RE taken out in turn gives 0.51, 0.73 and 0.19 mV less. The extracted array gives 56.84 mV.
 
 ## Checks of our own
 
@@ -190,39 +232,11 @@ ngspice 45 leaves out the body's tc1 and tc2 of the kit's model, because the mod
 | `make ron-compare` | `medwell/checks/ron_compare.py`: the extracted on-resistance at tt 27 C lies between 1.0 and 1.3 times that of the bare kit devices (`benches/hand/ron_kit.sp`, and `benches/hand/ron_m1_kit.sp` for M1) |
 | `python -m medwell.checks.hand_pair` | the matched pairs' 3-sigma offset at tt 27 C lies between 0.72 and 1.38 times the Pelgrom estimate, read from the kit's model files at run time. Thirty samples hold the sample 3-sigma in that band for about 98 % of seed sets, and the band fails a factor of 2, a lost sqrt(2) and the n and p constants exchanged |
 
-## Rows of the isolated tile
+`python -m medwell.checks.hand_pnp` compares the `pnp_dvbe` figure at tt_27 with NF*kT/q*ln 8, reading NF from the kit's model file. It fails outside 0.95 to 1.05 of the hand figure, which admits the 3 % that high injection, the Early term and the series resistance add, and catches a 1:4 or 1:16 array (33 % off) and a swapped pair (negative).
 
-M1's cell is signed off by four rows of our own, each on its extracted netlist at the five locked corners.
-
-| Row | Bench | Limit | Condition |
-|---|---|---|---|
-| `ron_m1` | `benches/iso_ron.sp` | 7.78 ohm | V_GS 1.8 V, V_SB 0.75 V, V_DS 50 mV. The limit is 6.09 kohm*um of the bare kit device at ss 85 C over 900 um, plus 15 % for wiring |
-| `selector_fwd_bias`, `selector_fwd_diode` | `medwell/benches/selector_fwd.py` | 0.3 V, 10 uA | M1 off, VOUT1 1.8 V, MS closed, the p-well released from 0 V 1 ns before VX rises from 0 to 2.0 V in 1 ns. VX is held 300 ns, then MS opens, MPW takes the p-well to 0 V and VX falls to 1.0 V in 2 ns (the MD return) |
-| `selector_isolation` | `benches/isolation.sp` | 1 uA | MS open, the p-well held at 0 V, VOUT1 1.8 V, VX at 1.0 V and at 4.2 V |
-
-The selector bench is a command bench, because the devices are renumbered in the extracted netlist. `medwell/benches/probes.py` finds every device whose bulk is the p-well net or one of its pieces, and the bench sums their forward ibd and ibs and takes the largest forward bias of each junction at the device's own nodes. Both modules run under the system python3 with the standard library only. The probe agrees with an ammeter on a brought-out p-well in a schematic run (`tests/test_probes.py`).
-
-The bench opens MS and closes MPW before MD pulls VX down. With the p-well still a threshold below VOUT1, a falling VX forward-biases M1's drain junction by 0.34 V at ff 85 C when MS stays closed, and the selector's own node by 0.32 V when MS opens during the fall. The p-well network must therefore keep this order. The sequence with MS held closed still runs, as the stretch rows `selector_held_bias` and `selector_held_diode`, and is listed in `signoff/pending`.
+`python -m medwell.checks.hand_res` compares `r_end` at tt_27 with the kit's equations: eight times the sheet resistance times the squares (l - 0.0592 um over the effective width) plus two heads, at 27 C. It reads the sheet resistance and the head factor from the kit's `parameters_res_nom.spice` and confirms that `models_resistors.spice` still holds the equation lines its constants come from. The band is 0.98 to 1.02, which a missing or extra unit (7/8, 9/8) and a factor of two fall outside. In the try run on this branch (`signoff run` with the resistor string alone) the extracted figure was 2948.3 kohm against 2934.1 kohm by hand, a ratio of 1.0048. Most of that is the body's temperature coefficient from 25 to 27 C (0.49 %), which ngspice leaves out.
 
 The planted fault `guard_ring_deleted` (`tests/faults/guard_ring_deleted.patch`) removes the ring of the MD tile, and `signoff run` confirms that the ring check catches it.
-
-## Rows of the matched pair
-
-Both rows run `benches/pair_offset.sp` on the extracted netlists at tt 27 C with 30 fixed-seed mismatch samples. Each side of a pair is diode-connected on its own 10 uA source (the p pair's sources at 1.8 V), and the bench prints V_G1 - V_G2. signoff judges the mean minus and plus 3 sigma against both limits, which are 1.4 times the Pelgrom 3-sigma, because the mean plus 3 sigma of 30 samples stays within that factor in more than 99 % of seed sets.
-
-| Row | Limit | Figure (`signoff run signoff/try.toml -j 2`, pair cells only) |
-|---|---|---|
-| `pair_offset_n` | plus or minus 3.87 mV | -3.09 to 3.05 mV (3-sigma 3.07 mV, 1.11 times the estimate) |
-| `pair_offset_p` | plus or minus 6.15 mV | -4.90 to 4.44 mV (3-sigma 4.67 mV, 1.06 times the estimate) |
-## Rows of the current mirror
-
-Each row is measured by `benches/mirror.sp` on the extracted netlist at the five locked corners, with 10 uA into IN and its output held by a follower of V(IN). The figure is I_OUT / (4 I_IN) - 1 in percent, signed.
-
-| Row | Limit | Output V_DS |
-|---|---|---|
-| `mirror_err_eq` | -2 to 2 % | V_DS(in) |
-| `mirror_err_up` | -2 to 2 % | V_DS(in) + 0.5 V |
-| `mirror_err_dn` | -2 to 2 % | V_DS(in) - 0.5 V |
 
 ## Layout
 
