@@ -46,7 +46,7 @@ def positive_number(text: str, what: str) -> float:
     except ValueError:
         raise CompareError(f"{what}: '{text}' is not a number") from None
     if not math.isfinite(value) or value <= 0:
-        raise CompareError(f"{what}: {text} is not a finite positive resistance")
+        raise CompareError(f"{what}: {text} is not a finite positive value")
     return value
 
 

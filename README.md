@@ -21,10 +21,10 @@ make check    # pytest, our layout checks, signoff run on each configuration, th
 | `nwell_ring` | `nwell_ring_w5_h5` | laygo2 Magic interface, GDS written by Magic |
 | `isolated_nfet` | `isolated_n5_nf90_w10_l0p5_sel` (M1 with its selector pair and MS), `isolated_n5_nf1_w0p42_l0p5`, `isolated_lvt_nf1_w1_l0p15` (pump diode) | laygo2 Magic interface, GDS written by Magic |
 | `matched_pair` | `matched_pair_n_nf8_w4_l1`, `matched_pair_p_nf8_w4_l1` (comparator input pairs) | laygo2 Magic interface, GDS written by Magic |
-| `mim_array` | `mim_array_w10_l10_bbab_abbb_bbba_babb` (pump capacitors, C_X) | laygo2 Magic interface, GDS written by Magic |
-| `pnp_array` | `pnp_array_w0p68_1to8` (the next release's bandgap reference) | laygo2 Magic interface, GDS written by Magic |
 | `current_mirror` | `current_mirror_n_1to4_nf2_w2_l16` (next release's bias) | laygo2 Magic interface, GDS written by Magic |
+| `mim_array` | `mim_array_w10_l10_bbab_abbb_bbba_babb` (pump capacitors, C_X) | laygo2 Magic interface, GDS written by Magic |
 | `resistor_string` | `resistor_string_n8_w0p35_l50` (pump gate bias, next release reference) | laygo2 Magic interface, GDS written by Magic |
+| `pnp_array` | `pnp_array_w0p68_1to8` (the next release's bandgap reference) | laygo2 Magic interface, GDS written by Magic |
 
 ### Switch tiles
 
@@ -37,7 +37,7 @@ Cell names carry the parameters: `nf` fingers of `w` um at length `l` um, with `
 | G | met1 | left gate strap |
 | B | met1 | bottom side of the ring |
 
-A bad parameter (nf below 1, a width or length below the kit's minimum, a value off the 5 nm grid, a device other than the two above) raises `ParameterError` naming the parameter and its limit, before anything is written.
+A bad parameter (nf below 1, a width or length below the kit's minimum, a value off the 5 nm grid, a device other than the two above) raises `ParameterError` naming the parameter and its limit, before anything is written. With more than one finger the width must be at least 1.16 um, so that each of the two met2 straps holds its via1 cuts and its via2 cuts to the comb. Magic leaves a cut out of a via area too small for it, and at 1.12 um LVS found the drain and source columns open (a probe run of `switch_n5_nf2_w1p12_l0p5`, not signed off). The same holds for the isolated tile.
 
 laygo2 0.6.9 also has a gdspy export, but it writes pin labels on GDS layer 0 and does not apply instance transforms. The Magic path paints Magic's own layer types, labels the pins as ports, and lets Magic grow the implants, the thick-oxide marker (hvi) and npc when it writes the GDS. `tests/test_export.py` reads the written GDS back and checks its layers, labels, orientation and device sizes.
 
@@ -84,7 +84,7 @@ A bad parameter raises `ParameterError`: a device other than the two, nf that is
 | S | met2 | bottom band |
 | B | met1 | bottom side of the ring |
 
-We chose L from the output conductance. At V_DS 0.5 V below the input the output nears saturation, so that side sets the length, and ff 85 C is its worst corner. Bare kit fingers at 5 uA each (10 uA into a two-finger unit) give -1.96 % there with L = 8 um and -1.09 % with L = 16 um, and +0.55 % and +0.39 % at 0.5 V above (`benches/hand/mirror_length.sp`). We took 16 um, which leaves about 0.9 points under the 2 % limit. Longer fingers would help further, but the row is already 196 um long, and a longer finger raises V_GS, while the output at V_GS + 0.5 V must stay inside the kit's 1.95 V. The extracted mirror's V_GS is at most 1.22 V (ss 85 C, in the try run of the mirror rows).
+We chose L from the output conductance. At V_DS 0.5 V below the input the output nears saturation, so that side sets the length, and ff 85 C is its worst corner. Bare kit fingers at 5 uA each (10 uA into a two-finger unit) give -1.96 % there with L = 8 um and -1.09 % with L = 16 um, and +0.55 % and +0.39 % at 0.5 V above (`benches/hand/mirror_length.sp`). We took 16 um, which leaves about 0.9 points under the 2 % limit. Longer fingers would help further, but the row is already 196 um long, and a longer finger raises V_GS, while the output at V_GS + 0.5 V must stay inside the kit's 1.95 V. The extracted mirror's V_GS is at most 1.22 V (ss 85 C), which `benches/mirror.sp` prints as `mirror_vgs_v`.
 
 A bad parameter raises `ParameterError` naming it: a zero unit count, an input and an output count that are both odd (no slot for either but the centre), a width or length outside the kit's nfet_01v8 model bins (W from 0.42 um and L from 0.15 um, each up to but not including 1010 um and 20.2 um, where ngspice finds no bin), a width under 1.68 um (three met2 bands, each holding a via1) or over 27.57 um (LU.2). The ring check (`make ring-check`) finds tiles by their 5 V or deep-n-well gates and does not judge this cell. `tests/test_mirror.py` checks that its diffusion lies inside its closed tap ring.
 
@@ -158,6 +158,35 @@ A bad parameter raises `ParameterError`: an emitter the kit has no model for (an
 
 ## Rows of our own
 
+Every row is measured by signoff on the extracted netlist, at the five locked corners unless the table says otherwise. The figures below are from `signoff run signoff/primitives.toml -j 2` at commit 09a83c7, which ended in SIGNOFF OPEN on the two bare-ring LVS items alone. "Worst" is the corner nearest a limit.
+
+| Row | Limit | tt_27 | Worst (corner) |
+|---|---|---|---|
+| `ron_mls` (MLS, V_GS 1.8 V, V_DS 50 mV, `benches/ron.sp`) | at most 3.91 ohm | 2.991 | 3.760 (ss_85) |
+| `ron_mb` (MB, V_GS -4.0 V) | at most 16.33 ohm | 13.72 | 16.15 (ss_85) |
+| `ron_md` (MD) | at most 293.25 ohm | 223.7 | 283.0 (ss_85) |
+| `ioff_mls` (V_DS 4.2 V, `benches/ioff.sp`) | at most 500 nA | 1.70 | 113.3 (ff_85) |
+| `ioff_mb` | at most 500 nA | 0.019 | 0.48 (ff_85) |
+| `ioff_md` | at most 500 nA | 0.032 | 2.10 (ff_85) |
+| `ron_m1` | at most 7.78 ohm | 5.594 | 7.216 (ss_85) |
+| `selector_fwd_bias` | at most 0.3 V | 0.207 | 0.231 (ff_85) |
+| `selector_fwd_diode` | at most 10 uA | 3.3e-6 | 0.0020 (ff_85) |
+| `selector_isolation` | at most 1 uA | 5.8e-6 | 3.2e-4 (ff_85) |
+| `pair_offset_n` | -3.87 to 3.87 mV, tt only | -3.09 to 3.05 (mean and 3 sigma of 30 samples) | |
+| `pair_offset_p` | -6.15 to 6.15 mV, tt only | -4.90 to 4.44 (mean and 3 sigma of 30 samples) | |
+| `mirror_err_eq` | -2 to 2 % | -0.025 | -0.029 (sf_m20) |
+| `mirror_err_up` | -2 to 2 % | 0.405 | 0.463 (sf_m20) |
+| `mirror_err_dn` | -2 to 2 % | -0.818 | -1.118 (ff_85) |
+| `mim_ca` | 0.71 to 1.08 pF | 0.910 | 1.022 (ss_85) |
+| `mim_cb` | 2.15 to 3.11 pF | 2.660 | 2.996 (ss_85) |
+| `mim_ratio` | 0.3267 to 0.36 | 0.3421 | 0.3433 (ss_m20, ff_85) |
+| `r_end` | 2095 to 3960 kohm | 2948 | 2506 (ss_m20, ff_85) |
+| `tap_error` | at most 0.1 % | 0.0066 | 0.0066 |
+| `pnp_dvbe_error` | -6 to 6 % | 5.68 | 5.80 (ss_85) |
+| `pnp_dvbe` | 42.7 to 68.0 mV | 56.84 | 67.90 (ss_85) |
+
+The on-resistance limits of the switches are 5.1 kohm*um (n) and 7.1 kohm*um (p) of the bare kit devices at ss 85 C over the total width, plus 15 % for wiring. The stretch rows `selector_held_bias` and `selector_held_diode` are described under the isolated tile below.
+
 ### Isolated tile
 
 M1's cell is signed off by four rows of our own, each on its extracted netlist at the five locked corners.
@@ -174,67 +203,48 @@ The bench opens MS and closes MPW before MD pulls VX down. With the p-well still
 
 ### Matched pair
 
-Both rows run `benches/pair_offset.sp` on the extracted netlists at tt 27 C with 30 fixed-seed mismatch samples. Each side of a pair is diode-connected on its own 10 uA source (the p pair's sources at 1.8 V), and the bench prints V_G1 - V_G2. signoff judges the mean minus and plus 3 sigma against both limits, which are 1.4 times the Pelgrom 3-sigma, because the mean plus 3 sigma of 30 samples stays within that factor in more than 99 % of seed sets.
-
-| Row | Limit | Figure (`signoff run signoff/try.toml -j 2`, pair cells only) |
-|---|---|---|
-| `pair_offset_n` | plus or minus 3.87 mV | -3.09 to 3.05 mV (3-sigma 3.07 mV, 1.11 times the estimate) |
-| `pair_offset_p` | plus or minus 6.15 mV | -4.90 to 4.44 mV (3-sigma 4.67 mV, 1.06 times the estimate) |
+Both rows run `benches/pair_offset.sp` at tt 27 C with 30 fixed-seed mismatch samples. Each side of a pair is diode-connected on its own 10 uA source (the p pair's sources at 1.8 V), and the bench prints V_G1 - V_G2. signoff judges the mean minus and plus 3 sigma against both limits, which are 1.4 times the Pelgrom 3-sigma of the size chosen (2.76 mV for the n pair, 4.39 mV for the p pair), because the mean plus 3 sigma of 30 samples stays within that factor in more than 99 % of seed sets.
 
 ### Current mirror
 
-Each row is measured by `benches/mirror.sp` on the extracted netlist at the five locked corners, with 10 uA into IN and its output held by a follower of V(IN). The figure is I_OUT / (4 I_IN) - 1 in percent, signed.
-
-| Row | Limit | Output V_DS |
-|---|---|---|
-| `mirror_err_eq` | -2 to 2 % | V_DS(in) |
-| `mirror_err_up` | -2 to 2 % | V_DS(in) + 0.5 V |
-| `mirror_err_dn` | -2 to 2 % | V_DS(in) - 0.5 V |
+`benches/mirror.sp` puts 10 uA into IN and holds OUT with a follower of V(IN), at V(IN) (`mirror_err_eq`), 0.5 V above it (`mirror_err_up`) and 0.5 V below it (`mirror_err_dn`). The figure is I_OUT / (4 I_IN) - 1 in percent, signed, and the limit of 2 % is the issue's.
 
 ### MiM array
 
-| Row | Bench | Limit | Figure at tt 27 C |
-|---|---|---|---|
-| `mim_ca` | `benches/mim.sp`, 1 MHz on TA, TB and BOT grounded | 0.71 to 1.08 pF | 0.910 pF |
-| `mim_cb` | same, 1 MHz on TB | 2.15 to 3.11 pF | 2.660 pF |
-| `mim_ratio` | same | 0.3267 to 0.36 | 0.342 |
-
-The limits are the kit's unit at the cap low and cap high corners plus the wiring, estimated from Magic's metal4 coefficients before the first run. The figures are from `signoff run` on a configuration that holds this cell alone, with the entries of `signoff/primitives.toml`. `python -m medwell.checks.hand_mim` compares them with the kit's area and perimeter capacitance (2.0 fF/um2 and 0.19 fF/um at tt, with w and l shortened by the model's m3_dw) times the drawn units, and passes between 1.0 and 1.25 times for each group and between 0.98 and 1.10 for the ratio.
+`benches/mim.sp` drives one group at 1 MHz with the other group and BOT grounded and prints C = Im(I) / (2 pi f V) for each group (`mim_ca`, `mim_cb`) and their ratio (`mim_ratio`). The capacitance limits are the kit's unit at the cap low and cap high corners plus the wiring, estimated from Magic's metal4 coefficients before the first run. The ratio may lie 2 % below and 8 % above the drawn 1:3, because TA's wiring is the larger share of its group.
 
 ### Resistor string
 
-| Row | Bench | Limit | Condition |
-|---|---|---|---|
-| `r_end` | `benches/res_string.sp` | 2095 to 3960 kohm | A at 1 V, B and SUB at 0 V, taps open. The kit's equations give 2182 kohm (res low, 85 C) to 3809 kohm (res high, -20 C), and the limits widen that by 4 % |
-| `tap_error` | `benches/res_string.sp` | 0.1 % | the same bias, worst tap from its ideal drop k/8 of the voltage from A to B |
+`benches/res_string.sp` holds A at 1 V and B and SUB at 0 V with the taps open, and prints the end-to-end resistance (`r_end`) and the worst tap's distance from its ideal fraction k/8 (`tap_error`). The kit's equations give 2182 kohm (res low, 85 C) to 3809 kohm (res high, -20 C), and the limits of `r_end` widen that by 4 %. By hand, wiring and the substrate voltage coefficient move a tap by under 0.03 %, while a shorted unit moves the worst tap by at least 7.1 %.
 
 ngspice 45 leaves out the body's tc1 and tc2 of the kit's model, because the model writes the body as a resistor whose value depends on its own voltage. Only the heads follow temperature, so the simulated string keeps its 25 C value at every temperature. The rows at -20 C and 85 C therefore show the sheet-resistance corner alone, while the kit's equations give about 11 % more at -20 C and 14 % less at 85 C. The limits of `r_end` cover the equations' range.
 
 ### PNP array
 
-| Row | Bench | Limit | Condition |
-|---|---|---|---|
-| `pnp_dvbe_error` | `benches/pnp_dvbe.sp` | -6 to 6 % | delta V_BE of E1 over E8 against kT/q*ln 8 at the corner's temperature, 1 uA from an ideal source into each emitter, base and collector at 0 V |
-| `pnp_dvbe` | `benches/pnp_dvbe.sp` | 42.7 to 68.0 mV | the same delta V_BE in mV |
+`benches/pnp_dvbe.sp` drives 1 uA from an ideal source into each emitter, with base and collector at 0 V, and prints delta V_BE of E1 over E8 (`pnp_dvbe`) and its error from kT/q*ln 8 at the corner's temperature (`pnp_dvbe_error`). At 1 uA the single unit runs at 2.2 uA/um2 and each of the eight at 0.27 uA/um2, both inside the kit's 0.01 to 10 uA/um2. The limit of the error was set from the model's NF of 1.028 (+2.8 %), high injection at IKF (+0.9 to +1.4 %) and the emitter resistance (+0.5 to +0.7 %), about +4.5 % in all, with 1.5 points kept for what that estimate leaves out. The mV row carries the same band at -20 C and 85 C.
 
-At 1 uA the single unit runs at 2.2 uA/um2 and each of the eight at 0.27 uA/um2, both inside the kit's 0.01 to 10 uA/um2. The limit was set from the model's NF of 1.028 (+2.8 %), high injection at IKF (+0.9 to +1.4 %) and the emitter resistance (+0.5 to +0.7 %), about +4.5 % in all. In `signoff run` on a configuration holding this cell alone with the entries of `signoff/primitives.toml`, the error was 5.13 to 5.80 %, worst at ss_85. The estimate left out the model's reverse Early term (VAR of 4.3 V), which raises the base charge of the unit with the higher V_BE. The bare kit devices of `benches/hand/pnp_kit.sp` give 56.70 mV at tt 27 C, and the same deck run by hand on a copy of the model card with VAR, IKF or RE taken out in turn gives 0.51, 0.73 and 0.19 mV less. The extracted array gives 56.84 mV.
+The figures sit 0.2 points under the limit at ss 85 C. The estimate left out the model's reverse Early term (VAR of 4.3 V), which raises the base charge of the unit with the higher V_BE. The bare kit devices of `benches/hand/pnp_kit.sp` give 56.70 mV at tt 27 C against 56.84 mV for the extracted array, and the same deck on a copy of the model card with VAR, IKF or RE taken out in turn gave 0.51, 0.73 and 0.19 mV less (runs made while sizing, not committed).
 
 ## Checks of our own
 
 | Command | What it confirms |
 |---|---|
-| `make ring-check` | `medwell/checks/rings.py`: every switch tile, found by its 5 V gates, lies inside a closed ring of the right kind. An n-channel device over deep n-well, 5 V or 1.8 V, also needs an n-tap ring on an n-well that covers the deep n-well's whole outer edge and an outer p-tap ring clear of every well around both |
+| `make ring-check` | `medwell/checks/rings.py`: every switch tile, found by its 5 V gates, lies inside a closed ring of the right kind. An n-channel device over deep n-well, 5 V or 1.8 V, also needs an n-tap ring on an n-well that covers the deep n-well's whole outer edge and an outer p-tap ring clear of every well around both. The 1.8 V pair and mirror are not found by it, and their rings are checked by `tests/test_pair.py` and `tests/test_mirror.py` |
 | `make ring-net` | `medwell/checks/ring_net.py`: a bare ring cell is one closed net labelled B with no device (it stands in for LVS, which signoff does not run on a cell with no device) |
-| `python -m medwell.checks.hand_mim` | `medwell/checks/hand_mim.py`: each group of the MiM array at tt 27 C lies between 1.0 and 1.25 times the kit's area and perimeter capacitance of its units, and the ratio between 0.98 and 1.10 times the drawn one |
-| `python -m medwell.checks.hand_pnp` | `medwell/checks/hand_pnp.py`: the PNP array's extracted delta V_BE at tt 27 C lies between 0.95 and 1.05 times NF*kT/q*ln 8 of the kit's model (55.29 mV) |
-| `python -m medwell.checks.hand_mirror` | `medwell/checks/hand_mirror.py`: at tt 27 C the extracted current ratio lies within 1 % of the width ratio (4), and each side's conductance term (`mirror_err_up` or `mirror_err_dn` less `mirror_err_eq`) between 0.7 and 1.4 times the hand figure, 0.5 V times gds/id of the bare kit device by Simpson's rule over three operating points (`benches/hand/mirror_kit.sp`) |
-| `python -m medwell.checks.hand_res` | `medwell/checks/hand_res.py`: the extracted end-to-end resistance of the resistor string at tt 27 C lies between 0.98 and 1.02 times the kit's equations |
 | `make ron-compare` | `medwell/checks/ron_compare.py`: the extracted on-resistance at tt 27 C lies between 1.0 and 1.3 times that of the bare kit devices (`benches/hand/ron_kit.sp`, and `benches/hand/ron_m1_kit.sp` for M1) |
-| `python -m medwell.checks.hand_pair` | the matched pairs' 3-sigma offset at tt 27 C lies between 0.72 and 1.38 times the Pelgrom estimate, read from the kit's model files at run time. Thirty samples hold the sample 3-sigma in that band for about 98 % of seed sets, and the band fails a factor of 2, a lost sqrt(2) and the n and p constants exchanged |
+| `make hand-compare` | each new primitive's row at tt 27 C against its hand calculation, in the table below |
 
-`python -m medwell.checks.hand_pnp` compares the `pnp_dvbe` figure at tt_27 with NF*kT/q*ln 8, reading NF from the kit's model file. It fails outside 0.95 to 1.05 of the hand figure, which admits the 3 % that high injection, the Early term and the series resistance add, and catches a 1:4 or 1:16 array (33 % off) and a swapped pair (negative).
+`make hand-compare` reads signoff's `spec/values.csv` of the last run and fails when a figure leaves its band. Each band admits what the hand calculation leaves out and catches a factor of 2, a swapped group or sense, and a wrong unit count. The kit's parameters are read from its model files at run time.
 
-`python -m medwell.checks.hand_res` compares `r_end` at tt_27 with the kit's equations: eight times the sheet resistance times the squares (l - 0.0592 um over the effective width) plus two heads, at 27 C. It reads the sheet resistance and the head factor from the kit's `parameters_res_nom.spice` and confirms that `models_resistors.spice` still holds the equation lines its constants come from. The band is 0.98 to 1.02, which a missing or extra unit (7/8, 9/8) and a factor of two fall outside. In the try run on this branch (`signoff run` with the resistor string alone) the extracted figure was 2948.3 kohm against 2934.1 kohm by hand, a ratio of 1.0048. Most of that is the body's temperature coefficient from 25 to 27 C (0.49 %), which ngspice leaves out.
+| Module | Hand calculation | Hand | Extracted at tt | Ratio | Band |
+|---|---|---|---|---|---|
+| `hand_pair` | Pelgrom 3-sigma, sw_mm_vth0 of the kit (sqrt(2) for the pair, delvto's size factor for the nfet) over sqrt(W*L) | 2.763 mV (n), 4.392 mV (p) | 3.068, 4.670 | 1.110, 1.063 | 0.72 to 1.38 |
+| `hand_mirror` | width ratio, and 0.5 V times gds/id of the bare kit device by Simpson's rule over three operating points (`benches/hand/mirror_kit.sp`) | 4, +0.4287 %, -0.8637 % | 3.999, +0.4298 %, -0.7933 % | 1.000, 1.003, 0.919 | 0.99 to 1.01 (ratio), 0.7 to 1.4 (terms) |
+| `hand_mim` | camimc times area plus cpmimc times perimeter of each group, with m3_dw | 0.826 pF, 2.479 pF, 0.3333 | 0.910, 2.660, 0.3421 | 1.101, 1.073, 1.026 | 1.0 to 1.25 (groups), 0.98 to 1.10 (ratio) |
+| `hand_res` | sheet resistance times squares plus two heads, from the kit's equations at 27 C | 2934.1 kohm | 2948.3 | 1.0048 | 0.98 to 1.02 |
+| `hand_pnp` | NF*kT/q*ln 8 | 55.29 mV | 56.84 | 1.028 | 0.95 to 1.05 |
+
+The figures are from the run of commit 09a83c7 named above. Most of the resistor's 0.48 % is the body's temperature coefficient from 25 to 27 C, which ngspice leaves out. The PNP's 2.8 % is high injection, the Early term and the emitter resistance.
 
 The planted fault `guard_ring_deleted` (`tests/faults/guard_ring_deleted.patch`) removes the ring of the MD tile, and `signoff run` confirms that the ring check catches it.
 
