@@ -11,8 +11,9 @@ from medwell import build
 from medwell.cells import ISOLATED_MIN, M1, PUMP_DIODE
 from medwell.primitives import isolated, netlist
 from medwell.primitives.isolated import Extra
-from medwell.primitives.params import ParameterError
 from medwell.tech.layers import GDS
+
+from refusals import assert_builds_nothing, assert_refused
 
 HV, LVT = "nfet_g5v0d10v5", "nfet_01v8_lvt"
 GOOD = dict(device=HV, nf=2, wf=10, l=0.5, extras=(Extra("SA", "D", "S", "SEL", 5, 0.5),), tag="sel")
@@ -73,10 +74,7 @@ INSIDE = {
 @pytest.mark.parametrize("case", REFUSED)
 def test_parameter_refused(entry, case):
     changes, words = REFUSED[case]
-    with pytest.raises(ParameterError) as refused:
-        ENTRIES[entry]({**GOOD, **changes})
-    for word in words:
-        assert word in str(refused.value)
+    assert_refused(ENTRIES[entry], {**GOOD, **changes}, words)
 
 
 @pytest.mark.parametrize("entry", ENTRIES)
@@ -89,11 +87,8 @@ def test_parameter_inside_passes(entry, case):
 @pytest.mark.parametrize("case", ["extras_on_one_finger", "wf_off_grid", "extra_twice"])
 def test_refused_cell_writes_nothing(monkeypatch, tmp_path, case):
     params = {**GOOD, **REFUSED[case][0]}
-    cell = (lambda: isolated.build_isolated(**params), lambda: netlist.isolated_subckt(**params))
-    monkeypatch.setitem(medwell.cells.CELLS, "m1", cell)
-    with pytest.raises(ParameterError):
-        build.build_cell("m1", tmp_path)
-    assert list(tmp_path.rglob("*")) == []
+    assert_builds_nothing(monkeypatch, tmp_path, "m1",
+                          lambda: isolated.build_isolated(**params), lambda: netlist.isolated_subckt(**params))
 
 
 # netlist

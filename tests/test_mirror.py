@@ -10,8 +10,9 @@ import medwell.cells
 from medwell import build
 from medwell.cells import BIAS_MIRROR
 from medwell.primitives import mirror, netlist
-from medwell.primitives.params import ParameterError
 from medwell.tech.layers import GDS
+
+from refusals import assert_builds_nothing, assert_refused
 
 GOOD = dict(BIAS_MIRROR)
 
@@ -55,10 +56,7 @@ INSIDE = {
 @pytest.mark.parametrize("case", REFUSED)
 def test_parameter_refused(entry, case):
     changes, words = REFUSED[case]
-    with pytest.raises(ParameterError) as refused:
-        ENTRIES[entry]({**GOOD, **changes})
-    for word in words:
-        assert word in str(refused.value)
+    assert_refused(ENTRIES[entry], {**GOOD, **changes}, words)
 
 
 @pytest.mark.parametrize("entry", ENTRIES)
@@ -71,11 +69,8 @@ def test_parameter_inside_passes(entry, case):
 @pytest.mark.parametrize("case", ["inputs_zero", "both_odd", "nf_zero", "wf_below_bins", "l_above_bins"])
 def test_refused_cell_writes_nothing(monkeypatch, tmp_path, case):
     params = {**GOOD, **REFUSED[case][0]}
-    cell = (lambda: mirror.build_mirror(**params), lambda: netlist.mirror_subckt(**params))
-    monkeypatch.setitem(medwell.cells.CELLS, "mirror", cell)
-    with pytest.raises(ParameterError):
-        build.build_cell("mirror", tmp_path)
-    assert list(tmp_path.rglob("*")) == []
+    assert_builds_nothing(monkeypatch, tmp_path, "mirror",
+                          lambda: mirror.build_mirror(**params), lambda: netlist.mirror_subckt(**params))
 
 
 # arrangement

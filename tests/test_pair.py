@@ -13,6 +13,8 @@ from medwell.primitives import netlist, pair
 from medwell.primitives.params import ParameterError
 from medwell.tech.layers import GDS
 
+from refusals import assert_builds_nothing, assert_refused
+
 N, P = "nfet_01v8", "pfet_01v8"
 GOOD = dict(device=N, nf=4, wf=4, l=1)
 
@@ -60,10 +62,7 @@ INSIDE = {
 @pytest.mark.parametrize("case", REFUSED)
 def test_parameter_refused(entry, case):
     changes, words = REFUSED[case]
-    with pytest.raises(ParameterError) as refused:
-        ENTRIES[entry]({**GOOD, **changes})
-    for word in words:
-        assert word in str(refused.value)
+    assert_refused(ENTRIES[entry], {**GOOD, **changes}, words)
 
 
 @pytest.mark.parametrize("entry", ENTRIES)
@@ -76,11 +75,8 @@ def test_parameter_inside_passes(entry, case):
 @pytest.mark.parametrize("case", REFUSED)
 def test_refused_cell_writes_nothing(monkeypatch, tmp_path, case):
     params = {**GOOD, **REFUSED[case][0]}
-    cell = (lambda: pair.build_pair(**params), lambda: netlist.pair_subckt(**params))
-    monkeypatch.setitem(medwell.cells.CELLS, "pair_n", cell)
-    with pytest.raises(ParameterError):
-        build.build_cell("pair_n", tmp_path)
-    assert list(tmp_path.rglob("*")) == []
+    assert_builds_nothing(monkeypatch, tmp_path, "pair_n",
+                          lambda: pair.build_pair(**params), lambda: netlist.pair_subckt(**params))
 
 
 def test_refused_netlist_writes_nothing(monkeypatch, tmp_path):

@@ -11,6 +11,8 @@ from medwell.primitives import netlist, pnp
 from medwell.primitives.params import ParameterError
 from medwell.tech.layers import GDS
 
+from refusals import assert_builds_nothing, assert_refused
+
 GOOD = dict(emitter=0.68, ratio=8)
 MODEL = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
 
@@ -47,10 +49,7 @@ INSIDE = {
 @pytest.mark.parametrize("case", REFUSED)
 def test_parameter_refused(entry, case):
     changes, words = REFUSED[case]
-    with pytest.raises(ParameterError) as refused:
-        ENTRIES[entry]({**GOOD, **changes})
-    for word in words:
-        assert word in str(refused.value)
+    assert_refused(ENTRIES[entry], {**GOOD, **changes}, words)
 
 
 @pytest.mark.parametrize("entry", ENTRIES)
@@ -63,11 +62,8 @@ def test_parameter_inside_passes(entry, case):
 @pytest.mark.parametrize("case", ["emitter_no_model", "ratio_zero", "ratio_four"])
 def test_refused_cell_writes_nothing(monkeypatch, tmp_path, case):
     params = {**GOOD, **REFUSED[case][0]}
-    cell = (lambda: pnp.build_pnp_array(**params), lambda: netlist.pnp_subckt(**params))
-    monkeypatch.setitem(medwell.cells.CELLS, "pnp", cell)
-    with pytest.raises(ParameterError):
-        build.build_cell("pnp", tmp_path)
-    assert list(tmp_path.rglob("*")) == []
+    assert_builds_nothing(monkeypatch, tmp_path, "pnp",
+                          lambda: pnp.build_pnp_array(**params), lambda: netlist.pnp_subckt(**params))
 
 
 def test_refusing_netlist_writer_alone_writes_nothing(monkeypatch, tmp_path):

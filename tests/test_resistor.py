@@ -6,12 +6,12 @@ import shutil
 import klayout.db as kdb
 import pytest
 
-import medwell.cells
 from medwell import build
 from medwell.cells import RESISTOR_STRING
 from medwell.primitives import netlist, resistor
-from medwell.primitives.params import ParameterError
 from medwell.tech.layers import GDS
+
+from refusals import assert_builds_nothing, assert_refused
 
 GOOD = dict(units=4, w=0.35, l=10)
 
@@ -50,10 +50,7 @@ INSIDE = {
 @pytest.mark.parametrize("case", REFUSED)
 def test_parameter_refused(entry, case):
     changes, words = REFUSED[case]
-    with pytest.raises(ParameterError) as refused:
-        ENTRIES[entry]({**GOOD, **changes})
-    for word in words:
-        assert word in str(refused.value)
+    assert_refused(ENTRIES[entry], {**GOOD, **changes}, words)
 
 
 @pytest.mark.parametrize("entry", ENTRIES)
@@ -66,11 +63,8 @@ def test_parameter_inside_passes(entry, case):
 @pytest.mark.parametrize("case", ["units_zero", "w_not_kit", "l_below"])
 def test_refused_cell_writes_nothing(monkeypatch, tmp_path, case):
     params = {**GOOD, **REFUSED[case][0]}
-    cell = (lambda: resistor.build_string(**params), lambda: netlist.resistor_subckt(**params))
-    monkeypatch.setitem(medwell.cells.CELLS, "res", cell)
-    with pytest.raises(ParameterError):
-        build.build_cell("res", tmp_path)
-    assert list(tmp_path.rglob("*")) == []
+    assert_builds_nothing(monkeypatch, tmp_path, "res",
+                          lambda: resistor.build_string(**params), lambda: netlist.resistor_subckt(**params))
 
 
 # netlist

@@ -36,7 +36,7 @@ PARAMETER_FILES = {
 }
 MODEL_FILE = "libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_mim_m3_1.model.spice"
 
-# the model's lines that this check computes by hand
+# the model's lines that the hand calculation follows
 MODEL_LINES = (
     ".param wc = 'w+m3_dw*1e6+tol_m3*1e6'",
     ".param lc = 'l+m3_dw*1e6+tol_m3*1e6'",

@@ -215,7 +215,7 @@ Both rows run `benches/pair_offset.sp` at tt 27 C with 30 fixed-seed mismatch sa
 
 ### Resistor string
 
-`benches/res_string.sp` holds A at 1 V and B and SUB at 0 V with the taps open, and prints the end-to-end resistance (`r_end`) and the worst tap's distance from its ideal fraction k/8 (`tap_error`). The kit's equations give 2182 kohm (res low, 85 C) to 3809 kohm (res high, -20 C), and the limits of `r_end` widen that by 4 %. By hand, wiring and the substrate voltage coefficient move a tap by under 0.03 %, while a shorted unit moves the worst tap by at least 7.1 %.
+`benches/res_string.sp` holds A at 1 V and B and SUB at 0 V with the taps open, and prints the end-to-end resistance (`r_end`) and the worst tap's distance from its ideal fraction k/8 (`tap_error`). The kit's equations give 2182 kohm (res low, 85 C) to 3809 kohm (res high, -20 C), and the limits of `r_end` widen that by 4 %. The hand calculation puts the shift of a tap from wiring and the substrate voltage coefficient under 0.03 %, while a shorted unit moves the worst tap by at least 7.1 %.
 
 ngspice 45 leaves out the body's tc1 and tc2 of the kit's model, because the model writes the body as a resistor whose value depends on its own voltage. Only the heads follow temperature, so the simulated string keeps its 25 C value at every temperature. The rows at -20 C and 85 C therefore show the sheet-resistance corner alone, while the kit's equations give about 11 % more at -20 C and 14 % less at 85 C. The limits of `r_end` cover the equations' range.
 
