@@ -1,19 +1,16 @@
 """Tests of the isolated_nfet generator, its netlist writer and the GDS that Magic writes."""
 
 import math
-import shutil
 
 import klayout.db as kdb
 import pytest
 
-import medwell.cells
-from medwell import build
 from medwell.cells import ISOLATED_MIN, M1, PUMP_DIODE
 from medwell.primitives import isolated, netlist
 from medwell.primitives.isolated import Extra
 from medwell.tech.layers import GDS
 
-from refusals import assert_builds_nothing, assert_refused
+from tiles import assert_builds_nothing, assert_ports_agree, assert_refused, built_layouts, region
 
 HV, LVT = "nfet_g5v0d10v5", "nfet_01v8_lvt"
 GOOD = dict(device=HV, nf=2, wf=10, l=0.5, extras=(Extra("SA", "D", "S", "SEL", 5, 0.5),), tag="sel")
@@ -110,34 +107,13 @@ def test_m1_netlist_devices_and_ports():
 
 def test_layout_and_netlist_agree_on_ports():
     for params in (M1, ISOLATED_MIN, PUMP_DIODE):
-        layout_name, objects, ports = isolated.build_isolated(**params)
-        netlist_name, text = netlist.isolated_subckt(**params)
-        assert layout_name == netlist_name
-        assert text.splitlines()[1].split()[2:] == ports
-        labels = sorted({item.netname for item in objects if getattr(item, "netname", None)})
-        assert labels == sorted(ports)
+        assert_ports_agree(isolated.build_isolated(**params), netlist.isolated_subckt(**params))
 
 
 # GDS written by Magic
 @pytest.fixture(scope="module")
 def gds(tmp_path_factory):
-    if shutil.which("magic") is None:
-        pytest.fail("magic is not on PATH")
-    out = tmp_path_factory.mktemp("isolated")
-    if build.main(["--out", str(out), "--jobs", "2", "m1", "iso_min", "pump_diode"]) != 0:
-        pytest.fail("medwell.build failed")
-    layouts = {}
-    for key in ("m1", "iso_min", "pump_diode"):
-        name = medwell.cells.CELLS[key][0]()[0]
-        layout = kdb.Layout()
-        layout.read(str(out / "gds" / f"{name}.gds"))
-        layouts[key] = layout
-    return layouts
-
-
-def region(layout, name):
-    index = layout.find_layer(*GDS[name])
-    return kdb.Region() if index is None else kdb.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+    return built_layouts(tmp_path_factory.mktemp("isolated"), ["m1", "iso_min", "pump_diode"])
 
 
 def labels(layout):

@@ -1,18 +1,14 @@
 """Tests of the current_mirror generator, its netlist writer and the GDS that Magic writes."""
 
 import math
-import shutil
 
 import klayout.db as kdb
 import pytest
 
-import medwell.cells
-from medwell import build
 from medwell.cells import BIAS_MIRROR
 from medwell.primitives import mirror, netlist
-from medwell.tech.layers import GDS
 
-from refusals import assert_builds_nothing, assert_refused
+from tiles import assert_builds_nothing, assert_ports_agree, assert_refused, built_layouts, region
 
 GOOD = dict(BIAS_MIRROR)
 
@@ -140,31 +136,13 @@ def test_netlist_devices_and_ports():
 
 
 def test_layout_and_netlist_agree_on_ports():
-    layout_name, objects, ports = mirror.build_mirror(**BIAS_MIRROR)
-    netlist_name, text = netlist.mirror_subckt(**BIAS_MIRROR)
-    assert layout_name == netlist_name
-    assert text.splitlines()[1].split()[2:] == ports
-    labels = sorted({item.netname for item in objects if getattr(item, "netname", None)})
-    assert labels == sorted(ports)
+    assert_ports_agree(mirror.build_mirror(**BIAS_MIRROR), netlist.mirror_subckt(**BIAS_MIRROR))
 
 
 # GDS written by Magic
 @pytest.fixture(scope="module")
 def layout(tmp_path_factory):
-    if shutil.which("magic") is None:
-        pytest.fail("magic is not on PATH")
-    out = tmp_path_factory.mktemp("mirror")
-    if build.main(["--out", str(out), "--jobs", "1", "mirror"]) != 0:
-        pytest.fail("medwell.build failed")
-    name = medwell.cells.CELLS["mirror"][0]()[0]
-    result = kdb.Layout()
-    result.read(str(out / "gds" / f"{name}.gds"))
-    return result
-
-
-def region(layout, name):
-    index = layout.find_layer(*GDS[name])
-    return kdb.Region() if index is None else kdb.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+    return built_layouts(tmp_path_factory.mktemp("mirror"), ["mirror"])["mirror"]
 
 
 def test_gates_are_plain_1v8(layout):

@@ -1,7 +1,6 @@
 """Tests of the matched_pair generator, its netlist writer and the GDS that Magic writes."""
 
 import math
-import shutil
 
 import klayout.db as kdb
 import pytest
@@ -11,9 +10,8 @@ from medwell import build
 from medwell.cells import PAIR
 from medwell.primitives import netlist, pair
 from medwell.primitives.params import ParameterError
-from medwell.tech.layers import GDS
 
-from refusals import assert_builds_nothing, assert_refused
+from tiles import assert_builds_nothing, assert_ports_agree, assert_refused, built_layouts, region
 
 N, P = "nfet_01v8", "pfet_01v8"
 GOOD = dict(device=N, nf=4, wf=4, l=1)
@@ -118,34 +116,14 @@ def test_netlist_ports_and_model():
 
 def test_layout_and_netlist_agree_on_ports():
     for device in (N, P):
-        layout_name, objects, ports = pair.build_pair(device, **PAIR)
-        netlist_name, text = netlist.pair_subckt(device, **PAIR)
-        assert layout_name == netlist_name
-        assert text.splitlines()[1].split()[2:] == ports == ["D1", "D2", "G1", "G2", "S", "B"]
-        labels = sorted({item.netname for item in objects if getattr(item, "netname", None)})
-        assert labels == sorted(ports)
+        ports = assert_ports_agree(pair.build_pair(device, **PAIR), netlist.pair_subckt(device, **PAIR))
+        assert ports == ["D1", "D2", "G1", "G2", "S", "B"]
 
 
 # GDS written by Magic
 @pytest.fixture(scope="module")
 def gds(tmp_path_factory):
-    if shutil.which("magic") is None:
-        pytest.fail("magic is not on PATH")
-    out = tmp_path_factory.mktemp("pair")
-    if build.main(["--out", str(out), "--jobs", "2", "pair_n", "pair_p"]) != 0:
-        pytest.fail("medwell.build failed")
-    layouts = {}
-    for key in ("pair_n", "pair_p"):
-        name = medwell.cells.CELLS[key][0]()[0]
-        layout = kdb.Layout()
-        layout.read(str(out / "gds" / f"{name}.gds"))
-        layouts[key] = layout
-    return layouts
-
-
-def region(layout, name):
-    index = layout.find_layer(*GDS[name])
-    return kdb.Region() if index is None else kdb.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+    return built_layouts(tmp_path_factory.mktemp("pair"), ["pair_n", "pair_p"])
 
 
 def gate_groups(layout):

@@ -11,7 +11,7 @@ from medwell.primitives import netlist, pnp
 from medwell.primitives.params import ParameterError
 from medwell.tech.layers import GDS
 
-from refusals import assert_builds_nothing, assert_refused
+from tiles import assert_builds_nothing, assert_ports_agree, assert_refused
 
 GOOD = dict(emitter=0.68, ratio=8)
 MODEL = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
@@ -93,9 +93,7 @@ def test_large_emitter_model():
 
 
 def test_layout_and_netlist_agree_on_ports():
-    _, _, ports = pnp.build_pnp_array(**GOOD)
-    _, text = netlist.pnp_subckt(**GOOD)
-    assert text.splitlines()[1].split()[2:] == ports
+    assert_ports_agree(pnp.build_pnp_array(**GOOD), netlist.pnp_subckt(**GOOD))
 
 
 # GDS through Magic

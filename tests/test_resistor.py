@@ -1,17 +1,15 @@
 """Tests of the resistor_string generator, its netlist writer and the GDS that Magic writes."""
 
 import math
-import shutil
 
 import klayout.db as kdb
 import pytest
 
-from medwell import build
 from medwell.cells import RESISTOR_STRING
 from medwell.primitives import netlist, resistor
 from medwell.tech.layers import GDS
 
-from refusals import assert_builds_nothing, assert_refused
+from tiles import assert_builds_nothing, assert_ports_agree, assert_refused, built_layouts, region
 
 GOOD = dict(units=4, w=0.35, l=10)
 
@@ -90,30 +88,13 @@ def test_model_follows_width(w, suffix):
 
 @pytest.mark.parametrize("units", [1, 2, 5, 8])
 def test_layout_and_netlist_agree_on_ports(units):
-    layout_name, objects, ports = resistor.build_string(units, 0.35, 10)
-    netlist_name, text = netlist.resistor_subckt(units, 0.35, 10)
-    assert layout_name == netlist_name
-    assert text.splitlines()[1].split()[2:] == ports
-    labels = [item.netname for item in objects if getattr(item, "netname", None)]
-    assert sorted(labels) == sorted(ports)
+    assert_ports_agree(resistor.build_string(units, 0.35, 10), netlist.resistor_subckt(units, 0.35, 10))
 
 
 # GDS written by Magic
 @pytest.fixture(scope="module")
 def gds(tmp_path_factory):
-    if shutil.which("magic") is None:
-        pytest.fail("magic is not on PATH")
-    out = tmp_path_factory.mktemp("resistor")
-    if build.main(["--out", str(out), "--jobs", "1", "res"]) != 0:
-        pytest.fail("medwell.build failed")
-    layout = kdb.Layout()
-    layout.read(str(out / "gds" / "resistor_string_n8_w0p35_l50.gds"))
-    return layout
-
-
-def region(layout, name):
-    index = layout.find_layer(*GDS[name])
-    return kdb.Region() if index is None else kdb.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+    return built_layouts(tmp_path_factory.mktemp("resistor"), ["res"])["res"]
 
 
 def test_ten_segments_of_the_netlist_size(gds):

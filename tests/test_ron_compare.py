@@ -1,11 +1,12 @@
 import os
-import shutil
 from pathlib import Path
 
 import pytest
 
 from medwell.checks import ron_compare
 from medwell.checks.ron_compare import CompareError, compare, parse_figures, read_values
+
+from fake_ngspice import install as install_fake_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "ron_compare"
@@ -23,15 +24,8 @@ def kit_log(name):
 
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    shutil.copy(case("fake_ngspice.sh"), bin_dir / "ngspice")
-    (bin_dir / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_dir}:/usr/bin:/bin")
+    install_fake_ngspice(tmp_path, monkeypatch, case("kit_good.log"))
     monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
-    monkeypatch.setenv("FAKE_NGSPICE_LOG", str(case("kit_good.log")))
-    monkeypatch.delenv("FAKE_NGSPICE_SLEEP", raising=False)
-    monkeypatch.delenv("FAKE_NGSPICE_STATUS", raising=False)
     return monkeypatch
 
 

@@ -13,6 +13,8 @@ from medwell.benches import probes, selector_fwd
 from medwell.benches.selector_fwd import BenchError, parse_output, write_deck
 from medwell.primitives import netlist
 
+from fake_ngspice import install as install_fake_ngspice
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "selector_fwd"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -202,14 +204,7 @@ def signoff_env(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(case("tile_rc.spice")))
     monkeypatch.setenv("SIGNOFF_DIR", str(run_dir))
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    shutil.copy(case("fake_ngspice.sh"), bin_dir / "ngspice")
-    (bin_dir / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_dir}:/usr/bin:/bin")
-    monkeypatch.setenv("FAKE_NGSPICE_LOG", str(case("good.log")))
-    monkeypatch.delenv("FAKE_NGSPICE_SLEEP", raising=False)
-    monkeypatch.delenv("FAKE_NGSPICE_STATUS", raising=False)
+    install_fake_ngspice(tmp_path, monkeypatch, case("good.log"))
     return monkeypatch
 
 
