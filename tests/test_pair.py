@@ -39,6 +39,7 @@ REFUSED = {
     "wf_below_bins": (dict(wf=0.415), ["wf=0.415", "model bins", "0.42 to 1010 um"]),
     "l_below_bins": (dict(l=0.145), ["l=0.145", "model bins", "0.15 to 20.2 um"]),
     "l_above_bins": (dict(l=20.205), ["l=20.205", "model bins", "0.15 to 20.2 um"]),
+    "l_at_bin_end": (dict(l=20.2), ["l=20.2", "0.15 to 20.2 um", "upper end excluded"]),
     "wf_below_bands": (dict(wf=1.675), ["wf=1.675", "1.68 um", "met2 bands"]),
     "wf_bands_without_via": (dict(wf=1.62), ["wf=1.62", "1.68 um", "met2 bands"]),
     "wf_above": (dict(wf=WIDEST + 0.005), [f"wf={WIDEST + 0.005:g}", f"maximum of {WIDEST:g} um"]),
@@ -51,7 +52,7 @@ REFUSED = {
 # just inside the limits: (parameters, cell name)
 INSIDE = {
     "least": (dict(nf=4, wf=1.68, l=0.15), "matched_pair_n_nf4_w1p68_l0p15"),
-    "most": (dict(nf=16, wf=WIDEST, l=20.2), "matched_pair_n_nf16_w27p57_l20p2"),
+    "most": (dict(nf=16, wf=WIDEST, l=20.195), "matched_pair_n_nf16_w27p57_l20p195"),
     "p_signed_off": (dict(device=P, **PAIR), "matched_pair_p_nf8_w4_l1"),
 }
 

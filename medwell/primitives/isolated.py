@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 
 import numpy as np
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Pin
 
 from medwell.primitives.params import ParameterError, check_at_least, check_count, to_nm, um_text
 from medwell.primitives.rings import ring_elements
@@ -14,7 +14,7 @@ from medwell.primitives.switch import (
 from medwell.tech.layers import layer
 from medwell.tech.rules import RULES
 from medwell.tech.templates import (
-    BAR_METAL1, BAR_POLY, METAL1_SD_WIDTH, ROW_GAP, SD_WIDTH, TAP_METAL1_WIDTH, TAP_WIDTH, TEMPLATES,
+    BAR_METAL1, BAR_POLY, METAL1_SD_WIDTH, ROW_GAP, SD_WIDTH, TAP_METAL1_WIDTH, TAP_WIDTH, TEMPLATES, rect,
 )
 
 # device: (kind in the cell name, minimum width rule, minimum length rule)
@@ -148,10 +148,6 @@ EXTRA_LEAST_LENGTH = 400    # a 140 nm riser needs room between the source and d
 FIRST_EXTRA = 600
 
 
-def _rect(name, x0, y0, x1, y1):
-    return Rect(xy=np.array([[x0, y0], [x1, y1]], dtype=int), layer=layer(name))
-
-
 def _grow(box, margin):
     (x0, y0), (x1, y1) = box
     return [[x0 - margin, y0 - margin], [x1 + margin, y1 + margin]]
@@ -204,11 +200,11 @@ def _draw_extras(params, core, flavour):
         for net, x in ((extra.d, origin), (extra.s, gate_x1)):
             b0, b1 = band[net]
             x0 = x + metal_inset
-            objects.append(_rect("met1", x0, base, x0 + METAL1_SD_WIDTH, max(base + width, b1)))
-            vias.append(_rect("via", x0, b0 + VIA1_INSET, x0 + METAL1_SD_WIDTH, b1 - VIA1_INSET))
+            objects.append(rect("met1", x0, base, x0 + METAL1_SD_WIDTH, max(base + width, b1)))
+            vias.append(rect("via", x0, b0 + VIA1_INSET, x0 + METAL1_SD_WIDTH, b1 - VIA1_INSET))
         b0, b1 = band[extra.g]
-        objects.append(_rect("met1", riser[0], base - ROW_GAP + BAR_METAL1[0], riser[1], b1))
-        vias.append(_rect("via", riser[0], b0 + VIA1_INSET, riser[1], b1 - VIA1_INSET))
+        objects.append(rect("met1", riser[0], base - ROW_GAP + BAR_METAL1[0], riser[1], b1))
+        vias.append(rect("via", riser[0], b0 + VIA1_INSET, riser[1], b1 - VIA1_INSET))
         right = gate_x1 + SD_WIDTH
         origin = right + EXTRA_SPACE + RISER_SPACE + RISER_WIDTH
 
@@ -239,11 +235,11 @@ def build_isolated(device, nf, wf, l, extras=(), tag=""):
     sub_inner = _grow(nwell_outer, TAP_TO_NWELL)
     sub_ring, sub_outer, sub_pin = ring_elements("ptap_ring", sub_inner, "sub", flavour)
     (dx0, dy0), (dx1, dy1) = _grow(nwell_inner, DNWELL_UNDER_RING)
-    wells = [_rect("dnwell", dx0, dy0, dx1, dy1)]
+    wells = [rect("dnwell", dx0, dy0, dx1, dy1)]
     (ix0, iy0), (ix1, iy1) = nwell_inner
     (ox0, oy0), (ox1, oy1) = nwell_outer
     for x0, y0, x1, y1 in ((ox0, oy0, ox1, iy0), (ox0, iy1, ox1, oy1), (ox0, iy0, ix0, iy1), (ix1, iy0, ox1, iy1)):
-        wells.append(_rect("nwell", x0, y0, x1, y1))
+        wells.append(rect("nwell", x0, y0, x1, y1))
 
     if params.extras:
         # the extra nets' bands: S and D join the core's straps, PW reaches the p-well ring
@@ -254,9 +250,9 @@ def build_isolated(device, nf, wf, l, extras=(), tag=""):
         for net, (b0, b1) in band.items():
             x0 = strap_end - METAL1_SD_WIDTH if net in ("S", "D") else first
             x1 = ring_metal[1] if net == "PW" else right
-            objects.append(_rect("met2", x0, b0, x1, b1))
+            objects.append(rect("met2", x0, b0, x1, b1))
             if net == "PW":
-                vias.append(_rect("via", ring_metal[0], b0 + VIA1_INSET, ring_metal[1], b1 - VIA1_INSET))
+                vias.append(rect("via", ring_metal[0], b0 + VIA1_INSET, ring_metal[1], b1 - VIA1_INSET))
             elif net not in ("S", "D"):
                 pins.append(_pin([[first, b0], [right, b1]], net, "met2"))
 

@@ -9,11 +9,12 @@ from dataclasses import dataclass
 from fractions import Fraction
 
 import numpy as np
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Pin
 
 from medwell.primitives.params import ParameterError, check_at_least, to_nm, um_text
 from medwell.tech.layers import layer
 from medwell.tech.rules import RULES
+from medwell.tech.templates import rect
 
 PORTS = ["TA", "TB", "BOT"]
 GROUPS = {"A": "TA", "B": "TB"}
@@ -101,10 +102,6 @@ def count(params, letter):
     return sum(row.count(letter) for row in params.pattern)
 
 
-def _rect(name, x0, y0, x1, y1):
-    return Rect(xy=np.array([[x0, y0], [x1, y1]], dtype=int), layer=layer(name))
-
-
 def track_group(gap):
     """Row gap 0 lies between the bottom dummy row and the first active row; even gaps carry TB."""
     return "B" if gap % 2 == 0 else "A"
@@ -136,8 +133,8 @@ def build_mim(pattern, w, l):
     for row in range(rows):
         for column in range(columns):
             x0, y0, x1, y1 = capm_box(row, column)
-            plates.append(_rect("capm", x0, y0, x1, y1))
-            contacts.append(_rect("capm_contact", x0 + CONTACT_INSET, y0 + CONTACT_INSET,
+            plates.append(rect("capm", x0, y0, x1, y1))
+            contacts.append(rect("capm_contact", x0 + CONTACT_INSET, y0 + CONTACT_INSET,
                                   x1 - CONTACT_INSET, y1 - CONTACT_INSET))
             plate = [x0 + PLATE_INSET, y0 + PLATE_INSET, x1 - PLATE_INSET, y1 - PLATE_INSET]
             if not dummy(row, column):
@@ -147,7 +144,7 @@ def build_mim(pattern, w, l):
                     plate[1] = track_span(below)[0]
                 else:
                     plate[3] = track_span(row)[1]
-            metal4.append(_rect("met4", *plate))
+            metal4.append(rect("met4", *plate))
 
     # dummy ties to the bottom plate across the column gaps
     bridge = min(BRIDGE_HEIGHT, length - 2 * PLATE_INSET)
@@ -159,13 +156,13 @@ def build_mim(pattern, w, l):
                 continue
             middle_x = (column + 1) * x_pitch - COLUMN_GAP // 2
             half_via, half_pad = VIA3_AREA // 2, VIA3_AREA // 2 + PAD_GROW
-            contacts.append(_rect("via3", middle_x - half_via, middle_y - half_via,
+            contacts.append(rect("via3", middle_x - half_via, middle_y - half_via,
                                   middle_x + half_via, middle_y + half_via))
-            metal4.append(_rect("met4", middle_x - half_pad, middle_y - half_pad,
+            metal4.append(rect("met4", middle_x - half_pad, middle_y - half_pad,
                                 middle_x + half_pad, middle_y + half_pad))
             bridge_x0 = capm_box(row, column)[2] - PLATE_INSET if left_dummy else middle_x - half_pad
             bridge_x1 = capm_box(row, column + 1)[0] + PLATE_INSET if right_dummy else middle_x + half_pad
-            metal4.append(_rect("met4", bridge_x0, middle_y - bridge // 2, bridge_x1, middle_y + bridge // 2))
+            metal4.append(rect("met4", bridge_x0, middle_y - bridge // 2, bridge_x1, middle_y + bridge // 2))
 
     # tracks in the row gaps and the two buses
     left_bus = (sheet[0] - BUS_SPACE - BUS_WIDTH, sheet[0] - BUS_SPACE)
@@ -176,16 +173,16 @@ def build_mim(pattern, w, l):
     for gap in range(rows - 1):
         letter = track_group(gap)
         y0, y1 = track_span(gap)
-        metal4.append(_rect("met4", spans[letter][0], y0, spans[letter][1], y1))
+        metal4.append(rect("met4", spans[letter][0], y0, spans[letter][1], y1))
         reach[letter] += [y0, y1]
     pins = []
     for letter, (x0, x1) in (("A", left_bus), ("B", right_bus)):
         y0, y1 = min(reach[letter]), max(reach[letter])
-        metal4.append(_rect("met4", x0, y0, x1, y1))
+        metal4.append(rect("met4", x0, y0, x1, y1))
         pins.append(Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=layer("met4", "pin"), netname=GROUPS[letter]))
     pins.append(Pin(xy=np.array([[sheet[0], sheet[1]], [sheet[2], sheet[1] + PIN_HEIGHT]]),
                     layer=layer("met3", "pin"), netname="BOT"))
 
     # contacts after the metal they join, so that Magic keeps them
-    objects = [_rect("met3", *sheet)] + plates + metal4 + contacts + pins
+    objects = [rect("met3", *sheet)] + plates + metal4 + contacts + pins
     return cell_name(params), objects, list(PORTS)

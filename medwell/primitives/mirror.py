@@ -3,35 +3,28 @@
 from dataclasses import dataclass
 
 import numpy as np
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Pin
 
-from medwell.primitives.params import ParameterError, check_count, to_nm, um_text
+from medwell.primitives.params import (
+    BIN_LENGTH_1V8, BIN_WIDTH_1V8, ParameterError, check_count, check_in_bin, to_nm, um_text,
+)
 from medwell.primitives.rings import body_pin, ring_elements
 from medwell.primitives.switch import (
-    GATE_STRAP_SPACE, GATE_STRAP_WIDTH, LATCHUP_REACH, RING_MARGIN, STRAP_END, STRAP_LEAST, STRAP_SPACE,
+    BAR_LEAST, GATE_STRAP_SPACE, GATE_STRAP_WIDTH, LATCHUP_REACH, RING_MARGIN, STRAP_END, STRAP_LEAST, STRAP_SPACE,
     VIA1_INSET, _split,
 )
 from medwell.tech.layers import layer
 from medwell.tech.rules import RULES
-from medwell.tech.templates import BAR_METAL1, BAR_POLY, METAL1_SD_WIDTH, ROW_GAP, SD_WIDTH, TEMPLATES
+from medwell.tech.templates import BAR_METAL1, BAR_POLY, METAL1_SD_WIDTH, ROW_GAP, SD_WIDTH, TEMPLATES, rect
 
 DEVICE = "nfet_01v8"
 FLAVOUR = "svt"
-
-# The kit's continuous nfet_01v8 model (models_fet.spice, nshort_model.1 to .48) is binned
-# over L 0.15 to 20.2 um and W 0.42 to 1010 um per finger, nm. ngspice finds no bin at the
-# upper ends themselves, so those are refused.
-BIN_LENGTH = (150, 20_200)
-BIN_WIDTH = (420, 1_010_000)
 
 # three met2 bands (S, OUT, IN) across the row; Magic cuts no via1 in an area under
 # via.1a + 2 * via.4a (260 nm), and each via area sits VIA1_INSET inside its band
 BAND_LEAST = STRAP_LEAST
 BANDS = ("S", "OUT", "IN")
 LEAST_WIDTH = 2 * STRAP_END + len(BANDS) * BAND_LEAST + (len(BANDS) - 1) * STRAP_SPACE
-
-# a dummy gate's poly contact, licon.1 + 2 * licon.8a
-BAR_LEAST = RULES["licon.1"] + 2 * RULES["licon.8a"]
 
 PORTS = ["IN", "OUT", "S", "B"]
 
@@ -45,14 +38,6 @@ class Params:
     length: int         # nm
 
 
-def _within(name, value_nm, bounds, what):
-    low, high = bounds
-    if not low <= value_nm < high:
-        raise ParameterError(f"{name}={value_nm / 1000:g} um is outside {low / 1000:g} to {high / 1000:g} um "
-                             f"(upper end excluded), the {what} that the kit's nfet_01v8 model bins cover")
-    return value_nm
-
-
 def check_params(inputs, outputs, nf, wf, l, device=DEVICE):
     """Parameters in nm, or ParameterError naming the parameter and its limit."""
     if device != DEVICE:
@@ -63,8 +48,8 @@ def check_params(inputs, outputs, nf, wf, l, device=DEVICE):
         raise ParameterError(f"inputs={inputs} and outputs={outputs} are both odd, so the row cannot be "
                              "common centroid: a device with an odd unit count needs the centre slot")
     nf = check_count("nf", nf)
-    width = _within("wf", to_nm("wf", wf), BIN_WIDTH, "finger width")
-    length = _within("l", to_nm("l", l), BIN_LENGTH, "length")
+    width = check_in_bin("wf", wf, to_nm("wf", wf), BIN_WIDTH_1V8, device)
+    length = check_in_bin("l", l, to_nm("l", l), BIN_LENGTH_1V8, device)
     if width < LEAST_WIDTH:
         raise ParameterError(f"wf={wf} um is below {LEAST_WIDTH / 1000:g} um, "
                              "the least that holds the three met2 bands S, OUT and IN")
@@ -141,10 +126,6 @@ def column_nets(params):
     return [net for kind, net in row_tokens(params) if kind == COLUMN]
 
 
-def _rect(name, x0, y0, x1, y1):
-    return Rect(xy=np.array([[x0, y0], [x1, y1]], dtype=int), layer=layer(name))
-
-
 @dataclass
 class Row:
     objects: list
@@ -205,24 +186,24 @@ def draw_row(params):
             name=f"bar_dummy_{side}", params=dict(x0=x0, x1=x1, metal_x0=metal[0], metal_x1=metal[1]))
         instance.xy = np.array([0, -ROW_GAP])
         objects.append(instance)
-        objects.append(_rect("met1", column_x0, -ROW_GAP + BAR_METAL1[0], column_x1, 0))
+        objects.append(rect("met1", column_x0, -ROW_GAP + BAR_METAL1[0], column_x1, 0))
 
     # met2 bands across the row, bottom up S, OUT, IN; IN reaches the gate strap
     bands = dict(zip(BANDS, _split(STRAP_END, width - STRAP_END, len(BANDS), STRAP_SPACE)))
     for net, (b0, b1) in bands.items():
         x1 = strap[1] if net == "IN" else row_right
-        objects.append(_rect("met2", metal_inset, b0, x1, b1))
+        objects.append(rect("met2", metal_inset, b0, x1, b1))
         for column_x, column_net in columns:
             if column_net == net:
                 x = column_x + metal_inset
-                vias.append(_rect("via", x, b0 + VIA1_INSET, x + METAL1_SD_WIDTH, b1 - VIA1_INSET))
+                vias.append(rect("via", x, b0 + VIA1_INSET, x + METAL1_SD_WIDTH, b1 - VIA1_INSET))
         if net != "IN":
             pins.append(Pin(xy=np.array([[metal_inset, b0], [row_right, b1]]),
                             layer=layer("met2", "pin"), netname=net))
     b0, b1 = bands["IN"]
     gate_top = width + BAR_METAL1[1]
-    objects.append(_rect("met1", strap[0], b0, strap[1], gate_top))
-    vias.append(_rect("via", strap[0], b0 + VIA1_INSET, strap[1], b1 - VIA1_INSET))
+    objects.append(rect("met1", strap[0], b0, strap[1], gate_top))
+    vias.append(rect("via", strap[0], b0 + VIA1_INSET, strap[1], b1 - VIA1_INSET))
     pins.append(Pin(xy=np.array([[strap[0], b0], [strap[1], gate_top]]), layer=layer("met1", "pin"), netname="IN"))
 
     box = [[0, -ROW_GAP + BAR_POLY[0]], [strap[1], width + BAR_POLY[1]]]

@@ -3,24 +3,22 @@
 from dataclasses import dataclass
 
 import numpy as np
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Pin
 
-from medwell.primitives.params import ParameterError, check_count, to_nm, um_text
+from medwell.primitives.params import (
+    BIN_LENGTH_1V8, BIN_WIDTH_1V8, ParameterError, check_count, check_in_bin, to_nm, um_text,
+)
 from medwell.primitives.rings import body_pin, ring_elements
-from medwell.primitives.switch import LATCHUP_REACH, RING_MARGIN, STRAP_END, STRAP_LEAST, STRAP_SPACE, VIA1_INSET
+from medwell.primitives.switch import (
+    BAR_LEAST, LATCHUP_REACH, RING_MARGIN, STRAP_END, STRAP_LEAST, STRAP_SPACE, VIA1_INSET,
+)
 from medwell.tech.grids import placement_grid
 from medwell.tech.layers import layer
-from medwell.tech.rules import RULES
-from medwell.tech.templates import BAR_METAL1, BAR_POLY, METAL1_SD_WIDTH, ROW_GAP, SD_WIDTH, TEMPLATES
+from medwell.tech.templates import BAR_METAL1, BAR_POLY, METAL1_SD_WIDTH, ROW_GAP, SD_WIDTH, TEMPLATES, rect
 
 PAIR_DEVICES = {"nfet_01v8": "n", "pfet_01v8": "p"}
 RING_KIND = {"n": "ptap_ring", "p": "nwell_ring"}
 PORTS = ["D1", "D2", "G1", "G2", "S", "B"]
-
-# the kit's model bins of nfet_01v8 and pfet_01v8 (libs.tech/combined/continuous/models_fet.spice,
-# lmin to lmax and wmin to wmax over the bins), nm
-BIN_WIDTH = (420, 1_010_000)
-BIN_LENGTH = (150, 20_200)
 
 # one unit is two fingers around their own drain, so both ends of every unit are source
 UNIT = 2
@@ -32,9 +30,6 @@ MOST_FINGERS = 16                     # four ABBA groups in the one row we draw
 BANDS = ("D1", "S", "D2")
 BAND_LEAST = STRAP_LEAST
 LEAST_WIDTH = 2 * STRAP_END + len(BANDS) * BAND_LEAST + (len(BANDS) - 1) * STRAP_SPACE
-
-# a single-gate bar still holds a poly contact, licon.1 + 2 * licon.8a
-BAR_LEAST = RULES["licon.1"] + 2 * RULES["licon.8a"]
 
 # p-channel diff inside the pair's n-well, with room to spare over difftap.8
 NWELL_ENCLOSURE = 330
@@ -60,12 +55,8 @@ def check_params(device, nf, wf, l):
             f"units with source at both ends, so nf must be a multiple of {FINGERS_PER_GROUP}")
     if nf > MOST_FINGERS:
         raise ParameterError(f"nf={nf} is above the maximum of {MOST_FINGERS} fingers a device in one row")
-    width = to_nm("wf", wf)
-    length = to_nm("l", l)
-    for name, value, given, (least, most) in (("wf", width, wf, BIN_WIDTH), ("l", length, l, BIN_LENGTH)):
-        if not least <= value <= most:
-            raise ParameterError(f"{name}={given} um is outside the kit's model bins of {device} "
-                                 f"({least / 1000:g} to {most / 1000:g} um)")
+    width = check_in_bin("wf", wf, to_nm("wf", wf), BIN_WIDTH_1V8, device)
+    length = check_in_bin("l", l, to_nm("l", l), BIN_LENGTH_1V8, device)
     if width < LEAST_WIDTH:
         raise ParameterError(f"wf={wf} um is below {LEAST_WIDTH / 1000:g} um, the least that holds "
                              "the three met2 bands D1, S and D2")
@@ -95,10 +86,6 @@ def column_nets(nf):
         inside = device != "X" and (index - 1) % UNIT == 0
         nets.append(drains[device] if inside else "S")
     return nets
-
-
-def _rect(name, x0, y0, x1, y1):
-    return Rect(xy=np.array([[x0, y0], [x1, y1]], dtype=int), layer=layer(name))
 
 
 def _bands(width):
@@ -163,18 +150,18 @@ def build_pair(device, nf, wf, l):
             name=f"bar_dummy_{index}", params=dict(x0=x0, x1=x1, metal_x0=metal_x0, metal_x1=metal_x1))
         instance.xy = np.array([0, width])
         objects.append(instance)
-        objects.append(_rect("met1", column_x0, 0, column_x1, width + BAR_METAL1[1]))
+        objects.append(rect("met1", column_x0, 0, column_x1, width + BAR_METAL1[1]))
 
     # met2 bands D1, S and D2 across the row, each dropped onto its own columns
     bands = _bands(width)
     row_x0, row_x1 = metal_inset, (len(nets) - 1) * pitch + metal_inset + METAL1_SD_WIDTH
     for net, (b0, b1) in bands.items():
-        objects.append(_rect("met2", row_x0, b0, row_x1, b1))
+        objects.append(rect("met2", row_x0, b0, row_x1, b1))
         pins.append(Pin(xy=np.array([[row_x0, b0], [row_x1, b1]]), layer=layer("met2", "pin"), netname=net))
         for column, column_net in enumerate(nets):
             if column_net == net:
                 x = column * pitch + metal_inset
-                vias.append(_rect("via", x, b0 + VIA1_INSET, x + METAL1_SD_WIDTH, b1 - VIA1_INSET))
+                vias.append(rect("via", x, b0 + VIA1_INSET, x + METAL1_SD_WIDTH, b1 - VIA1_INSET))
 
     # ring, and for p-channel the pair's n-well
     box = [[0, -ROW_GAP + BAR_POLY[0]], [(len(nets) - 1) * pitch + SD_WIDTH, width + BAR_POLY[1]]]
@@ -184,7 +171,7 @@ def build_pair(device, nf, wf, l):
     objects += ring
     if kind == "p":
         margin = RING_MARGIN + NWELL_ENCLOSURE
-        objects.append(_rect("nwell", x0 - margin, y0 - margin, x1 + margin, y1 + margin))
+        objects.append(rect("nwell", x0 - margin, y0 - margin, x1 + margin, y1 + margin))
     pins.append(body_pin(pin_rect))
 
     return cell_name(params), objects + vias + pins, list(PORTS)

@@ -13,6 +13,12 @@ DEVICES = {
 MIN_WIDTH = RULES["difftap.2"]
 MIN_LENGTH = RULES["hvpoly.13"]
 
+# the kit's model bins of nfet_01v8 and pfet_01v8 (libs.tech/combined/continuous/models_fet.spice), nm.
+# The upper ends themselves are refused, one grid step inside the bins; a probe run of ngspice 45
+# did find a bin at L = 20.2 um and W = 1010 um, so this is our margin, not the kit's limit.
+BIN_WIDTH_1V8 = (420, 1_010_000)
+BIN_LENGTH_1V8 = (150, 20_200)
+
 
 class ParameterError(ValueError):
     pass
@@ -27,6 +33,14 @@ def to_nm(name, value_um):
     if abs(nm - rounded) > 1e-6 or rounded % GRID:
         raise ParameterError(f"{name}={value_um} um is off the {GRID} nm grid")
     return int(rounded)
+
+
+def check_in_bin(name, given, value_nm, bounds, device):
+    low, high = bounds
+    if not low <= value_nm < high:
+        raise ParameterError(f"{name}={given} um is outside the kit's model bins of {device} "
+                             f"({low / 1000:g} to {high / 1000:g} um, upper end excluded)")
+    return value_nm
 
 
 def check_device(device):

@@ -3,13 +3,13 @@
 from dataclasses import dataclass
 
 import numpy as np
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Pin
 
 from medwell.primitives.params import ParameterError, check_count, to_nm, um_text
 from medwell.primitives.rings import ring_elements
 from medwell.tech.layers import layer
 from medwell.tech.rules import RULES
-from medwell.tech.templates import TAP_METAL1_WIDTH, TAP_WIDTH, TEMPLATES
+from medwell.tech.templates import TAP_METAL1_WIDTH, TAP_WIDTH, TEMPLATES, rect
 
 # kit model by emitter side, nm (device details, Bipolar PNP transistor)
 MODELS = {
@@ -89,12 +89,8 @@ def geometry(params):
     return Geometry(params.emitter, base_inner, base_outer, well, pitch, base_outer - TAP_WIDTH // 2)
 
 
-def _rect(name, x0, y0, x1, y1):
-    return Rect(xy=np.array([[x0, y0], [x1, y1]], dtype=int), layer=layer(name))
-
-
 def _square(name, x, y, side):
-    return _rect(name, x - side // 2, y - side // 2, x + side // 2, y + side // 2)
+    return rect(name, x - side // 2, y - side // 2, x + side // 2, y + side // 2)
 
 
 def unit_centres(shape):
@@ -151,10 +147,10 @@ def draw_emitter_wiring(shape):
     """E8 on a met2 ring through the outer emitters, E1 up through met2 to met3."""
     pitch, half = shape.pitch, RING_WIDTH // 2
     objects = [
-        _rect("met2", -pitch - half, -pitch - half, pitch + half, -pitch + half),
-        _rect("met2", -pitch - half, pitch - half, pitch + half, pitch + half),
-        _rect("met2", -pitch - half, -pitch + half, -pitch + half, pitch - half),
-        _rect("met2", pitch - half, -pitch + half, pitch + half, pitch - half),
+        rect("met2", -pitch - half, -pitch - half, pitch + half, -pitch + half),
+        rect("met2", -pitch - half, pitch - half, pitch + half, pitch + half),
+        rect("met2", -pitch - half, -pitch + half, -pitch + half, pitch - half),
+        rect("met2", pitch - half, -pitch + half, pitch + half, pitch - half),
     ]
     for row, column, x, y in unit_centres(shape):
         objects.append(_square("via", x, y, VIA1))
@@ -163,7 +159,7 @@ def draw_emitter_wiring(shape):
     objects += [
         _square("met2", 0, 0, E1_PAD),
         _square("via2", 0, 0, VIA2),
-        _rect("met3", -E1_WIDTH // 2, -E1_PAD // 2, E1_WIDTH // 2, top),
+        rect("met3", -E1_WIDTH // 2, -E1_PAD // 2, E1_WIDTH // 2, top),
     ]
     pins = [
         Pin(xy=np.array([[-E1_WIDTH // 2, -E1_PAD // 2], [E1_WIDTH // 2, top]]),
@@ -188,13 +184,13 @@ def draw_base_wiring(shape):
         for column in range(SIDE - 1):
             x0 = (column - 1) * pitch + track
             x1 = column * pitch - track
-            objects += [_rect("met2", x0 - half, y - half, x1 + half, y + half),
+            objects += [rect("met2", x0 - half, y - half, x1 + half, y + half),
                         _square("via", x0, y, VIA1), _square("via", x1, y, VIA1)]
     x = -pitch - track
     for row in range(SIDE - 1):
         y0 = (row - 1) * pitch + track
         y1 = row * pitch - track
-        objects += [_rect("met2", x - half, y0 - half, x + half, y1 + half),
+        objects += [rect("met2", x - half, y0 - half, x + half, y1 + half),
                     _square("via", x, y0, VIA1), _square("via", x, y1, VIA1)]
     return objects
 

@@ -4,14 +4,13 @@ from dataclasses import dataclass
 
 import numpy as np
 from laygo2.object.grid import OneDimGrid, PlacementGrid
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Pin
 
 from medwell.primitives.params import ParameterError, check_at_least, check_count, to_nm, um_text
 from medwell.primitives.rings import ring_elements
 from medwell.tech.layers import layer
-from medwell.tech.rules import RULES
 from medwell.tech.templates import (
-    TAP_METAL1_WIDTH, TAP_WIDTH, TEMPLATES, XRES_HEAD, XRES_METAL1_INSET,
+    TAP_METAL1_WIDTH, TAP_WIDTH, TEMPLATES, XRES_HEAD, XRES_METAL1_INSET, rect,
 )
 
 # the kit's fixed widths of sky130_fd_pr__res_xhigh_po, nm, and the model's suffix (rpm.1b to rpm.1f)
@@ -68,10 +67,6 @@ def port_names(units):
     return ["A"] + [f"T{tap}" for tap in range(1, units)] + ["B", "SUB"]
 
 
-def _rect(name, x0, y0, x1, y1):
-    return Rect(xy=np.array([[x0, y0], [x1, y1]], dtype=int), layer=layer(name))
-
-
 def _pin(box, net):
     return Pin(xy=np.array(box, dtype=int), layer=layer("met1", "pin"), netname=net)
 
@@ -110,7 +105,7 @@ def build_string(units, w, l):
         end = 1 if tap % 2 else 0
         (x0, y0), _ = head(left, end)
         _, (x1, y1) = head(left + 1, end)
-        objects.append(_rect("met1", x0, y0, x1, y1))
+        objects.append(rect("met1", x0, y0, x1, y1))
         pins.append(_pin([[x0, y0], [x1, y1]], f"T{tap}"))
     pins.insert(0, _pin(head(DUMMIES, 0), "A"))
     last = DUMMIES + params.units - 1
@@ -132,6 +127,6 @@ def build_string(units, w, l):
                 x0 = inner[0][0] - ring_metal
             else:
                 x1 = inner[1][0] + ring_metal
-            objects.append(_rect("met1", x0, y0, x1, y1))
+            objects.append(rect("met1", x0, y0, x1, y1))
 
     return cell_name(params), objects + pins, port_names(params.units)

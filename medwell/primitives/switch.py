@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Pin
 
 from medwell.primitives.params import (
     MIN_LENGTH, MIN_WIDTH, ParameterError, check_at_least, check_count, check_device, to_nm, um_text,
@@ -14,7 +14,7 @@ from medwell.tech.grids import placement_grid
 from medwell.tech.layers import layer
 from medwell.tech.rules import RULES
 from medwell.tech.templates import (
-    BAR_METAL1, BAR_POLY, METAL1_SD_WIDTH, ROW_GAP, SD_WIDTH, TEMPLATES,
+    BAR_METAL1, BAR_POLY, METAL1_SD_WIDTH, ROW_GAP, SD_WIDTH, TEMPLATES, rect,
 )
 
 CELL_PREFIX = {"n": "switch_n5", "p": "switch_p5"}
@@ -91,10 +91,6 @@ def row_count(nf, width, pitch):
     return 1
 
 
-def _rect(name, x0, y0, x1, y1):
-    return Rect(xy=np.array([[x0, y0], [x1, y1]], dtype=int), layer=layer(name))
-
-
 def _split(start, stop, count, space):
     """count equal bands from start to stop with space between them, on the 5 nm grid."""
     size = (stop - start - (count - 1) * space) // count
@@ -164,8 +160,8 @@ def draw_core(kind, nf, width, length, flavour="hv"):
     # gate straps join the bars at both ends
     gate_bottom = -ROW_GAP + BAR_METAL1[0]
     gate_top = top + BAR_METAL1[1]
-    objects.append(_rect("met1", strap_left[0], gate_bottom, strap_left[1], gate_top))
-    objects.append(_rect("met1", strap_right[0], gate_bottom, strap_right[1], gate_top))
+    objects.append(rect("met1", strap_left[0], gate_bottom, strap_left[1], gate_top))
+    objects.append(rect("met1", strap_right[0], gate_bottom, strap_right[1], gate_top))
     pins = [Pin(xy=np.array([[strap_left[0], gate_bottom], [strap_left[1], gate_top]]),
                 layer=layer("met1", "pin"), netname="G")]
     box = [[strap_left[0], -ROW_GAP + BAR_POLY[0]], [strap_right[1], top + BAR_POLY[1]]]
@@ -187,13 +183,13 @@ def draw_core(kind, nf, width, length, flavour="hv"):
             for index, (b0, b1) in enumerate(bands):
                 net = "S" if index % 2 == 0 else "D"
                 straps.append((net, base + b0, base + b1))
-                objects.append(_rect("met2", (SD_WIDTH - METAL1_SD_WIDTH) // 2, base + b0,
+                objects.append(rect("met2", (SD_WIDTH - METAL1_SD_WIDTH) // 2, base + b0,
                                      per_row * pitch + (SD_WIDTH + METAL1_SD_WIDTH) // 2, base + b1))
                 for column in range(per_row + 1):
                     if ("S" if column % 2 == 0 else "D") != net:
                         continue
                     x = column * pitch + (SD_WIDTH - METAL1_SD_WIDTH) // 2
-                    vias.append(_rect("via", x, base + b0 + VIA1_INSET, x + METAL1_SD_WIDTH, base + b1 - VIA1_INSET))
+                    vias.append(rect("via", x, base + b0 + VIA1_INSET, x + METAL1_SD_WIDTH, base + b1 - VIA1_INSET))
 
         # met3 comb over the rows, alternately drain and source
         stripes = max(2, (row_width + COMB_SPACE) // (COMB_WIDTH + COMB_SPACE))
@@ -219,13 +215,13 @@ def draw_buses(core, bottom, top):
     for index, (c0, c1) in enumerate(core.columns):
         net = "D" if index % 2 == 0 else "S"
         y0, y1 = (drain_bottom, drain_bus[1]) if net == "D" else (source_bus[0], source_top)
-        objects.append(_rect("met3", c0, y0, c1, y1))
+        objects.append(rect("met3", c0, y0, c1, y1))
         for strap_net, s0, s1 in core.straps:
             if strap_net == net:
-                vias.append(_rect("via2", c0 + VIA2_INSET_X, s0 + VIA2_INSET_Y,
+                vias.append(rect("via2", c0 + VIA2_INSET_X, s0 + VIA2_INSET_Y,
                                   c1 - VIA2_INSET_X, s1 - VIA2_INSET_Y))
     for net, (b0, b1) in (("D", drain_bus), ("S", source_bus)):
-        objects.append(_rect("met3", core.columns[0][0], b0, core.columns[-1][1], b1))
+        objects.append(rect("met3", core.columns[0][0], b0, core.columns[-1][1], b1))
         pins.append(Pin(xy=np.array([[core.columns[0][0], b0], [core.columns[-1][1], b1]]),
                         layer=layer("met3", "pin"), netname=net))
     return objects, vias, pins
@@ -250,7 +246,7 @@ def build_switch(device, nf, wf, l=0.5):
     # ring and, for p-channel, the tile's n-well
     objects = objects + ring
     if kind == "p":
-        objects.append(_rect("nwell", x0 - RING_MARGIN - NWELL_ENCLOSURE, y0 - RING_MARGIN - NWELL_ENCLOSURE,
+        objects.append(rect("nwell", x0 - RING_MARGIN - NWELL_ENCLOSURE, y0 - RING_MARGIN - NWELL_ENCLOSURE,
                              x1 + RING_MARGIN + NWELL_ENCLOSURE, y1 + RING_MARGIN + NWELL_ENCLOSURE))
     pins.append(body_pin(pin_rect))
 

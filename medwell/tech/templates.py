@@ -32,8 +32,10 @@ XRES_MCON_INSET = (90, 100)
 XRES_METAL1_INSET = (XRES_MCON_INSET[0] - RULES["m1.4"], XRES_MCON_INSET[1] - RULES["m1.5"])
 
 
-def _rect(name, x0, y0, x1, y1):
+def rect(name, x0, y0, x1, y1):
+    """A laygo2 rectangle on one of our layers, corners in nm."""
     return Rect(xy=np.array([[x0, y0], [x1, y1]], dtype=int), layer=layer(name))
+
 
 
 def _make_template(name, draw):
@@ -88,11 +90,11 @@ def draw_gate(params):
     flavour = params.get("flavour", "hv")
     diff, _ = _diff_names(kind, flavour)
     rects = {
-        "diff": _rect(diff, 0, 0, length, width),
-        "poly": _rect("poly", 0, -RULES["poly.8"], length, width + RULES["poly.8"]),
+        "diff": rect(diff, 0, 0, length, width),
+        "poly": rect("poly", 0, -RULES["poly.8"], length, width + RULES["poly.8"]),
     }
     if (kind, flavour) in CHANNELS:
-        rects["channel"] = _rect(CHANNELS[kind, flavour], 0, 0, length, width)
+        rects["channel"] = rect(CHANNELS[kind, flavour], 0, 0, length, width)
     return [[0, 0], [length, width]], rects
 
 
@@ -106,11 +108,11 @@ def draw_sd(params):
     c0, c1 = middle - half_contact, middle + half_contact
     y0, y1 = CONTACT_END, width - CONTACT_END
     rects = {
-        "diff": _rect(diff, 0, 0, SD_WIDTH, width),
-        "contact": _rect(contact, c0, y0, c1, y1),
-        "li": _rect("li1", c0, y0 - RULES["li.5"], c1, y1 + RULES["li.5"]),
-        "mcon": _rect("mcon", c0, y0, c1, y1),
-        "met1": _rect("met1", middle - half_metal, 0, middle + half_metal, width),
+        "diff": rect(diff, 0, 0, SD_WIDTH, width),
+        "contact": rect(contact, c0, y0, c1, y1),
+        "li": rect("li1", c0, y0 - RULES["li.5"], c1, y1 + RULES["li.5"]),
+        "mcon": rect("mcon", c0, y0, c1, y1),
+        "met1": rect("met1", middle - half_metal, 0, middle + half_metal, width),
     }
     return [[0, 0], [SD_WIDTH, width]], rects
 
@@ -122,12 +124,12 @@ def draw_gate_bar(params):
     inset = RULES["licon.8a"]
     contact_x0, contact_x1 = x0 + inset, x1 - inset
     rects = {
-        "poly": _rect("poly", x0, BAR_POLY[0], x1, BAR_POLY[1]),
-        "contact": _rect("poly_contact", contact_x0, BAR_CONTACT[0], contact_x1, BAR_CONTACT[1]),
-        "li": _rect("li1", contact_x0 - RULES["li.5"], BAR_CONTACT[0],
+        "poly": rect("poly", x0, BAR_POLY[0], x1, BAR_POLY[1]),
+        "contact": rect("poly_contact", contact_x0, BAR_CONTACT[0], contact_x1, BAR_CONTACT[1]),
+        "li": rect("li1", contact_x0 - RULES["li.5"], BAR_CONTACT[0],
                     contact_x1 + RULES["li.5"], BAR_CONTACT[1]),
-        "mcon": _rect("mcon", contact_x0, BAR_CONTACT[0], contact_x1, BAR_CONTACT[1]),
-        "met1": _rect("met1", metal_x0, BAR_METAL1[0], metal_x1, BAR_METAL1[1]),
+        "mcon": rect("mcon", contact_x0, BAR_CONTACT[0], contact_x1, BAR_CONTACT[1]),
+        "met1": rect("met1", metal_x0, BAR_METAL1[0], metal_x1, BAR_METAL1[1]),
     }
     return [[x0, 0], [x1, BAR_POLY[1]]], rects
 
@@ -155,7 +157,7 @@ def draw_tap_segment(params):
     }
     if vertical:
         shapes = {key: (name, y0, x0, y1, x1) for key, (name, x0, y0, x1, y1) in shapes.items()}
-    rects = {key: _rect(*shape) for key, shape in shapes.items()}
+    rects = {key: rect(*shape) for key, shape in shapes.items()}
     box = [[0, 0], [TAP_WIDTH, length]] if vertical else [[0, 0], [length, TAP_WIDTH]]
     return box, rects
 
@@ -168,11 +170,11 @@ def draw_emitter(params):
     contact_inset = (size - contact) // 10 * 5
     mcon_inset = (size - mcon) // 10 * 5
     rects = {
-        "diff": _rect("pdiff", 0, 0, size, size),
-        "contact": _rect("pdiff_contact", contact_inset, contact_inset, size - contact_inset, size - contact_inset),
-        "li": _rect("li1", 0, 0, size, size),
-        "mcon": _rect("mcon", mcon_inset, mcon_inset, size - mcon_inset, size - mcon_inset),
-        "met1": _rect("met1", 0, 0, size, size),
+        "diff": rect("pdiff", 0, 0, size, size),
+        "contact": rect("pdiff_contact", contact_inset, contact_inset, size - contact_inset, size - contact_inset),
+        "li": rect("li1", 0, 0, size, size),
+        "mcon": rect("mcon", mcon_inset, mcon_inset, size - mcon_inset, size - mcon_inset),
+        "met1": rect("met1", 0, 0, size, size),
     }
     return [[0, 0], [size, size]], rects
 
@@ -188,20 +190,20 @@ def draw_xres_segment(params):
     width, body = params["w"], params["body"]
     top = 2 * XRES_HEAD + body
     (mcon_x, mcon_y), (metal_x, metal_y) = XRES_MCON_INSET, XRES_METAL1_INSET
-    rects = {"body": _rect("xres", 0, XRES_HEAD, width, XRES_HEAD + body)}
+    rects = {"body": rect("xres", 0, XRES_HEAD, width, XRES_HEAD + body)}
     for end, y0 in (("bottom", 0), ("top", XRES_HEAD + body)):
         y1 = y0 + XRES_HEAD
-        rects[f"{end}_contact"] = _rect("xres_contact", 0, y0, width, y1)
-        rects[f"{end}_li"] = _rect("li1", 0, y0, width, y1)
-        rects[f"{end}_mcon"] = _rect("mcon", mcon_x, y0 + mcon_y, width - mcon_x, y1 - mcon_y)
-        rects[f"{end}_met1"] = _rect("met1", metal_x, y0 + metal_y, width - metal_x, y1 - metal_y)
+        rects[f"{end}_contact"] = rect("xres_contact", 0, y0, width, y1)
+        rects[f"{end}_li"] = rect("li1", 0, y0, width, y1)
+        rects[f"{end}_mcon"] = rect("mcon", mcon_x, y0 + mcon_y, width - mcon_x, y1 - mcon_y)
+        rects[f"{end}_met1"] = rect("met1", metal_x, y0 + metal_y, width - metal_x, y1 - metal_y)
     return [[0, 0], [width, top]], rects
 
 
 # via area on one layer pair; Magic fills it with cuts
 def draw_via(params):
     name, width, height = params["via"], params["width"], params["height"]
-    return [[0, 0], [width, height]], {"via": _rect(name, 0, 0, width, height)}
+    return [[0, 0], [width, height]], {"via": rect(name, 0, 0, width, height)}
 
 
 TEMPLATES = {

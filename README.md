@@ -71,7 +71,7 @@ A bad parameter of the isolated tile raises `ParameterError` as for the switches
 
 The pairs carry the next release's VOUT1 and VBAT comparators. The comparator table allows 15 mV at VOUT1 and 10 mV at VBAT, the latter after a trim and at the divided 1.2 V node, where it is about 2.9 mV. We sized the pair so that its own 3-sigma offset takes a small part of the VOUT1 budget and sets a trim range of a few mV for VBAT. The kit gives each device a threshold sigma of sw_mm_vth0/sqrt(W*L) with sw_mm_vth0 = 3.356 mV*um for nfet_01v8 and 5.856 mV*um for pfet_01v8 ("Matching constants" in the kit's continuous models_global.spice), drawn once for each finger. The pair's A_VT is therefore sqrt(2) times that, 4.75 and 8.28 mV*um, and the nfet's delvto multiplies its whole threshold shift by a size factor, 1.098 at 4 um by 1 um. With 8 fingers of 4 um by 1 um a side (32 um^2) the Pelgrom 3-sigma is 2.76 mV for the n pair and 4.39 mV for the p pair. A length of 1 um keeps the gate near 0.27 pF a side; halving the area would cost a factor of 1.41 in offset.
 
-A bad parameter raises `ParameterError`: a device other than the two, nf that is not a multiple of 4 (zero, odd, 2 or 6 cannot be common-centroid with source at every unit's end) or above 16, a width or length outside the kit's model bins (0.42 to 1010 um, 0.15 to 20.2 um), a width below 1.68 um (three met2 bands, each holding a via1 cut) or above 27.57 um (LU.2).
+A bad parameter raises `ParameterError`: a device other than the two, nf that is not a multiple of 4 (zero, odd, 2 or 6 cannot be common-centroid with source at every unit's end) or above 16, a width or length outside the kit's model bins (0.42 to 1010 um, 0.15 to 20.2 um, upper ends excluded), a width below 1.68 um (three met2 bands, each holding a via1 cut) or above 27.57 um (LU.2).
 
 ### Current mirror
 
@@ -86,7 +86,7 @@ A bad parameter raises `ParameterError`: a device other than the two, nf that is
 
 We chose L from the output conductance. At V_DS 0.5 V below the input the output nears saturation, so that side sets the length, and ff 85 C is its worst corner. Bare kit fingers at 5 uA each (10 uA into a two-finger unit) give -1.96 % there with L = 8 um and -1.09 % with L = 16 um, and +0.55 % and +0.39 % at 0.5 V above (`benches/hand/mirror_length.sp`). We took 16 um, which leaves about 0.9 points under the 2 % limit. Longer fingers would help further, but the row is already 196 um long, and a longer finger raises V_GS, while the output at V_GS + 0.5 V must stay inside the kit's 1.95 V. The extracted mirror's V_GS is at most 1.22 V (ss 85 C), which `benches/mirror.sp` prints as `mirror_vgs_v`.
 
-A bad parameter raises `ParameterError` naming it: a zero unit count, an input and an output count that are both odd (no slot for either but the centre), a width or length outside the kit's nfet_01v8 model bins (W from 0.42 um and L from 0.15 um, each up to but not including 1010 um and 20.2 um, where ngspice finds no bin), a width under 1.68 um (three met2 bands, each holding a via1) or over 27.57 um (LU.2). The ring check (`make ring-check`) finds tiles by their 5 V or deep-n-well gates and does not judge this cell. `tests/test_mirror.py` checks that its diffusion lies inside its closed tap ring.
+A bad parameter raises `ParameterError` naming it: a zero unit count, an input and an output count that are both odd (no slot for either but the centre), a width or length outside the kit's nfet_01v8 model bins (W from 0.42 um and L from 0.15 um, each up to but not including 1010 um and 20.2 um). The upper ends are our margin: a probe run of ngspice 45 found a bin at L = 20.2 um and W = 1010 um, a width under 1.68 um (three met2 bands, each holding a via1) or over 27.57 um (LU.2). The ring check (`make ring-check`) finds tiles by their 5 V or deep-n-well gates and does not judge this cell. `tests/test_mirror.py` checks that its diffusion lies inside its closed tap ring.
 
 ### MiM array
 
