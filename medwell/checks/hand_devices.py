@@ -1,5 +1,4 @@
-"""The sizing model's device figures at tt 27 C against signoff's extracted rows, the kit's gate
-parameters and a small-signal run."""
+"""Device figures of the sizing model at tt 27 C against signoff, the kit's parameters and an ac run."""
 
 from __future__ import annotations
 
@@ -30,14 +29,14 @@ TILE_ROWS = {
     "ioff_p": ("ioff_mb_nA", "mb"),
 }
 
-# Extracted wiring and contacts only add on-resistance (1.09 to 1.16 in ron_compare), and a
-# factor of two either way must fail.
+# Extracted wiring and contacts only add on-resistance, and a factor of two either way must
+# fail. The band is ron_compare's, and signoff's tt_27 rows gave 1.087 (M1) to 1.161 (MB).
 RON_BAND = (1.0, 1.3)
 
-# The off current is channel leakage, which scales with width, and junction leakage, which
-# grows with the two end columns of each row that carry a whole diffusion column. Those are 2 of
-# 75 fingers in MLS and 2 of 25 in MB, and Magic extracts the junctions from the drawn diffusion.
-# 0.8 to 1.25 holds those and fails a factor of two or a wrong unit prefix.
+# The off current scales with width, apart from the junctions of the two end columns in each
+# row (2 of 75 fingers in MLS, 2 of 25 in MB), which carry a whole diffusion column. Signoff's
+# tt_27 rows came out 0.9999 and 1.0000 of ours, so the junctions add next to nothing, and
+# 0.8 to 1.25 still fails a factor of two or a wrong unit prefix.
 IOFF_BAND = (0.8, 1.25)
 
 # The hand figure C_ox*(L - 2*DLC) + 2*(CGSO + CGSL) takes the whole swing as inversion and the
@@ -262,7 +261,7 @@ def print_rows(rows: list[Row]) -> None:
     print(f"{'figure':<16}{'ours':>12}{'reference':>12}  {'unit':<6}{'ratio':>8}  {'band':<12}reference from")
     for row in rows:
         verdict = "ok" if row.inside else "OUTSIDE"
-        band = f"{row.band[0]:g} to {row.band[1]:g}"
+        band = f"{row.band[0]:.3g} to {row.band[1]:.3g}"
         print(f"{row.figure:<16}{row.ours:>12.5g}{row.reference:>12.5g}  {row.unit:<6}{row.ratio:>8.4f}  "
               f"{band:<12}{row.source}  {verdict}")
 

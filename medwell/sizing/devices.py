@@ -54,7 +54,9 @@ RAMP_S = 1e-6
 STEPS_PER_RAMP = 400
 
 # The default gmin of 1 pS puts 4.2 pA across every junction at 4.2 V, more than a cold
-# device's off current (benches/ioff.sp), so the whole deck runs with 1 fS.
+# device's off current, so the whole deck runs with 1 fS as benches/ioff.sp does. Even that
+# floor is 0.00042 pA/um, which a run at 1e-18 showed to be about 10 % of ioff_n at fs_m20
+# and 4 % at ss_m20.
 GMIN = 1e-15
 
 UNITS = {"rsp": "ohm*um", "cg": "fF/um", "cd": "fF/um", "ioff": "pA/um"}
