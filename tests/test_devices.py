@@ -73,6 +73,11 @@ def test_unknown_corner_name_fails():
         devices.select_corners("tt_27,nokit_27")
 
 
+def test_corner_named_twice_fails():
+    with pytest.raises(DeviceError, match="tt_27 is named twice"):
+        devices.select_corners("tt_27,ss_85,tt_27")
+
+
 # deck
 def test_interior_finger_geometry():
     width, length, junctions = devices.finger("mls")

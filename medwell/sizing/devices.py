@@ -174,6 +174,8 @@ def select_corners(spec: str, limits: Path = LIMITS) -> list[Corner]:
     for name in spec.split(","):
         if name not in known:
             raise DeviceError(f"unknown corner {name!r}; the names are {', '.join(known)}")
+        if known[name] in chosen:
+            raise DeviceError(f"corner {name} is named twice")
         chosen.append(known[name])
     return chosen
 
