@@ -8,9 +8,10 @@ CONFIGS := signoff/primitives.toml
 SOURCES := $(shell find medwell -name '*.py')
 STAMP := build/.layouts
 
-.PHONY: all layouts netlists summary check pytest ring-check ring-net signoff ron-compare hand-compare pending clean
+.PHONY: all layouts netlists summary check pytest ring-check ring-net signoff ron-compare hand-compare pending clean \
+	devices sizing sizes characterise
 
-all: summary
+all: summary sizing
 
 $(VENV)/.installed: requirements.txt
 	$(PYTHON_SYSTEM) -m venv $(VENV)
@@ -58,6 +59,27 @@ hand-compare: $(VENV)/.installed
 	$(PYTHON) -m medwell.checks.hand_mim
 	$(PYTHON) -m medwell.checks.hand_res
 	$(PYTHON) -m medwell.checks.hand_pnp
+	$(PYTHON) -m medwell.checks.hand_devices
+
+# device data per micron: the five locked corners in CI against the committed fifteen
+DEVICES := medwell/sizing/devices.csv
+build/sizing/devices.csv: $(VENV)/.installed medwell/sizing/devices.py signoff/sido.limits.toml
+	$(PYTHON) -m medwell.sizing.devices --out $@
+
+devices: build/sizing/devices.csv
+	$(PYTHON) -m medwell.sizing.devices --compare build/sizing/devices.csv $(DEVICES)
+
+sizing: devices
+	$(PYTHON) -m medwell.sizing.report --devices $(DEVICES)
+
+# rewrites the committed sizes file from the committed device data
+sizes: $(VENV)/.installed
+	$(PYTHON) -m medwell.sizing.report --devices $(DEVICES) --write-sizes
+
+# all fifteen corners, rewrites the committed device data, whose first line quotes this command
+characterise: $(VENV)/.installed
+	$(PYTHON) -m medwell.sizing.devices --corners all --out $(DEVICES)
+	$(PYTHON) -m medwell.sizing.report --devices $(DEVICES) --all-corners
 
 pending:
 	@echo "signoff/pending:"
@@ -66,6 +88,7 @@ pending:
 check: $(STAMP)
 	@cat build/summary.txt
 	$(MAKE) --no-print-directory pytest
+	$(MAKE) --no-print-directory sizing
 	$(MAKE) --no-print-directory ring-check
 	$(MAKE) --no-print-directory ring-net
 	$(MAKE) --no-print-directory signoff

@@ -1,0 +1,228 @@
+import math
+
+import pytest
+
+from medwell.sizing import model
+from medwell.sizing.model import Conditions, Design, Model, ModelError
+from tests.sizing_table import CORNERS, Table
+
+L = 47e-6
+I_PK = 6e-3
+TT = Conditions(corner="tt_27")
+
+
+# each formula at one point
+
+def test_inductor_energy():
+    # 0.5 * 47 uH * (6 mA)^2
+    assert model.inductor_energy(L, I_PK) == pytest.approx(0.846e-9, rel=1e-4)
+
+
+def test_input_energy_has_the_boost_factor():
+    e_l = 0.846e-9
+    assert model.input_energy(e_l, 1.0, 4.0) == pytest.approx(1.128e-9, rel=1e-4)    # 4/3
+    assert model.input_energy(e_l, 1.0, 1.8) == pytest.approx(1.90350e-9, rel=1e-4)  # 1.8/0.8
+
+
+def test_energize_and_drain_times():
+    assert model.energize_time(L, I_PK, 1.0) == pytest.approx(282e-9, rel=1e-6)
+    assert model.drain_time(L, I_PK, 1.0, 4.0) == pytest.approx(94e-9, rel=1e-6)
+    assert model.drain_time(L, I_PK, 1.0, 1.8) == pytest.approx(352.5e-9, rel=1e-6)
+
+
+def test_esr_share_is_two_r_i_over_three_vin():
+    t_e = model.energize_time(L, I_PK, 1.0)
+    for v_out in (4.0, 1.8):
+        e_esr = model.resistive_energy(I_PK, 5.6, t_e + model.drain_time(L, I_PK, 1.0, v_out))
+        share = e_esr / model.input_energy(model.inductor_energy(L, I_PK), 1.0, v_out)
+        assert share == pytest.approx(2 * 5.6 * 6e-3 / 3, rel=1e-9)
+        assert share == pytest.approx(0.0224, rel=1e-9)
+
+
+def test_optimum_width_balances_conduction_and_gate_energy():
+    # MLS: 3.9 kohm*um, 1.7 fF/um at 1.8 V, t_E 282 ns: sqrt(36e-6 * 3900 * 282e-9 / (3 * 1.7e-15 * 3.24))
+    per_um = 1.7e-15 * 1.8 ** 2
+    width = model.optimum_width(I_PK, 282e-9, 3900, per_um)
+    assert width == pytest.approx(1548.0, rel=1e-3)
+    e_r = model.resistive_energy(I_PK, 3900 / width, 282e-9)
+    assert e_r == pytest.approx(width * per_um, rel=1e-9)
+    # a wider or narrower switch loses more
+    for other in (0.8 * width, 1.25 * width):
+        assert model.resistive_energy(I_PK, 3900 / other, 282e-9) + other * per_um > 2 * e_r
+
+
+def test_reservoir_is_gate_charge_over_droop():
+    assert model.reservoir(4.5e-12, 0.1) == pytest.approx(45e-12)
+    assert model.reservoir(4.5e-12, 0.2) == pytest.approx(22.5e-12)
+
+
+def test_vx_loss_is_five_pj_per_pf_at_four_volts():
+    assert model.vx_energy(1e-12, 4.0, 1.0) == pytest.approx(5e-12)
+    assert model.vx_energy(3e-12, 1.8, 1.0) == pytest.approx(0.5 * 3e-12 * (0.64 + 1.0))
+
+
+def test_early_turn_on():
+    assert model.early_turn_on_energy(3e-12, 1.8, 0.0) == pytest.approx(4.86e-12)
+    assert model.early_turn_on_energy(3e-12, 1.8, 2.0) == 0.0
+
+
+def test_ripple_at_the_comparator_worst_end():
+    # 7.3 mA, peak 5 % high and 3 ns late from VIN 1.015 V, VOUT1 at 1.785 V, one VBAT packet of wait
+    i_actual = 7.3e-3 * 1.05 + 1.015 / L * 3e-9
+    step = L * i_actual ** 2 / (2 * (1.785 - 1.015)) / 100e-9
+    wait = 3e-9 + 0.5 * L * i_actual ** 2 * 4.0 / (4.0 - 1.015) / 1e-3
+    hand = step + 100e-6 * wait / 100e-9 + 2.5e-3
+    assert i_actual == pytest.approx(7.73e-3, abs=0.005e-3)
+    assert step == pytest.approx(18.2e-3, abs=0.05e-3)
+    case = model.RippleCase("charging", 1.015, 4.0)
+    assert model.ripple(7.3e-3, case, TT) == pytest.approx(hand, rel=1e-9)
+
+
+def test_ripple_cap_sits_on_the_limit():
+    case = model.ripple_cases(TT)[0]
+    cap = model.ripple_cap(case, TT, 20e-3)
+    assert model.ripple(cap, case, TT) <= 20e-3
+    assert model.ripple(cap * 1.001, case, TT) > 20e-3
+
+
+def test_cap_chosen_just_past_the_bound_optimum_just_inside():
+    cap = 6.7e-3
+    assert model.choose_i_pk(cap * 1.001, cap) == (cap, "cap")
+    assert model.choose_i_pk(cap * 0.999, cap) == (cap * 0.999, "optimum")
+
+
+def test_cap_is_the_least_case_in_both_orders():
+    caps = [(6.9e-3, "charging"), (6.6e-3, "clamp")]
+    assert model.least(caps, key=lambda item: item[0])[1] == "clamp"
+    assert model.least(caps[::-1], key=lambda item: item[0])[1] == "clamp"
+
+
+def test_smaller_of_two_losses_in_both_orders():
+    losses = {"a": 2e-12, "b": 1e-12}
+    assert model.least(["a", "b"], key=losses.get) == "b"
+    assert model.least(["b", "a"], key=losses.get) == "b"
+
+
+@pytest.mark.parametrize("slow", ["ss_85", "sf_m20"])
+def test_widths_come_from_the_corner_that_needs_them_widest(slow):
+    scale = {corner: 1.0 for corner in CORNERS}
+    scale[slow] = 1.3
+    sized = model.size_stage(Table(scale))
+    assert set(sized.sizing_corner[name] for name in ("mls_um", "mb_um", "m1_um")) == {slow}
+    alone = Model(Table(scale), model.locked_conditions()[CORNERS.index(slow)]).sized(sized.design.i_pk,
+                                                                                       sized.design.droop)
+    assert sized.design.mls_um == 10 * model.fingers(alone.mls_um, 10)
+
+
+def test_larger_of_two_corners_in_both_orders():
+    widths = {"tt_27": 1500.0, "ss_85": 1700.0}
+    assert model.greatest(["tt_27", "ss_85"], key=widths.get) == "ss_85"
+    assert model.greatest(["ss_85", "tt_27"], key=widths.get) == "ss_85"
+
+
+def test_droop_is_the_largest_within_the_tolerance():
+    stage_model = Model(Table(), TT)
+    droop = stage_model.best_droop(6.6e-3)
+    packets = {d: stage_model.packet("vout1", stage_model.sized(6.6e-3, d)) for d in stage_model.stage.droops}
+    lowest = min(packet.loss for packet in packets.values())
+    assert packets[droop].loss <= lowest + 0.001 * packets[droop].e_in
+    larger = [d for d in packets if d > droop]
+    assert all(packets[d].loss > lowest + 0.001 * packets[d].e_in for d in larger)
+
+
+def test_area_target_raises_the_droop():
+    free = model.size_stage(Table(), area=lambda design, stage_model: 0.0)
+    tight = model.size_stage(Table(), area=lambda design, stage_model: 1e6 * (design.droop < 0.2))
+    assert free.design.droop <= tight.design.droop == 0.2
+
+
+def test_efficiency_mix_feeds_the_vout1_load_first():
+    stage_model = Model(Table(), TT)
+    design = stage_model.sized(6.6e-3, 0.2)
+    mix = stage_model.efficiency(design)
+    assert mix.vout1_rate * mix.vout1.e_out == pytest.approx(0.18e-3)
+    p_in = mix.vbat_rate * mix.vbat.e_in + mix.vout1_rate * mix.vout1.e_in
+    assert p_in == pytest.approx(1e-3)
+    assert 0.8 < mix.efficiency < 1
+
+
+# bad input
+
+@pytest.mark.parametrize("field, value, name", [
+    ("inductance", 0.0, "L"), ("inductance", -47e-6, "L"), ("vin", 0.0, "VIN"), ("vin", float("nan"), "VIN"),
+    ("p_in", 0.0, "P_IN"), ("vout1", -1.8, "VOUT1"), ("vbat", 0.0, "VBAT"),
+])
+def test_conditions_refuse_a_non_positive_input(field, value, name):
+    with pytest.raises(ModelError, match=name):
+        Conditions(corner="tt_27", **{field: value})
+
+
+def test_output_must_be_above_input():
+    with pytest.raises(ModelError, match="VOUT1.*above VIN"):
+        Conditions(corner="tt_27", vin=1.8)
+    with pytest.raises(ModelError, match="V_O.*above VIN"):
+        model.input_energy(1e-9, 1.0, 1.0)
+    with pytest.raises(ModelError, match="V_O.*above VIN"):
+        model.drain_time(L, I_PK, 2.0, 1.8)
+
+
+def test_formulas_refuse_non_positive_values():
+    with pytest.raises(ModelError, match="L"):
+        model.inductor_energy(0, I_PK)
+    with pytest.raises(ModelError, match="VIN"):
+        model.energize_time(L, I_PK, -1.0)
+    with pytest.raises(ModelError, match="droop"):
+        model.reservoir(4.5e-12, 0)
+
+
+def test_unknown_corner_is_named():
+    with pytest.raises(ModelError, match="nokit_27"):
+        Model(Table(), Conditions(corner="nokit_27"))
+
+
+def test_droop_outside_the_characterised_range():
+    with pytest.raises(ModelError, match="droop 0.3"):
+        Model(Table(), TT).m1_rsp(0.3)
+
+
+def test_locked_conditions_read_the_specification():
+    conditions = model.locked_conditions()
+    assert [c.corner for c in conditions] == list(CORNERS)
+    assert {(c.vin, c.vbat, c.vout1, c.p_in) for c in conditions} == {(1.0, 4.0, 1.8, 1e-3)}
+    assert {c.vbat for c in model.locked_conditions(vbat=3.0)} == {3.0}
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(ModelError, match="corner"):
+        model.locked_conditions(tmp_path / "none.toml")
+    (tmp_path / "bad.toml").write_text("[[spec]]\nname = 'ripple'\nmax = 20\nunit = 'V'\n")
+    with pytest.raises(ModelError, match="ripple"):
+        model.ripple_limit(tmp_path / "bad.toml")
+
+
+def test_fingers_round_up():
+    assert model.fingers(1500, 10) == 150
+    assert model.fingers(1500.01, 10) == 151
+    assert math.isclose(model.ripple_limit(), 20e-3)
+
+
+def test_reservoir_sheet_density_agrees_with_the_area_module():
+    from medwell.sizing import area
+    capacitor = area.mim_capacitor(45e-12)
+    density = capacitor.capacitance_f / capacitor.area_um2
+    assert model.STAGE.mim_sheet_f_per_um2 == pytest.approx(density, rel=0.05)
+
+
+def test_report_lists_every_loss_category():
+    from medwell.sizing import report
+    stage_model = Model(Table(), TT)
+    design = stage_model.sized(6.6e-3, 0.2)
+    for kind in ("vbat", "vout1"):
+        assert set(stage_model.packet(kind, design).losses) <= set(report.CATEGORIES)
+
+
+@pytest.mark.parametrize("low_drive, expected", [(8000, "VBAT 3 V"), (1000, None)])
+def test_damper_sized_at_the_weaker_drive_in_both_orders(low_drive, expected):
+    sized = model.size_stage(Table(rsp_md_vgs2v0=low_drive, rsp_md_vgs3v0=4000))
+    corner = sized.sizing_corner["md_um"]
+    assert (expected in corner) if expected else ("VBAT" not in corner)
