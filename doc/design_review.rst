@@ -76,8 +76,15 @@ it.
      - C_VX is mostly the switches' own capacitance. A MiM C_X is added only
        where the turn-on window needs it, and the sizing model books the
        whole term.
-     - Power bench ``model_error_pct`` and the efficiency row at ss_85. Held
-       now by ``todo:study:model_comparison`` and ``sido:spec:efficiency``.
+     - The sizing model books the whole term (``vx_energy``, held at 5 pJ
+       per pF at VBAT 4.0 V by
+       ``tests/test_sizing_model.py::test_vx_loss_is_five_pj_per_pf_at_four_volts``)
+       with the switches' own drain capacitance from the device data, and adds
+       C_X only where the turn-on spread misses the VOUT1 window. The design
+       of ``make sizing`` puts 1.5 pF of switch capacitance on VX and needs
+       no C_X, which costs 0.62 % of a VBAT packet at tt 27 C. Power bench
+       ``model_error_pct`` and the efficiency row at ss_85 are held by
+       ``todo:study:model_comparison`` and ``sido:spec:efficiency``.
    * - R6
      - major
      - If the destination switch is commanded when MLS turns off, 2 ns of
@@ -102,9 +109,13 @@ it.
        against the 20 mV row.
      - The cap is set from the packet charge, the latency droop and 2.5 mV
        of margin, which gives i_pk <= 7.3 mA.
-     - Power bench ``ripple_mv`` at every corner, and a sizing model test at
-       the bound. Held now by ``sido:spec:ripple`` and
-       ``todo:study:sizing``.
+     - The sizing model caps i_pk from the packet charge, one VBAT packet of
+       wait at the VOUT1 load and 2.5 mV (``model.ripple_cap``). Its tests
+       put a case just past the bound and one just inside it
+       (``test_cap_chosen_just_past_the_bound_optimum_just_inside``,
+       ``test_ripple_cap_sits_on_the_limit``). The design's i_pk is the cap,
+       6.659 mA, below the optimum of 7.23 mA at tt 27 C. Power bench
+       ``ripple_mv`` at every corner is held by ``sido:spec:ripple``.
    * - R8
      - major
      - With the battery full the stage only feeds VOUT1's 200 uW, so VIN on a
@@ -152,8 +163,13 @@ it.
        characterisation. M1's tile row ``ron_m1`` (bench ``iso_ron``) is
        taken at V_SB 0.75 V. A schematic run of the kit's device
        (``benches/hand/ron_m1_kit.sp``) puts the rise over V_SB 0 at 17.5 to
-       20 %, not 11 %, which the sizing model must use. Held now by
-       ``todo:study:efficiency_50uw`` and ``todo:study:sizing``.
+       20 %, not 11 %. The sizing model's device data take M1 at V_SB
+       0.75 V and V_GS 1.8 and 1.6 V (``rsp_m1_vgs1v8``, 4630 ohm*um at
+       tt 27 C, in ``medwell/sizing/devices.csv``), and ``make hand-compare``
+       holds that figure against ``ron_m1``. The model sizes the VOUT1 sink
+       at 18 % of the input power
+       (``test_efficiency_mix_feeds_the_vout1_load_first``). The 50 uW point
+       is held by ``todo:study:efficiency_50uw``.
 
 Cases from later reviews
 ------------------------
@@ -246,3 +262,16 @@ shows it, one block at a time, with the kit's devices.
      - The selector's node reaches the p-well only through MS.
      - Tile row ``selector_isolation``: the current into the held p-well with
        MS open, at most 3.2e-4 uA (ff_85) against 1 uA.
+   * - C4
+     - minor
+     - The ripple cap of 7.3 mA left out the comparator table. With the peak
+       comparator 5 % high and 3 ns late (7.73 mA), packets starting at
+       1.015 V and VOUT1 at 1.785 V, a packet steps VOUT1 by 18.2 mV and the
+       wait adds about 2 mV.
+     - The cap is computed at the table's worst end, and at the clamp's VIN
+       where that is worse.
+     - ``test_ripple_at_the_comparator_worst_end`` holds the model's ripple
+       at 7.3 mA to a hand calculation (7.73 mA, 18.2 mV step). The cap of
+       ``make sizing`` is 6.659 mA, set by VIN held by the clamp at 1.115 V,
+       against 6.8 mA charging at VBAT 4.0 V. Power bench ``ripple_mv`` at
+       the worst end is held by ``sido:spec:ripple``.

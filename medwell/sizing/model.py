@@ -1,10 +1,4 @@
-"""Fixed-peak-current DCM model of the SIDO stage: packet energies, losses, switch widths and i_pk.
-
-Each packet stores E_L = L*i_pk^2/2 and draws E_L*V_O/(V_O - VIN) from VIN. Every loss is booked
-per packet, so the efficiency at a given input power follows from the packet mix. The switch widths
-are the optimum where conduction and gate energy are equal, from device data per micron that
-medwell/sizing/devices.py measures at each corner.
-"""
+"""Fixed-peak-current DCM model of the SIDO stage: packet energies and losses, widths and i_pk."""
 
 from __future__ import annotations
 
@@ -209,6 +203,8 @@ class Stage:
     doubler_switches: int = 4
     doubler_clocks: int = 4                    # per VOUT1 packet
     wiring_f: float = 0.2e-12
+    # the turn-on path less MLS's release moved 0.17 ns over eight corners in the second
+    # revision's review probes; the delay bench of the drivers will replace it
     turn_on_spread_s: float = 0.17e-9
     turn_on_late_v: float = 0.15               # latest turn-on, above the rail
     md_damping: float = 10.0                   # R_MD at most sqrt(L/C_VX) over this

@@ -5,8 +5,11 @@ medwell is a Python library of laygo2 layout primitives for SKY130 and the energ
 ## Commands
 
 ```
-make          # creates .venv, builds every layout and netlist into build/, prints the cells
-make check    # pytest, our layout checks, signoff run on each configuration, then signoff/pending
+make               # creates .venv, builds every layout and netlist into build/, prints the cells and the sizing report
+make check         # pytest, the sizing report, our layout checks, signoff run on each configuration, then signoff/pending
+make sizing        # device data at the five locked corners against the committed table, then the sizing report
+make characterise  # device data at all fifteen corners into medwell/sizing/devices.csv, and the report at every corner
+make sizes         # rewrites medwell/sizing/sizes.toml from the committed device data
 ```
 
 `make` needs Python 3.11 (`python3.11`), Magic and the sky130A kit under `$PDK_ROOT`. `make check` also needs ngspice, netgen and `signoff`, the machine's sign-off command, which the project does not carry. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make check` prints at the end. `.ci/run` installs the Debian packages that the machine lacks and then runs `make check` with an empty HOME.
@@ -243,10 +246,106 @@ The figures sit 0.2 points under the limit at ss 85 C. The estimate left out the
 | `hand_mim` | camimc times area plus cpmimc times perimeter of each group, with m3_dw | 0.826 pF, 2.479 pF, 0.3333 | 0.910, 2.660, 0.3421 | 1.101, 1.073, 1.026 | 1.0 to 1.25 (groups), 0.98 to 1.10 (ratio) |
 | `hand_res` | sheet resistance times squares plus two heads, from the kit's equations at 27 C | 2934.1 kohm | 2948.3 | 1.0048 | 0.98 to 1.02 |
 | `hand_pnp` | NF*kT/q*ln 8 | 55.29 mV | 56.84 | 1.028 | 0.95 to 1.05 |
+| `hand_devices` | the sizing model's device data against signoff's rows and the kit, in the table under Sizing | | | | |
 
 The figures are from the run of commit 09a83c7 named above. Most of the resistor's 0.48 % is the body's temperature coefficient from 25 to 27 C, which ngspice leaves out. The PNP's 2.8 % is high injection, the Early term and the emitter resistance.
 
 The planted fault `guard_ring_deleted` (`tests/faults/guard_ring_deleted.patch`) removes the ring of the MD tile, and `signoff run` confirms that the ring check catches it.
+
+## Sizing
+
+The stage's widths, its peak current and its expected losses come from `medwell/sizing`. We follow the fixed-peak-current DCM model of "Maximizing Power-Transfer Efficiency in Low-Power DC-DC Converters" (sections Energy per Cycle to Maximum Efficiency), with the boost's input energy E_IN = E_L*V_O/(V_O - VIN) per packet and every loss booked per packet. The efficiency at 1 mW follows from the mix of packets: VOUT1 packets feed its 100 uA sink first, and the rest of the input goes to VBAT.
+
+### Device data
+
+`medwell/sizing/devices.py` runs one ngspice deck per corner on single fingers of nfet_g5v0d10v5 and pfet_g5v0d10v5 (L 0.5 um, the junction geometry of an interior finger of our tiles) and writes `medwell/sizing/devices.csv`, all fifteen corners, by `make characterise`. In CI, `make sizing` runs the five locked corners again and fails if any figure differs from the committed table by more than 1e-3.
+
+| Figure | Bias |
+|---|---|
+| `rsp_mls` | V_GS 1.8 V, V_DS 50 mV |
+| `rsp_mb_vbat4v0`, `rsp_mb_vbat3v0` | V_GS -4.0 and -3.0 V, body at VBAT |
+| `rsp_m1_vgs1v8`, `rsp_m1_vgs1v6` | source at VOUT1, V_SB 0.75 V, V_GS 1.8 and 1.6 V (VDDG and a drooped VDDG) |
+| `rsp_md_vgs3v0`, `rsp_md_vgs2v0` | source at VIN, V_SB 1.0 V, V_GS 3.0 and 2.0 V (VDDH at 4.0 and 3.0 V) |
+| `cg_*` | gate charge over the swing divided by the swing, drain and source at their conducting bias |
+| `cd_*` | drain charge over a 0 to 4.2 V ramp divided by 4.2 V, switch off |
+| `ioff_n`, `ioff_p` | V_DS 4.2 V, V_GS 0 |
+
+Charges are taken from a slow raised-cosine ramp up and down, so the leakage cancels. `make hand-compare` holds one figure of each kind at tt 27 C against a second source (`medwell/checks/hand_devices.py`, run at e97859f with the signoff figures of 09a83c7):
+
+| Figure | Second source | Ours | Reference | Ratio | Band |
+|---|---|---|---|---|---|
+| `rsp_mls` | signoff `ron_mls` over 1500 um | 2.627 ohm | 2.991 | 1.139 | 1.0 to 1.3 |
+| `rsp_mb_vbat4v0` | signoff `ron_mb` over 500 um | 11.82 ohm | 13.72 | 1.161 | 1.0 to 1.3 |
+| `rsp_m1_vgs1v8` | signoff `ron_m1` over 900 um | 5.144 ohm | 5.594 | 1.087 | 1.0 to 1.3 |
+| `ioff_n`, `ioff_p` | signoff `ioff_mls`, `ioff_mb` | 1.698, 0.01869 nA | 1.698, 0.01869 | 1.000 | 0.8 to 1.25 |
+| `cg_mls` | C_ox*(L - 2*DLC) + 2*(CGSO + CGSL) of the kit's model | 1.516 fF/um | 1.736 | 1.145 | 1.0 to 1.43 |
+| `cd_mls` | small-signal drain capacitance averaged over 11 biases | 0.3933 fF/um | 0.3954 | 1.005 | 0.9 to 1.1 |
+
+The on-resistance and off-current comparisons use the same models at the same bias, so they catch a wrong width, unit or bias but not a model error.
+
+### The model
+
+`medwell/sizing/model.py` books, per packet: the inductor's ESR, each switch's conduction (i_pk^2/3 times its resistance and conduction time) and gate energy (C_G*dv_G^2 with its tapered driver chain), the level shifters, the VDDG doubler's bottom-plate charge and switches, the p-well switches MPW and MS, the C_VX loss 0.5*C_VX*((V_rail - VIN)^2 + VIN^2), the early turn-on loss 0.5*C_VX*(V_rail - VX_on)^2 at the earliest end of the turn-on spread, the residual current at the zero-current decision (0.2 mA plus 3 ns of slope), and a 1:100 current sense. Idle leakage is bounded by the off current at 4.2 V.
+
+The design is chosen in this order:
+
+1. The ripple cap is the least i_pk whose VOUT1 ripple reaches 20 mV with the comparators at the table's worst end (peak 5 % high and 3 ns late, VIN 15 mV high, VOUT1 15 mV low), the wait for one VBAT packet at the 100 uA load, and 2.5 mV of margin. Three cases are run: charging at VBAT 4.0 V and at 3.0 V, and VIN held by the clamp at 1.115 V (1.1 V plus the comparator's offset) with no VBAT packet ahead.
+2. The optimum i_pk is the most efficient at tt 27 C, with the widths re-optimised at every point from 1 to 15 mA. i_pk is the optimum or the cap, whichever is lower.
+3. MLS, MB and M1 take the optimum width where conduction and gate energy are equal, at the locked corner that needs each widest. MD is the least width whose on-resistance is a tenth of sqrt(L/C_VX), at the worst corner and cell voltage.
+4. M1 is sized together with the VDDG reservoir, which holds M1's gate charge within the allowed droop at the low cap corner. M1's on-resistance is interpolated between its 1.8 and 1.6 V points. The loss is flat in the droop while the reservoir shrinks as its inverse, so we take the largest droop whose VOUT1 packet loss is within 0.1 % of the least, and raise it further while the area misses 0.05 mm2.
+5. C_X is added only if the turn-on spread does not fit the VOUT1 window.
+
+The parts of the stage that are not built yet enter as estimates (`Stage` in `model.py`): a driver taper of 4, level shifters of 4 um pull-downs and 1.5 um pull-ups with twice their switched charge for contention, MPW and MCL at 20 um, MS and the selector devices at 5 um, four 10 um doubler switches clocked four times per VOUT1 packet, 0.2 pF of VX wiring, a turn-on spread of 0.17 ns, and a routing allowance of 1.2 on the area. Each will be replaced by its own bench.
+
+`make sizing` prints the design and, at each locked corner at VBAT 4.0 and 3.0 V, the packet rates, t_E and t_D, the i_pk that corner alone would choose, and the loss breakdown in pJ and percent of each packet type's input energy. It fails if `medwell/sizing/sizes.toml`, which the stage's cells will read, differs from what the model gives.
+
+### The design
+
+Figures from `make sizing` at e97859f.
+
+| Quantity | Value |
+|---|---|
+| i_pk | 6.659 mA, the ripple cap (clamp case); optimum 7.23 mA at tt 27 C |
+| Ripple at i_pk, worst end | 19.27 mV (VBAT 4.0 V), 19.47 mV (VBAT 3.0 V), 20.00 mV (clamp) |
+| t_E, t_D to VBAT, t_D to VOUT1 | 313.0 ns, 104.3 ns, 391.2 ns |
+| Packet rate at tt 27 C | 581.5 kHz VBAT, 82.0 kHz VOUT1 |
+| MLS | 1860 um (186 fingers of 10 um), sized at ss_85 |
+| MB | 600 um (60 x 10 um), ss_85 |
+| M1 | 1370 um (137 x 10 um), ss_85 |
+| MD | 15 um (3 x 5 um), ss_85 at VBAT 3.0 V |
+| VDDG reservoir | 39.1 pF drawn, 6.40 pC at 0.19 V droop (set by the area target) |
+| C_X | none |
+| Area | 0.0474 mm2, of which 0.032 mm2 is the reservoir and flying capacitors (limit 0.2 mm2) |
+
+| Corner | Efficiency, VBAT 4.0 V | VBAT 3.0 V |
+|---|---|---|
+| tt_27 | 92.67 % | 93.17 % |
+| ss_m20 | 92.87 % | 93.39 % |
+| ss_85 | 92.25 % | 92.62 % |
+| ff_85 | 92.42 % | 92.89 % |
+| sf_m20 | 93.01 % | 93.50 % |
+
+Loss per packet at tt 27 C, VBAT 4.0 V, in percent of the packet's input energy (1389 pJ for VBAT, 2344 pJ for VOUT1):
+
+| Loss | VBAT | VOUT1 |
+|---|---|---|
+| inductor ESR | 2.49 | 2.49 |
+| MLS conduction, gate and driver | 0.71, 0.93 | 0.42, 0.55 |
+| MB conduction, gate and driver | 1.09, 1.36 | |
+| M1 conduction, gate and driver | | 1.05, 1.39 |
+| VDDG doubler, p-well switches | | 0.18, 0.04 |
+| C_VX | 0.62 | 0.06 |
+| zero-current residual | 0.26 | 0.06 |
+| MD, level shifters, early turn-on, sense | 0.11 | 0.08 |
+| total | 7.56 | 6.33 |
+
+The model is not yet compared with a simulation of the stage. That comparison, category by category against the power bench, is `todo:study:model_comparison` in `signoff/pending`. One figure is compared now: the conduction energy of the MLS tile's schematic under a 0 to 6 mA ramp over 282 ns in ngspice (`benches/hand/er_triangle.sp`, `tests/test_sizing_er.py`) is 8.58 pJ against the model's 8.89 pJ, within the test's 10 %.
+
+Notes on the figures:
+
+- The fs 85 C corner is not locked, but it has the highest nfet on-resistance of the fifteen (`rsp_mls` 5246 against 5093 ohm*um at ss 85 C). `make characterise` prints the design there at 92.23 %, against 92.25 % at ss_85.
+- The reservoir sets the area. The droop rose from the loss rule's choice (0.17 V) to 0.19 V to keep the stage under 0.05 mm2.
+- The model's efficiency is about 3 points above the first estimate of 88 to 90 %. The switches put 1.5 pF on VX, half the 3 pF first assumed, and the gate charge per micron of MLS and MB is 11 and 14 % below the 1.7 and 1.6 fF/um first assumed.
 
 ## Layout
 
@@ -255,6 +354,7 @@ The planted fault `guard_ring_deleted` (`tests/faults/guard_ring_deleted.patch`)
 | `medwell/tech` | SKY130 layer map, rule values, placement and routing grids, templates |
 | `medwell/primitives` | generators and netlist writers |
 | `medwell/checks` | our own layout and figure checks |
+| `medwell/sizing` | device data, the sizing model, the report and the sizes file |
 | `benches/` | ngspice decks that signoff runs on the extracted netlists |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | pytest, with our inputs in `tests/cases` and planted faults in `tests/faults` |
