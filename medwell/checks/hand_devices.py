@@ -4,12 +4,12 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from medwell.checks.kit import pdk_root, read_text
 from medwell.checks.ron_compare import CompareError, read_values
 from medwell.sizing import devices
 from medwell.sizing.devices import DeviceError
@@ -86,22 +86,6 @@ class Row:
     @property
     def inside(self) -> bool:
         return self.band[0] <= self.ratio <= self.band[1]
-
-
-def pdk_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CompareError("PDK_ROOT is not set, so the kit's model cannot be read")
-    return Path(root)
-
-
-def read_text(path: Path) -> str:
-    if not path.is_file():
-        raise CompareError(f"{path} does not exist")
-    try:
-        return path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CompareError(f"{path} cannot be read: {error}") from None
 
 
 def tile_width_um(name: str) -> float:

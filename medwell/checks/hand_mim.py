@@ -4,13 +4,13 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from medwell.cells import MIM
+from medwell.checks.kit import pdk_root, read_text
 from medwell.checks.ron_compare import CompareError, read_values
 from medwell.primitives import mim
 
@@ -59,19 +59,7 @@ class Model:
 
 
 def kit_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CompareError("PDK_ROOT is not set, so the kit's model parameters cannot be read")
-    return Path(root) / "sky130A"
-
-
-def read_text(path: Path) -> str:
-    if not path.is_file():
-        raise CompareError(f"{path} does not exist")
-    try:
-        return path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CompareError(f"{path} cannot be read: {error}") from None
+    return pdk_root() / "sky130A"
 
 
 def parameter(text: str, name: str, path) -> float:

@@ -4,12 +4,12 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 from medwell.cells import RESISTOR_STRING
+from medwell.checks.kit import pdk_root, read_text
 from medwell.checks.ron_compare import CompareError, read_values
 
 FIGURE = "r_end_kohm"
@@ -65,22 +65,6 @@ SUBCKT_END = re.compile(r"^\.ends\s+sky130_fd_pr__res_xhigh_po\s*$", re.IGNORECA
 # .param name = {nominal+corner_factor*shift} + process_mc_factor*...
 PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*\{([^{}]*)\}")
 CORNER_TERM = re.compile(r"^\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*$")
-
-
-def pdk_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CompareError("PDK_ROOT is not set, so the kit's resistor model cannot be read")
-    return Path(root)
-
-
-def read_text(path: Path) -> str:
-    if not path.is_file():
-        raise CompareError(f"{path} does not exist")
-    try:
-        return path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CompareError(f"{path} cannot be read: {error}") from None
 
 
 def read_parameter(path: Path, name: str) -> float:

@@ -88,27 +88,22 @@ def read_values(path: Path, corner: str = CORNER, names=FIGURES, parse=positive_
     return extracted
 
 
-def run_kit_deck(deck: Path, run_dir: Path, timeout_s: float = TIMEOUT_S) -> str:
+def run_ngspice(run_dir: Path, deck_name: str, timeout_s: float = TIMEOUT_S) -> str:
+    """Output of one batch run, one thread, of a deck already written into run_dir."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise CompareError("ngspice is not on PATH")
     if not os.environ.get("PDK_ROOT"):
         raise CompareError("PDK_ROOT is not set, so the deck cannot load the kit's models")
-    if not deck.is_file():
-        raise CompareError(f"{deck} does not exist")
-
-    # fresh run folder
-    run_dir.mkdir(parents=True, exist_ok=True)
     log = run_dir / "ngspice.log"
     log.unlink(missing_ok=True)
-    shutil.copyfile(deck, run_dir / deck.name)
     (run_dir / ".spiceinit").write_text(SPICEINIT)
 
     try:
-        result = subprocess.run([ngspice, "-b", deck.name], cwd=run_dir, capture_output=True,
+        result = subprocess.run([ngspice, "-b", deck_name], cwd=run_dir, capture_output=True,
                                 text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired:
-        raise CompareError(f"ngspice took more than {timeout_s:g} s on {deck}") from None
+        raise CompareError(f"ngspice took more than {timeout_s:g} s on {run_dir / deck_name}") from None
     output = result.stdout + result.stderr
     log.write_text(output)
 
@@ -116,6 +111,14 @@ def run_kit_deck(deck: Path, run_dir: Path, timeout_s: float = TIMEOUT_S) -> str
         tail = "\n".join(output.splitlines()[-10:])
         raise CompareError(f"ngspice exited with status {result.returncode} (log {log}):\n{tail}")
     return output
+
+
+def run_kit_deck(deck: Path, run_dir: Path, timeout_s: float = TIMEOUT_S) -> str:
+    if not deck.is_file():
+        raise CompareError(f"{deck} does not exist")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(deck, run_dir / deck.name)
+    return run_ngspice(run_dir, deck.name, timeout_s)
 
 
 def compare(kit: dict[str, float], extracted: dict[str, float],

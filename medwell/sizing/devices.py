@@ -5,10 +5,7 @@ from __future__ import annotations
 import argparse
 import csv
 import math
-import os
 import shlex
-import shutil
-import subprocess
 import sys
 import time
 import tomllib
@@ -18,7 +15,7 @@ from pathlib import Path
 
 from medwell import cells
 from medwell.benches.output import OutputError, read_figures
-from medwell.checks.ron_compare import SPICEINIT
+from medwell.checks.ron_compare import CompareError, run_ngspice
 from medwell.primitives import switch
 from medwell.primitives.netlist import KIT_PREFIX, _junctions
 from medwell.tech.templates import SD_WIDTH
@@ -269,32 +266,13 @@ def deck(corner: Corner, ramp_s: float = RAMP_S, steps: int = STEPS_PER_RAMP) ->
 # runs
 def run_deck(text: str, run_dir: Path, names, label: str, timeout_s: float = TIMEOUT_S) -> dict[str, float]:
     """Figures of one ngspice run in its own folder; label opens every error message."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise DeviceError("ngspice is not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        raise DeviceError("PDK_ROOT is not set, so the deck cannot load the kit's models")
-
-    # fresh run folder
     run_dir.mkdir(parents=True, exist_ok=True)
-    log = run_dir / "ngspice.log"
-    log.unlink(missing_ok=True)
     (run_dir / DECK).write_text(text)
-    (run_dir / ".spiceinit").write_text(SPICEINIT)
-
+    log = run_dir / "ngspice.log"
     try:
-        result = subprocess.run([ngspice, "-b", DECK], cwd=run_dir, capture_output=True,
-                                text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        raise DeviceError(f"{label}: ngspice took more than {timeout_s:g} s (folder {run_dir})") from None
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0:
-        tail = "\n".join(output.splitlines()[-10:])
-        raise DeviceError(f"{label}: ngspice exited with status {result.returncode} (log {log}):\n{tail}")
-
-    try:
-        figures = read_figures(output, names)
+        figures = read_figures(run_ngspice(run_dir, DECK, timeout_s), names)
+    except CompareError as error:
+        raise DeviceError(f"{label}: {error}") from None
     except OutputError as error:
         raise DeviceError(f"{label}: {error} (log {log})") from None
     for name, value in figures.items():
