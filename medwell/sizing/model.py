@@ -414,8 +414,9 @@ class Model:
         """Bottom-plate charge of the flying capacitors and the doubler's switch gates, per VOUT1 packet."""
         c, s = self.conditions, self.stage
         bottom = self.bottom_plate_ratio() * design.c_res * c.vddl ** 2
+        # the switches' gates swing by VDDL, between 0 and VDDL or between VDDL and VDDG
         switches = (s.doubler_clocks * s.doubler_switches * s.doubler_switch_um
-                    * self.figure("cg_n5_1v8") * 1e-15 * c.vddg ** 2)
+                    * self.figure("cg_n5_1v8") * 1e-15 * c.vddl ** 2)
         return bottom + switches
 
     def reservoir_needed(self, m1_um, droop):
