@@ -301,7 +301,7 @@ The parts of the stage that are not built yet enter as estimates (`Stage` in `mo
 
 ### The design
 
-Figures from `make sizing` at e97859f.
+Figures from `make sizing` at 1d18ef6.
 
 | Quantity | Value |
 |---|---|
@@ -319,11 +319,11 @@ Figures from `make sizing` at e97859f.
 
 | Corner | Efficiency, VBAT 4.0 V | VBAT 3.0 V |
 |---|---|---|
-| tt_27 | 92.67 % | 93.17 % |
-| ss_m20 | 92.87 % | 93.39 % |
-| ss_85 | 92.25 % | 92.62 % |
-| ff_85 | 92.42 % | 92.89 % |
-| sf_m20 | 93.01 % | 93.50 % |
+| tt_27 | 92.69 % | 93.19 % |
+| ss_m20 | 92.89 % | 93.41 % |
+| ss_85 | 92.27 % | 92.64 % |
+| ff_85 | 92.43 % | 92.91 % |
+| sf_m20 | 93.02 % | 93.52 % |
 
 Loss per packet at tt 27 C, VBAT 4.0 V, in percent of the packet's input energy (1389 pJ for VBAT, 2344 pJ for VOUT1):
 
@@ -333,17 +333,17 @@ Loss per packet at tt 27 C, VBAT 4.0 V, in percent of the packet's input energy 
 | MLS conduction, gate and driver | 0.71, 0.93 | 0.42, 0.55 |
 | MB conduction, gate and driver | 1.09, 1.36 | |
 | M1 conduction, gate and driver | | 1.05, 1.39 |
-| VDDG doubler, p-well switches | | 0.18, 0.04 |
+| VDDG doubler, p-well switches | | 0.08, 0.04 |
 | C_VX | 0.62 | 0.06 |
 | zero-current residual | 0.26 | 0.06 |
 | MD, level shifters, early turn-on, sense | 0.11 | 0.08 |
-| total | 7.56 | 6.33 |
+| total | 7.56 | 6.23 |
 
 The model is not yet compared with a simulation of the stage. That comparison, category by category against the power bench, is `todo:study:model_comparison` in `signoff/pending`. One figure is compared now: the conduction energy of the MLS tile's schematic under a 0 to 6 mA ramp over 282 ns in ngspice (`benches/hand/er_triangle.sp`, `tests/test_sizing_er.py`) is 8.58 pJ against the model's 8.89 pJ, within the test's 10 %.
 
 Notes on the figures:
 
-- The fs 85 C corner is not locked, but it has the highest nfet on-resistance of the fifteen (`rsp_mls` 5246 against 5093 ohm*um at ss 85 C). `make characterise` prints the design there at 92.23 %, against 92.25 % at ss_85.
+- The fs 85 C corner is not locked, but it has the highest nfet on-resistance of the fifteen (`rsp_mls` 5246 against 5093 ohm*um at ss 85 C). `make characterise` prints the design there at 92.25 %, against 92.27 % at ss_85.
 - The reservoir sets the area. The droop rose from the loss rule's choice (0.17 V) to 0.19 V to keep the stage under 0.05 mm2.
 - The model's efficiency is about 3 points above the first estimate of 88 to 90 %. The switches put 1.5 pF on VX, half the 3 pF first assumed, and the gate charge per micron of MLS and MB is 11 and 14 % below the 1.7 and 1.6 fF/um first assumed.
 
