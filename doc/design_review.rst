@@ -114,7 +114,7 @@ it.
        put a case just past the bound and one just inside it
        (``test_cap_chosen_just_past_the_bound_optimum_just_inside``,
        ``test_ripple_cap_sits_on_the_limit``). The design's i_pk is the cap,
-       6.659 mA, below the optimum of 7.23 mA at tt 27 C. Power bench
+       6.659 mA, below the optimum of 7.19 mA at tt 27 C. Power bench
        ``ripple_mv`` at every corner is held by ``sido:spec:ripple``.
    * - R8
      - major

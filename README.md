@@ -305,7 +305,7 @@ Figures from `make sizing` at 1d18ef6.
 
 | Quantity | Value |
 |---|---|
-| i_pk | 6.659 mA, the ripple cap (clamp case); optimum 7.23 mA at tt 27 C |
+| i_pk | 6.659 mA, the ripple cap (clamp case); optimum 7.19 mA at tt 27 C |
 | Ripple at i_pk, worst end | 19.27 mV (VBAT 4.0 V), 19.47 mV (VBAT 3.0 V), 20.00 mV (clamp) |
 | t_E, t_D to VBAT, t_D to VOUT1 | 313.0 ns, 104.3 ns, 391.2 ns |
 | Packet rate at tt 27 C | 581.5 kHz VBAT, 82.0 kHz VOUT1 |
