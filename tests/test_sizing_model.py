@@ -3,6 +3,7 @@ import math
 import pytest
 
 from medwell.sizing import model
+from medwell.sizing.area import fingers
 from medwell.sizing.model import Conditions, Design, Model, ModelError
 from tests.sizing_table import CORNERS, Table
 
@@ -111,7 +112,7 @@ def test_widths_come_from_the_corner_that_needs_them_widest(slow):
     assert set(sized.sizing_corner[name] for name in ("mls_um", "mb_um", "m1_um")) == {slow}
     alone = Model(Table(scale), model.locked_conditions()[CORNERS.index(slow)]).sized(sized.design.i_pk,
                                                                                        sized.design.droop)
-    assert sized.design.mls_um == 10 * model.fingers(alone.mls_um, 10)
+    assert sized.design.mls_um == 10 * fingers(alone.mls_um, 10)
 
 
 def test_larger_of_two_corners_in_both_orders():
@@ -200,9 +201,7 @@ def test_missing_limits_file_fails(tmp_path):
         model.ripple_limit(tmp_path / "bad.toml")
 
 
-def test_fingers_round_up():
-    assert model.fingers(1500, 10) == 150
-    assert model.fingers(1500.01, 10) == 151
+def test_ripple_limit_is_the_specification_row():
     assert math.isclose(model.ripple_limit(), 20e-3)
 
 

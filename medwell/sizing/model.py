@@ -7,6 +7,7 @@ import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from medwell.sizing.area import fingers
 
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "sido.limits.toml"
 
@@ -516,10 +517,6 @@ def ripple_cap(case: RippleCase, conditions: Conditions, limit):
 def choose_i_pk(optimum, cap):
     """The optimum, or the cap where the optimum lies beyond it."""
     return (cap, "cap") if optimum > cap else (optimum, "optimum")
-
-
-def fingers(width_um, finger_um):
-    return max(1, math.ceil(width_um / finger_um - 1e-9))
 
 
 def round_to_fingers(design: Design):

@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import argparse
-import math
 import sys
 import tomllib
 from dataclasses import replace
@@ -76,7 +75,7 @@ def sizes_text(sizing: model.Sizing, stage_model: model.Model, source: Path):
              f"i_pk_ma = {design.i_pk * 1e3:.4f}", ""]
     for name, field, device, finger in SWITCHES:
         width = getattr(design, field)
-        lines += [f"[{name.lower()}]", f'device = "{device}"', f"nf = {model.fingers(width, finger)}",
+        lines += [f"[{name.lower()}]", f'device = "{device}"', f"nf = {area.fingers(width, finger)}",
                   f"wf = {finger}", "l = 0.5", ""]
     lines += ["[vddg_reservoir]", f"capacitance_pf = {design.c_res * 1e12:.2f}",
               f"droop_v = {design.droop:.2f}", "", "[c_x]", f"capacitance_pf = {design.c_x * 1e12:.2f}", ""]
@@ -102,7 +101,7 @@ def print_design(sizing, stage_model, limits, out):
     out(f"{'switch':<8}{'width um':>10}{'fingers':>9}  sized at")
     for name, field, _, finger in SWITCHES:
         width = getattr(design, field)
-        out(f"{name:<8}{width:>10.0f}{model.fingers(width, finger):>9}  {sizing.sizing_corner[field]}")
+        out(f"{name:<8}{width:>10.0f}{area.fingers(width, finger):>9}  {sizing.sizing_corner[field]}")
     out(f"VDDG reservoir {design.c_res * 1e12:.1f} pF drawn: M1's gate charge "
         f"{stage_model.m1_gate_charge_per_um() * design.m1_um * 1e12:.2f} pC at {design.droop:.2f} V droop "
         f"({sizing.droop_why}), held at the low cap corner ({stage_model.stage.mim_low_fraction:g} of tt)")
