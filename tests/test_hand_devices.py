@@ -1,9 +1,10 @@
-import os
 import re
-import shutil
 from pathlib import Path
 
 import pytest
+
+import kit_files
+from kit_files import KIT_ROOT, spoil
 
 from medwell.checks import hand_devices
 from medwell.checks.hand_devices import CompareError, Row, gate_hand, model_parameters, tile_rows
@@ -14,7 +15,6 @@ from fake_ngspice import install as install_fake_ngspice
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "hand_devices"
 TABLE = ROOT / "tests" / "cases" / "devices" / "good.csv"
-KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 # 2.9768 fF/um2 * (0.5 - 2 * 0.065995) um + 2 * (0.2754679 + 0.0449025) fF/um, nhv_model.21
 HAND_CG = 1.736247
@@ -35,19 +35,8 @@ def fake_ngspice(tmp_path, monkeypatch):
 @pytest.fixture
 def kit_copy(tmp_path, monkeypatch):
     """The three kit files the gate figure reads, copied so that a test can spoil one."""
-    for name in (hand_devices.MODEL_FILE, hand_devices.GLOBAL_FILE, hand_devices.FET_PARAMETERS):
-        target = tmp_path / "kit" / name
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(KIT_ROOT / name, target)
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
-    return tmp_path / "kit"
-
-
-def spoil(root, name, old, new):
-    path = root / name
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
+    files = (hand_devices.MODEL_FILE, hand_devices.GLOBAL_FILE, hand_devices.FET_PARAMETERS)
+    return kit_files.copy(tmp_path, monkeypatch, files)
 
 
 def spoil_bin(root, old, new, model="nhv_model.21"):

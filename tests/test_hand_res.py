@@ -1,15 +1,15 @@
-import os
-import shutil
 from pathlib import Path
 
 import pytest
+
+import kit_files
+from kit_files import KIT_ROOT, spoil
 
 from medwell.checks import hand_res
 from medwell.checks.hand_res import CompareError, check_model, compare, hand_kohm, read_parameter
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "hand_res"
-KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 # 8 x (2000 * 49.9408 / 0.271152 * 0.9950708 + 2 * 111.845) ohm, 8 x 50 um at tt 27 C
 HAND_KOHM = 2934.145
@@ -22,19 +22,8 @@ def run_main(report, *extra):
 @pytest.fixture
 def kit_copy(tmp_path, monkeypatch):
     """The three kit files the check reads, copied so that a test can spoil one."""
-    for name in (hand_res.MODEL_FILE, hand_res.RES_PARAMETERS, hand_res.FET_PARAMETERS):
-        target = tmp_path / "kit" / name
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(KIT_ROOT / name, target)
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
-    return tmp_path / "kit"
-
-
-def spoil(root, name, old, new):
-    path = root / name
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
+    files = (hand_res.MODEL_FILE, hand_res.RES_PARAMETERS, hand_res.FET_PARAMETERS)
+    return kit_files.copy(tmp_path, monkeypatch, files)
 
 
 # hand figure from the kit
