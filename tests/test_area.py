@@ -9,11 +9,11 @@ import pytest
 
 import medwell.cells
 from medwell.cells import M1, M1_SELECTOR, MIM
-from medwell.checks.hand_mim import MODEL_FILE, PARAMETER_FILES
 from medwell.primitives import isolated, mim, switch
 from medwell.primitives.params import ParameterError
 from medwell.sizing import area
 from medwell.sizing.area import KitModelError
+from medwell.tech.kit import MIM_MODEL_FILE, MIM_PARAMETER_FILES
 
 from test_isolated import GOOD as ISOLATED_GOOD, REFUSED as ISOLATED_REFUSED
 from test_params import GOOD as SWITCH_GOOD, SWITCH_CASES
@@ -220,7 +220,7 @@ def test_least_unit_passes():
 def kit_copy(tmp_path, monkeypatch):
     """The files the MiM model reads, copied into a kit tree of our own that PDK_ROOT names."""
     root = tmp_path / "sky130A"
-    for relative in [MODEL_FILE, *(f"libs.tech/combined/{path}" for path in PARAMETER_FILES.values())]:
+    for relative in [MIM_MODEL_FILE, *(f"libs.tech/combined/{path}" for path in MIM_PARAMETER_FILES.values())]:
         target = root / relative
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(KIT / relative, target)
@@ -233,13 +233,13 @@ def test_kit_copy_reads(kit_copy):
 
 
 def test_missing_model_file_fails(kit_copy):
-    (kit_copy / MODEL_FILE).unlink()
+    (kit_copy / MIM_MODEL_FILE).unlink()
     with pytest.raises(KitModelError, match="does not exist"):
         area.mim_area_um2(45e-12)
 
 
 def test_garbled_coefficient_fails(kit_copy):
-    path = kit_copy / "libs.tech/combined" / PARAMETER_FILES["cpmimc"]
+    path = kit_copy / "libs.tech/combined" / MIM_PARAMETER_FILES["cpmimc"]
     path.write_text(path.read_text().replace("cpmimc = 0.19e-15", "cpmimc = 0.19f-15"))
     with pytest.raises(KitModelError, match="cpmimc"):
         area.mim_area_um2(45e-12)

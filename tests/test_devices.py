@@ -243,7 +243,7 @@ def test_run_writes_the_table(fake_ngspice, tmp_path):
     for corner in BOTH:
         folder = tmp_path / "runs" / corner
         assert "num_threads=1" in (folder / ".spiceinit").read_text()
-        assert (folder / devices.DECK).is_file() and (folder / "ngspice.log").is_file()
+        assert (folder / devices.DECK).is_file() and (folder / "devices.log").is_file()
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -265,13 +265,7 @@ def test_bad_output_fails_naming_corner_and_figure(fake_ngspice, tmp_path, capsy
 def test_nonzero_exit_fails(fake_ngspice, tmp_path, capsys):
     fake_ngspice.setenv("FAKE_NGSPICE_STATUS", "1")
     assert run_main(tmp_path, "--corners", "ss_85") == 2
-    assert "ss_85: ngspice exited with status 1" in capsys.readouterr().err
-
-
-def test_timeout_fails(fake_ngspice, tmp_path, capsys):
-    fake_ngspice.setenv("FAKE_NGSPICE_SLEEP", "5")
-    assert run_main(tmp_path, "--corners", "tt_27", "--timeout", "0.5") == 2
-    assert "tt_27: ngspice took more than 0.5 s" in capsys.readouterr().err
+    assert f"ss_85: {tmp_path / 'runs' / 'ss_85' / 'devices.sp'}: ngspice exited with status 1" in capsys.readouterr().err
 
 
 def test_failed_run_keeps_the_old_table(fake_ngspice, tmp_path):
@@ -280,19 +274,6 @@ def test_failed_run_keeps_the_old_table(fake_ngspice, tmp_path):
     fake_ngspice.setenv("FAKE_NGSPICE_STATUS", "1")
     assert run_main(tmp_path, "--corners", "tt_27") == 2
     assert out.read_text() == case("good.csv").read_text()
-
-
-def test_missing_ngspice_fails(fake_ngspice, tmp_path, capsys):
-    empty = tmp_path / "empty"
-    empty.mkdir()
-    fake_ngspice.setenv("PATH", str(empty))
-    assert run_main(tmp_path, "--corners", "tt_27") == 2
-    assert "ngspice is not on PATH" in capsys.readouterr().err
-
-
-def test_missing_pdk_root_fails(fake_ngspice, tmp_path):
-    fake_ngspice.delenv("PDK_ROOT")
-    assert run_main(tmp_path, "--corners", "tt_27") == 2
 
 
 def test_jobs_below_one_fail(fake_ngspice, tmp_path):

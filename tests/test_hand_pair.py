@@ -7,6 +7,7 @@ import pytest
 
 from medwell.checks import hand_pair
 from medwell.checks.hand_pair import CompareError, compare, hand_figures, read_spread
+from medwell.tech.kit import KitError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "hand_pair"
@@ -73,7 +74,7 @@ def test_bad_model_files_fail(tmp_path, global_case, fet_case, words):
 def test_missing_model_file_fails(tmp_path):
     root = kit(tmp_path)
     (root / hand_pair.MODELS / "models_fet.spice").unlink()
-    with pytest.raises(CompareError, match="does not exist"):
+    with pytest.raises(KitError, match="does not exist"):
         hand_figures(root, 8, 4, 1)
 
 

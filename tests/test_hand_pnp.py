@@ -5,6 +5,7 @@ import pytest
 
 from medwell.checks import hand_pnp
 from medwell.checks.hand_pnp import MODEL_FILE, CompareError, hand_dvbe_mv, read_ideality
+from medwell.tech.kit import KitError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "pnp"
@@ -30,7 +31,7 @@ def test_reads_nf_of_the_kit():
     "no_such_model.spice",
 ])
 def test_bad_model_fails(model):
-    with pytest.raises(CompareError):
+    with pytest.raises((CompareError, KitError)):
         read_ideality(CASES / model)
     assert run("values_inside.csv", CASES / model) == 2
 

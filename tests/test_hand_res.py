@@ -7,6 +7,7 @@ from kit_files import KIT_ROOT, spoil
 
 from medwell.checks import hand_res
 from medwell.checks.hand_res import CompareError, check_model, compare, hand_kohm, read_parameter
+from medwell.tech.kit import KitError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "hand_res"
@@ -83,7 +84,7 @@ def test_twice_set_parameter_fails():
 
 
 def test_missing_parameter_file_fails(tmp_path):
-    with pytest.raises(CompareError, match="does not exist"):
+    with pytest.raises(KitError, match="does not exist"):
         read_parameter(tmp_path / "parameters_res_nom.spice", hand_res.SHEET)
 
 

@@ -1,13 +1,12 @@
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from medwell import cells
+from medwell import cells, spice
 from medwell.benches import probes
+from medwell.benches.output import read_figures
 from medwell.benches.probes import ProbeError, body_devices, find_subckt, net_vector
 from medwell.primitives import netlist
 
@@ -151,13 +150,10 @@ def test_within_limit_both_sides_and_sign():
 
 
 def kit_library():
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH; the ammeter comparison needs it")
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
     if not library.is_file():
         pytest.fail(f"the kit's library {library} is missing")
-    return ngspice, library
+    return library
 
 
 def ammeter_deck(library, netlist_path, cell, devices, pw_v, drain_v, source_v):
@@ -176,7 +172,6 @@ def ammeter_deck(library, netlist_path, cell, devices, pw_v, drain_v, source_v):
         f"vpw pw_feed 0 {pw_v}",
         "vammeter pw_feed pw 0",
         ".control",
-        "set num_threads=1",
         "op",
         "let probe_sum = 0",
     ]
@@ -192,19 +187,13 @@ def ammeter_deck(library, netlist_path, cell, devices, pw_v, drain_v, source_v):
     return "\n".join(lines)
 
 
-def read_figure(output, name):
-    found = re.findall(rf"^{name} = (\S+)$", output, re.MULTILINE)
-    assert len(found) == 1, f"ngspice printed {name} {len(found)} times:\n{output[-2000:]}"
-    return float(found[0])
-
-
 # D and S apart at the second point, so the two junctions carry unequal currents
 BIAS_POINTS = [(0.6, 0.0, 0.0), (0.6, 0.0, 0.3)]
 
 
 @pytest.mark.parametrize("pw_v, drain_v, source_v", BIAS_POINTS)
 def test_probe_sum_matches_ammeter(tmp_path, pw_v, drain_v, source_v):
-    ngspice, library = kit_library()
+    library = kit_library()
     cell, text = netlist.isolated_subckt(**cells.M1)
     netlist_path = tmp_path / f"{cell}.spice"
     netlist_path.write_text(text)
@@ -215,16 +204,9 @@ def test_probe_sum_matches_ammeter(tmp_path, pw_v, drain_v, source_v):
     run_dir.mkdir()
     (run_dir / "ammeter.sp").write_text(
         ammeter_deck(library, netlist_path, cell, devices, pw_v, drain_v, source_v))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(run_dir))
-    (run_dir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    result = subprocess.run([ngspice, "-b", "ammeter.sp"], cwd=run_dir, capture_output=True, text=True,
-                            timeout=300, env=environment)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output[-2000:]
-    assert not re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE), output[-2000:]
+    figures = read_figures(spice.run(run_dir, "ammeter.sp", 300), ("probe_sum_a", "ammeter_a"))
+    probe_sum, ammeter = figures["probe_sum_a"], figures["ammeter_a"]
 
-    probe_sum = read_figure(output, "probe_sum_a")
-    ammeter = read_figure(output, "ammeter_a")
     # microamps, so gmin (1e-12 S) and numerical noise are out of the picture
     assert ammeter > 10e-6
     assert within(probe_sum, ammeter), f"probes {probe_sum:g} A against ammeter {ammeter:g} A"

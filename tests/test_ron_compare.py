@@ -139,28 +139,12 @@ def test_command_fails_garbled_output(fake_ngspice, tmp_path):
     assert run_main(tmp_path, case("values_inside.csv")) == 2
 
 
-def test_command_fails_ngspice_error(fake_ngspice, tmp_path):
+# the runner's own failures are tested in tests/test_spice.py; one reaches the command here
+def test_command_fails_ngspice_error(fake_ngspice, tmp_path, capsys):
     fake_ngspice.setenv("FAKE_NGSPICE_LOG", str(case("kit_model_error.log")))
     fake_ngspice.setenv("FAKE_NGSPICE_STATUS", "1")
     assert run_main(tmp_path, case("values_inside.csv")) == 2
-
-
-def test_command_fails_timeout(fake_ngspice, tmp_path):
-    fake_ngspice.setenv("FAKE_NGSPICE_SLEEP", "5")
-    assert run_main(tmp_path, case("values_inside.csv"), "--timeout", "0.5") == 2
-
-
-def test_command_fails_without_ngspice(fake_ngspice, tmp_path, capsys):
-    empty = tmp_path / "empty"
-    empty.mkdir()
-    fake_ngspice.setenv("PATH", str(empty))
-    assert run_main(tmp_path, case("values_inside.csv")) == 2
-    assert "ngspice is not on PATH" in capsys.readouterr().err
-
-
-def test_command_fails_without_pdk_root(fake_ngspice, tmp_path):
-    fake_ngspice.delenv("PDK_ROOT")
-    assert run_main(tmp_path, case("values_inside.csv")) == 2
+    assert f"{tmp_path / 'run' / 'ron_kit.sp'}: ngspice exited with status 1" in capsys.readouterr().err
 
 
 def test_command_fails_missing_deck(fake_ngspice, tmp_path):
@@ -172,7 +156,7 @@ def test_command_fails_missing_deck(fake_ngspice, tmp_path):
 # the one real simulation
 def test_kit_deck_in_ngspice(tmp_path, capsys):
     assert run_main(tmp_path, case("values_inside.csv")) == 0
-    kit = parse_figures((tmp_path / "run" / "ngspice.log").read_text())
+    kit = parse_figures((tmp_path / "run" / "ron_kit.log").read_text())
     for name, value in KIT.items():
         assert kit[name] == pytest.approx(value, rel=1e-3)
     assert "ron_compare: PASS" in capsys.readouterr().out
@@ -267,11 +251,6 @@ def test_m1_command_fails_on_switch_deck_output(fake_ngspice, tmp_path, capsys):
     assert "ngspice printed no ron_m1_ohm" in capsys.readouterr().err
 
 
-def test_m1_command_fails_timeout(fake_ngspice, tmp_path):
-    fake_ngspice.setenv("FAKE_NGSPICE_SLEEP", "5")
-    assert run_m1(tmp_path, case("values_m1_inside.csv"), "--timeout", "0.5") == 2
-
-
 def test_unknown_tile_is_refused(tmp_path):
     with pytest.raises(SystemExit) as stop:
         ron_compare.main(["--tile", "m2", "--values", str(case("values_m1_inside.csv")),
@@ -281,6 +260,6 @@ def test_unknown_tile_is_refused(tmp_path):
 
 def test_m1_kit_deck_in_ngspice(tmp_path, capsys):
     assert run_m1(tmp_path, case("values_m1_inside.csv")) == 0
-    kit = parse_figures((tmp_path / "run" / "ngspice.log").read_text(), M1_NAMES)
+    kit = parse_figures((tmp_path / "run" / "ron_m1_kit.log").read_text(), M1_NAMES)
     assert kit["ron_m1_ohm"] == pytest.approx(M1_KIT["ron_m1_ohm"], rel=1e-3)
     assert "ron_compare: PASS" in capsys.readouterr().out

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from medwell import cells
-from medwell.benches import probes, selector_fwd
+from medwell import cells, spice
+from medwell.benches import output, probes, selector_fwd
 from medwell.benches.selector_fwd import BenchError, parse_output, write_deck
 from medwell.primitives import netlist
 
@@ -92,7 +92,6 @@ def test_deck_sources_and_analysis():
         "vsub sub 0 0",
         "smpw pw 0 mpw_on 0 mpw_switch",
         "vmpw_on mpw_on 0 pwl(0 1 0.99n 1 1n 0 304n 0 304.01n 1)",
-        "set num_threads=1",
         "tran 0.02n 357n 0 0.1n",
         'echo "fwd_bias_v = $&fwd_bias"',
         'echo "diode_peak_ua = $&diode_peak"',
@@ -139,13 +138,6 @@ def test_deck_refuses_a_tile_without_sel():
 
 # running maximum and forward sum, run in ngspice on plain waveforms
 
-def ngspice_path():
-    path = shutil.which("ngspice")
-    if path is None:
-        pytest.fail("ngspice is not on PATH")
-    return path
-
-
 def run_waveforms(tmp_path, b_peak, lines):
     deck = "\n".join([
         "running maximum and forward sum on two waveforms",
@@ -154,7 +146,6 @@ def run_waveforms(tmp_path, b_peak, lines):
         "ra a 0 1k",
         "rb b 0 1k",
         ".control",
-        "set num_threads=1",
         "tran 0.01n 2n",
         *lines,
         'echo "peak_v = $&peak"',
@@ -163,11 +154,7 @@ def run_waveforms(tmp_path, b_peak, lines):
         "",
     ])
     (tmp_path / "waveforms.sp").write_text(deck)
-    result = subprocess.run([ngspice_path(), "-b", "waveforms.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=60)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0 and "rror" not in output, output
-    return float(re.search(r"^peak_v = (\S+)$", output, re.MULTILINE).group(1))
+    return output.read_figures(spice.run(tmp_path, "waveforms.sp", 60), ("peak_v",))["peak_v"]
 
 
 # a peaks at 0.5 V at 1 ns; b at 2 ns, below a's peak or above it
@@ -224,7 +211,6 @@ def test_main_prints_both_figures(signoff_env, capsys):
     ("SIGNOFF_NETLIST", str(case("no_such_netlist.spice")), "SIGNOFF_NETLIST names"),
     ("SIGNOFF_HEADER", "", "SIGNOFF_HEADER is not set"),
     ("SIGNOFF_DIR", "/nonexistent/run", "which is not a folder"),
-    ("PATH", "/nonexistent", "ngspice is not on PATH"),
 ])
 def test_main_fails_with_reason(signoff_env, capsys, setting, value, cause):
     signoff_env.setenv(setting, value)
@@ -239,16 +225,11 @@ def test_main_fails_on_a_cell_not_in_the_netlist(signoff_env, capsys):
     assert "subcircuit isolated_n5_nf90_w10_l0p5_sel is not in" in capsys.readouterr().err
 
 
-def test_main_fails_on_time_out(signoff_env, capsys):
-    signoff_env.setenv("FAKE_NGSPICE_SLEEP", "5")
-    assert selector_fwd.main(["--cell", "tile_sel", "--timeout", "0.5"]) == 1
-    assert "ngspice ran longer than 0.5 s" in capsys.readouterr().err
-
-
 # one real schematic run at tt, through the system python3 as signoff starts it
 
 def test_schematic_run_at_tt(tmp_path):
-    ngspice_path()
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
     python = shutil.which("python3")
     if python is None:
         pytest.fail("python3 is not on PATH")
@@ -261,13 +242,10 @@ def test_schematic_run_at_tt(tmp_path):
     (tmp_path / "cells.spice").write_text(text)
     (tmp_path / "header.spice").write_text(f"* tt_27\n.lib {library} tt\n.option seed=1\n.temp 27\n")
     run_dir = tmp_path / "run"
-    spice_dir = tmp_path / "spice"
     run_dir.mkdir()
-    spice_dir.mkdir()
-    (spice_dir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                        SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(run_dir),
-                       SIGNOFF_CORNER="tt_27", SPICE_USERINIT_DIR=str(spice_dir))
+                       SIGNOFF_CORNER="tt_27")
 
     started = time.monotonic()
     result = subprocess.run([python, "-m", "medwell.benches.selector_fwd"], cwd=ROOT, env=environment,

@@ -5,9 +5,9 @@ from __future__ import annotations
 import math
 import re
 
+from medwell.spice import error_lines
+
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|could not find a valid modelname|timestep too small"
-                        r"|simulation\(s\) aborted|no such vector|is not available", re.IGNORECASE)
 
 
 class OutputError(Exception):
@@ -19,9 +19,10 @@ def read_figures(text: str, names) -> dict[str, float]:
     lines = [(number, raw.strip()) for number, raw in enumerate(text.splitlines(), start=1)]
 
     # errors first, since ngspice prints them on stderr after the figures they spoil
-    for number, line in lines:
-        if ERROR_LINE.search(line):
-            raise OutputError(f"ngspice output line {number} reports an error: {line}")
+    errors = error_lines(text)
+    if errors:
+        number, line = errors[0]
+        raise OutputError(f"ngspice output line {number} reports an error: {line}")
 
     figures: dict[str, float] = {}
     for number, line in lines:

@@ -4,11 +4,10 @@ from __future__ import annotations
 
 import argparse
 import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+from medwell import spice
 from medwell.benches import output, probes
 
 CELL = "isolated_n5_nf90_w10_l0p5_sel"
@@ -17,7 +16,6 @@ BODY = "pw"
 FIGURES = ("fwd_bias_v", "diode_peak_ua")
 END_FIGURE = "tran_end_s"
 DECK = "selector_fwd.sp"
-LOG = "selector_fwd.log"
 
 # a hang guard only, far above the run time; nothing is judged against it
 TIMEOUT_S = 900
@@ -160,7 +158,6 @@ def write_deck(header: Path, netlist: Path, cell: probes.Subckt, devices: list[p
         ".model mpw_switch sw vt=0.5 vh=0 ron=1 roff=1e12",
         "",
         ".control",
-        "set num_threads=1",
         "save all",
     ]
     lines += [f"save {device.ibd} {device.ibs}" for device in devices]
@@ -198,27 +195,6 @@ def parse_output(text: str, ms_held: bool = False) -> dict[str, float]:
     return {name: figures[name] for name in FIGURES}
 
 
-def run_ngspice(deck: Path, timeout_s: float = TIMEOUT_S) -> str:
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise BenchError("ngspice is not on PATH")
-    log = deck.parent / LOG
-    log.unlink(missing_ok=True)
-    try:
-        result = subprocess.run([ngspice, "-b", deck.name], cwd=deck.parent, capture_output=True,
-                                text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran longer than {timeout_s:g} s on {deck}") from None
-    except OSError as error:
-        raise BenchError(f"ngspice cannot be started: {error}") from None
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0:
-        tail = "\n".join(output.splitlines()[-10:])
-        raise BenchError(f"ngspice exited with status {result.returncode} (log {log}):\n{tail}")
-    return output
-
-
 def _environment_file(name: str) -> Path:
     value = os.environ.get(name)
     if not value:
@@ -250,7 +226,11 @@ def run(cell_name: str = CELL, timeout_s: float = TIMEOUT_S, ms_held: bool = Fal
         deck.write_text(write_deck(header.resolve(), netlist.resolve(), cell, devices, ms_held))
     except OSError as error:
         raise BenchError(f"cannot write {deck}: {error}") from None
-    return parse_output(run_ngspice(deck, timeout_s), ms_held)
+    try:
+        text = spice.run(run_dir, DECK, timeout_s)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+    return parse_output(text, ms_held)
 
 
 def main(argv=None) -> int:

@@ -9,10 +9,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from medwell.checks.kit import pdk_root, read_text
 from medwell.checks.ron_compare import CompareError, read_values
 from medwell.sizing import devices
 from medwell.sizing.devices import DeviceError
+from medwell.tech.kit import KitError, pdk_root, read_text
 
 DEVICES = Path("medwell/sizing/devices.csv")
 VALUES = Path("build/signoff/primitives/spec/values.csv")
@@ -271,7 +271,7 @@ def main(argv=None) -> int:
         mean = drain_ac(args.run_dir, CORNER, args.timeout)
         rows.append(Row("cd_mls", table.value(CORNER, "cd_mls"), mean, "fF/um", DRAIN_BAND,
                         f"ac mean over {len(AC_BIASES)} drain biases"))
-    except (CompareError, DeviceError) as error:
+    except (CompareError, DeviceError, KitError) as error:
         print(f"hand_devices: ERROR {error}", file=sys.stderr)
         return 2
 

@@ -4,15 +4,13 @@ from __future__ import annotations
 
 import argparse
 import math
-import re
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 from medwell.cells import MIM
-from medwell.checks.kit import pdk_root, read_text
 from medwell.checks.ron_compare import CompareError, read_values
 from medwell.primitives import mim
+from medwell.tech.kit import KitError, MimModel, kit_root, read_mim_model
 
 VALUES = "build/signoff/primitives/spec/values.csv"
 CORNER = "tt_27"
@@ -27,66 +25,8 @@ BANDS = {
     "mim_ratio_ratio": (0.98, 1.10),
 }
 
-# where the kit keeps each parameter, under $PDK_ROOT/sky130A/libs.tech/combined
-PARAMETER_FILES = {
-    "camimc": "rescap/res_typical__cap_typical__lin.spice",
-    "cpmimc": "rescap/res_typical__cap_typical__lin.spice",
-    "tol_m3": "rescap/res_typical__cap_typical.spice",
-    "m3_dw": "continuous/models_resistors.spice",
-}
-MODEL_FILE = "libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_mim_m3_1.model.spice"
 
-# the model's lines that the hand calculation follows
-MODEL_LINES = (
-    ".param wc = 'w+m3_dw*1e6+tol_m3*1e6'",
-    ".param lc = 'l+m3_dw*1e6+tol_m3*1e6'",
-    ".param carea = 'camimc*(wc)*(lc)'",
-    ".param cperim = 'cpmimc*((wc)+(lc))*2'",
-)
-
-SUFFIXES = {"": 1.0, "u": 1e-6}
-
-
-@dataclass(frozen=True)
-class Model:
-    area_f_per_um2: float
-    perimeter_f_per_um: float
-    shrink_um: float          # m3_dw + tol_m3, added to w and l
-
-    def unit_farad(self, width_um, length_um):
-        width, length = width_um + self.shrink_um, length_um + self.shrink_um
-        return self.area_f_per_um2 * width * length + self.perimeter_f_per_um * 2 * (width + length)
-
-
-def kit_root() -> Path:
-    return pdk_root() / "sky130A"
-
-
-def parameter(text: str, name: str, path) -> float:
-    """One '+ name = value' assignment, with an optional u suffix."""
-    found = re.findall(rf"^\+\s*{name}\s*=\s*(\S+?)\s*(?:;.*)?$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise CompareError(f"{path} assigns {name} {len(found)} times, not once")
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(u?)", found[0])
-    if not match:
-        raise CompareError(f"{path}: {name} = {found[0]!r} is not a number")
-    return float(match.group(1)) * SUFFIXES[match.group(2)]
-
-
-def read_model(root: Path) -> Model:
-    model_path = root / MODEL_FILE
-    model_text = read_text(model_path)
-    for line in MODEL_LINES:
-        if line not in model_text:
-            raise CompareError(f"{model_path} no longer holds {line}, which this check computes")
-    values = {}
-    for name, relative in PARAMETER_FILES.items():
-        path = root / "libs.tech" / "combined" / relative
-        values[name] = parameter(read_text(path), name, path)
-    return Model(values["camimc"], values["cpmimc"], (values["m3_dw"] + values["tol_m3"]) * 1e6)
-
-
-def hand_figures(model: Model, params) -> dict[str, float]:
+def hand_figures(model: MimModel, params) -> dict[str, float]:
     unit = model.unit_farad(params.width / 1000, params.length / 1000)
     group_a, group_b = mim.count(params, "A") * unit, mim.count(params, "B") * unit
     return {"mim_ca_pF": group_a * 1e12, "mim_cb_pF": group_b * 1e12, "mim_ratio_ratio": group_a / group_b}
@@ -117,8 +57,8 @@ def main(argv=None) -> int:
 
     try:
         extracted = read_values(args.values, args.corner, FIGURES)
-        model = read_model(kit_root())
-    except CompareError as error:
+        model = read_mim_model(kit_root())
+    except (CompareError, KitError) as error:
         print(f"hand_mim: ERROR {error}", file=sys.stderr)
         return 2
 

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from medwell.cells import BIAS_MIRROR
 from medwell.checks.ron_compare import CompareError, parse_figures, read_values, run_kit_deck
+from medwell.spice import SpiceError
 
 FIGURES = ("mirror_err_eq_pct", "mirror_err_up_pct", "mirror_err_dn_pct")
 KIT_FIGURES = ("gds_id_0_per_v", "gds_id_up1_per_v", "gds_id_up2_per_v", "gds_id_dn1_per_v", "gds_id_dn2_per_v")
@@ -93,7 +94,7 @@ def main(argv=None) -> int:
     try:
         extracted = read_values(args.values, args.corner, FIGURES, parse=finite_number)
         kit = parse_figures(run_kit_deck(args.deck, args.run_dir, args.timeout), KIT_FIGURES)
-    except CompareError as error:
+    except (CompareError, SpiceError) as error:
         print(f"hand_mirror: ERROR {error}", file=sys.stderr)
         return 2
 

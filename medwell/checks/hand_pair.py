@@ -5,13 +5,13 @@ from __future__ import annotations
 import argparse
 import csv
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 from medwell.cells import PAIR
 from medwell.checks.ron_compare import CompareError
+from medwell.tech.kit import KitError, pdk_root, read_text
 
 # spec row: device of the pair it measures
 ROWS = {"pair_offset_n": "nfet_01v8", "pair_offset_p": "pfet_01v8"}
@@ -33,11 +33,8 @@ NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 FACTOR = re.compile(r"\((N)\*(N)/l\+(N)\)\*\((N)\*(N)/w\+(N)\)\*\((N)\*(N)/\(w\*l\)\+(N)\)".replace("N", NUMBER))
 
 
-def model_text(pdk_root: Path, name: str) -> str:
-    path = pdk_root / MODELS / name
-    if not path.is_file():
-        raise CompareError(f"{path} does not exist")
-    return path.read_text(errors="replace")
+def model_text(root: Path, name: str) -> str:
+    return read_text(root / MODELS / name)
 
 
 def matching_constant(global_text: str, device: str) -> float:
@@ -90,9 +87,9 @@ def pelgrom_3sigma_mv(constant: float, factor, nf: int, width_um: float, length_
     return 3 * math.sqrt(2) * constant * scale / math.sqrt(nf * width_um * length_um) * 1000
 
 
-def hand_figures(pdk_root: Path, nf: int, width_um: float, length_um: float) -> dict[str, float]:
-    global_text = model_text(pdk_root, "models_global.spice")
-    fet_text = model_text(pdk_root, "models_fet.spice")
+def hand_figures(root: Path, nf: int, width_um: float, length_um: float) -> dict[str, float]:
+    global_text = model_text(root, "models_global.spice")
+    fet_text = model_text(root, "models_fet.spice")
     return {row: pelgrom_3sigma_mv(matching_constant(global_text, device), size_factor(fet_text, device),
                                    nf, width_um, length_um)
             for row, device in ROWS.items()}
@@ -151,11 +148,8 @@ def main(argv=None) -> int:
 
     try:
         simulated = read_spread(args.values, args.corner)
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise CompareError("PDK_ROOT is not set, so the kit's model files cannot be read")
-        hand = hand_figures(Path(root), PAIR["nf"], PAIR["wf"], PAIR["l"])
-    except CompareError as error:
+        hand = hand_figures(pdk_root(), PAIR["nf"], PAIR["wf"], PAIR["l"])
+    except (CompareError, KitError) as error:
         print(f"hand_pair: ERROR {error}", file=sys.stderr)
         return 2
 

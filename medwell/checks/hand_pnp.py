@@ -4,12 +4,12 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 from medwell.checks.ron_compare import CompareError, read_values
+from medwell.tech.kit import KitError, pdk_root, read_text
 
 FIGURE = "pnp_dvbe_mV"
 VALUES = "build/signoff/primitives/spec/values.csv"
@@ -40,9 +40,7 @@ def model_block(text: str, model: str = MODEL) -> str:
 
 def read_ideality(path: Path, model: str = MODEL) -> float:
     """Forward ideality factor NF of the model card, as written in the kit's file."""
-    if not path.is_file():
-        raise CompareError(f"{path} does not exist")
-    block = model_block(path.read_text(errors="replace"), model)
+    block = model_block(read_text(path), model)
     lines = [line for line in block.splitlines() if not line.lstrip().startswith("*")]
     found = re.findall(r"(?<![\w.])nf\s*=\s*'?([^\s']*)'?", "\n".join(lines), re.IGNORECASE)
     if len(found) != 1:
@@ -69,13 +67,8 @@ def main(argv=None) -> int:
 
     try:
         extracted = read_values(args.values, args.corner, (FIGURE,))[FIGURE]
-        if args.model is None:
-            root = os.environ.get("PDK_ROOT")
-            if not root:
-                raise CompareError("PDK_ROOT is not set, so the kit's model file cannot be found")
-            args.model = Path(root) / MODEL_FILE
-        ideality = read_ideality(args.model)
-    except CompareError as error:
+        ideality = read_ideality(args.model or pdk_root() / MODEL_FILE)
+    except (CompareError, KitError) as error:
         print(f"hand_pnp: ERROR {error}", file=sys.stderr)
         return 2
 

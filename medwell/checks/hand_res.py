@@ -9,8 +9,8 @@ import sys
 from pathlib import Path
 
 from medwell.cells import RESISTOR_STRING
-from medwell.checks.kit import pdk_root, read_text
 from medwell.checks.ron_compare import CompareError, read_values
+from medwell.tech.kit import KitError, pdk_root, read_text
 
 FIGURE = "r_end_kohm"
 VALUES = "build/signoff/primitives/spec/values.csv"
@@ -153,7 +153,7 @@ def main(argv=None) -> int:
         extracted = read_values(args.values, args.corner, (FIGURE,))[FIGURE]
         hand, used = hand_kohm(pdk_root(), RESISTOR_STRING["units"], RESISTOR_STRING["w"],
                                RESISTOR_STRING["l"])
-    except CompareError as error:
+    except (CompareError, KitError) as error:
         print(f"hand_res: ERROR {error}", file=sys.stderr)
         return 2
 

@@ -5,12 +5,11 @@ from __future__ import annotations
 import argparse
 import csv
 import math
-import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+from medwell import spice
 from medwell.benches.output import OutputError, read_figures
 
 FIGURES = ("ron_mls_ohm", "ron_mb_ohm", "ron_md_ohm")
@@ -34,7 +33,6 @@ RUN_DIR = "build/ron_compare"
 CORNER = "tt_27"
 TIMEOUT_S = 300
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 class CompareError(Exception):
     pass
@@ -88,37 +86,12 @@ def read_values(path: Path, corner: str = CORNER, names=FIGURES, parse=positive_
     return extracted
 
 
-def run_ngspice(run_dir: Path, deck_name: str, timeout_s: float = TIMEOUT_S) -> str:
-    """Output of one batch run, one thread, of a deck already written into run_dir."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise CompareError("ngspice is not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        raise CompareError("PDK_ROOT is not set, so the deck cannot load the kit's models")
-    log = run_dir / "ngspice.log"
-    log.unlink(missing_ok=True)
-    (run_dir / ".spiceinit").write_text(SPICEINIT)
-
-    try:
-        result = subprocess.run([ngspice, "-b", deck_name], cwd=run_dir, capture_output=True,
-                                text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        raise CompareError(f"ngspice took more than {timeout_s:g} s on {run_dir / deck_name}") from None
-    output = result.stdout + result.stderr
-    log.write_text(output)
-
-    if result.returncode != 0:
-        tail = "\n".join(output.splitlines()[-10:])
-        raise CompareError(f"ngspice exited with status {result.returncode} (log {log}):\n{tail}")
-    return output
-
-
 def run_kit_deck(deck: Path, run_dir: Path, timeout_s: float = TIMEOUT_S) -> str:
     if not deck.is_file():
         raise CompareError(f"{deck} does not exist")
     run_dir.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(deck, run_dir / deck.name)
-    return run_ngspice(run_dir, deck.name, timeout_s)
+    return spice.run(run_dir, deck.name, timeout_s)
 
 
 def compare(kit: dict[str, float], extracted: dict[str, float],
@@ -155,7 +128,7 @@ def main(argv=None) -> int:
     try:
         extracted = read_values(args.values, args.corner, names)
         kit = parse_figures(run_kit_deck(deck, run_dir, args.timeout), names)
-    except CompareError as error:
+    except (CompareError, spice.SpiceError) as error:
         print(f"ron_compare: ERROR {error}", file=sys.stderr)
         return 2
 

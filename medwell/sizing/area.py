@@ -8,10 +8,9 @@ from functools import lru_cache
 from laygo2.object.physical import VirtualInstance
 
 from medwell import cells
-from medwell.checks.hand_mim import kit_root, read_model
-from medwell.checks.ron_compare import CompareError
 from medwell.primitives import isolated, mim, switch
 from medwell.primitives.params import ParameterError, check_at_least, to_nm
+from medwell.tech.kit import KitError, kit_root, read_mim_model
 from medwell.tech.rules import RULES
 
 # Magic writes HVI 185 nm around every 5 V diffusion and tap when it writes the GDS (sky130A.tech,
@@ -117,8 +116,8 @@ def isolated_area_um2(nf, wf, l=0.5, extras=cells.M1_SELECTOR):
 @lru_cache(maxsize=None)
 def _kit_model(root):
     try:
-        return read_model(root)
-    except CompareError as error:
+        return read_mim_model(root)
+    except KitError as error:
         raise KitModelError(f"cap_mim_m3_1 model: {error}") from None
 
 
@@ -126,7 +125,7 @@ def kit_model():
     """Area and perimeter coefficients of cap_mim_m3_1 at tt, read from $PDK_ROOT."""
     try:
         root = kit_root()
-    except CompareError as error:
+    except KitError as error:
         raise KitModelError(f"cap_mim_m3_1 model: {error}") from None
     return _kit_model(root)
 

@@ -13,9 +13,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from medwell import cells
+from medwell import cells, spice
 from medwell.benches.output import OutputError, read_figures
-from medwell.checks.ron_compare import CompareError, run_ngspice
 from medwell.primitives import switch
 from medwell.primitives.netlist import KIT_PREFIX, _junctions
 from medwell.tech.templates import SD_WIDTH
@@ -268,10 +267,10 @@ def run_deck(text: str, run_dir: Path, names, label: str, timeout_s: float = TIM
     """Figures of one ngspice run in its own folder; label opens every error message."""
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / DECK).write_text(text)
-    log = run_dir / "ngspice.log"
+    log = spice.log_path(run_dir / DECK)
     try:
-        figures = read_figures(run_ngspice(run_dir, DECK, timeout_s), names)
-    except CompareError as error:
+        figures = read_figures(spice.run(run_dir, DECK, timeout_s), names)
+    except spice.SpiceError as error:
         raise DeviceError(f"{label}: {error}") from None
     except OutputError as error:
         raise DeviceError(f"{label}: {error} (log {log})") from None
