@@ -46,6 +46,8 @@ signoff: $(STAMP)
 		start=$$(date +%s); \
 		signoff run $$config || exit 1; \
 		echo "signoff run $$config wall time: $$(( $$(date +%s) - start )) s on $$(nproc) cores (budget 1500 s on 2 cores)"; \
+		spec=build/signoff/$$(basename $$config .toml)/spec; \
+		echo "ngspice runs in $$spec: $$(grep -rl 'as Direct Linear Solver' $$spec | wc -l), of which KLU: $$(grep -rl 'Using KLU as Direct Linear Solver' $$spec | wc -l)"; \
 	done
 
 ron-compare: $(VENV)/.installed

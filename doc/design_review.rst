@@ -275,3 +275,55 @@ shows it, one block at a time, with the kit's devices.
        ``make sizing`` is 6.659 mA, set by VIN held by the clamp at 1.115 V,
        against 6.8 mA charging at VBAT 4.0 V. Power bench ``ripple_mv`` at
        the worst end is held by ``sido:spec:ripple``.
+
+Findings from our own runs
+--------------------------
+
+Two faults of the plan were found by our benches on the extracted M1 tile,
+not by a reviewer. Both were checked against the runs' figures and the plan
+was fixed. No limit was changed. The figures below are from
+``signoff run signoff/primitives.toml`` and ``make hand-compare`` at commit
+f0a43c5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run
+   * - D1
+     - major
+     - The plan kept MS closed from MLS turn-off to MD turn-on. With MS still
+       closed while MD pulls VX down to VIN (2.0 V to 1.0 V in the bench),
+       the selector follows VX too slowly and M1's drain junction is
+       forward-biased by 0.347 V at ff 85 C (stretch row
+       ``selector_held_bias``, limit 0.3 V). The probe recorded with
+       ``todo:miss:selector_held``, a VX-side selector device four times
+       wider, gave 0.344 V, so no selector size reaches the limit.
+     - At the end of a VOUT1 packet M1 and MS turn off together, MPW turns
+       on 0.5 ns later and MD 1 ns after that. MD therefore turns on about
+       1.5 ns after M1 turns off, and the residual current moves VX by about
+       0.2 V in that time.
+     - Tile rows ``selector_fwd_bias`` (0.231 V at worst, ff_85) and
+       ``selector_fwd_diode`` with that order (bench ``selector_fwd``,
+       extracted, five corners). The case with MS held stays as the stretch
+       rows and ``todo:miss:selector_held``. The body bench with the
+       drivers' own timing of MS, MPW and MD at ff_85 and ss_m20 is not
+       written yet and is held by ``sido:spec:bodydiode`` and
+       ``todo:case:pwell_md_return``.
+   * - D2
+     - minor
+     - The plan took M1's on-resistance at V_SB 0.75 V as 11 % above its
+       value at V_SB 0. The kit's device gives 17.5 % at tt 27 C and 14.7
+       to 21.1 % over the fifteen corners (``rsp_m1_vgs1v8`` over
+       ``rsp_mls`` in ``medwell/sizing/devices.csv``, the same finger at
+       1.8 V of drive and V_SB 0.75 V and 0).
+     - The sizing reads M1's on-resistance at V_SB 0.75 V from its own
+       device runs (``rsp_m1_vgs1v8`` in ``medwell/sizing/devices.csv``),
+       and the plan's figure was corrected.
+     - ``make hand-compare`` (``hand_devices``) holds ``rsp_m1_vgs1v8`` over
+       M1's width against signoff's extracted ``ron_m1`` at tt 27 C, ratio
+       1.087 within 1.0 to 1.3.

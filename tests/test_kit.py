@@ -46,7 +46,7 @@ def test_mim_model_at_tt():
     assert model.perimeter_f_per_um == pytest.approx(0.19e-15)
     assert model.shrink_um == pytest.approx(-0.025)
 
-    # by hand: 2 fF/um2 * 9.975^2 + 0.19 fF/um * 4 * 9.975
+    # hand calculation: 2 fF/um2 * 9.975^2 + 0.19 fF/um * 4 * 9.975
     assert model.unit_farad(10, 10) == pytest.approx(206.58225e-15, rel=1e-9)
 
 

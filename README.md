@@ -237,7 +237,7 @@ The figures sit 0.2 points under the limit at ss 85 C. The estimate left out the
 | `make ron-compare` | `medwell/checks/ron_compare.py`: the extracted on-resistance at tt 27 C lies between 1.0 and 1.3 times that of the bare kit devices (`benches/hand/ron_kit.sp`, and `benches/hand/ron_m1_kit.sp` for M1) |
 | `make hand-compare` | each new primitive's row at tt 27 C against its hand calculation, in the table below |
 
-`make hand-compare` reads signoff's `spec/values.csv` of the last run and fails when a figure leaves its band. Each band admits what the hand calculation leaves out and catches a factor of 2, a swapped group or sense, and a wrong unit count. The kit's parameters are read from its model files at run time.
+`make hand-compare` reads signoff's `spec/values.csv` of the last run and fails when a figure leaves its band. Each band admits what the hand calculation leaves out and catches a factor of 2, a swapped group or sense, and a wrong unit count. The kit's parameters are read from its model files at run time, through `medwell/tech/kit.py`, which the sizing also uses for the MiM capacitance.
 
 | Module | Hand calculation | Hand | Extracted at tt | Ratio | Band |
 |---|---|---|---|---|---|
@@ -251,6 +251,16 @@ The figures sit 0.2 points under the limit at ss 85 C. The estimate left out the
 The figures are from the run of commit 09a83c7 named above. Most of the resistor's 0.48 % is the body's temperature coefficient from 25 to 27 C, which ngspice leaves out. The PNP's 2.8 % is high injection, the Early term and the emitter resistance.
 
 The planted fault `guard_ring_deleted` (`tests/faults/guard_ring_deleted.patch`) removes the ring of the MD tile, and `signoff run` confirms that the ring check catches it.
+
+## ngspice runs
+
+Every ngspice run that medwell starts goes through `medwell/spice.py`: the selector bench, `ron_compare`, `hand_mirror`, `hand_devices` and the device data of the sizing. It runs one deck in batch mode in the deck's own folder and writes that folder's `.spiceinit` with one thread (`set num_threads=1`), ngspice's KLU solver (`option klu`) and the kit's compatibility settings (`set ngbehavior=hsa`, `set ng_nomodcheck`), which a caller may replace. The output is kept in a log beside the deck, so `ron_kit.sp` leaves `ron_kit.log`. A run raises `SpiceError`, naming the deck and quoting the log's last ten lines, when ngspice is not on PATH, PDK_ROOT is not set, the deck is missing, ngspice exits with a non-zero status, the hang guard stops it, or any line of the output reports an error. The last case matters because ngspice exits with 0 after an error in a `.control` block.
+
+signoff's own runs use KLU too: `[spice] options = "klu"` in `signoff/primitives.toml` puts `klu` on the `.option` line of the header that every deck and command bench includes. `make signoff` prints how many of the spec logs name the KLU solver (80 of 80 at commit f0a43c5).
+
+At commit f0a43c5, 18 of the 24 rows of `signoff run signoff/primitives.toml` printed the same values with KLU as the SPARSE run of commit 7916ddd, at every corner. The two mirror rows and `pair_offset_n` moved by less than 3e-6 of their value and `tap_error` by less than 1e-4. The off currents moved most: 0.022 % at tt_27 (`ioff_md`, 0.0322302 to 0.0322231 nA), 0.27 % for `ioff_mls` at ss_m20 (14.6 pA), and 2.9 % for `ioff_md` at ss_m20 (0.284 to 0.276 pA), a current far below ngspice's absolute tolerance of 1 pA. `make sizing` printed the same report, and the device data of the five locked corners were the same to the table's five digits. Over all fifteen corners two figures moved, both `ioff_n` at an fs corner (0.0043299 to 0.0043521 pA/um at fs_m20, 0.15244 to 0.15246 at fs_27), and the committed table was written again by `make characterise`. The report at every corner did not change.
+
+`signoff run signoff/primitives.toml` has a budget of 1500 s on 2 cores. Pinned to 2 cores with taskset on an 8-core machine, it took 651 s with SPARSE at commit 7916ddd (spec 644 s) and 140 s with KLU at commit f0a43c5 (spec 133 s). The two runs went at the same time on separate cores.
 
 ## Sizing
 
@@ -351,7 +361,8 @@ Notes on the figures:
 
 | Path | Contents |
 |---|---|
-| `medwell/tech` | SKY130 layer map, rule values, placement and routing grids, templates |
+| `medwell/tech` | SKY130 layer map, rule values, placement and routing grids, templates, and the reader of the kit's model files |
+| `medwell/spice.py` | the one ngspice runner |
 | `medwell/primitives` | generators and netlist writers |
 | `medwell/checks` | our own layout and figure checks |
 | `medwell/sizing` | device data, the sizing model, the report and the sizes file |
