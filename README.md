@@ -260,7 +260,7 @@ signoff's own runs use KLU too: `[spice] options = "klu"` in `signoff/primitives
 
 At commit f0a43c5, 18 of the 24 rows of `signoff run signoff/primitives.toml` printed the same values with KLU as the SPARSE run of commit 7916ddd, at every corner. The two mirror rows and `pair_offset_n` moved by less than 3e-6 of their value and `tap_error` by less than 1e-4. The off currents moved most: 0.022 % at tt_27 (`ioff_md`, 0.0322302 to 0.0322231 nA), 0.27 % for `ioff_mls` at ss_m20 (14.6 pA), and 2.9 % for `ioff_md` at ss_m20 (0.284 to 0.276 pA), a current far below ngspice's absolute tolerance of 1 pA. `make sizing` printed the same report, and the device data of the five locked corners were the same to the table's five digits. Over all fifteen corners two figures moved, both `ioff_n` at an fs corner (0.0043299 to 0.0043521 pA/um at fs_m20, 0.15244 to 0.15246 at fs_27), and the committed table was written again by `make characterise`. The report at every corner did not change.
 
-`signoff run signoff/primitives.toml` has a budget of 1500 s on 2 cores. Pinned to 2 cores with taskset on an 8-core machine, it took 651 s with SPARSE at commit 7916ddd (spec 644 s) and 140 s with KLU at commit f0a43c5 (spec 133 s). The two runs went at the same time on separate cores.
+`signoff run signoff/primitives.toml` has a budget of 1500 s on 2 cores. Pinned to 2 cores with taskset on an 8-core machine, it took 651 s with SPARSE at commit 7916ddd (spec 644 s) and 140 s with KLU at commit f0a43c5 (spec 133 s). Those two runs went at the same time on separate cores. Alone in `.ci/run`, again on 2 cores, it took 669 s at 7916ddd and 151 s at 9cac868 (spec 144 s), and the whole of `.ci/run` 803 s and 268 s.
 
 ## Sizing
 
