@@ -9,7 +9,7 @@ SOURCES := $(shell find medwell -name '*.py')
 STAMP := build/.layouts
 
 .PHONY: all layouts netlists summary check pytest ring-check ring-net signoff ron-compare hand-compare pending clean \
-	devices sizing sizes characterise
+	devices sizing sizes characterise cell-sim cell-tables
 
 all: summary sizing
 
@@ -62,6 +62,7 @@ hand-compare: $(VENV)/.installed
 	$(PYTHON) -m medwell.checks.hand_res
 	$(PYTHON) -m medwell.checks.hand_pnp
 	$(PYTHON) -m medwell.checks.hand_devices
+	$(PYTHON) -m medwell.checks.hand_cells
 
 # device data per micron: the five locked corners in CI against the committed fifteen
 DEVICES := medwell/sizing/devices.csv
@@ -83,6 +84,17 @@ characterise: $(VENV)/.installed
 	$(PYTHON) -m medwell.sizing.devices --corners all --out $(DEVICES)
 	$(PYTHON) -m medwell.sizing.report --devices $(DEVICES) --all-corners
 
+# the cell benches of benches/cells, one ngspice run a bench and corner, failing on a figure out of bounds
+CELL_CORNERS ?= tt_27
+cell-sim: $(VENV)/.installed
+	@start=$$(date +%s); \
+	$(PYTHON) -m medwell.benches.cell_sim --corners $(CELL_CORNERS) --jobs $$(nproc) || exit 1; \
+	echo "cell-sim wall time: $$(( $$(date +%s) - start )) s on $$(nproc) cores"
+
+# every cell bench at the five locked corners, as the tables of doc/stage.rst
+cell-tables: $(VENV)/.installed
+	$(PYTHON) -m medwell.benches.cell_sim --corners locked --jobs $$(nproc) --rst build/cell-sim/tables.rst
+
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -91,6 +103,7 @@ check: $(STAMP)
 	@cat build/summary.txt
 	$(MAKE) --no-print-directory pytest
 	$(MAKE) --no-print-directory sizing
+	$(MAKE) --no-print-directory cell-sim
 	$(MAKE) --no-print-directory ring-check
 	$(MAKE) --no-print-directory ring-net
 	$(MAKE) --no-print-directory signoff

@@ -1,9 +1,11 @@
 """The signed-off primitive cells, by the stage switch each stands for."""
 
+import re
 from functools import partial
 
 from medwell.primitives import isolated, mim, mirror, netlist, pair, pnp, resistor, rings, switch
 from medwell.primitives.isolated import Extra
+from medwell.primitives.params import ParameterError
 
 # M1's selector pair meets at SEL; MS joins SEL to the p-well only in a VOUT1 drain phase
 M1_SELECTOR = (
@@ -51,3 +53,28 @@ CELLS = {
             partial(netlist.pnp_subckt, emitter=0.68, ratio=8)),
     "res": (partial(resistor.build_string, **RESISTOR_STRING), partial(netlist.resistor_subckt, **RESISTOR_STRING)),
 }
+
+
+# tiles named in cells/ and benches/, rebuilt from their names
+TILE_NAME = re.compile(r"^(switch_n5|switch_p5|isolated_n5|isolated_lvt)_nf(\d+)_w(\d+(?:p\d+)?)_l(\d+(?:p\d+)?)(_sel)?$")
+TILE_DEVICES = {"switch_n5": "nfet_g5v0d10v5", "switch_p5": "pfet_g5v0d10v5",
+                "isolated_n5": "nfet_g5v0d10v5", "isolated_lvt": "nfet_01v8_lvt"}
+TILE_TAGS = {"_sel": M1_SELECTOR}
+
+
+def tile_subckt(name):
+    """The subcircuit that our netlist writer gives for a tile's cell name, or ParameterError."""
+    match = TILE_NAME.match(name)
+    if not match or (match.group(5) and not match.group(1).startswith("isolated")):
+        raise ParameterError(f"{name!r} is not the name of a switch or isolated tile")
+    prefix, nf, width, length, tag = match.groups()
+    device = TILE_DEVICES[prefix]
+    nf, wf, l = int(nf), float(width.replace("p", ".")), float(length.replace("p", "."))
+    if prefix.startswith("switch"):
+        written, text = netlist.switch_subckt(device, nf, wf, l)
+    else:
+        extras = TILE_TAGS[tag] if tag else ()
+        written, text = netlist.isolated_subckt(device, nf, wf, l, extras=extras, tag=tag[1:] if tag else "")
+    if written != name:
+        raise ParameterError(f"{name!r} is written as {written!r}; name the tile as the generator does")
+    return text

@@ -1,0 +1,118 @@
+"""Two figures of the tt_27 cell benches against a hand calculation and a second simulation."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from medwell import spice
+from medwell.benches import cell_sim
+from medwell.benches.cell_sim import CellSimError
+from medwell.benches.output import OutputError, read_figures
+from medwell.sizing import devices
+from medwell.sizing.devices import DeviceError
+
+DEVICES = Path("medwell/sizing/devices.csv")
+SIZES = Path("medwell/sizing/sizes.toml")
+CELL_RUNS = cell_sim.RUN_DIR
+CORNER = "tt_27"
+LOAD_DECK = Path("benches/hand/driver_m1_cap.sp")
+RUN_DIR = Path("build/hand_cells")
+TIMEOUT_S = 300
+
+# switch: its drain-charge figure, each taken over 0 to 4.2 V with the gate off
+DRAIN_FIGURES = {"mls": "cd_mls", "mb": "cd_mb", "m1": "cd_m1", "md": "cd_md"}
+
+# VX between 1 and 2 V sits above the mean of a junction capacitance taken over 0 to 4.2 V, and
+# the wiring of the tiles' own terminals adds to it, so the bench slope is a little below
+# i_L/C_VX (0.92 at tt_27 when this band was set). Half or twice the capacitance falls outside.
+SLOPE_BAND = (0.75, 1.1)
+
+# The plain capacitor holds M1's gate charge at the sizing's bias (p-well at 1.05 V); the tile in
+# the drivers bench has its p-well at 0 V and its own wiring. The on and off delays differ by
+# about two, so a swapped edge falls outside as well as a load of half or twice the size.
+DELAY_BAND = (0.8, 1.25)
+
+
+class HandError(Exception):
+    pass
+
+
+def widths_um(path: Path = SIZES) -> dict[str, float]:
+    try:
+        sizes = tomllib.loads(path.read_text())
+        return {switch: sizes[switch]["nf"] * sizes[switch]["wf"] for switch in DRAIN_FIGURES}
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise HandError(f"{path} gives no width for every switch ({error})") from None
+
+
+def c_vx_f(table, widths: dict[str, float], corner: str = CORNER) -> float:
+    """Drain charge of the four switches on VX, from the per-micron figures."""
+    return sum(table.value(corner, figure) * widths[switch]
+               for switch, figure in DRAIN_FIGURES.items()) * 1e-15
+
+
+def bench_figures(bench: str, names, run_root: Path = CELL_RUNS) -> dict[str, float]:
+    log = run_root / bench / CORNER / "run.log"
+    try:
+        return read_figures(log.read_text(), names)
+    except OSError as error:
+        raise HandError(f"{log} cannot be read ({error}); run make cell-sim first") from None
+    except OutputError as error:
+        raise HandError(f"{log}: {error}") from None
+
+
+def load_run(capacitance_f: float, run_root: Path = RUN_DIR) -> dict[str, float]:
+    """M1's shifter and driver into a plain capacitor, at tt_27."""
+    run_dir = run_root / "driver_m1_cap"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    try:
+        corner = next(corner for corner in devices.all_corners() if corner.name == CORNER)
+        (run_dir / "run.sp").write_text(LOAD_DECK.read_text())
+        (run_dir / "corner.sp").write_text(cell_sim.corner_file(corner))
+        (run_dir / "cells.sp").write_text(cell_sim.cell_library())
+        (run_dir / "load.sp").write_text(f".param cload={capacitance_f:.6g}\n")
+        return read_figures(spice.run(run_dir, "run.sp", TIMEOUT_S), ["m1_on_ns", "m1_off_ns"])
+    except (OSError, CellSimError, spice.SpiceError, OutputError) as error:
+        raise HandError(f"{LOAD_DECK}: {error}") from None
+
+
+def compare(name: str, ours: float, reference: float, band: tuple[float, float]) -> tuple[bool, str]:
+    if reference <= 0 or ours <= 0:
+        return False, f"{name}: ours {ours:.4g}, reference {reference:.4g}; both must be positive"
+    ratio = ours / reference
+    low, high = band
+    held = low <= ratio <= high
+    return held, (f"{name}: ours {ours:.4g}, reference {reference:.4g}, ratio {ratio:.3f}, "
+                  f"band {low:g} to {high:g} {'ok' if held else 'FAIL'}")
+
+
+def main(argv=None) -> int:
+    argparse.ArgumentParser(prog="python -m medwell.checks.hand_cells").parse_args(argv)
+    try:
+        table = devices.load(DEVICES)
+        widths = widths_um()
+        window = bench_figures("window", ["il_release_ma", "vx_slope_v_ns"])
+        drivers = bench_figures("drivers", ["m1_on_ns", "m1_off_ns"])
+        c_vx = c_vx_f(table, widths)
+        c_gate = table.value(CORNER, "cg_m1") * widths["m1"] * 1e-15
+        loaded = load_run(c_gate)
+    except (HandError, DeviceError) as error:
+        print(f"hand_cells: {error}", file=sys.stderr)
+        return 1
+
+    slope = window["il_release_ma"] * 1e-3 / c_vx * 1e-9
+    lines = [compare(f"vx_slope_v_ns against i_L/C_VX ({c_vx * 1e12:.3f} pF)", window["vx_slope_v_ns"], slope,
+                     SLOPE_BAND)]
+    for name in ("m1_on_ns", "m1_off_ns"):
+        lines.append(compare(f"{name} against a {c_gate * 1e12:.3f} pF capacitor", drivers[name], loaded[name],
+                             DELAY_BAND))
+    for _, line in lines:
+        print(line)
+    return 0 if all(held for held, _ in lines) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

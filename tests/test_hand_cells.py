@@ -1,0 +1,59 @@
+import pytest
+
+from medwell.checks import hand_cells
+from medwell.checks.hand_cells import HandError
+
+
+class Table:
+    def __init__(self, values):
+        self.values = values
+
+    def value(self, corner, figure):
+        return self.values[figure]
+
+
+def test_c_vx_sums_each_switch_once():
+    table = Table({"cd_mls": 0.4, "cd_mb": 0.3, "cd_m1": 0.2, "cd_md": 0.1})
+    widths = {"mls": 1000.0, "mb": 100.0, "m1": 10.0, "md": 1.0}
+    assert hand_cells.c_vx_f(table, widths) == pytest.approx((400 + 30 + 2 + 0.1) * 1e-15)
+
+
+def test_committed_sizes_give_every_width():
+    widths = hand_cells.widths_um()
+    assert widths["mls"] == 1860 and widths["md"] == 15
+
+
+def test_sizes_without_a_switch_fail(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text("[mls]\nnf = 186\nwf = 10\n")
+    with pytest.raises(HandError, match="no width for every switch"):
+        hand_cells.widths_um(path)
+
+
+@pytest.mark.parametrize("ours, reference, held", [
+    (0.8, 1.0, True), (1.25, 1.0, True), (0.799, 1.0, False), (1.251, 1.0, False),
+    (1.0, 0.0, False), (0.0, 1.0, False),
+])
+def test_band_edges(ours, reference, held):
+    assert hand_cells.compare("delay", ours, reference, hand_cells.DELAY_BAND)[0] is held
+
+
+def test_swapped_edges_fail():
+    # tt_27 figures: the drivers bench and the capacitor run
+    on, off, on_cap, off_cap = 0.6515, 1.211, 0.7052, 1.207
+    assert hand_cells.compare("on", on, on_cap, hand_cells.DELAY_BAND)[0]
+    assert not hand_cells.compare("on", off, on_cap, hand_cells.DELAY_BAND)[0]
+    assert not hand_cells.compare("off", on, off_cap, hand_cells.DELAY_BAND)[0]
+
+
+def test_a_missing_log_fails(tmp_path):
+    with pytest.raises(HandError, match="run make cell-sim first"):
+        hand_cells.bench_figures("window", ["vx_slope_v_ns"], tmp_path)
+
+
+def test_a_garbled_log_fails(tmp_path):
+    log = tmp_path / "window" / "tt_27" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("il_release_ma = 6.79\nvx_slope_v_ns = fast\n")
+    with pytest.raises(HandError, match="'fast' is not a number"):
+        hand_cells.bench_figures("window", ["il_release_ma", "vx_slope_v_ns"], tmp_path)
