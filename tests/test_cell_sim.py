@@ -8,6 +8,8 @@ import pytest
 from fake_ngspice import install as install_fake_ngspice
 from medwell.benches import cell_sim
 from medwell.benches.cell_sim import Bound, CellSimError
+from medwell.cells import tile_subckt
+from medwell.primitives.params import ParameterError
 from medwell.sizing.devices import Corner
 
 CASES = Path(__file__).parent / "cases" / "cell_sim"
@@ -231,3 +233,20 @@ def test_an_unknown_bench_fails_the_command(capsys):
 def test_jobs_below_one_fail(tmp_path):
     with pytest.raises(CellSimError, match="--jobs 0 is below 1"):
         cell_sim.run_all([TT], {}, 0, tmp_path)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("switch_n5_nf2_w5p0_l0p5", "is written as 'switch_n5_nf2_w5_l0p5'"),
+    ("switch_n5_nf1_w1_l0p5_sel", "not the name of a switch or isolated tile"),
+    ("switch_q5_nf1_w1_l0p5", "not the name of a switch or isolated tile"),
+    ("isolated_n5_nf1_w1_l0p5_other", "not the name of a switch or isolated tile"),
+])
+def test_tile_names_that_our_generator_does_not_write_fail(name, message):
+    with pytest.raises(ParameterError, match=message):
+        tile_subckt(name)
+
+
+def test_a_tile_is_rebuilt_from_its_name():
+    text = tile_subckt("isolated_n5_nf137_w10_l0p5_sel")
+    assert ".subckt isolated_n5_nf137_w10_l0p5_sel D G S SEL GMS PW DNW SUB" in text
+    assert text.count("sky130_fd_pr__nfet_g5v0d10v5") == 137 + 3

@@ -93,19 +93,16 @@ meas tran m_vx find v(vx) when v(g_mb)=2.0 fall=1
 meas tran m_vg find v(g_mls) when v(g_mb)=2.0 fall=1
 meas tran m_peak max v(vx) from=5n to=20n
 meas tran m_tod trig v(en_ls) val=0.9 fall=1 targ v(on_b) val=0.9 rise=1
-meas tran m_slope trig v(vx) val=1.0 rise=1 targ v(vx) val=2.0 rise=1
 let vx_on_mb_v = m_vx
 let dead_mb_ns = 1e9 * (m_on - m_rel)
 let vg_mls_at_mb_v = m_vg
 let vx_peak_mb_v = m_peak
 let tod_mb_ns = 1e9 * m_tod
-let vx_slope_v_ns = 1e-9 / m_slope
 echo "vx_on_mb_v = $&vx_on_mb_v"
 echo "dead_mb_ns = $&dead_mb_ns"
 echo "vg_mls_at_mb_v = $&vg_mls_at_mb_v"
 echo "vx_peak_mb_v = $&vx_peak_mb_v"
 echo "tod_mb_ns = $&tod_mb_ns"
-echo "vx_slope_v_ns = $&vx_slope_v_ns"
 
 * VBAT packet at VBAT 3.0 V
 alter vddh dc=3.0
@@ -137,6 +134,15 @@ let vx_peak_m1_vbat3_v = m_peak
 echo "vx_on_m1_vbat3_v = $&vx_on_m1_vbat3_v"
 echo "dead_m1_vbat3_ns = $&dead_m1_vbat3_ns"
 echo "vx_peak_m1_vbat3_v = $&vx_peak_m1_vbat3_v"
+
+* no destination, the p-well held: VX rises at i_L over C_VX alone
+alter ven_1 dc=0
+alter @ven_pw[pwl] = [ 0 1.8 20n 1.8 ]
+alter @ven_s[pwl] = [ 0 0 20n 0 ]
+tran 10p 12n
+meas tran m_slope trig v(vx) val=1.0 rise=1 targ v(vx) val=2.5 rise=1
+let vx_slope_v_ns = 1.5e-9 / m_slope
+echo "vx_slope_v_ns = $&vx_slope_v_ns"
 .endc
 
 .end

@@ -27,7 +27,7 @@ DRAIN_FIGURES = {"mls": "cd_mls", "mb": "cd_mb", "m1": "cd_m1", "md": "cd_md"}
 
 # VX between 1 and 2 V sits above the mean of a junction capacitance taken over 0 to 4.2 V, and
 # the wiring of the tiles' own terminals adds to it, so the bench slope is a little below
-# i_L/C_VX (0.92 at tt_27 when this band was set). Half or twice the capacitance falls outside.
+# i_L/C_VX (0.94 at tt_27 when this band was set). Half or twice the capacitance falls outside.
 SLOPE_BAND = (0.75, 1.1)
 
 # The plain capacitor holds M1's gate charge at the sizing's bias (p-well at 1.05 V); the tile in
