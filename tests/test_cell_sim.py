@@ -250,3 +250,20 @@ def test_a_tile_is_rebuilt_from_its_name():
     text = tile_subckt("isolated_n5_nf137_w10_l0p5_sel")
     assert ".subckt isolated_n5_nf137_w10_l0p5_sel D G S SEL GMS PW DNW SUB" in text
     assert text.count("sky130_fd_pr__nfet_g5v0d10v5") == 137 + 3
+
+
+def test_table_numbers():
+    assert cell_sim.number("held_mls_v", -2.1e-160) == "0.0000"
+    assert cell_sim.number("held_iddh_ua", 0.21644) == "0.2164"
+    assert cell_sim.number("vx_on_m1_v", -0.0113) == "-0.0113"
+    assert cell_sim.number("m1_on_ns", 0.65152) == "0.6515"
+
+
+def test_a_slope_has_no_spread_column():
+    bounds = {"window": {"vx_slope_v_per_ns": Bound(None, None), "tod_m1_ns": Bound(None, None)}}
+    results = {"window": {"tt_27": {"vx_slope_v_per_ns": 4.0, "tod_m1_ns": 1.0},
+                          "ff_85": {"vx_slope_v_per_ns": 5.0, "tod_m1_ns": 2.0}}}
+    text = cell_sim.rst_tables(results, bounds, [TT, Corner("ff_85", "ff", 85)])
+    rows = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("``")}
+    assert rows["``vx_slope_v_per_ns``"] == ["4", "5"]
+    assert rows["``tod_m1_ns``"] == ["1", "2", "2.00"]

@@ -48,12 +48,12 @@ def test_swapped_edges_fail():
 
 def test_a_missing_log_fails(tmp_path):
     with pytest.raises(HandError, match="run make cell-sim first"):
-        hand_cells.bench_figures("window", ["vx_slope_v_ns"], tmp_path)
+        hand_cells.bench_figures("window", ["vx_slope_v_per_ns"], tmp_path)
 
 
 def test_a_garbled_log_fails(tmp_path):
     log = tmp_path / "window" / "tt_27" / "run.log"
     log.parent.mkdir(parents=True)
-    log.write_text("il_release_ma = 6.79\nvx_slope_v_ns = fast\n")
+    log.write_text("il_release_ma = 6.79\nvx_slope_v_per_ns = fast\n")
     with pytest.raises(HandError, match="'fast' is not a number"):
-        hand_cells.bench_figures("window", ["il_release_ma", "vx_slope_v_ns"], tmp_path)
+        hand_cells.bench_figures("window", ["il_release_ma", "vx_slope_v_per_ns"], tmp_path)

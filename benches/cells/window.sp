@@ -141,8 +141,8 @@ alter @ven_pw[pwl] = [ 0 1.8 20n 1.8 ]
 alter @ven_s[pwl] = [ 0 0 20n 0 ]
 tran 10p 12n
 meas tran m_slope trig v(vx) val=1.0 rise=1 targ v(vx) val=2.5 rise=1
-let vx_slope_v_ns = 1.5e-9 / m_slope
-echo "vx_slope_v_ns = $&vx_slope_v_ns"
+let vx_slope_v_per_ns = 1.5e-9 / m_slope
+echo "vx_slope_v_per_ns = $&vx_slope_v_per_ns"
 .endc
 
 .end

@@ -193,6 +193,14 @@ def spread(values: list[float]) -> str:
     return f"{max(values) / min(values):.2f}"
 
 
+def number(name: str, value: float) -> str:
+    """Volts and microamps to four decimals, so a node held at 0 V reads as 0.0000."""
+    if name.endswith(("_v", "_ua")):
+        text = f"{value:.4f}"
+        return "0.0000" if text == "-0.0000" else text
+    return f"{value:.4g}"
+
+
 def rst_tables(results, bounds, corners: list[Corner]) -> str:
     """One table a bench: each figure at each corner, its bound, and a delay's spread over the corners."""
     out = []
@@ -202,9 +210,9 @@ def rst_tables(results, bounds, corners: list[Corner]) -> str:
         rows = []
         for name, bound in figures.items():
             values = [results[bench].get(corner, {}).get(name) for corner in names]
-            cells = [f"{value:.4g}" if value is not None else "failed" for value in values]
-            ratio = spread([value for value in values if value is not None]) \
-                if name.endswith("_ns") and None not in values else ""
+            cells = [number(name, value) if value is not None else "failed" for value in values]
+            delay = name.endswith("_ns") and "_per_" not in name
+            ratio = spread(values) if delay and None not in values else ""
             rows.append([f"``{name}``", *cells, ratio, bound.text()])
         widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
         rule = "  ".join("=" * width for width in widths)

@@ -94,7 +94,7 @@ def main(argv=None) -> int:
     try:
         table = devices.load(DEVICES)
         widths = widths_um()
-        window = bench_figures("window", ["il_release_ma", "vx_slope_v_ns"])
+        window = bench_figures("window", ["il_release_ma", "vx_slope_v_per_ns"])
         drivers = bench_figures("drivers", ["m1_on_ns", "m1_off_ns"])
         c_vx = c_vx_f(table, widths)
         c_gate = table.value(CORNER, "cg_m1") * widths["m1"] * 1e-15
@@ -104,7 +104,7 @@ def main(argv=None) -> int:
         return 1
 
     slope = window["il_release_ma"] * 1e-3 / c_vx * 1e-9
-    lines = [compare(f"vx_slope_v_ns against i_L/C_VX ({c_vx * 1e12:.3f} pF)", window["vx_slope_v_ns"], slope,
+    lines = [compare(f"vx_slope_v_per_ns against i_L/C_VX ({c_vx * 1e12:.3f} pF)", window["vx_slope_v_per_ns"], slope,
                      SLOPE_BAND)]
     for name in ("m1_on_ns", "m1_off_ns"):
         lines.append(compare(f"{name} against a {c_gate * 1e12:.3f} pF capacitor", drivers[name], loaded[name],
