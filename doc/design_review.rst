@@ -45,9 +45,14 @@ it.
        400 times the 5 uA leakage row.
      - Each shifter has a default powered from VDDH that keeps MB, M1 and MD
        off until VDDL is valid.
-     - Leak bench at VOUT1 = 0 V (locked row leakage) and the startup bench
-       with both ramp orders. Held now by ``sido:spec:leakage`` and
-       ``todo:bench:startup``.
+     - Cell bench ``default`` (``make cell-sim``, ``doc/stage.rst``): with
+       VDDL held at 0 V while the cell rises to 4.2 or 3.0 V, and with VDDL
+       ramped, every n-channel gate stays at or below 0.22 V, MB's and
+       MPW's gates within 2 mV of VDDH, and VDDH draws at most 0.25 uA, at
+       the five locked corners (``vddl_low_detect`` and the shifters' RST
+       and SET inputs). The leak bench at VOUT1 = 0 V (locked row leakage)
+       and the startup bench with both ramp orders are held by
+       ``sido:spec:leakage`` and ``todo:bench:startup``.
    * - R4
      - critical
      - With MD in deep n-well behind a selector, VX falls from 1.0 V to 0 V
@@ -97,8 +102,12 @@ it.
      - A VX comparator with a threshold set per rail turns the destination
        switch on. The benches report VX at turn-on, and the model books the
        residual loss.
-     - Power and body bench ``vx_on_v`` and ``rating_margin_v``, and
-       efficiency at ss_m20 and ff_85. Held now by
+     - The VX comparator was later replaced by the tracking turn-on delay
+       (B5). Cell bench ``window`` reports VX when M1 and MB reach half their
+       gate swing and the dead time after MLS's release: 1.0 to 1.4 V for M1
+       and 1.9 to 3.0 V for MB, with no overlap (0.17 ns at the least), at
+       the five locked corners. Power and body bench ``vx_on_v`` and
+       ``rating_margin_v``, and efficiency at ss_m20 and ff_85, are held by
        ``sido:spec:ratings_power``, ``sido:spec:ratings_body``,
        ``sido:spec:efficiency`` and ``todo:check:ratings``.
    * - R7
@@ -241,8 +250,10 @@ shows it, one block at a time, with the kit's devices.
      - Every comparator is modelled at 1 to 3 ns with its offset, both ends
        run. M1 and MB turn on through a delay from the MLS turn-off command
        that tracks the level shifters, with no comparator in that path.
-     - Power and body benches at both comparator ends, held by
-       ``todo:case:comparator_delay``.
+     - Cell bench ``window``: M1 and MB turn on from EN_LS's fall through
+       ``turn_on_delay``, with no comparator, before VX passes the rail plus
+       0.3 V at every locked corner. The power and body benches at both
+       comparator ends are held by ``todo:case:comparator_delay``.
    * - R16
      - critical
      - At cold start the pump feeds VOUT1 and VDDL, and four steps of about
@@ -262,6 +273,22 @@ shows it, one block at a time, with the kit's devices.
      - The selector's node reaches the p-well only through MS.
      - Tile row ``selector_isolation``: the current into the held p-well with
        MS open, at most 3.2e-4 uA (ff_85) against 1 uA.
+   * - B5
+     - major
+     - M1's window is half of MB's: VX passes VOUT1 + 0.3 V about 1 ns after
+       MLS releases it. A 1 to 3 ns comparator in the turn-on path would
+       need about 10 pF of C_X, 4.2 points of every VBAT packet. Checked by
+       recomputation only.
+     - M1 and MB turn on from the MLS turn-off command through a delay that
+       tracks MLS's release, with no comparator in the path. Any C_X is
+       costed in the efficiency budget.
+     - Cell bench ``window`` at the five locked corners with no C_X: VX at
+       M1's half gate swing 1.0 to 1.4 V (bound 2.1 V), at MB's 2.2 to
+       3.0 V (bound 4.3 V) and 1.9 to 2.9 V at VBAT 3.0 V (bound 3.3 V),
+       dead time after MLS 0.17 to 0.24 ns (M1) and 0.54 to 0.83 ns (MB).
+       The body and power benches' ``vx_on_v`` for M1 and MB, ff_85 with the
+       fast comparator end and ss_m20 with the slow one, are held by
+       ``sido:spec:bodydiode`` and ``todo:case:comparator_delay``.
    * - C4
      - minor
      - The ripple cap of 7.3 mA left out the comparator table. With the peak

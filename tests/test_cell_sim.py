@@ -93,7 +93,7 @@ def test_tables_mark_a_failed_run_and_give_no_spread_for_it():
 
 # netlists of the cells
 def test_instanced_cells_take_the_last_token_that_is_not_a_parameter():
-    text = "* XA a b c not_an_instance\nxmls vx g 0 0 switch_n5_nf186_w10_l0p5\nXC a b cap_cell m=2 w=3\nR1 a b 1k\n"
+    text = "* XA a b c not_an_instance\nxmls vx g 0 0 switch_n5_nf186_w10_l0p5\nXC a b cap_cell w=3 l=2\nR1 a b 1k\n"
     assert cell_sim.instanced_cells(text) == {"switch_n5_nf186_w10_l0p5", "cap_cell"}
 
 

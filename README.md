@@ -10,6 +10,8 @@ make check         # pytest, the sizing report, our layout checks, signoff run o
 make sizing        # device data at the five locked corners against the committed table, then the sizing report
 make characterise  # device data at all fifteen corners into medwell/sizing/devices.csv, and the report at every corner
 make sizes         # rewrites medwell/sizing/sizes.toml from the committed device data
+make cell-sim      # the cell benches of benches/cells at tt_27 (CELL_CORNERS=locked for all five), failing on a figure out of bounds
+make cell-tables   # the cell benches at the five locked corners, as the tables of doc/stage.rst
 ```
 
 `make` needs Python 3.11 (`python3.11`), Magic and the sky130A kit under `$PDK_ROOT`. `make check` also needs ngspice, netgen and `signoff`, the machine's sign-off command, which the project does not carry. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make check` prints at the end. `.ci/run` installs the Debian packages that the machine lacks and then runs `make check` with an empty HOME.
@@ -236,6 +238,7 @@ The figures sit 0.2 points under the limit at ss 85 C. The estimate left out the
 | `make ring-net` | `medwell/checks/ring_net.py`: a bare ring cell is one closed net labelled B with no device (it stands in for LVS, which signoff does not run on a cell with no device) |
 | `make ron-compare` | `medwell/checks/ron_compare.py`: the extracted on-resistance at tt 27 C lies between 1.0 and 1.3 times that of the bare kit devices (`benches/hand/ron_kit.sp`, and `benches/hand/ron_m1_kit.sp` for M1) |
 | `make hand-compare` | each new primitive's row at tt 27 C against its hand calculation, in the table below |
+| `make cell-sim` | `medwell/benches/cell_sim.py`: every deck in `benches/cells` runs at tt_27 in its own folder, and each printed figure lies within its bound in `benches/cells/bounds.toml`. A run that does not complete, an ngspice error line or a missing figure fails it |
 
 `make hand-compare` reads signoff's `spec/values.csv` of the last run and fails when a figure leaves its band. Each band admits what the hand calculation leaves out and catches a factor of 2, a swapped group or sense, and a wrong unit count. The kit's parameters are read from its model files at run time, through `medwell/tech/kit.py`, which the sizing also uses for the MiM capacitance.
 
@@ -247,6 +250,7 @@ The figures sit 0.2 points under the limit at ss 85 C. The estimate left out the
 | `hand_res` | sheet resistance times squares plus two heads, from the kit's equations at 27 C | 2934.1 kohm | 2948.3 | 1.0048 | 0.98 to 1.02 |
 | `hand_pnp` | NF*kT/q*ln 8 | 55.29 mV | 56.84 | 1.028 | 0.95 to 1.05 |
 | `hand_devices` | the sizing model's device data against signoff's rows and the kit, in the table under Sizing | | | | |
+| `hand_cells` | the cell benches' VX slope against i_L/C_VX, and M1's driver delays against the same driver into a plain capacitor of M1's gate charge, in `doc/stage.rst` | | | | |
 
 The figures are from the run of commit 09a83c7 named above. Most of the resistor's 0.48 % is the body's temperature coefficient from 25 to 27 C, which ngspice leaves out. The PNP's 2.8 % is high injection, the Early term and the emitter resistance.
 
@@ -254,9 +258,11 @@ The planted fault `guard_ring_deleted` (`tests/faults/guard_ring_deleted.patch`)
 
 ## ngspice runs
 
-Every ngspice run that medwell starts goes through `medwell/spice.py`: the selector bench, `ron_compare`, `hand_mirror`, `hand_devices` and the device data of the sizing. It runs one deck in batch mode in the deck's own folder and writes that folder's `.spiceinit` with one thread (`set num_threads=1`), ngspice's KLU solver (`option klu`) and the kit's compatibility settings (`set ngbehavior=hsa`, `set ng_nomodcheck`), which a caller may replace. The output is kept in a log beside the deck, so `ron_kit.sp` leaves `ron_kit.log`. A run raises `SpiceError`, naming the deck and quoting the log's last ten lines, when ngspice is not on PATH, PDK_ROOT is not set, the deck is missing, ngspice exits with a non-zero status, the hang guard stops it, or any line of the output reports an error. The last case matters because ngspice exits with 0 after an error in a `.control` block.
+Every ngspice run that medwell starts goes through `medwell/spice.py`: the selector bench, `ron_compare`, `hand_mirror`, `hand_devices`, `hand_cells`, the cell benches and the device data of the sizing. It runs one deck in batch mode in the deck's own folder and writes that folder's `.spiceinit` with one thread (`set num_threads=1`), ngspice's KLU solver (`option klu`) and the kit's compatibility settings (`set ngbehavior=hsa`, `set ng_nomodcheck`), which a caller may replace. The output is kept in a log beside the deck, so `ron_kit.sp` leaves `ron_kit.log`. A run raises `SpiceError`, naming the deck and quoting the log's last ten lines, when ngspice is not on PATH, PDK_ROOT is not set, the deck is missing, ngspice exits with a non-zero status, the hang guard stops it, or any line of the output reports an error. The last case matters because ngspice exits with 0 after an error in a `.control` block.
 
 signoff's own runs use KLU too: `[spice] options = "klu"` in `signoff/primitives.toml` puts `klu` on the `.option` line of the header that every deck and command bench includes. `make signoff` prints how many of the spec logs name the KLU solver (80 of 80 at commit f0a43c5).
+
+With a wider `driver_m1` under trial, KLU once found a false operating point of the cell bench `window` at tt_27 (M1's level shifter latched on against its input), where SPARSE found the right one. The committed cells give the same operating point with both solvers at the five locked corners, and the bench bounds the inductor current at release, so a false point fails its run.
 
 At commit f0a43c5, 18 of the 24 rows of `signoff run signoff/primitives.toml` printed the same values with KLU as the SPARSE run of commit 7916ddd, at every corner. The two mirror rows and `pair_offset_n` moved by less than 3e-6 of their value and `tap_error` by less than 1e-4. The off currents moved most: 0.022 % at tt_27 (`ioff_md`, 0.0322302 to 0.0322231 nA), 0.27 % for `ioff_mls` at ss_m20 (14.6 pA), and 2.9 % for `ioff_md` at ss_m20 (0.284 to 0.276 pA), a current far below ngspice's absolute tolerance of 1 pA. `make sizing` printed the same report, and the device data of the five locked corners were the same to the table's five digits. Over all fifteen corners two figures moved, both `ioff_n` at an fs corner (0.0043299 to 0.0043521 pA/um at fs_m20, 0.15244 to 0.15246 at fs_27), and the committed table was written again by `make characterise`. The report at every corner did not change.
 
@@ -356,6 +362,10 @@ Notes on the figures:
 - The fs 85 C corner is not locked, but it has the highest nfet on-resistance of the fifteen (`rsp_mls` 5246 against 5093 ohm*um at ss 85 C). `make characterise` prints the design there at 92.25 %, against 92.27 % at ss_85.
 - The reservoir sets the area. The droop rose from the loss rule's choice (0.17 V) to 0.19 V to keep the stage under 0.05 mm2.
 - The model's efficiency is about 3 points above the first estimate of 88 to 90 %. The switches put 1.5 pF on VX, half the 3 pF first assumed, and the gate charge per micron of MLS and MB is 11 and 14 % below the 1.7 and 1.6 fF/um first assumed.
+
+## Stage cells
+
+The drivers, the level shifters with their default state and the turn-on delay of the power stage are SPICE subcircuits in `cells/`, built only from instances of our switch and isolated tiles. `doc/stage.rst` describes them, with their ports and sizes, and gives the figures of their three benches (`benches/cells/drivers.sp`, `window.sp` and `default.sp`) at the five locked corners, from `make cell-tables` at commit d1285bc. `make check` runs the benches at tt_27 through `make cell-sim`.
 
 ## Layout
 
