@@ -1,4 +1,4 @@
-"""Two figures of the tt_27 cell benches against a hand calculation and a second simulation."""
+"""Figures of the tt_27 cell benches against a hand calculation and second simulations."""
 
 from __future__ import annotations
 
@@ -19,6 +19,7 @@ SIZES = Path("medwell/sizing/sizes.toml")
 CELL_RUNS = cell_sim.RUN_DIR
 CORNER = "tt_27"
 LOAD_DECK = Path("benches/hand/driver_m1_cap.sp")
+DETECT_DECK = Path("benches/hand/detect_dc.sp")
 RUN_DIR = Path("build/hand_cells")
 TIMEOUT_S = 300
 
@@ -34,6 +35,14 @@ SLOPE_BAND = (0.75, 1.1)
 # the drivers bench has its p-well at 0 V and its own wiring. The on and off delays differ by
 # about two, so a swapped edge falls outside as well as a load of half or twice the size.
 DELAY_BAND = (0.8, 1.25)
+
+
+# With VDDL valid the detector's weak pull-up is the only path from VDDH that conducts, so the
+# default bench's current over its last 5 us is that of the detector alone plus the drivers' off
+# current. The ramp of VDDL takes 10 us, slow against every node, so VLOW falls where the DC
+# sweep says.
+CURRENT_BAND = (0.8, 1.25)
+RELEASE_BAND = (0.95, 1.05)
 
 
 class HandError(Exception):
@@ -54,29 +63,44 @@ def c_vx_f(table, widths: dict[str, float], corner: str = CORNER) -> float:
                for switch, figure in DRAIN_FIGURES.items()) * 1e-15
 
 
-def bench_figures(bench: str, names, run_root: Path = CELL_RUNS) -> dict[str, float]:
+def bench_figures(bench: str, names, run_root: Path = CELL_RUNS, bounds: Path = cell_sim.BOUNDS) -> dict[str, float]:
+    """The named figures of a bench's tt_27 log, read with every figure that the bench prints."""
     log = run_root / bench / CORNER / "run.log"
     try:
-        return read_figures(log.read_text(), names)
+        printed = list(cell_sim.read_bounds(bounds).get(bench, {}))
+        figures = read_figures(log.read_text(), printed)
+    except CellSimError as error:
+        raise HandError(str(error)) from None
     except OSError as error:
         raise HandError(f"{log} cannot be read ({error}); run make cell-sim first") from None
     except OutputError as error:
         raise HandError(f"{log}: {error}") from None
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise HandError(f"{bounds} lists no {', '.join(missing)} for {bench}")
+    return {name: figures[name] for name in names}
 
 
-def load_run(capacitance_f: float, run_root: Path = RUN_DIR) -> dict[str, float]:
-    """M1's shifter and driver into a plain capacitor, at tt_27."""
-    run_dir = run_root / "driver_m1_cap"
+def second_run(deck: Path, names, extra: dict[str, str], run_root: Path = RUN_DIR) -> dict[str, float]:
+    """One deck of benches/hand at tt_27 with our cells, in its own folder."""
+    run_dir = run_root / deck.stem
     run_dir.mkdir(parents=True, exist_ok=True)
     try:
         corner = next(corner for corner in devices.all_corners() if corner.name == CORNER)
-        (run_dir / "run.sp").write_text(LOAD_DECK.read_text())
+        (run_dir / "run.sp").write_text(deck.read_text())
         (run_dir / "corner.sp").write_text(cell_sim.corner_file(corner))
         (run_dir / "cells.sp").write_text(cell_sim.cell_library())
-        (run_dir / "load.sp").write_text(f".param cload={capacitance_f:.6g}\n")
-        return read_figures(spice.run(run_dir, "run.sp", TIMEOUT_S), ["m1_on_ns", "m1_off_ns"])
+        for name, text in extra.items():
+            (run_dir / name).write_text(text)
+        return read_figures(spice.run(run_dir, "run.sp", TIMEOUT_S), names)
     except (OSError, CellSimError, spice.SpiceError, OutputError) as error:
-        raise HandError(f"{LOAD_DECK}: {error}") from None
+        raise HandError(f"{deck}: {error}") from None
+
+
+def load_run(capacitance_f: float, run_root: Path = RUN_DIR) -> dict[str, float]:
+    """M1's shifter and driver into a plain capacitor."""
+    return second_run(LOAD_DECK, ["m1_on_ns", "m1_off_ns"], {"load.sp": f".param cload={capacitance_f:.6g}\n"},
+                      run_root)
 
 
 def compare(name: str, ours: float, reference: float, band: tuple[float, float]) -> tuple[bool, str]:
@@ -96,9 +120,11 @@ def main(argv=None) -> int:
         widths = widths_um()
         window = bench_figures("window", ["il_release_ma", "vx_slope_v_per_ns"])
         drivers = bench_figures("drivers", ["m1_on_ns", "m1_off_ns"])
+        default = bench_figures("default", ["ramp_iddh_ua", "release_vddl_v"])
         c_vx = c_vx_f(table, widths)
         c_gate = table.value(CORNER, "cg_m1") * widths["m1"] * 1e-15
         loaded = load_run(c_gate)
+        detector = second_run(DETECT_DECK, ["detect_ua", "release_v"], {})
     except (HandError, DeviceError) as error:
         print(f"hand_cells: {error}", file=sys.stderr)
         return 1
@@ -109,6 +135,10 @@ def main(argv=None) -> int:
     for name in ("m1_on_ns", "m1_off_ns"):
         lines.append(compare(f"{name} against a {c_gate * 1e12:.3f} pF capacitor", drivers[name], loaded[name],
                              DELAY_BAND))
+    lines.append(compare("ramp_iddh_ua against vddl_low_detect alone at DC", default["ramp_iddh_ua"],
+                         detector["detect_ua"], CURRENT_BAND))
+    lines.append(compare("release_vddl_v against a DC sweep of vddl_low_detect", default["release_vddl_v"],
+                         detector["release_v"], RELEASE_BAND))
     for _, line in lines:
         print(line)
     return 0 if all(held for held, _ in lines) else 1
