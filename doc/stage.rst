@@ -349,7 +349,7 @@ Checks of the benches
 ---------------------
 
 ``make hand-compare`` runs ``medwell/checks/hand_cells.py`` on the tt_27
-runs of ``make cell-sim``. At d1285bc it printed:
+runs of ``make cell-sim``. At 51b29b1 it printed:
 
 .. list-table::
    :header-rows: 1
@@ -381,9 +381,25 @@ runs of ``make cell-sim``. At d1285bc it printed:
      - 1.207
      - 1.004
      - 0.8 to 1.25
+   * - ``ramp_iddh_ua``
+     - ``vddl_low_detect`` alone at VDDH 4.2 V and VDDL 1.8 V, an operating
+       point (``benches/hand/detect_dc.sp``)
+     - 0.2164
+     - 0.2160
+     - 1.002
+     - 0.8 to 1.25
+   * - ``release_vddl_v``
+     - the same detector in a DC sweep of VDDL
+     - 0.8854
+     - 0.8705
+     - 1.017
+     - 0.95 to 1.05
 
 Half or twice the capacitance falls outside both bands, and M1's on and off
-delays differ by about two, so a swapped edge falls outside too.
+delays differ by about two, so a swapped edge falls outside too. With VDDL
+valid only the detector's pull-up conducts from VDDH, so the default bench's
+current is the detector's own plus the drivers' off current, and VDDL's 10 us
+ramp is slow enough for the DC sweep to place VLOW's fall within 2 %.
 
 Each bench's step was halved once at tt_27 (``drivers`` 10 to 5 ps,
 ``window`` 10 to 5 ps, ``default`` 20 to 10 ns). The largest move of a

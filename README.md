@@ -250,7 +250,7 @@ The figures sit 0.2 points under the limit at ss 85 C. The estimate left out the
 | `hand_res` | sheet resistance times squares plus two heads, from the kit's equations at 27 C | 2934.1 kohm | 2948.3 | 1.0048 | 0.98 to 1.02 |
 | `hand_pnp` | NF*kT/q*ln 8 | 55.29 mV | 56.84 | 1.028 | 0.95 to 1.05 |
 | `hand_devices` | the sizing model's device data against signoff's rows and the kit, in the table under Sizing | | | | |
-| `hand_cells` | the cell benches' VX slope against i_L/C_VX, and M1's driver delays against the same driver into a plain capacitor of M1's gate charge, in `doc/stage.rst` | | | | |
+| `hand_cells` | the cell benches' VX slope against i_L/C_VX, M1's driver delays against the same driver into a plain capacitor of M1's gate charge, and the default state's VDDH current and release level against the detector alone at DC, in `doc/stage.rst` | | | | |
 
 The figures are from the run of commit 09a83c7 named above. Most of the resistor's 0.48 % is the body's temperature coefficient from 25 to 27 C, which ngspice leaves out. The PNP's 2.8 % is high injection, the Early term and the emitter resistance.
 
