@@ -5,7 +5,7 @@ from functools import partial
 
 from medwell.primitives import isolated, mim, mirror, netlist, pair, pnp, resistor, rings, switch
 from medwell.primitives.isolated import Extra
-from medwell.primitives.params import ParameterError
+from medwell.primitives.params import DEVICES, ParameterError
 
 # M1's selector pair meets at SEL; MS joins SEL to the p-well only in a VOUT1 drain phase
 M1_SELECTOR = (
@@ -57,8 +57,8 @@ CELLS = {
 
 # tiles named in cells/ and benches/, rebuilt from their names
 TILE_NAME = re.compile(r"^(switch_n5|switch_p5|isolated_n5|isolated_lvt)_nf(\d+)_w(\d+(?:p\d+)?)_l(\d+(?:p\d+)?)(_sel)?$")
-TILE_DEVICES = {"switch_n5": "nfet_g5v0d10v5", "switch_p5": "pfet_g5v0d10v5",
-                "isolated_n5": "nfet_g5v0d10v5", "isolated_lvt": "nfet_01v8_lvt"}
+TILE_DEVICES = {**{switch.CELL_PREFIX[kind]: device for device, kind in DEVICES.items()},
+                **{f"isolated_{kind}": device for device, (kind, _, _) in isolated.ISOLATED_DEVICES.items()}}
 TILE_TAGS = {"_sel": M1_SELECTOR}
 
 

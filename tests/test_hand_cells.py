@@ -51,18 +51,20 @@ def test_a_missing_log_fails(tmp_path):
         hand_cells.bench_figures("window", ["vx_slope_v_per_ns"], tmp_path)
 
 
-def test_a_garbled_log_fails(tmp_path):
-    log = tmp_path / "window" / "tt_27" / "run.log"
+def write_log(run_root, bench, text):
+    log = run_root / bench / "tt_27" / "run.log"
     log.parent.mkdir(parents=True)
-    log.write_text("il_release_ma = 6.79\nvx_slope_v_per_ns = fast\n")
+    log.write_text(text)
+
+
+def test_a_garbled_log_fails(tmp_path):
+    write_log(tmp_path, "window", "il_release_ma = 6.79\nvx_slope_v_per_ns = fast\n")
     with pytest.raises(HandError, match="'fast' is not a number"):
         hand_cells.bench_figures("window", ["il_release_ma", "vx_slope_v_per_ns"], tmp_path)
 
 
 def test_a_log_without_one_of_the_bench_figures_fails(tmp_path):
-    log = tmp_path / "default" / "tt_27" / "run.log"
-    log.parent.mkdir(parents=True)
-    log.write_text("ramp_iddh_ua = 0.2164\nrelease_vddl_v = 0.8854\n")
+    write_log(tmp_path, "default", "ramp_iddh_ua = 0.2164\nrelease_vddl_v = 0.8854\n")
     with pytest.raises(HandError, match="ngspice printed no held_mls_v"):
         hand_cells.bench_figures("default", ["ramp_iddh_ua", "release_vddl_v"], tmp_path)
 
@@ -70,8 +72,6 @@ def test_a_log_without_one_of_the_bench_figures_fails(tmp_path):
 def test_a_name_the_bench_does_not_print_fails(tmp_path):
     bounds = tmp_path / "bounds.toml"
     bounds.write_text("[default]\nramp_iddh_ua = {}\n")
-    log = tmp_path / "default" / "tt_27" / "run.log"
-    log.parent.mkdir(parents=True)
-    log.write_text("ramp_iddh_ua = 0.2164\n")
+    write_log(tmp_path, "default", "ramp_iddh_ua = 0.2164\n")
     with pytest.raises(HandError, match="lists no release_vddl_v for default"):
         hand_cells.bench_figures("default", ["ramp_iddh_ua", "release_vddl_v"], tmp_path, bounds)

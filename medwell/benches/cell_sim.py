@@ -131,27 +131,32 @@ def corner_file(corner: Corner) -> str:
 
 
 # runs
-def run_bench(bench: str, corner: Corner, library: str, names, run_root: Path = RUN_DIR,
-              bench_dir: Path = BENCH_DIR, timeout_s: float = TIMEOUT_S) -> dict[str, float]:
-    """One bench at one corner in its own folder; every listed figure, or CellSimError."""
-    label = f"{bench} at {corner.name}"
-    deck = bench_dir / f"{bench}.sp"
+def run_deck(deck: Path, run_dir: Path, corner: Corner, library: str, names, label: str,
+             timeout_s: float = TIMEOUT_S, extra: dict[str, str] | None = None) -> dict[str, float]:
+    """One deck with our cells at one corner in its own folder; every listed figure, or CellSimError."""
     try:
         text = deck.read_text()
     except OSError as error:
         raise CellSimError(f"{label}: {error}") from None
 
-    run_dir = run_root / bench / corner.name
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / DECK).write_text(text)
     (run_dir / "corner.sp").write_text(corner_file(corner))
     (run_dir / "cells.sp").write_text(library)
+    for name, content in (extra or {}).items():
+        (run_dir / name).write_text(content)
     try:
         return read_figures(spice.run(run_dir, DECK, timeout_s), names)
     except spice.SpiceError as error:
         raise CellSimError(f"{label}: {error}") from None
     except OutputError as error:
         raise CellSimError(f"{label}: {error} (log {spice.log_path(run_dir / DECK)})") from None
+
+
+def run_bench(bench: str, corner: Corner, library: str, names, run_root: Path = RUN_DIR,
+              bench_dir: Path = BENCH_DIR, timeout_s: float = TIMEOUT_S) -> dict[str, float]:
+    return run_deck(bench_dir / f"{bench}.sp", run_root / bench / corner.name, corner, library, names,
+                    f"{bench} at {corner.name}", timeout_s)
 
 
 def run_all(corners: list[Corner], bounds: dict[str, dict[str, Bound]], jobs: int,

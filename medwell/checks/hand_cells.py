@@ -7,7 +7,6 @@ import sys
 import tomllib
 from pathlib import Path
 
-from medwell import spice
 from medwell.benches import cell_sim
 from medwell.benches.cell_sim import CellSimError
 from medwell.benches.output import OutputError, read_figures
@@ -83,18 +82,12 @@ def bench_figures(bench: str, names, run_root: Path = CELL_RUNS, bounds: Path = 
 
 def second_run(deck: Path, names, extra: dict[str, str], run_root: Path = RUN_DIR) -> dict[str, float]:
     """One deck of benches/hand at tt_27 with our cells, in its own folder."""
-    run_dir = run_root / deck.stem
-    run_dir.mkdir(parents=True, exist_ok=True)
     try:
-        corner = next(corner for corner in devices.all_corners() if corner.name == CORNER)
-        (run_dir / "run.sp").write_text(deck.read_text())
-        (run_dir / "corner.sp").write_text(cell_sim.corner_file(corner))
-        (run_dir / "cells.sp").write_text(cell_sim.cell_library())
-        for name, text in extra.items():
-            (run_dir / name).write_text(text)
-        return read_figures(spice.run(run_dir, "run.sp", TIMEOUT_S), names)
-    except (OSError, CellSimError, spice.SpiceError, OutputError) as error:
-        raise HandError(f"{deck}: {error}") from None
+        corner, = devices.select_corners(CORNER)
+        return cell_sim.run_deck(deck, run_root / deck.stem, corner, cell_sim.cell_library(), names,
+                                 str(deck), TIMEOUT_S, extra)
+    except (CellSimError, DeviceError) as error:
+        raise HandError(str(error)) from None
 
 
 def load_run(capacitance_f: float, run_root: Path = RUN_DIR) -> dict[str, float]:
