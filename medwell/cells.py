@@ -60,10 +60,13 @@ TILE_NAME = re.compile(r"^(switch_n5|switch_p5|isolated_n5|isolated_lvt)_nf(\d+)
 TILE_DEVICES = {**{switch.CELL_PREFIX[kind]: device for device, kind in DEVICES.items()},
                 **{f"isolated_{kind}": device for device, (kind, _, _) in isolated.ISOLATED_DEVICES.items()}}
 TILE_TAGS = {"_sel": M1_SELECTOR}
+MIM_NAME = re.compile(r"^mim_array_w(\d+(?:p\d+)?)_l(\d+(?:p\d+)?)((?:_[ab]+)+)$")
 
 
 def tile_subckt(name):
     """The subcircuit that our netlist writer gives for a tile's cell name, or ParameterError."""
+    if name.startswith("mim_array_"):
+        return _mim_subckt(name)
     match = TILE_NAME.match(name)
     if not match or (match.group(5) and not match.group(1).startswith("isolated")):
         raise ParameterError(f"{name!r} is not the name of a switch or isolated tile")
@@ -75,6 +78,18 @@ def tile_subckt(name):
     else:
         extras = TILE_TAGS[tag] if tag else ()
         written, text = netlist.isolated_subckt(device, nf, wf, l, extras=extras, tag=tag[1:] if tag else "")
+    if written != name:
+        raise ParameterError(f"{name!r} is written as {written!r}; name the tile as the generator does")
+    return text
+
+
+def _mim_subckt(name):
+    match = MIM_NAME.match(name)
+    if not match:
+        raise ParameterError(f"{name!r} is not the name of a mim_array tile")
+    width, length, rows = match.groups()
+    pattern = tuple(row.upper() for row in rows[1:].split("_"))
+    written, text = netlist.mim_subckt(pattern, float(width.replace("p", ".")), float(length.replace("p", ".")))
     if written != name:
         raise ParameterError(f"{name!r} is written as {written!r}; name the tile as the generator does")
     return text

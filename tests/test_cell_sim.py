@@ -97,7 +97,8 @@ def test_instanced_cells_take_the_last_token_that_is_not_a_parameter():
     assert cell_sim.instanced_cells(text) == {"switch_n5_nf186_w10_l0p5", "cap_cell"}
 
 
-def test_our_cells_are_tiles_only():
+def test_our_cells_are_tiles_and_our_cells_only():
+    cells = {path.stem for path in Path("cells").glob("*.spice")}
     for path in sorted(Path("cells").glob("*.spice")):
         inside = False
         for line in path.read_text().splitlines():
@@ -109,7 +110,8 @@ def test_our_cells_are_tiles_only():
                 assert line[0] in "xX", f"{path}: {line}"
                 assert not IDEAL.match(line)
                 assert " m=" not in line.lower(), f"{path}: {line}"
-                assert cell_sim.instanced_cells(line).pop().startswith(cell_sim.TILE_PREFIXES), f"{path}: {line}"
+                name = cell_sim.instanced_cells(line).pop()
+                assert name.startswith(cell_sim.TILE_PREFIXES) or name in cells - {path.stem}, f"{path}: {line}"
 
 
 def test_library_writes_each_tile_once_after_our_generator():
@@ -240,6 +242,10 @@ def test_jobs_below_one_fail(tmp_path):
     ("switch_n5_nf1_w1_l0p5_sel", "not the name of a switch or isolated tile"),
     ("switch_q5_nf1_w1_l0p5", "not the name of a switch or isolated tile"),
     ("isolated_n5_nf1_w1_l0p5_other", "not the name of a switch or isolated tile"),
+    ("mim_array_w25_l25_ab", "the centroids"),
+    ("mim_array_w25_l25_ab_bc", "not the name of a mim_array tile"),
+    ("mim_array_w25p0_l25_ab_ba", "is written as 'mim_array_w25_l25_ab_ba'"),
+    ("mim_array_w0p5_l25_ab_ba", "capm.1"),
 ])
 def test_tile_names_that_our_generator_does_not_write_fail(name, message):
     with pytest.raises(ParameterError, match=message):
@@ -250,6 +256,12 @@ def test_a_tile_is_rebuilt_from_its_name():
     text = tile_subckt("isolated_n5_nf137_w10_l0p5_sel")
     assert ".subckt isolated_n5_nf137_w10_l0p5_sel D G S SEL GMS PW DNW SUB" in text
     assert text.count("sky130_fd_pr__nfet_g5v0d10v5") == 137 + 3
+
+
+def test_a_mim_tile_is_rebuilt_from_its_name():
+    text = tile_subckt("mim_array_w25_l25_abba_baab")
+    assert ".subckt mim_array_w25_l25_abba_baab TA TB BOT" in text
+    assert text.count("XA") == 4 and text.count("XB") == 4 and text.count("XD") == 2 * (2 + 4) + 4
 
 
 def test_table_numbers():

@@ -1,0 +1,86 @@
+VIN clamp: commanded on with VDDL valid, and the coarse threshold with VDDL at 0 V
+
+.include corner.sp
+
+.param vcell=4.2 vvalid=1.8 von=1.8 ishort=2m
+vddl vddl 0 {vvalid}
+ven en 0 {von}
+vddh vddh 0 {vcell}
+vddh3 vddh3 0 {vcell}
+xdetect vddl vlow vddh 0 vddl_low_detect
+
+* the bench's source with 10 nF on VIN, starting at its open-circuit voltage
+vsrc src 0 2.0
+rsrc src vin1 1k
+cin vin1 0 10n
+xcl1 vin1 en vlow vddl vddh 0 vin_clamp
+
+* the source's whole short-circuit current, removed for the coarse runs
+isrc 0 vin2 {ishort}
+cin2 vin2 0 10n
+xcl2 vin2 en vlow vddl vddh 0 vin_clamp
+
+* VIN held at 1.0 V, the clamp's own current and its VDDH current
+vin3 vin3 0 1.0
+xcl3 vin3 en vlow vddl vddh3 0 vin_clamp
+
+.ic v(vin1)=2.0
+
+.control
+* commanded on, cell at 4.2 and 3.0 V
+op
+let vin_on_v = v(vin1)
+let vin_2ma_v = v(vin2)
+echo "vin_on_v = $&vin_on_v"
+echo "vin_2ma_v = $&vin_2ma_v"
+alterparam vcell = 3.0
+reset
+op
+let vin_on_vbat3_v = v(vin1)
+let vin_2ma_vbat3_v = v(vin2)
+echo "vin_on_vbat3_v = $&vin_on_vbat3_v"
+echo "vin_2ma_vbat3_v = $&vin_2ma_vbat3_v"
+
+* commanded off: what the clamp draws from VIN and VDDH at VIN 1.0 V, cell at 4.2 V
+alterparam vcell = 4.2
+alterparam von = 0
+reset
+op
+let off_vin_na = -1e9 * i(vin3)
+let off_iddh_na = -1e9 * i(vddh3)
+echo "off_vin_na = $&off_vin_na"
+echo "off_iddh_na = $&off_iddh_na"
+
+* VDDL at 0 V: the coarse threshold holds VIN from the open-circuit voltage
+alterparam vvalid = 0
+alterparam ishort = 0
+reset
+tran 10n 40u
+meas tran m_max max v(vin1) from=20u to=40u
+meas tran m_min min v(vin1) from=20u to=40u
+meas tran m_dd avg i(vddh3) from=20u to=40u
+meas tran m_vin avg i(vin3) from=20u to=40u
+let coarse_max_v = m_max
+let coarse_min_v = m_min
+let coarse_iddh_ua = -1e6 * m_dd
+let coarse_vin_ua = -1e6 * m_vin
+echo "coarse_max_v = $&coarse_max_v"
+echo "coarse_min_v = $&coarse_min_v"
+echo "coarse_iddh_ua = $&coarse_iddh_ua"
+echo "coarse_vin_ua = $&coarse_vin_ua"
+
+alterparam vcell = 3.0
+reset
+tran 10n 40u
+meas tran m_max max v(vin1) from=20u to=40u
+meas tran m_min min v(vin1) from=20u to=40u
+meas tran m_dd avg i(vddh3) from=20u to=40u
+let coarse_max_vbat3_v = m_max
+let coarse_min_vbat3_v = m_min
+let coarse_iddh_vbat3_ua = -1e6 * m_dd
+echo "coarse_max_vbat3_v = $&coarse_max_vbat3_v"
+echo "coarse_min_vbat3_v = $&coarse_min_vbat3_v"
+echo "coarse_iddh_vbat3_ua = $&coarse_iddh_vbat3_ua"
+.endc
+
+.end
