@@ -75,3 +75,55 @@ def test_a_name_the_bench_does_not_print_fails(tmp_path):
     write_log(tmp_path, "default", "ramp_iddh_ua = 0.2164\n")
     with pytest.raises(HandError, match="lists no release_vddl_v for default"):
         hand_cells.bench_figures("default", ["ramp_iddh_ua", "release_vddl_v"], tmp_path, bounds)
+
+
+def test_startup_cycles_by_hand():
+    # half the gap closes each half cycle: 2.0 -> 3.0 -> 3.5 V takes two halves, one cycle
+    assert hand_cells.startup_cycles(2.0, 3.5, 4.0, 1.0, 1.0) == 1
+    # three halves to reach 3.6 V, so the second rising edge
+    assert hand_cells.startup_cycles(2.0, 3.6, 4.0, 1.0, 1.0) == 2
+
+
+def test_a_larger_flying_capacitor_starts_sooner():
+    slow = hand_cells.startup_cycles(2.2, 3.4, 3.6, 40e-12, 5e-12)
+    fast = hand_cells.startup_cycles(2.2, 3.4, 3.6, 40e-12, 10e-12)
+    assert fast < slow
+
+
+@pytest.mark.parametrize("start, target, top", [(3.5, 3.4, 3.6), (2.2, 3.7, 3.6), (2.2, 3.4, 3.4)])
+def test_startup_levels_out_of_order_fail(start, target, top):
+    with pytest.raises(HandError, match="out of order"):
+        hand_cells.startup_cycles(start, target, top, 40e-12, 10e-12)
+
+
+def test_the_committed_doubler_gives_its_capacitors():
+    c_res, c_fly = hand_cells.doubler_capacitors()
+    assert c_res == pytest.approx(39.85e-12, rel=0.01) and c_fly == pytest.approx(10.13e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("text", [
+    "XRES VDDG VDDG GND mim_array_w20_l20_ab_ba\n",
+    "XRES VDDG VDDG GND mim_array_w20_l10_ab_ba\nXCFA TOPA TOPA BOTA mim_array_w25_l25_ab_ba\n",
+])
+def test_a_doubler_without_its_capacitors_fails(tmp_path, text):
+    path = tmp_path / "vddg_doubler.spice"
+    path.write_text(text)
+    with pytest.raises(HandError, match="no square mim_array tile"):
+        hand_cells.doubler_capacitors(path)
+
+
+def test_droop_band_catches_half_and_twice_the_capacitance():
+    # tt_27 at b64e552: 0.1663 V against 7.312 pC over 49.98 pF
+    reference = 7.312e-12 / 49.98e-12
+    assert hand_cells.compare("droop", 0.1663, reference, hand_cells.DROOP_BAND)[0]
+    assert not hand_cells.compare("droop", 0.1663, 2 * reference, hand_cells.DROOP_BAND)[0]
+    assert not hand_cells.compare("droop", 0.1663, reference / 2, hand_cells.DROOP_BAND)[0]
+
+
+def test_clamp_band_catches_half_and_twice_the_resistance():
+    def vin(resistance):
+        return 2.0 * resistance / (resistance + 1000.0)
+    resistance = 2527.3 / 20
+    assert hand_cells.compare("clamp", 0.2253, vin(resistance), hand_cells.CLAMP_BAND)[0]
+    assert not hand_cells.compare("clamp", 0.2253, vin(2 * resistance), hand_cells.CLAMP_BAND)[0]
+    assert not hand_cells.compare("clamp", 0.2253, vin(resistance / 2), hand_cells.CLAMP_BAND)[0]

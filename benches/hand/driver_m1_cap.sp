@@ -19,6 +19,9 @@ let m1_on_ns = 1e9 * m_on
 let m1_off_ns = 1e9 * m_off
 echo "m1_on_ns = $&m1_on_ns"
 echo "m1_off_ns = $&m1_off_ns"
+meas tran m_q integ i(vddg) from=4n to=30n
+let q_on_pc = -1e12 * m_q
+echo "q_on_pc = $&q_on_pc"
 .endc
 
 .end

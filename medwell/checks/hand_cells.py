@@ -3,6 +3,8 @@
 from __future__ import annotations
 
 import argparse
+import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -10,7 +12,9 @@ from pathlib import Path
 from medwell.benches import cell_sim
 from medwell.benches.cell_sim import CellSimError
 from medwell.benches.output import OutputError, read_figures
-from medwell.sizing import devices
+from medwell.cells import MIM_NAME
+from medwell.sizing import area, devices
+from medwell.sizing.area import KitModelError
 from medwell.sizing.devices import DeviceError
 
 DEVICES = Path("medwell/sizing/devices.csv")
@@ -19,6 +23,12 @@ CELL_RUNS = cell_sim.RUN_DIR
 CORNER = "tt_27"
 LOAD_DECK = Path("benches/hand/driver_m1_cap.sp")
 DETECT_DECK = Path("benches/hand/detect_dc.sp")
+CLAMP_DECK = Path("benches/hand/clamp_dc.sp")
+DOUBLER = Path("cells/vddg_doubler.spice")
+VDDL = 1.8
+VDDG_VALID = VDDL + 1.6
+MCL_WIDTH_UM = 20
+SOURCE_V, SOURCE_OHM = 2.0, 1000.0
 RUN_DIR = Path("build/hand_cells")
 TIMEOUT_S = 300
 
@@ -42,6 +52,22 @@ DELAY_BAND = (0.8, 1.25)
 # sweep says.
 CURRENT_BAND = (0.8, 1.25)
 RELEASE_BAND = (0.95, 1.05)
+
+# M1's gate charge, with its shifter's and driver's, drawn from a stiff VDDG (driver_m1_cap) and
+# shared with the reservoir and the flying capacitor whose output switch is closed. That switch
+# passes its share in about 15 ns, so the droop's least value lies between q/(C_res + C_F) and
+# q/C_res, 1 to 1.25 times the reference.
+DROOP_BAND = (0.9, 1.4)
+
+# Each half cycle one flying capacitor, its top plate at 2*VDDL, shares charge with the
+# reservoir. Top-plate parasitics keep the top a little below 2*VDDL.
+CYCLES_BAND = (0.75, 1.35)
+
+# MCL in the linear region at V_GS = VDDH 3.0 V, from MD's per-micron figure at that drive
+CLAMP_BAND = (0.9, 1.15)
+
+# The coarse threshold oscillates by about 50 mV around its DC trip.
+COARSE_BAND = (0.95, 1.05)
 
 
 class HandError(Exception):
@@ -92,8 +118,37 @@ def second_run(deck: Path, names, extra: dict[str, str], run_root: Path = RUN_DI
 
 def load_run(capacitance_f: float, run_root: Path = RUN_DIR) -> dict[str, float]:
     """M1's shifter and driver into a plain capacitor."""
-    return second_run(LOAD_DECK, ["m1_on_ns", "m1_off_ns"], {"load.sp": f".param cload={capacitance_f:.6g}\n"},
+    return second_run(LOAD_DECK, ["m1_on_ns", "m1_off_ns", "q_on_pc"], {"load.sp": f".param cload={capacitance_f:.6g}\n"},
                       run_root)
+
+
+def doubler_capacitors(path: Path = DOUBLER) -> tuple[float, float]:
+    """Reservoir and one flying capacitor of the doubler at tt, from the mim_array tiles it names."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise HandError(f"{path} cannot be read ({error})") from None
+    values = {}
+    for instance in ("XRES", "XCFA"):
+        line = re.search(rf"^{instance}\s.*$", text, re.MULTILINE)
+        match = MIM_NAME.match(line.group(0).split()[-1]) if line else None
+        if not match or match.group(1) != match.group(2):
+            raise HandError(f"{path}: no square mim_array tile on {instance}")
+        units = sum(len(row) for row in match.group(3).split("_"))
+        try:
+            values[instance] = units * area.mim_unit_f(float(match.group(1).replace("p", ".")))
+        except KitModelError as error:
+            raise HandError(str(error)) from None
+    return values["XRES"], values["XCFA"]
+
+
+def startup_cycles(start_v: float, target_v: float, top_v: float, c_res: float, c_fly: float) -> int:
+    """Clock cycles of a doubler whose reservoir takes c_fly/(c_fly + c_res) of the gap each half cycle."""
+    if not start_v < target_v < top_v:
+        raise HandError(f"start {start_v:g} V, target {target_v:g} V and top plate {top_v:g} V are out of order")
+    share = c_fly / (c_fly + c_res)
+    halves = math.log((top_v - target_v) / (top_v - start_v)) / math.log(1 - share)
+    return math.ceil(math.ceil(halves - 1e-9) / 2)
 
 
 def compare(name: str, ours: float, reference: float, band: tuple[float, float]) -> tuple[bool, str]:
@@ -118,11 +173,19 @@ def main(argv=None) -> int:
         c_gate = table.value(CORNER, "cg_m1") * widths["m1"] * 1e-15
         loaded = load_run(c_gate)
         detector = second_run(DETECT_DECK, ["detect_ua", "release_v"], {})
+        doubler = bench_figures("doubler", ["vddg_precharge_v", "startup_cycles", "droop_v"])
+        clamp = bench_figures("clamp", ["vin_on_vbat3_v", "coarse_max_v", "coarse_min_v"])
+        c_res, c_fly = doubler_capacitors()
+        coarse = second_run(CLAMP_DECK, ["trip_v"], {})
+        hand_cycles = startup_cycles(doubler["vddg_precharge_v"], VDDG_VALID, 2 * VDDL, c_res, c_fly)
     except (HandError, DeviceError) as error:
         print(f"hand_cells: {error}", file=sys.stderr)
         return 1
 
     slope = window["il_release_ma"] * 1e-3 / c_vx * 1e-9
+    q_gate = loaded["q_on_pc"] * 1e-12
+    r_clamp = table.value(CORNER, "rsp_md_vgs3v0") / MCL_WIDTH_UM
+    vin_on = SOURCE_V * r_clamp / (r_clamp + SOURCE_OHM)
     lines = [compare(f"vx_slope_v_per_ns against i_L/C_VX ({c_vx * 1e12:.3f} pF)", window["vx_slope_v_per_ns"], slope,
                      SLOPE_BAND)]
     for name in ("m1_on_ns", "m1_off_ns"):
@@ -132,6 +195,15 @@ def main(argv=None) -> int:
                          detector["detect_ua"], CURRENT_BAND))
     lines.append(compare("release_vddl_v against a DC sweep of vddl_low_detect", default["release_vddl_v"],
                          detector["release_v"], RELEASE_BAND))
+    lines.append(compare(f"droop_v against {loaded['q_on_pc']:.3f} pC over the reservoir and one flying "
+                         f"capacitor ({c_res * 1e12:.2f} + {c_fly * 1e12:.2f} pF)", doubler["droop_v"],
+                         q_gate / (c_res + c_fly), DROOP_BAND))
+    lines.append(compare("startup_cycles against charge sharing from the precharge to VDDL + 1.6 V",
+                         doubler["startup_cycles"], hand_cycles, CYCLES_BAND))
+    lines.append(compare(f"vin_on_vbat3_v against 2.0 V over 1 kohm and MCL at {r_clamp:.1f} ohm",
+                         clamp["vin_on_vbat3_v"], vin_on, CLAMP_BAND))
+    lines.append(compare("the coarse clamp's mid VIN against its DC trip",
+                         (clamp["coarse_max_v"] + clamp["coarse_min_v"]) / 2, coarse["trip_v"], COARSE_BAND))
     for _, line in lines:
         print(line)
     return 0 if all(held for held, _ in lines) else 1
