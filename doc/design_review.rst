@@ -207,8 +207,11 @@ shows it, one block at a time, with the kit's devices.
      - M1's gate is driven from VDDG = 2*VDDL, which gives 1.8 V of drive at
        any cell voltage, and M1 is sized there. The stage gets project rows
        at VBAT 3.0 V.
-     - Tile row ``ron_m1`` at 1.8 V of drive. The doubler and the rows at
-       VBAT 3.0 V are held by ``todo:case:m1_drive_vbat_3v0``.
+     - Tile row ``ron_m1`` at 1.8 V of drive. Cell bench ``doubler`` at the
+       five locked corners: VDDG settles at 3.52 to 3.55 V and is back at
+       3.51 V or more four clock cycles after M1's gate charge, with the cell
+       at 4.2 V and at 3.0 V alike. The power and prio rows at VBAT 3.0 V
+       are held by ``todo:case:m1_drive_vbat_3v0``.
    * - R13
      - major
      - A controller that sends shunt packets with VOUT1 at 1.79 V and VBAT at
@@ -239,9 +242,12 @@ shows it, one block at a time, with the kit's devices.
      - Tile rows ``selector_fwd_bias`` (0.231 V at worst, ff_85) and
        ``selector_fwd_diode``, with that order. The case with MS held is
        kept as the stretch rows ``selector_held_bias`` and
-       ``selector_held_diode`` and listed as ``todo:miss:selector_held``. The
-       p-well network that must keep the order is held by
-       ``todo:case:pwell_md_return``.
+       ``selector_held_diode`` and listed as ``todo:miss:selector_held``.
+       Cell bench ``pwell`` runs ``pwell_network`` with our drivers through
+       a VOUT1 packet, a VBAT packet and the MD return: M1's largest forward
+       bias 0.04 to 0.09 V (ff_85) and its body current at most 0.001 uA
+       over the five locked corners. The signed-off body rows are held by
+       ``sido:spec:bodydiode``.
    * - R15
      - major
      - At 6 mA into 3 pF, VX passes 4.3 V 2.15 ns after MLS releases, so a
@@ -272,7 +278,25 @@ shows it, one block at a time, with the kit's devices.
        (``benches/review/isolation_ungated.sp``).
      - The selector's node reaches the p-well only through MS.
      - Tile row ``selector_isolation``: the current into the held p-well with
-       MS open, at most 3.2e-4 uA (ff_85) against 1 uA.
+       MS open, at most 3.2e-4 uA (ff_85) against 1 uA. Cell bench ``pwell``:
+       MS and MPW never on together (0.66 to 1.02 ns between one gate's half
+       swing and the other's) and MPW's mean current over the quiet parts of
+       both packets at most 0.38 uA (ff_85). The leak bench that meters every
+       source is held by ``sido:spec:leakage``.
+   * - B4
+     - major
+     - Clocked only by packet commands, the doubler leaves VDDG at VDDL or
+       1.5*VDDL for the first VOUT1 packet after start-up. M1 then has 0 to
+       0.9 V of drive, and VX climbs past VBAT, so VOUT1's charge goes into
+       the cell. Checked by recomputation only.
+     - The doubler has its own clock command, and no VOUT1 packet is sent
+       until VDDG >= VDDL + 1.6 V. VDDG may be precharged from VDDH.
+     - Cell bench ``doubler``: from VDDG at 0 V, a follower from VDDH
+       precharges it to 1.2 to 2.4 V, and the clock brings it to 3.4 V in 5
+       to 6 cycles with the cell at 4.2 V and 8 to 10 at 3.0 V. One M1 gate
+       charge drops it by 0.163 to 0.170 V against the 0.19 V of ``make
+       sizing``. The controller's wait and the five packets from VDDG's real
+       start are held by ``todo:bench:startup``.
    * - B5
      - major
      - M1's window is half of MB's: VX passes VOUT1 + 0.3 V about 1 ns after
@@ -289,6 +313,30 @@ shows it, one block at a time, with the kit's devices.
        The body and power benches' ``vx_on_v`` for M1 and MB, ff_85 with the
        fast comparator end and ss_m20 with the slow one, are held by
        ``sido:spec:bodydiode`` and ``todo:case:comparator_delay``.
+   * - C1
+     - critical
+     - With the battery full at 1 mW, shunt packets through MD must carry
+       about 0.8 mA of surplus. MD sized as a damper saturates near 1.5 mA
+       and VX flies past the cell, and an MD wide enough decays too slowly
+       for the packet rate. Checked by recomputation only.
+     - Shunt packets are dropped. A VIN clamp, MCL from VIN to GND, holds VIN
+       at 1.05 to 1.1 V whenever the stage cannot take the power.
+     - Cell bench ``clamp``: with MCL commanded on, VIN is at most 0.34 V
+       (ss_85, cell at 3.0 V) while sinking 2 mA, against 1.1 V. The battery-
+       full power runs are held by ``sido:spec:ripple`` and the prio stop row
+       by ``sido:spec:priority``.
+   * - C2
+     - major
+     - When VDDL becomes valid, VIN can sit at the source's open-circuit
+       voltage (2.0 V on the bench), where no VOUT1 packet can end and MD has
+       little drive. Checked by recomputation only.
+     - VBAT packets go first while VIN is above VOUT1 - 0.3 V and the cell is
+       below target. Before VDDL is valid, a coarse VDDH-powered threshold
+       on MCL keeps VIN below about 1.6 V without shorting it.
+     - Cell bench ``clamp`` with VDDL at 0 V: from 2.0 V, VIN is held
+       between 1.109 V (ff_85, cell at 3.0 V) and 1.583 V (ss_m20, cell at
+       4.2 V), against 1.1 to 1.6 V. The start-up runs with C_IN at the
+       open-circuit voltage are held by ``todo:bench:startup``.
    * - C4
      - minor
      - The ripple cap of 7.3 mA left out the comparator table. With the peak
@@ -337,10 +385,11 @@ f0a43c5.
      - Tile rows ``selector_fwd_bias`` (0.231 V at worst, ff_85) and
        ``selector_fwd_diode`` with that order (bench ``selector_fwd``,
        extracted, five corners). The case with MS held stays as the stretch
-       rows and ``todo:miss:selector_held``. The body bench with the
-       drivers' own timing of MS, MPW and MD at ff_85 and ss_m20 is not
-       written yet and is held by ``sido:spec:bodydiode`` and
-       ``todo:case:pwell_md_return``.
+       rows and ``todo:miss:selector_held``. Cell bench ``pwell`` keeps the
+       order with the drivers' own timing at the five locked corners: MPW on
+       0.90 to 1.42 ns before MD and MD on 1.23 to 1.57 ns after M1 turns
+       off, M1's forward bias at most 0.09 V. The body bench on the stage
+       netlist is held by ``sido:spec:bodydiode``.
    * - D2
      - minor
      - The plan took M1's on-resistance at V_SB 0.75 V as 11 % above its

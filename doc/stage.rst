@@ -9,14 +9,18 @@ turned on by their own commands alone. They turn on from MLS's turn-off
 command through ``turn_on_delay``, because VX passes VOUT1 + 0.3 V about 1 ns
 after MLS releases it and no comparator fits in that time.
 
+Three more cells keep the stage safe at its mode changes. ``vddg_doubler``
+makes VDDG, ``pwell_network`` holds M1's p-well, and ``vin_clamp`` holds
+VIN when the stage cannot take the input power.
+
 Every cell here is a SPICE subcircuit in ``cells/`` built only from
-instances of our ``switch_n5``, ``switch_p5`` and ``isolated_nfet`` tiles, so
-the stage netlist and its layout can place exactly these cells. Each tile is
-named as our generator names it, and ``make cell-sim`` writes the tile
-subcircuits from those names with our netlist writer
-(``medwell.cells.tile_subckt``). All devices are nfet_g5v0d10v5 and
-pfet_g5v0d10v5 at L = 0.5 um, except the weak pull-up of
-``vddl_low_detect``.
+instances of our ``switch_n5``, ``switch_p5``, ``isolated_nfet`` and
+``mim_array`` tiles and of the other cells, so the stage netlist and its
+layout can place exactly these cells. Each tile is named as our generator
+names it, and ``make cell-sim`` writes the tile subcircuits from those names
+with our netlist writer (``medwell.cells.tile_subckt``). All devices are
+nfet_g5v0d10v5 and pfet_g5v0d10v5 at L = 0.5 um, except the weak pull-ups
+and the long devices of the clamp's threshold.
 
 Cells
 -----
@@ -63,6 +67,20 @@ Cells
      - VDDL
      - ON_1 follows EN_1 and ON_B follows EN_B, each held low until a delayed
        copy of EN_LS has fallen
+   * - ``vddg_doubler``
+     - CK VDDL VDDG VDDH GND
+     - VDDL, VDDH
+     - VDDG at twice VDDL while CK toggles, precharged from VDDH
+   * - ``pwell_network``
+     - VX VOUT1 GM1 EN_S EN_PW VLOW VDDL VDDG VDDH GND
+     - VDDG, VDDH
+     - M1 (gate GM1) with its selector and MS, and MPW, with MS and MPW
+       break-before-make
+   * - ``vin_clamp``
+     - VIN EN_CL VLOW VDDL VDDH GND
+     - VDDH
+     - MCL on while EN_CL is high, and before VDDL is valid while VIN is
+       above a coarse threshold
 
 Every driver that follows a shifter takes its OUTB, because OUTB is the node
 that falls when the command rises. A falling edge is pulled down by the
@@ -166,6 +184,91 @@ MLS turn-off at the fastest corner, and it need not, since on one die both
 paths sit at the same corner. Mismatch between the two paths has not been
 run (see Not run).
 
+VDDG doubler
+------------
+
+``vddg_doubler`` is a cross-coupled doubler. Two flying capacitors
+(``mim_array_w25_l25_abba_baab``, 10.1 pF each) have their bottom plates
+driven in antiphase from CK on VDDL. Each top plate is recharged to VDDL by
+a 10 um nfet whose gate is the other top plate, and passes its charge to
+VDDG through a 10 um pfet gated the same way. The reservoir is
+``mim_array_w20_l20`` with 49 units, 39.85 pF drawn against the 39.09 pF of
+``make sizing``.
+
+Both output pfets sit in one n-well, which two 2 um pfets take to the higher
+top plate. The top plates move in antiphase, so their pull on the well
+cancels at the clock edges. The bottom-plate drivers are a pair of
+cross-coupled NOR gates, so a bottom plate falls only after the other
+driver's input has fallen. With the opposite order both top plates are low
+for a moment, both output switches open onto VDDG, and the well was pulled
+0.35 to 0.50 V below VDDG in the first trials of the ``doubler`` bench.
+Source followers from VDDH precharge VDDG and the n-well, to about a
+threshold below VDDH, before the clock starts. Without the precharge, the
+first clock edges take a top plate that has just shared its charge with an
+empty reservoir below GND.
+
+With no load VDDG settles at 3.52 to 3.55 V, not 3.6 V, because the top
+plates' own capacitance takes a part of each clock edge. The flying
+capacitors are twice the sizing model's estimate (a quarter of the
+reservoir over both), which raised the settled level from 3.50 to 3.55 V
+and the level after four clock cycles from 3.45 to 3.52 V at tt_27. The
+model's doubler area and bottom-plate energy still use its own estimate.
+
+M1 therefore has 1.72 to 1.75 V of drive before its gate charge is drawn
+and 1.55 to 1.59 V after it, where the sizing assumed 1.8 V and 0.19 V of
+droop. The controller sends no VOUT1 packet until VDDG is at least
+VDDL + 1.6 V, and four clock cycles bring VDDG back above 3.5 V.
+
+P-well network
+--------------
+
+``pwell_network`` holds M1's tile (``isolated_n5_nf137_w10_l0p5_sel``) with
+its selector pair and MS, MPW (``switch_n5_nf4_w5_l0p5``) from the p-well to
+GND, and the shifters and drivers of MS and MPW. M1's own gate, GM1, comes
+from its shifter and ``driver_m1`` outside the cell, since M1 turns on
+through ``turn_on_delay``.
+
+The controller gives EN_S and EN_PW. Each passes through a NOR gate on VDDL
+whose other input is the other switch's gate, so MS's command waits until
+MPW's gate is low and MPW's waits until MS's gate is low. The order then
+holds whatever the timing of the two commands, and the controller can
+change both at the same instant, as the ``pwell`` bench does. With both
+commands high while both switches are off, the two paths would race, so the
+controller must never ask for both.
+
+SEL, where the selector devices meet MS, is joined to the p-well by a
+0.21 pF MiM capacitor (``mim_array_w5_l5_ab_ba``). When MS opens, its gate
+falls by 3.6 V. Without the capacitor, MS's overlap pulled SEL 0.37 to
+0.45 V below the floating p-well over the five corners in the first runs of
+the ``pwell`` bench. With it, the same junction stays within 0.04 V.
+
+While VDDL is below its valid level, VLOW holds MS open and MPW closed
+through their shifters, as for the other switches.
+
+VIN clamp
+---------
+
+``vin_clamp`` has MCL (``switch_n5_nf4_w5_l0p5``, 20 um, the sizing model's
+estimate) from VIN to GND. Its gate is the controller's EN_CL through a VDDH
+shifter, ORed on VDDH with a coarse threshold and driven by ``driver_mcl``.
+With VDDL valid, VLOW is low and only EN_CL turns MCL on.
+
+The coarse threshold works only while VLOW is high. A bias branch of two
+pfet diodes and eight long nfets gated by VLOW sets a node two pfet
+thresholds below VDDH, and two long pfets on that node limit the pull-up of
+the sense node. The sense node is pulled up through three long pfets whose
+gates are on VIN and pulled down by two long nfets, also on VIN. The pfets
+weaken as the nfets strengthen across the process corners, so the trip moves
+far less with the process than a single threshold does. It still moves with
+the cell voltage. Above the trip MCL turns on and pulls VIN down, and VIN
+then cycles by about 50 mV around the trip on the bench's source.
+
+VIN is held between 1.11 V (ff_85, cell at 3.0 V) and 1.58 V (ss_m20, cell
+at 4.2 V), within 10 to 20 mV of the 1.1 to 1.6 V that the bench asks for,
+and the threshold draws up to 0.95 uA from VDDH while it works. A reference
+would give more margin at the cost of area and current. With VDDL valid the
+threshold draws nothing.
+
 Benches
 -------
 
@@ -216,11 +319,57 @@ temperature and our cells.
    ``*_iddh_ua`` is the mean current from VDDH over the last 5 us, at most
    1 uA. ``release_vddl_v`` is VDDL when VLOW falls through half of VDDH.
 
+``doubler``
+   ``vddg_doubler`` with VDDG at 0 V (``.ic``), VDDL 1.8 V and the cell at
+   4.2 V, then at 3.0 V. The load is M1's tile through its shifter and
+   ``driver_m1``, its channel at VOUT1 (1.8 V) and its p-well at 1.0 V.
+   CK runs at 10 MHz for 30 cycles from 200 ns, pauses while M1's gate
+   rises at 3.3 us, and runs 4 more cycles. ``vddg_precharge_v`` is VDDG
+   before the first clock edge, ``startup_cycles`` the count of rising
+   clock edges until VDDG reaches VDDL + 1.6 V, ``vddg_settled_v`` VDDG
+   before M1's gate rises, ``droop_v`` its fall until the clock restarts
+   (at most 0.19 V) and ``vddg_recovered_v`` VDDG after the 4 cycles.
+   ``fwd_v`` is the largest forward bias of any junction of the doubler's
+   switches and bottom-plate drivers over the run.
+
+``pwell``
+   MLS, M1's gate path, ``pwell_network``, MB and MD with all their
+   drivers, ``turn_on_delay`` and the inductor, with VIN 1.0 V, VOUT1 1.8 V
+   and VDDH 4.2 V stiff. The commands are ideal sources: a VOUT1 packet,
+   the MD return, and after 600 ns with MD on, a VBAT packet and its MD
+   return. A first run finds each zero crossing of the inductor current,
+   and the second run ends each packet there, less M1's or MB's turn-off
+   delay (1.2 and 1.0 ns). At the end of the VOUT1 packet EN_1 and EN_S
+   fall and EN_PW rises at once, and EN_D rises 3.1 ns later. After the
+   VBAT packet EN_D rises 0.8 ns after EN_B falls. ``fwd_v`` is the
+   largest forward bias of the p-well over VX, VOUT1 and SEL (at most
+   0.3 V), and ``body_ua`` the peak of the summed forward body-diode
+   currents of every device in M1's tile (at most 10 uA). ``bbm_*_ns`` run
+   from one switch's gate at half swing to the other's, ``mpw_before_md_ns``
+   from MPW's gate to MD's and ``md_after_m1_ns`` from M1's to MD's.
+   ``mpw_discharge_ua`` is MPW's peak current while it pulls the p-well
+   down after the VOUT1 packet, ``mpw_peak_ua`` its peak at any other time,
+   and ``mpw_quiet_ua`` the largest mean over the idle and energize
+   intervals (at most 1 uA).
+
+``clamp``
+   Three ``vin_clamp`` instances: on the bench's 2.0 V, 1 kohm source with
+   10 nF on VIN, on a 2 mA current source, and with VIN held at 1.0 V.
+   ``vin_on_v`` and ``vin_2ma_v`` are VIN with EN_CL high at an operating
+   point (at most 1.1 V), with the cell at 4.2 V and then 3.0 V.
+   ``off_vin_na`` and ``off_iddh_na`` are what the clamp draws from VIN and
+   VDDH with EN_CL low and VIN at 1.0 V. With VDDL at 0 V, the source's
+   capacitor starts at 2.0 V and the run lasts 40 us. ``coarse_max_v`` and
+   ``coarse_min_v`` are VIN's extremes over the last 20 us (1.1 to 1.6 V),
+   and ``coarse_iddh_ua`` and ``coarse_vin_ua`` the mean currents of the
+   clamp held at VIN 1.0 V.
+
 Results
 -------
 
-Printed by ``make cell-tables`` at commit d1285bc (schematic level, the
-committed cells and tiles, one run a bench and corner). Spread is the
+Printed by ``make cell-tables`` at commit b64e552 (schematic level, the
+committed cells and tiles, one run a bench and corner). The ``drivers``,
+``window`` and ``default`` tables are the same as at d1285bc. Spread is the
 greatest over the least of a delay over the five corners. No figure is
 outside its bound, so ``signoff/pending`` gains no row for the stage cells.
 
@@ -345,11 +494,82 @@ after VX has passed VOUT1 + 0.3 V at the two ss corners, where VX peaks at
 VBAT 4.0 V, which costs 0.5 * C_VX * (VBAT - VX)^2, 0.7 to 2.4 pJ a VBAT
 packet with C_VX at 1.5 pF.
 
+doubler
+~~~~~~~
+
+==========================  ======  ======  ======  ======  ======  ======  ============
+Figure                      tt_27   ss_m20  ss_85   ff_85   sf_m20  Spread  Bound
+==========================  ======  ======  ======  ======  ======  ======  ============
+``vddg_precharge_v``        2.2082  2.1902  2.0354  2.2042  2.3654
+``startup_cycles``          5       6       6       5       5
+``vddg_settled_v``          3.5469  3.5525  3.5473  3.5401  3.5249          at least 3.4
+``droop_v``                 0.1663  0.1629  0.1630  0.1701  0.1648          at most 0.19
+``vddg_recovered_v``        3.5239  3.5306  3.5225  3.5161  3.5086          at least 3.4
+``fwd_v``                   0.1336  0.1180  0.1892  0.1883  0.0908          at most 0.3
+``vddg_precharge_vbat3_v``  1.3333  1.3033  1.2139  1.3504  1.4596
+``startup_vbat3_cycles``    9       10      9       8       10
+``vddg_settled_vbat3_v``    3.5469  3.5524  3.5473  3.5401  3.5249          at least 3.4
+``droop_vbat3_v``           0.1663  0.1629  0.1630  0.1701  0.1648          at most 0.19
+``vddg_recovered_vbat3_v``  3.5239  3.5306  3.5225  3.5161  3.5086          at least 3.4
+``fwd_vbat3_v``             0.1602  0.1332  0.2458  0.2370  0.1308          at most 0.3
+==========================  ======  ======  ======  ======  ======  ======  ============
+
+pwell
+~~~~~
+
+====================  =========  =========  =========  =========  =========  ======  ===========
+Figure                tt_27      ss_m20     ss_85      ff_85      sf_m20     Spread  Bound
+====================  =========  =========  =========  =========  =========  ======  ===========
+``fwd_v``             0.0407     0.0554     0.0382     0.0935     0.0730             at most 0.3
+``body_ua``           0.0000     0.0000     0.0000     0.0009     0.0000             at most 10
+``bbm_start_ns``      0.7152     0.8064     0.8402     0.6593     0.7788     1.27    at least 0
+``bbm_end_ns``        0.8737     0.9733     1.022      0.7943     0.8994     1.29    at least 0
+``mpw_before_md_ns``  1.252      1.03       0.8975     1.421      1.206      1.58    at least 0
+``md_after_m1_ns``    1.528      1.43       1.226      1.571      1.569      1.28    at least 0
+``mpw_discharge_ua``  867.3110   941.2970   798.9800   913.9280   756.9220
+``mpw_peak_ua``       5084.0900  5272.9800  3991.0100  4582.2000  3889.6700
+``mpw_quiet_ua``      0.1288     0.0827     0.0967     0.3755     0.0737             at most 1
+====================  =========  =========  =========  =========  =========  ======  ===========
+
+clamp
+~~~~~
+
+========================  =======  ========  ======  ======  ========  ======  ============
+Figure                    tt_27    ss_m20    ss_85   ff_85   sf_m20    Spread  Bound
+========================  =======  ========  ======  ======  ========  ======  ============
+``vin_on_v``              0.1800   0.1621    0.2201  0.2035  0.1524            at most 1.1
+``vin_2ma_v``             0.1991   0.1774    0.2498  0.2284  0.1657            at most 1.1
+``vin_on_vbat3_v``        0.2253   0.2019    0.2820  0.2555  0.1851            at most 1.1
+``vin_2ma_vbat3_v``       0.2581   0.2277    0.3371  0.2990  0.2062            at most 1.1
+``off_vin_na``            0.01317  0.004062  0.1198  0.6178  0.006124          at most 100
+``off_iddh_na``           0.07236  0.04238   0.293   1.721   0.05317           at most 100
+``coarse_max_v``          1.5090   1.5829    1.4935  1.4099  1.4832            at most 1.6
+``coarse_min_v``          1.4601   1.5378    1.4355  1.3523  1.4375            at least 1.1
+``coarse_iddh_ua``        0.8848   0.8239    0.6514  0.9142  0.9510            at most 1
+``coarse_vin_ua``         0.0000   0.0000    0.0001  0.0006  0.0000            at most 1
+``coarse_max_vbat3_v``    1.2344   1.2792    1.2245  1.1727  1.1882            at most 1.6
+``coarse_min_vbat3_v``    1.1724   1.2161    1.1534  1.1085  1.1260            at least 1.1
+``coarse_iddh_vbat3_ua``  0.3063   0.2094    0.2517  0.3930  0.2327            at most 1
+========================  =======  ========  ======  ======  ========  ======  ============
+
+The doubler reaches VDDL + 1.6 V in 5 to 6 clock cycles with the cell at
+4.2 V and 8 to 10 at 3.0 V, where the precharge leaves VDDG lower. One M1
+gate charge lowers VDDG by 0.163 to 0.170 V (most at ff_85), and no
+junction of the doubler is forward-biased by more than 0.25 V (ss_85, cell
+at 3.0 V, at the first clock edges). In the ``pwell`` run M1's largest
+forward bias is 0.09 V (ff_85, at MLS's release, the p-well over VX) and
+its body current stays below 0.001 uA at every corner. MPW carries up to
+5.3 mA while VX swings past the p-well's capacitance, which is what it is
+there for, and at most 0.38 uA on average when nothing switches. The clamp
+holds VIN at 0.34 V or less when commanded, and the coarse threshold holds
+it between 1.11 and 1.58 V.
+
 Checks of the benches
 ---------------------
 
 ``make hand-compare`` runs ``medwell/checks/hand_cells.py`` on the tt_27
-runs of ``make cell-sim``. At 51b29b1 it printed:
+runs of ``make cell-sim``. The first five rows were printed at 51b29b1 and
+the last four at c49fa92, on the runs of b64e552.
 
 .. list-table::
    :header-rows: 1
@@ -394,12 +614,49 @@ runs of ``make cell-sim``. At 51b29b1 it printed:
      - 0.8705
      - 1.017
      - 0.95 to 1.05
+   * - ``droop_v``
+     - the charge that the shifter, ``driver_m1`` and the 1.777 pF capacitor
+       draw from a stiff VDDG (7.312 pC, ``driver_m1_cap.sp``) over the
+       reservoir and one flying capacitor at tt (39.85 + 10.13 pF)
+     - 0.1663
+     - 0.1463
+     - 1.137
+     - 0.9 to 1.4
+   * - ``startup_cycles``
+     - half cycles of charge sharing, each closing C_F/(C_F + C_res) of the
+       gap from the bench's precharge level to 2*VDDL, until VDDL + 1.6 V
+     - 5
+     - 5
+     - 1.000
+     - 0.75 to 1.35
+   * - ``vin_on_vbat3_v``
+     - 2.0 V divided by 1 kohm and MCL's 126.4 ohm, ``rsp_md_vgs3v0`` of
+       the device table over 20 um
+     - 0.2253
+     - 0.2244
+     - 1.004
+     - 0.9 to 1.15
+   * - mean of ``coarse_max_v`` and ``coarse_min_v``
+     - ``vin_clamp`` alone in a DC sweep of VIN with VDDL at 0 V, where
+       MCL's gate passes half of VDDH (``benches/hand/clamp_dc.sp``)
+     - 1.485
+     - 1.492
+     - 0.995
+     - 0.95 to 1.05
 
 Half or twice the capacitance falls outside both bands, and M1's on and off
 delays differ by about two, so a swapped edge falls outside too. With VDDL
 valid only the detector's pull-up conducts from VDDH, so the default bench's
 current is the detector's own plus the drivers' off current, and VDDL's 10 us
 ramp is slow enough for the DC sweep to place VLOW's fall within 2 %.
+
+The droop lies between the charge over both capacitors and the charge over
+the reservoir alone (a ratio of 1 to 1.25), because the flying capacitor's
+output switch passes its share in about 15 ns. Half or twice the
+capacitance, or a charge of half or twice the size, falls outside the band.
+The same holds for MCL's resistance in ``vin_on_vbat3_v``, and a clamp of
+the wrong sense would leave VIN near 0 V or at the source's 2.0 V, far
+outside the coarse band.
 
 Each bench's step was halved once at tt_27 (``drivers`` 10 to 5 ps,
 ``window`` 10 to 5 ps, ``default`` 20 to 10 ns). The largest move of a
@@ -413,11 +670,19 @@ Not run
   no Monte Carlo run of the two paths has been made. The body bench's
   Monte Carlo rows at ss_m20 will include the drivers.
 * Extracted netlists. These are schematic runs of our tiles, with no wiring.
-* The p-well sequence at the end of a VOUT1 packet (M1 and MS off, MPW on
-  0.5 ns later, MD 1 ns after that) belongs to the p-well network's bench,
-  and VDDG from the doubler's real start-up value to the startup bench.
-* The coarse VDDH-powered VIN threshold for MCL before VDDL is valid. Here
-  MCL's shifter only holds MCL off.
+* VDDG from the doubler's real start-up value through the first packets,
+  and the controller's wait for VDDG >= VDDL + 1.6 V, belong to the
+  startup bench. The doubler's droop was measured with the clock paused,
+  and VDDG under a run of VOUT1 packets with four clock cycles each has not
+  been run.
+* The ``pwell`` bench runs ideal commands at one cell voltage (4.2 V) and
+  with the inductor's zero crossings found beforehand. The comparator ends
+  belong to the body and power benches.
+* The coarse threshold's margins are 10 to 20 mV at the locked corners.
+  The other ten corners of the characterisation, where fs 85 C may move it
+  further, have not been run.
+* The step of the ``doubler``, ``pwell`` and ``clamp`` benches has not been
+  halved.
 
 While a wider ``driver_m1`` was being tried, ngspice's KLU solver found a
 false operating point of the ``window`` bench at tt_27 (M1's shifter latched

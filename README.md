@@ -250,7 +250,7 @@ The figures sit 0.2 points under the limit at ss 85 C. The estimate left out the
 | `hand_res` | sheet resistance times squares plus two heads, from the kit's equations at 27 C | 2934.1 kohm | 2948.3 | 1.0048 | 0.98 to 1.02 |
 | `hand_pnp` | NF*kT/q*ln 8 | 55.29 mV | 56.84 | 1.028 | 0.95 to 1.05 |
 | `hand_devices` | the sizing model's device data against signoff's rows and the kit, in the table under Sizing | | | | |
-| `hand_cells` | the cell benches' VX slope against i_L/C_VX, M1's driver delays against the same driver into a plain capacitor of M1's gate charge, and the default state's VDDH current and release level against the detector alone at DC, in `doc/stage.rst` | | | | |
+| `hand_cells` | the cell benches' VX slope against i_L/C_VX, M1's driver delays against the same driver into a plain capacitor of M1's gate charge, the default state's VDDH current and release level against the detector alone at DC, the doubler's droop and start-up cycles against charge sharing, and the clamp's VIN against MCL's resistance and against its threshold at DC, in `doc/stage.rst` | | | | |
 
 The figures are from the run of commit 09a83c7 named above. Most of the resistor's 0.48 % is the body's temperature coefficient from 25 to 27 C, which ngspice leaves out. The PNP's 2.8 % is high injection, the Early term and the emitter resistance.
 
@@ -365,7 +365,7 @@ Notes on the figures:
 
 ## Stage cells
 
-The drivers, the level shifters with their default state and the turn-on delay of the power stage are SPICE subcircuits in `cells/`, built only from instances of our switch and isolated tiles. `doc/stage.rst` describes them, with their ports and sizes, and gives the figures of their three benches (`benches/cells/drivers.sp`, `window.sp` and `default.sp`) at the five locked corners, from `make cell-tables` at commit d1285bc. `make check` runs the benches at tt_27 through `make cell-sim`.
+The drivers, the level shifters with their default state, the turn-on delay, the VDDG doubler, M1's p-well network and the VIN clamp of the power stage are SPICE subcircuits in `cells/`, built only from instances of our switch, isolated and MiM tiles and of each other. `doc/stage.rst` describes them, with their ports and sizes, and gives the figures of their six benches (`benches/cells/drivers.sp`, `window.sp`, `default.sp`, `doubler.sp`, `pwell.sp` and `clamp.sp`) at the five locked corners, from `make cell-tables` at commit b64e552. `make check` runs the benches at tt_27 through `make cell-sim`.
 
 ## Layout
 
