@@ -1,4 +1,4 @@
-* vin_clamp: MCL from VIN to GND, on while EN_CL is high, and before VDDL is valid while VIN is above about 1.3 V
+* vin_clamp: MCL from VIN to GND, on while EN_CL is high, and before VDDL is valid while VIN is above a coarse threshold of 1.1 to 1.6 V
 .subckt vin_clamp VIN EN_CL VLOW VDDL VDDH GND
 
 * controller's command, held low while VDDL is low
