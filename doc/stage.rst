@@ -663,6 +663,16 @@ Each bench's step was halved once at tt_27 (``drivers`` 10 to 5 ps,
 bounded figure was 0.7 % of its margin (``held_m1_v``, 1.9 mV), and no delay
 moved by more than 0.5 ps.
 
+The ``doubler``, ``pwell`` and ``clamp`` steps were halved once at tt_27
+(0.2 to 0.1 ns, 0.1 to 0.05 ns, 10 to 5 ns). The doubler's forward bias
+rose by 15 mV (``fwd_v``) and 28 mV (``fwd_vbat3_v``), because the finer
+step resolves the spike at the first clock edges better. At ss_85 and ff_85,
+where it is largest, the same figure moved by at most 8 mV from 0.2 to 0.1
+and again to 0.05 ns, and stayed at or below 0.249 V. M1's forward bias in
+``pwell`` rose by 8 mV and ``mpw_quiet_ua`` fell from 0.13 to 0.04 uA. No
+other bounded figure moved by more than 1 % of its margin, and the start-up
+cycle counts did not change.
+
 Not run
 -------
 
@@ -681,8 +691,6 @@ Not run
 * The coarse threshold's margins are 10 to 20 mV at the locked corners.
   The other ten corners of the characterisation, where fs 85 C may move it
   further, have not been run.
-* The step of the ``doubler``, ``pwell`` and ``clamp`` benches has not been
-  halved.
 
 While a wider ``driver_m1`` was being tried, ngspice's KLU solver found a
 false operating point of the ``window`` bench at tt_27 (M1's shifter latched
