@@ -127,3 +127,8 @@ def test_clamp_band_catches_half_and_twice_the_resistance():
     assert hand_cells.compare("clamp", 0.2253, vin(resistance), hand_cells.CLAMP_BAND)[0]
     assert not hand_cells.compare("clamp", 0.2253, vin(2 * resistance), hand_cells.CLAMP_BAND)[0]
     assert not hand_cells.compare("clamp", 0.2253, vin(resistance / 2), hand_cells.CLAMP_BAND)[0]
+
+
+def test_a_missing_doubler_fails(tmp_path):
+    with pytest.raises(HandError, match="cannot be read"):
+        hand_cells.doubler_capacitors(tmp_path / "vddg_doubler.spice")
