@@ -5,7 +5,7 @@ from functools import partial
 
 from medwell.primitives import isolated, mim, mirror, netlist, pair, pnp, resistor, rings, switch
 from medwell.primitives.isolated import Extra
-from medwell.primitives.params import DEVICES, ParameterError
+from medwell.primitives.params import DEVICES, ParameterError, um_value
 
 # M1's selector pair meets at SEL; MS joins SEL to the p-well only in a VOUT1 drain phase
 M1_SELECTOR = (
@@ -72,15 +72,11 @@ def tile_subckt(name):
         raise ParameterError(f"{name!r} is not the name of a switch or isolated tile")
     prefix, nf, width, length, tag = match.groups()
     device = TILE_DEVICES[prefix]
-    nf, wf, l = int(nf), float(width.replace("p", ".")), float(length.replace("p", "."))
+    nf, wf, l = int(nf), um_value(width), um_value(length)
     if prefix.startswith("switch"):
-        written, text = netlist.switch_subckt(device, nf, wf, l)
-    else:
-        extras = TILE_TAGS[tag] if tag else ()
-        written, text = netlist.isolated_subckt(device, nf, wf, l, extras=extras, tag=tag[1:] if tag else "")
-    if written != name:
-        raise ParameterError(f"{name!r} is written as {written!r}; name the tile as the generator does")
-    return text
+        return _as_named(name, *netlist.switch_subckt(device, nf, wf, l))
+    extras = TILE_TAGS[tag] if tag else ()
+    return _as_named(name, *netlist.isolated_subckt(device, nf, wf, l, extras=extras, tag=tag[1:] if tag else ""))
 
 
 def _mim_subckt(name):
@@ -89,7 +85,10 @@ def _mim_subckt(name):
         raise ParameterError(f"{name!r} is not the name of a mim_array tile")
     width, length, rows = match.groups()
     pattern = tuple(row.upper() for row in rows[1:].split("_"))
-    written, text = netlist.mim_subckt(pattern, float(width.replace("p", ".")), float(length.replace("p", ".")))
+    return _as_named(name, *netlist.mim_subckt(pattern, um_value(width), um_value(length)))
+
+
+def _as_named(name, written, text):
     if written != name:
         raise ParameterError(f"{name!r} is written as {written!r}; name the tile as the generator does")
     return text

@@ -101,14 +101,15 @@ def test_the_committed_doubler_gives_its_capacitors():
     assert c_res == pytest.approx(39.85e-12, rel=0.01) and c_fly == pytest.approx(10.13e-12, rel=0.01)
 
 
-@pytest.mark.parametrize("text", [
-    "XRES VDDG VDDG GND mim_array_w20_l20_ab_ba\n",
-    "XRES VDDG VDDG GND mim_array_w20_l10_ab_ba\nXCFA TOPA TOPA BOTA mim_array_w25_l25_ab_ba\n",
+@pytest.mark.parametrize("text, message", [
+    ("XRES VDDG VDDG GND mim_array_w20_l20_ab_ba\n", "no instance XCFA"),
+    ("XRES VDDG VDDG GND mim_array_w20_l10_ab_ba\nXCFA TOPA TOPA BOTA mim_array_w25_l25_ab_ba\n",
+     "no square mim_array tile on XRES"),
 ])
-def test_a_doubler_without_its_capacitors_fails(tmp_path, text):
+def test_a_doubler_without_its_capacitors_fails(tmp_path, text, message):
     path = tmp_path / "vddg_doubler.spice"
     path.write_text(text)
-    with pytest.raises(HandError, match="no square mim_array tile"):
+    with pytest.raises(HandError, match=message):
         hand_cells.doubler_capacitors(path)
 
 
@@ -132,3 +133,18 @@ def test_clamp_band_catches_half_and_twice_the_resistance():
 def test_a_missing_doubler_fails(tmp_path):
     with pytest.raises(HandError, match="cannot be read"):
         hand_cells.doubler_capacitors(tmp_path / "vddg_doubler.spice")
+
+
+def test_the_committed_clamp_gives_mcl_width():
+    assert hand_cells.switch_width_um(hand_cells.CLAMP, "XMCL") == 20
+
+
+@pytest.mark.parametrize("text, message", [
+    ("XMCL VIN GCL GND GND mim_array_w5_l5_ab_ba\n", "no switch tile on XMCL"),
+    ("XDRV OFF GCL VDDH GND driver_mcl\n", "no instance XMCL"),
+])
+def test_a_clamp_without_its_switch_fails(tmp_path, text, message):
+    path = tmp_path / "vin_clamp.spice"
+    path.write_text(text)
+    with pytest.raises(HandError, match=message):
+        hand_cells.switch_width_um(path, "XMCL")

@@ -84,8 +84,9 @@ while k < 4
 end
 tran 0.1n 2.1u
 
-let m_a = tran1.m_z1 - 1.2n
-let m_c = m_a + 3.1n
+* the end of the VOUT1 packet's commands, as set after the first run
+let m_a = tran1.m_a
+let m_c = tran1.m_c
 
 * forward current only, summed over the tile
 let ibody = 0 * time

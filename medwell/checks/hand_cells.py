@@ -12,7 +12,8 @@ from pathlib import Path
 from medwell.benches import cell_sim
 from medwell.benches.cell_sim import CellSimError
 from medwell.benches.output import OutputError, read_figures
-from medwell.cells import MIM_NAME
+from medwell.cells import MIM_NAME, TILE_NAME
+from medwell.primitives.params import um_value
 from medwell.sizing import area, devices
 from medwell.sizing.area import KitModelError
 from medwell.sizing.devices import DeviceError
@@ -25,9 +26,9 @@ LOAD_DECK = Path("benches/hand/driver_m1_cap.sp")
 DETECT_DECK = Path("benches/hand/detect_dc.sp")
 CLAMP_DECK = Path("benches/hand/clamp_dc.sp")
 DOUBLER = Path("cells/vddg_doubler.spice")
+CLAMP = Path("cells/vin_clamp.spice")
 VDDL = 1.8
 VDDG_VALID = VDDL + 1.6
-MCL_WIDTH_UM = 20
 SOURCE_V, SOURCE_OHM = 2.0, 1000.0
 RUN_DIR = Path("build/hand_cells")
 TIMEOUT_S = 300
@@ -122,24 +123,39 @@ def load_run(capacitance_f: float, run_root: Path = RUN_DIR) -> dict[str, float]
                       run_root)
 
 
-def doubler_capacitors(path: Path = DOUBLER) -> tuple[float, float]:
-    """Reservoir and one flying capacitor of the doubler at tt, from the mim_array tiles it names."""
+def instance_tile(path: Path, instance: str) -> str:
+    """The cell that an instance of one of our cells names, its line's last token."""
     try:
         text = path.read_text()
     except OSError as error:
         raise HandError(f"{path} cannot be read ({error})") from None
-    values = {}
+    line = re.search(rf"^{instance}\s.*$", text, re.MULTILINE)
+    if not line:
+        raise HandError(f"{path} has no instance {instance}")
+    return line.group(0).split()[-1]
+
+
+def doubler_capacitors(path: Path = DOUBLER) -> tuple[float, float]:
+    """Reservoir and one flying capacitor of the doubler at tt, from the mim_array tiles it names."""
+    values = []
     for instance in ("XRES", "XCFA"):
-        line = re.search(rf"^{instance}\s.*$", text, re.MULTILINE)
-        match = MIM_NAME.match(line.group(0).split()[-1]) if line else None
+        match = MIM_NAME.match(instance_tile(path, instance))
         if not match or match.group(1) != match.group(2):
             raise HandError(f"{path}: no square mim_array tile on {instance}")
         units = sum(len(row) for row in match.group(3).split("_"))
         try:
-            values[instance] = units * area.mim_unit_f(float(match.group(1).replace("p", ".")))
+            values.append(units * area.mim_unit_f(um_value(match.group(1))))
         except KitModelError as error:
             raise HandError(str(error)) from None
-    return values["XRES"], values["XCFA"]
+    return values[0], values[1]
+
+
+def switch_width_um(path: Path, instance: str) -> float:
+    """Total width of the switch tile that an instance names."""
+    match = TILE_NAME.match(instance_tile(path, instance))
+    if not match or not match.group(1).startswith("switch"):
+        raise HandError(f"{path}: no switch tile on {instance}")
+    return int(match.group(2)) * um_value(match.group(3))
 
 
 def startup_cycles(start_v: float, target_v: float, top_v: float, c_res: float, c_fly: float) -> int:
@@ -176,6 +192,7 @@ def main(argv=None) -> int:
         doubler = bench_figures("doubler", ["vddg_precharge_v", "startup_cycles", "droop_v"])
         clamp = bench_figures("clamp", ["vin_on_vbat3_v", "coarse_max_v", "coarse_min_v"])
         c_res, c_fly = doubler_capacitors()
+        mcl_um = switch_width_um(CLAMP, "XMCL")
         coarse = second_run(CLAMP_DECK, ["trip_v"], {})
         hand_cycles = startup_cycles(doubler["vddg_precharge_v"], VDDG_VALID, 2 * VDDL, c_res, c_fly)
     except (HandError, DeviceError) as error:
@@ -184,7 +201,7 @@ def main(argv=None) -> int:
 
     slope = window["il_release_ma"] * 1e-3 / c_vx * 1e-9
     q_gate = loaded["q_on_pc"] * 1e-12
-    r_clamp = table.value(CORNER, "rsp_md_vgs3v0") / MCL_WIDTH_UM
+    r_clamp = table.value(CORNER, "rsp_md_vgs3v0") / mcl_um
     vin_on = SOURCE_V * r_clamp / (r_clamp + SOURCE_OHM)
     lines = [compare(f"vx_slope_v_per_ns against i_L/C_VX ({c_vx * 1e12:.3f} pF)", window["vx_slope_v_per_ns"], slope,
                      SLOPE_BAND)]

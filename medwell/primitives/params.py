@@ -68,3 +68,8 @@ def um_text(value_nm):
     """10000 -> '10', 420 -> '0p42' for cell names."""
     text = f"{value_nm / 1000:.3f}".rstrip("0").rstrip(".")
     return text.replace(".", "p")
+
+
+def um_value(text):
+    """'0p42' -> 0.42, the micrometres of a cell name's um_text."""
+    return float(text.replace("p", "."))
