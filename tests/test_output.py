@@ -2,7 +2,7 @@
 
 import pytest
 
-from medwell.benches.output import OutputError, read_figures
+from medwell.output import OutputError, read_figures
 
 NAMES = ("ron_a_ohm", "ron_b_ohm")
 GOOD = "Doing analysis at TEMP = 27.000000\nron_a_ohm = 2.5\nron_b_ohm = 13.7\n"

@@ -6,7 +6,7 @@ import pytest
 
 from medwell import cells, spice
 from medwell.benches import probes
-from medwell.benches.output import read_figures
+from medwell.output import read_figures
 from medwell.benches.probes import ProbeError, body_devices, find_subckt, net_vector
 from medwell.primitives import netlist
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from medwell.benches.output import read_figures
+from medwell.output import read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "res_string.sp"

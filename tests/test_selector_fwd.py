@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from medwell import cells, spice
-from medwell.benches import output, probes, selector_fwd
+from medwell import cells, output, spice
+from medwell.benches import probes, selector_fwd
 from medwell.benches.selector_fwd import BenchError, parse_output, write_deck
 from medwell.primitives import netlist
 

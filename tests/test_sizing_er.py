@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from medwell.benches.output import read_figures
+from medwell.output import read_figures
 from medwell.checks.ron_compare import run_kit_deck
 from medwell.primitives import netlist
 from medwell.sizing import devices, model

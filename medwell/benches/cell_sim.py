@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from medwell import spice
-from medwell.benches.output import OutputError, read_figures
+from medwell.output import OutputError, read_figures
 from medwell.cells import tile_subckt
 from medwell.primitives.params import ParameterError
 from medwell.sizing import devices

@@ -7,8 +7,8 @@ import os
 import sys
 from pathlib import Path
 
-from medwell import spice
-from medwell.benches import output, probes
+from medwell import output, spice
+from medwell.benches import probes
 
 CELL = "isolated_n5_nf90_w10_l0p5_sel"
 INSTANCE = "xdut"

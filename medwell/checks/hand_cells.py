@@ -11,7 +11,7 @@ from pathlib import Path
 
 from medwell.benches import cell_sim
 from medwell.benches.cell_sim import CellSimError
-from medwell.benches.output import OutputError, read_figures
+from medwell.output import OutputError, read_figures
 from medwell.cells import MIM_NAME, TILE_NAME
 from medwell.primitives.params import um_value
 from medwell.sizing import area, devices

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from medwell import spice
-from medwell.benches.output import OutputError, read_figures
+from medwell.output import OutputError, read_figures
 
 FIGURES = ("ron_mls_ohm", "ron_mb_ohm", "ron_md_ohm")
 M1_FIGURES = ("ron_m1_ohm",)

@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from medwell import cells, spice
-from medwell.benches.output import OutputError, read_figures
+from medwell.output import OutputError, read_figures
 from medwell.primitives import switch
 from medwell.primitives.netlist import KIT_PREFIX, _junctions
 from medwell.tech.templates import SD_WIDTH
