@@ -4,34 +4,38 @@
 * controller's command, held low while VDDL is low
 XLS EN_CL ON_CL ONB_CL VLOW GND VDDL VDDH GND level_shifter
 
-* Coarse threshold on VDDH, biased only while VLOW is high. Q sits two pfet thresholds below
-* VDDH, so the limiter's current hardly moves with the cell voltage.
-XQ1 Q1 Q1 VDDH VDDH switch_p5_nf1_w0p42_l1
-XQ2 Q Q Q1 VDDH switch_p5_nf1_w0p42_l1
-XQS1 Q VLOW QA GND switch_n5_nf1_w0p42_l20
-XQS2 QA VLOW QB GND switch_n5_nf1_w0p42_l20
-XQS3 QB VLOW QC GND switch_n5_nf1_w0p42_l20
-XQS4 QC VLOW QD GND switch_n5_nf1_w0p42_l20
-XQS5 QD VLOW QE GND switch_n5_nf1_w0p42_l20
-XQS6 QE VLOW QF GND switch_n5_nf1_w0p42_l20
-XQS7 QF VLOW QG GND switch_n5_nf1_w0p42_l20
-XQS8 QG VLOW GND GND switch_n5_nf1_w0p42_l20
-XL1 LA Q VDDH VDDH switch_p5_nf1_w0p42_l20
-XL2 LB Q LA VDDH switch_p5_nf1_w0p42_l20
+* enable
+XPE VLOWB VLOW VDDH VDDH switch_p5_nf1_w0p42_l0p5
+XNE VLOWB VLOW GND GND switch_n5_nf1_w0p42_l0p5
 
-* VIN against the limited pull-up. The pfets see VIN too, which offsets the nfet's spread
-* over the corners.
-XP1 PA VIN LB VDDH switch_p5_nf1_w0p42_l5
-XP2 PB VIN PA VDDH switch_p5_nf1_w0p42_l5
-XP3 SENSE VIN PB VDDH switch_p5_nf1_w0p42_l5
-XN1 SENSE VIN NA GND switch_n5_nf1_w0p42_l20
-XN2 NA VIN NB GND switch_n5_nf1_w0p42_l5
-XN3 NB VLOW GND GND switch_n5_nf1_w0p42_l0p5
-XOFF SENSE VLOW VDDH VDDH switch_p5_nf1_w0p42_l0p5
+* PTAT reference on VDDH, about 90 nA at 27 C, off while VLOW is low
+XR VDDH RM RS GND resistor_string_n2_w0p35_l50
+XPA PG PG VDDH VDDH switch_p5_nf1_w2_l4
+XPB NG PG RS VDDH switch_p5_nf4_w2_l4
+XNA PG NG GND GND switch_n5_nf1_w1_l8
+XNB NG NG GND GND switch_n5_nf1_w1_l8
+XPOFF PG VLOW VDDH VDDH switch_p5_nf1_w0p42_l4
+XNOFF NG VLOWB GND GND switch_n5_nf1_w0p42_l4
+
+* Start-up. VLOWB's fall pulls PG down through the capacitor, and a ramp of the cell leaves PG
+* behind VDDH. The off nfet's leakage keeps the zero-current state from being an operating point.
+XCK PG PG VLOWB mim_array_w2_l2_ab_ba
+XLK PG GND GND GND switch_n5_nf1_w5_l0p5
+
+* The trip is a pfet from VIN against the PTAT sink. The sink's rise with temperature
+* offsets the fall of the pfet's threshold, and neither depends on the cell voltage.
+XPC D VLOWB VIN VIN switch_p5_nf1_w0p42_l15
+XNS D NG GND GND switch_n5_nf1_w1_l8
+XND D VLOWB GND GND switch_n5_nf1_w0p42_l0p5
+
+* D swings only to VIN, so an nfet against a mirrored pull-up brings it to VDDH levels
+XPO E PG VDDH VDDH switch_p5_nf1_w2_l4
+XNO E D GND GND switch_n5_nf1_w0p42_l0p5
+XPEO E VLOW VDDH VDDH switch_p5_nf1_w0p42_l0p5
 
 * HIGH is VIN above the threshold
-XPH HIGH SENSE VDDH VDDH switch_p5_nf1_w0p42_l0p5
-XNH HIGH SENSE GND GND switch_n5_nf1_w0p42_l0p5
+XPH HIGH E VDDH VDDH switch_p5_nf1_w0p42_l0p5
+XNH HIGH E GND GND switch_n5_nf1_w0p42_l0p5
 
 * MCL's gate is the command or the threshold
 XPO1 SO ON_CL VDDH VDDH switch_p5_nf1_w2_l0p5

@@ -61,12 +61,15 @@ TILE_DEVICES = {**{switch.CELL_PREFIX[kind]: device for device, kind in DEVICES.
                 **{f"isolated_{kind}": device for device, (kind, _, _) in isolated.ISOLATED_DEVICES.items()}}
 TILE_TAGS = {"_sel": M1_SELECTOR}
 MIM_NAME = re.compile(r"^mim_array_w(\d+(?:p\d+)?)_l(\d+(?:p\d+)?)((?:_[ab]+)+)$")
+RESISTOR_NAME = re.compile(r"^resistor_string_n(\d+)_w(\d+(?:p\d+)?)_l(\d+(?:p\d+)?)$")
 
 
 def tile_subckt(name):
     """The subcircuit that our netlist writer gives for a tile's cell name, or ParameterError."""
     if name.startswith("mim_array_"):
         return _mim_subckt(name)
+    if name.startswith("resistor_string_"):
+        return _resistor_subckt(name)
     match = TILE_NAME.match(name)
     if not match or (match.group(5) and not match.group(1).startswith("isolated")):
         raise ParameterError(f"{name!r} is not the name of a switch or isolated tile")
@@ -86,6 +89,14 @@ def _mim_subckt(name):
     width, length, rows = match.groups()
     pattern = tuple(row.upper() for row in rows[1:].split("_"))
     return _as_named(name, *netlist.mim_subckt(pattern, um_value(width), um_value(length)))
+
+
+def _resistor_subckt(name):
+    match = RESISTOR_NAME.match(name)
+    if not match:
+        raise ParameterError(f"{name!r} is not the name of a resistor_string tile")
+    units, width, length = match.groups()
+    return _as_named(name, *netlist.resistor_subckt(int(units), um_value(width), um_value(length)))
 
 
 def _as_named(name, written, text):

@@ -246,6 +246,11 @@ def test_jobs_below_one_fail(tmp_path):
     ("mim_array_w25_l25_ab_bc", "not the name of a mim_array tile"),
     ("mim_array_w25p0_l25_ab_ba", "is written as 'mim_array_w25_l25_ab_ba'"),
     ("mim_array_w0p5_l25_ab_ba", "capm.1"),
+    ("resistor_string_n2_w0p3_l50", "not a width of the kit's res_xhigh_po models"),
+    ("resistor_string_n2_w0p35_l50p0", "is written as 'resistor_string_n2_w0p35_l50'"),
+    ("resistor_string_n0_w0p35_l50", "units=0"),
+    ("resistor_string_n2_w0p35_l0p4", "0.35 um of body"),
+    ("resistor_string_2_w0p35_l50", "not the name of a resistor_string tile"),
 ])
 def test_tile_names_that_our_generator_does_not_write_fail(name, message):
     with pytest.raises(ParameterError, match=message):
@@ -262,6 +267,13 @@ def test_a_mim_tile_is_rebuilt_from_its_name():
     text = tile_subckt("mim_array_w25_l25_abba_baab")
     assert ".subckt mim_array_w25_l25_abba_baab TA TB BOT" in text
     assert text.count("XA") == 4 and text.count("XB") == 4 and text.count("XD") == 2 * (2 + 4) + 4
+
+
+def test_a_resistor_tile_is_rebuilt_from_its_name():
+    text = tile_subckt("resistor_string_n2_w0p35_l50")
+    assert ".subckt resistor_string_n2_w0p35_l50 A T1 B SUB" in text
+    devices = [line for line in text.splitlines() if line.startswith("X")]
+    assert len(devices) == 2 + 2 and all(line.endswith("sky130_fd_pr__res_xhigh_po_0p35 l=50") for line in devices)
 
 
 def test_table_numbers():

@@ -2,10 +2,11 @@ VIN clamp: commanded on with VDDL valid, and the coarse threshold with VDDL at 0
 
 .include corner.sp
 
-.param vcell=4.2 vvalid=1.8 von=1.8 ishort=2m
+.param vcell=4.2 vvalid=1.8 von=1.8 ishort=2m vstart=2.0
 vddl vddl 0 {vvalid}
 ven en 0 {von}
 vddh vddh 0 {vcell}
+vddh1 vddh1 0 {vcell}
 vddh3 vddh3 0 {vcell}
 xdetect vddl vlow vddh 0 vddl_low_detect
 
@@ -13,7 +14,7 @@ xdetect vddl vlow vddh 0 vddl_low_detect
 vsrc src 0 2.0
 rsrc src vin1 1k
 cin vin1 0 10n
-xcl1 vin1 en vlow vddl vddh 0 vin_clamp
+xcl1 vin1 en vlow vddl vddh1 0 vin_clamp
 
 * the source's whole short-circuit current, removed for the coarse runs
 isrc 0 vin2 {ishort}
@@ -24,7 +25,7 @@ xcl2 vin2 en vlow vddl vddh 0 vin_clamp
 vin3 vin3 0 1.0
 xcl3 vin3 en vlow vddl vddh3 0 vin_clamp
 
-.ic v(vin1)=2.0
+.ic v(vin1)={vstart}
 
 .control
 * commanded on, cell at 4.2 and 3.0 V
@@ -60,6 +61,7 @@ meas tran m_max max v(vin1) from=20u to=40u
 meas tran m_min min v(vin1) from=20u to=40u
 meas tran m_dd avg i(vddh3) from=20u to=40u
 meas tran m_vin avg i(vin3) from=20u to=40u
+meas tran m_hold avg i(vddh1) from=20u to=40u
 let coarse_max_v = m_max
 let coarse_min_v = m_min
 let coarse_iddh_ua = -1e6 * m_dd
@@ -68,6 +70,8 @@ echo "coarse_max_v = $&coarse_max_v"
 echo "coarse_min_v = $&coarse_min_v"
 echo "coarse_iddh_ua = $&coarse_iddh_ua"
 echo "coarse_vin_ua = $&coarse_vin_ua"
+let coarse_hold_iddh_ua = -1e6 * m_hold
+echo "coarse_hold_iddh_ua = $&coarse_hold_iddh_ua"
 
 alterparam vcell = 3.0
 reset
@@ -75,12 +79,44 @@ tran 10n 40u
 meas tran m_max max v(vin1) from=20u to=40u
 meas tran m_min min v(vin1) from=20u to=40u
 meas tran m_dd avg i(vddh3) from=20u to=40u
+meas tran m_hold avg i(vddh1) from=20u to=40u
 let coarse_max_vbat3_v = m_max
 let coarse_min_vbat3_v = m_min
 let coarse_iddh_vbat3_ua = -1e6 * m_dd
+let coarse_hold_iddh_vbat3_ua = -1e6 * m_hold
 echo "coarse_max_vbat3_v = $&coarse_max_vbat3_v"
 echo "coarse_min_vbat3_v = $&coarse_min_vbat3_v"
 echo "coarse_iddh_vbat3_ua = $&coarse_iddh_vbat3_ua"
+echo "coarse_hold_iddh_vbat3_ua = $&coarse_hold_iddh_vbat3_ua"
+
+* the cell between its two ends
+alterparam vcell = 3.6
+reset
+tran 10n 40u
+meas tran m_max max v(vin1) from=20u to=40u
+meas tran m_min min v(vin1) from=20u to=40u
+meas tran m_dd avg i(vddh3) from=20u to=40u
+meas tran m_hold avg i(vddh1) from=20u to=40u
+let coarse_max_vbat3p6_v = m_max
+let coarse_min_vbat3p6_v = m_min
+let coarse_iddh_vbat3p6_ua = -1e6 * m_dd
+let coarse_hold_iddh_vbat3p6_ua = -1e6 * m_hold
+echo "coarse_max_vbat3p6_v = $&coarse_max_vbat3p6_v"
+echo "coarse_min_vbat3p6_v = $&coarse_min_vbat3p6_v"
+echo "coarse_iddh_vbat3p6_ua = $&coarse_iddh_vbat3p6_ua"
+echo "coarse_hold_iddh_vbat3p6_ua = $&coarse_hold_iddh_vbat3p6_ua"
+
+* VIN rising from 0 V with the source, cell at 3.0 V: the reference starts from its zero state
+alterparam vcell = 3.0
+alterparam vstart = 0
+reset
+tran 10n 60u
+meas tran m_max max v(vin1) from=0 to=60u
+meas tran m_min min v(vin1) from=40u to=60u
+let rise_max_vbat3_v = m_max
+let rise_min_vbat3_v = m_min
+echo "rise_max_vbat3_v = $&rise_max_vbat3_v"
+echo "rise_min_vbat3_v = $&rise_min_vbat3_v"
 .endc
 
 .end

@@ -29,7 +29,7 @@ KIT_LIB = "libs.tech/combined/sky130.lib.spice"
 
 # an instance line's cell is its last token that is not a parameter
 INSTANCE = re.compile(r"^x\S*\s", re.IGNORECASE)
-TILE_PREFIXES = ("switch_", "isolated_", "mim_array_")
+TILE_PREFIXES = ("switch_", "isolated_", "mim_array_", "resistor_string_")
 
 
 class CellSimError(Exception):
