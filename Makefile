@@ -91,9 +91,10 @@ cell-sim: $(VENV)/.installed
 	$(PYTHON) -m medwell.benches.cell_sim --corners $(CELL_CORNERS) --jobs $$(nproc) || exit 1; \
 	echo "cell-sim wall time: $$(( $$(date +%s) - start )) s on $$(nproc) cores"
 
-# every cell bench at the five locked corners, as the tables of doc/stage.rst
+# every cell bench at the locked corners, or at all fifteen with CORNERS=all, as the tables of doc/stage.rst
+CORNERS ?= locked
 cell-tables: $(VENV)/.installed
-	$(PYTHON) -m medwell.benches.cell_sim --corners locked --jobs $$(nproc) --rst build/cell-sim/tables.rst
+	$(PYTHON) -m medwell.benches.cell_sim --corners $(CORNERS) --jobs $$(nproc) --rst build/cell-sim/tables-$(CORNERS).rst
 
 pending:
 	@echo "signoff/pending:"

@@ -24,7 +24,7 @@ XLK PG GND GND GND switch_n5_nf1_w5_l0p5
 
 * The trip is a pfet from VIN against the PTAT sink. The sink's rise with temperature
 * offsets the fall of the pfet's threshold, and neither depends on the cell voltage.
-XPC D VLOWB VIN VIN switch_p5_nf1_w0p42_l15
+XPC D VLOWB VIN VIN switch_p5_nf1_w0p42_l17
 XNS D NG GND GND switch_n5_nf1_w1_l8
 XND D VLOWB GND GND switch_n5_nf1_w0p42_l0p5
 
@@ -33,9 +33,15 @@ XPO E PG VDDH VDDH switch_p5_nf1_w2_l4
 XNO E D GND GND switch_n5_nf1_w0p42_l0p5
 XPEO E VLOW VDDH VDDH switch_p5_nf1_w0p42_l0p5
 
+* Once HIGH falls, a second mirrored pull-up snaps E high. While the clamp cycles about once
+* a microsecond, the slow edges of E and HIGH would otherwise cost about 6 uA of crossover
+* current in the gates that follow.
+XPF1 EF PG VDDH VDDH switch_p5_nf4_w2_l4
+XPF2 E HIGH EF VDDH switch_p5_nf1_w0p42_l0p5
+
 * HIGH is VIN above the threshold
-XPH HIGH E VDDH VDDH switch_p5_nf1_w0p42_l0p5
-XNH HIGH E GND GND switch_n5_nf1_w0p42_l0p5
+XPH HIGH E VDDH VDDH switch_p5_nf1_w0p42_l2
+XNH HIGH E GND GND switch_n5_nf1_w0p42_l2
 
 * MCL's gate is the command or the threshold
 XPO1 SO ON_CL VDDH VDDH switch_p5_nf1_w2_l0p5

@@ -180,6 +180,16 @@ def test_a_figure_past_its_bound_fails_the_command(tmp_path, monkeypatch, capsys
     assert cell_sim.main(["--bounds", str(CASES / "bounds.toml")]) == 0
 
 
+def test_tables_of_one_bench_leave_out_the_others(tmp_path, monkeypatch):
+    cells, benches = case_dirs(tmp_path)
+    bounds = write_bounds(tmp_path, (CASES / "bounds.toml").read_text() + "\n[other]\nx_v = {}\n")
+    monkeypatch.setattr(cell_sim, "run_all", _run_all_from(benches, cells, tmp_path / "runs"))
+    tables = tmp_path / "tables.rst"
+    assert cell_sim.main(["--bounds", str(bounds), "--bench", "inverter", "--rst", str(tables)]) == 0
+    text = tables.read_text()
+    assert "inverter\n~~~~~~~~" in text and "other" not in text
+
+
 def _run_all_from(benches, cells, runs):
     real = cell_sim.run_all
 

@@ -130,6 +130,17 @@ def test_clamp_band_catches_half_and_twice_the_resistance():
     assert not hand_cells.compare("clamp", 0.2253, vin(resistance / 2), hand_cells.CLAMP_BAND)[0]
 
 
+def test_trip_band_catches_half_and_twice_the_reference_current():
+    # tt_27: the cell's DC trip 1.3965 V; the lone pfet at 45.5, 91.1 and 182 nA
+    assert hand_cells.compare("trip", 1.3965, 1.39868, hand_cells.TRIP_BAND)[0]
+    assert not hand_cells.compare("trip", 1.3965, 1.25315, hand_cells.TRIP_BAND)[0]
+    assert not hand_cells.compare("trip", 1.3965, 1.60877, hand_cells.TRIP_BAND)[0]
+
+
+def test_the_committed_clamp_gives_its_trip_pfet():
+    assert hand_cells.switch_tile(hand_cells.CLAMP, "XPC").group(0) == "switch_p5_nf1_w0p42_l17"
+
+
 def test_a_missing_doubler_fails(tmp_path):
     with pytest.raises(HandError, match="cannot be read"):
         hand_cells.doubler_capacitors(tmp_path / "vddg_doubler.spice")
@@ -142,6 +153,7 @@ def test_the_committed_clamp_gives_mcl_width():
 @pytest.mark.parametrize("text, message", [
     ("XMCL VIN GCL GND GND mim_array_w5_l5_ab_ba\n", "no switch tile on XMCL"),
     ("XDRV OFF GCL VDDH GND driver_mcl\n", "no instance XMCL"),
+    ("XMCL VIN GCL GND GND switch_n5_nf4_w5_l0p5_sel\n", "no switch tile on XMCL"),
 ])
 def test_a_clamp_without_its_switch_fails(tmp_path, text, message):
     path = tmp_path / "vin_clamp.spice"

@@ -255,7 +255,7 @@ def main(argv=None) -> int:
                 print(f"{bench} {corner} {name} = {value:.6g}")
     if args.rst:
         args.rst.parent.mkdir(parents=True, exist_ok=True)
-        args.rst.write_text(rst_tables(results, bounds, corners))
+        args.rst.write_text(rst_tables(results, {bench: bounds[bench] for bench in results}, corners))
     for line in failures:
         print(f"cell-sim FAIL: {line}")
     runs = len(bounds if not args.bench else args.bench) * len(corners)

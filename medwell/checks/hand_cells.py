@@ -25,6 +25,7 @@ CORNER = "tt_27"
 LOAD_DECK = Path("benches/hand/driver_m1_cap.sp")
 DETECT_DECK = Path("benches/hand/detect_dc.sp")
 CLAMP_DECK = Path("benches/hand/clamp_dc.sp")
+TRIP_DECK = Path("benches/hand/clamp_pfet.sp")
 DOUBLER = Path("cells/vddg_doubler.spice")
 CLAMP = Path("cells/vin_clamp.spice")
 VDDL = 1.8
@@ -69,6 +70,11 @@ CLAMP_BAND = (0.9, 1.15)
 
 # The coarse threshold oscillates by about 50 mV around its DC trip.
 COARSE_BAND = (0.95, 1.05)
+
+# The coarse trip is where the pfet from VIN carries the reference current that the sink mirrors
+# 1:1. Half or twice that current moves the lone pfet's trip to 0.90 or 1.15 of the cell's
+# at tt_27, so a wrong mirror ratio falls outside.
+TRIP_BAND = (0.97, 1.03)
 
 
 class HandError(Exception):
@@ -150,12 +156,24 @@ def doubler_capacitors(path: Path = DOUBLER) -> tuple[float, float]:
     return values[0], values[1]
 
 
+def switch_tile(path: Path, instance: str):
+    """The name match of the switch tile that an instance names."""
+    match = TILE_NAME.match(instance_tile(path, instance))
+    if not match or not match.group(1).startswith("switch") or match.group(5):
+        raise HandError(f"{path}: no switch tile on {instance}")
+    return match
+
+
 def switch_width_um(path: Path, instance: str) -> float:
     """Total width of the switch tile that an instance names."""
-    match = TILE_NAME.match(instance_tile(path, instance))
-    if not match or not match.group(1).startswith("switch"):
-        raise HandError(f"{path}: no switch tile on {instance}")
+    match = switch_tile(path, instance)
     return int(match.group(2)) * um_value(match.group(3))
+
+
+def trip_run(tile: str, iref_a: float, run_root: Path = RUN_DIR) -> dict[str, float]:
+    """The clamp's trip pfet alone, VIN swept until it carries the reference current."""
+    return second_run(TRIP_DECK, ["pfet_trip_v"], {"pfet.sp": f"xpc d 0 vin vin {tile}\n.csparam iref={iref_a:.6g}\n"},
+                      run_root)
 
 
 def startup_cycles(start_v: float, target_v: float, top_v: float, c_res: float, c_fly: float) -> int:
@@ -193,7 +211,9 @@ def main(argv=None) -> int:
         clamp = bench_figures("clamp", ["vin_on_vbat3_v", "coarse_max_v", "coarse_min_v"])
         c_res, c_fly = doubler_capacitors()
         mcl_um = switch_width_um(CLAMP, "XMCL")
-        coarse = second_run(CLAMP_DECK, ["trip_v"], {})
+        coarse = second_run(CLAMP_DECK, ["iref_na", "trip_v"], {})
+        trip_pfet = switch_tile(CLAMP, "XPC").group(0)
+        lone = trip_run(trip_pfet, coarse["iref_na"] * 1e-9)
         hand_cycles = startup_cycles(doubler["vddg_precharge_v"], VDDG_VALID, 2 * VDDL, c_res, c_fly)
     except (HandError, DeviceError) as error:
         print(f"hand_cells: {error}", file=sys.stderr)
@@ -221,6 +241,8 @@ def main(argv=None) -> int:
                          clamp["vin_on_vbat3_v"], vin_on, CLAMP_BAND))
     lines.append(compare("the coarse clamp's mid VIN against its DC trip",
                          (clamp["coarse_max_v"] + clamp["coarse_min_v"]) / 2, coarse["trip_v"], COARSE_BAND))
+    lines.append(compare(f"the coarse DC trip against {trip_pfet} alone at the reference's {coarse['iref_na']:.1f} nA",
+                         coarse["trip_v"], lone["pfet_trip_v"], TRIP_BAND))
     for _, line in lines:
         print(line)
     return 0 if all(held for held, _ in lines) else 1
