@@ -17,14 +17,16 @@ XNB NG NG GND GND switch_n5_nf1_w1_l8
 XPOFF PG VLOW VDDH VDDH switch_p5_nf1_w0p42_l4
 XNOFF NG VLOWB GND GND switch_n5_nf1_w0p42_l4
 
-* Start-up. VLOWB's fall pulls PG down through the capacitor, and a ramp of the cell leaves PG
-* behind VDDH. The off nfet's leakage keeps the zero-current state from being an operating point.
-XCK PG PG VLOWB mim_array_w2_l2_ab_ba
+* Start-up. When VLOW rises the two capacitors pull PG down and NG up, and a ramp of the cell
+* leaves PG behind VDDH. The off nfet's leakage keeps the zero-current state from being an
+* operating point. The capacitors also hold PG and NG still while E and HIGH switch.
+XCK PG PG VLOWB mim_array_w3_l3_ab_ba
+XCK2 NG NG VLOW mim_array_w3_l3_ab_ba
 XLK PG GND GND GND switch_n5_nf1_w5_l0p5
 
 * The trip is a pfet from VIN against the PTAT sink. The sink's rise with temperature
 * offsets the fall of the pfet's threshold, and neither depends on the cell voltage.
-XPC D VLOWB VIN VIN switch_p5_nf1_w0p42_l17
+XPC D VLOWB VIN VIN switch_p5_nf1_w0p42_l16
 XNS D NG GND GND switch_n5_nf1_w1_l8
 XND D VLOWB GND GND switch_n5_nf1_w0p42_l0p5
 

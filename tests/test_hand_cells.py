@@ -131,14 +131,14 @@ def test_clamp_band_catches_half_and_twice_the_resistance():
 
 
 def test_trip_band_catches_half_and_twice_the_reference_current():
-    # tt_27: the cell's DC trip 1.3965 V; the lone pfet at 45.5, 91.1 and 182 nA
-    assert hand_cells.compare("trip", 1.3965, 1.39868, hand_cells.TRIP_BAND)[0]
-    assert not hand_cells.compare("trip", 1.3965, 1.25315, hand_cells.TRIP_BAND)[0]
-    assert not hand_cells.compare("trip", 1.3965, 1.60877, hand_cells.TRIP_BAND)[0]
+    # tt_27: the cell's DC trip 1.3825 V; the lone pfet at 45.5, 91.1 and 182 nA
+    assert hand_cells.compare("trip", 1.3825, 1.38365, hand_cells.TRIP_BAND)[0]
+    assert not hand_cells.compare("trip", 1.3825, 1.24267, hand_cells.TRIP_BAND)[0]
+    assert not hand_cells.compare("trip", 1.3825, 1.58704, hand_cells.TRIP_BAND)[0]
 
 
 def test_the_committed_clamp_gives_its_trip_pfet():
-    assert hand_cells.switch_tile(hand_cells.CLAMP, "XPC").group(0) == "switch_p5_nf1_w0p42_l17"
+    assert hand_cells.switch_tile(hand_cells.CLAMP, "XPC").group(0) == "switch_p5_nf1_w0p42_l16"
 
 
 def test_a_missing_doubler_fails(tmp_path):

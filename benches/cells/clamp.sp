@@ -3,7 +3,7 @@ VIN clamp: commanded on with VDDL valid, and the coarse threshold with VDDL at 0
 .include corner.sp
 
 .param vcell=4.2 vvalid=1.8 von=1.8 ishort=2m vstart=2.0
-vddl vddl 0 {vvalid}
+vddl vddl 0 dc {vvalid} pwl(0 {vvalid} 1 {vvalid})
 ven en 0 {von}
 vddh vddh 0 {vcell}
 vddh1 vddh1 0 {vcell}
@@ -117,6 +117,20 @@ let rise_max_vbat3_v = m_max
 let rise_min_vbat3_v = m_min
 echo "rise_max_vbat3_v = $&rise_max_vbat3_v"
 echo "rise_min_vbat3_v = $&rise_min_vbat3_v"
+
+* VDDL falls with VIN at 1.1 V, where the controller left it, and the reference starts cold
+alterparam vstart = 1.1
+alterparam vvalid = 1.8
+reset
+alter @vddl[pwl] = [ 0 1.8 0.1u 1.8 0.2u 0 ]
+tran 10n 30u
+meas tran m_low when v(vlow)=1.5 rise=1
+meas tran m_ref when v(xcl1.ng)=0.7 rise=1
+meas tran m_max max v(vin1) from=0 to=30u
+let fall_start_vbat3_us = 1e6 * (m_ref - m_low)
+let fall_max_vbat3_v = m_max
+echo "fall_start_vbat3_us = $&fall_start_vbat3_us"
+echo "fall_max_vbat3_v = $&fall_max_vbat3_v"
 .endc
 
 .end
