@@ -127,10 +127,13 @@ tran 10n 30u
 meas tran m_low when v(vlow)=1.5 rise=1
 meas tran m_ref when v(xcl1.ng)=0.7 rise=1
 meas tran m_max max v(vin1) from=0 to=30u
+meas tran m_min min v(vin1) from=1u to=30u
 let fall_start_vbat3_us = 1e6 * (m_ref - m_low)
 let fall_max_vbat3_v = m_max
+let fall_min_vbat3_v = m_min
 echo "fall_start_vbat3_us = $&fall_start_vbat3_us"
 echo "fall_max_vbat3_v = $&fall_max_vbat3_v"
+echo "fall_min_vbat3_v = $&fall_min_vbat3_v"
 .endc
 
 .end
