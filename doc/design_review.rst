@@ -354,11 +354,11 @@ shows it, one block at a time, with the kit's devices.
 Findings from our own runs
 --------------------------
 
-Two faults of the plan were found by our benches on the extracted M1 tile,
-not by a reviewer. Both were checked against the runs' figures and the plan
-was fixed. No limit was changed. The figures below are from
+These faults of the plan were found by our own runs, not by a reviewer. D1
+and D2 came from the extracted M1 tile, and their figures are from
 ``signoff run signoff/primitives.toml`` and ``make hand-compare`` at commit
-f0a43c5.
+f0a43c5. D3, D5 and D6 came from the cell benches. Each was checked against
+the runs' figures and the plan was fixed. No limit was changed.
 
 .. list-table::
    :header-rows: 1
@@ -403,3 +403,46 @@ f0a43c5.
      - ``make hand-compare`` (``hand_devices``) holds ``rsp_m1_vgs1v8`` over
        M1's width against signoff's extracted ``ron_m1`` at tt 27 C, ratio
        1.087 within 1.0 to 1.3.
+   * - D3
+     - major
+     - The VIN clamp's coarse threshold held VIN between 1.1 and 1.6 V at the
+       five locked corners, but a run of the ``clamp`` bench at all fifteen
+       (``python -m medwell.benches.cell_sim --corners all`` at 7b2a9b4)
+       gave 1.064 V at sf 85 C and 1.100 V at sf 27 C with the cell at
+       3.0 V, 1.609 V at fs -20 C with the cell at 4.2 V, and a draw of 1.00
+       to 1.20 uA from the cell at tt -20, ff -20, ff 27 and fs -20 C. Its
+       reference followed the cell by about 0.29 V from 3.0 to 4.2 V.
+     - A threshold whose reference does not follow the cell voltage, with the
+       band and the draw held at all fifteen corners and both cell voltages.
+       Every cell bench runs at all fifteen corners before its cell is laid
+       out. The threshold is now a pfet from VIN against a PTAT reference
+       on VDDH (``doc/stage.rst``, VIN clamp).
+     - ``make cell-tables CORNERS=all``: ``clamp`` holds VIN between
+       D3_LOW and D3_HIGH at all fifteen corners with the cell at 3.0, 3.6
+       and 4.2 V, and the threshold draws at most D3_DRAW uA. ``make
+       cell-sim`` runs the same bench at tt_27 in CI, and ``hand_cells``
+       compares the trip with the trip pfet alone at the reference current.
+   * - D5
+     - minor
+     - The break-before-make interlock of MS and MPW raced when both
+       commands rose while both switches were off.
+     - A request for both resolves to MPW on and MS off in the cell, not by
+       a promise of the controller.
+     - D5_RUN
+   * - D6
+     - minor
+     - KLU found a false operating point of the ``window`` bench (a shifter
+       latched against its input, the inductor at -126 mA) where SPARSE
+       found the right one. A bench that does not bound its start reports
+       figures from a circuit that never runs.
+     - Every bench that starts from an operating point or an ``.ic`` bounds
+       a figure that a false point would move.
+     - Each cell bench bounds such a figure in ``benches/cells/bounds.toml``:
+       ``drivers`` the command-to-gate delays (at most 5 ns, where a gate
+       that starts on the wrong side is measured 30 ns late or not at all),
+       ``window`` ``il_release_ma`` (6.6 to 7.0 mA), ``default`` the held
+       gate levels (``held_*``), ``doubler`` ``vddg_precharge_v`` and
+       ``vddg_precharge_vbat3_v`` (at least 1.5 and 1.0 V), ``pwell``
+       ``bbm_start_ns`` and ``fwd_v``, and ``clamp`` ``vin_on_v``, the coarse
+       band from its ``.ic`` and the ``rise_*`` and ``fall_*`` cases, where
+       the threshold's reference starts from its zero-current state.

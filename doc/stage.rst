@@ -251,23 +251,45 @@ VIN clamp
 ``vin_clamp`` has MCL (``switch_n5_nf4_w5_l0p5``, 20 um, the sizing model's
 estimate) from VIN to GND. Its gate is the controller's EN_CL through a VDDH
 shifter, ORed on VDDH with a coarse threshold and driven by ``driver_mcl``.
-With VDDL valid, VLOW is low and only EN_CL turns MCL on.
+With VDDL valid, VLOW is low, the threshold is switched off and only EN_CL
+turns MCL on.
 
-The coarse threshold works only while VLOW is high. A bias branch of two
-pfet diodes and eight long nfets gated by VLOW sets a node two pfet
-thresholds below VDDH, and two long pfets on that node limit the pull-up of
-the sense node. The sense node is pulled up through three long pfets whose
-gates are on VIN and pulled down by two long nfets, also on VIN. The pfets
-weaken as the nfets strengthen across the process corners, so the trip moves
-far less with the process than a single threshold does. It still moves with
-the cell voltage. Above the trip MCL turns on and pulls VIN down, and VIN
-then cycles by about 50 mV around the trip on the bench's source.
+The coarse threshold works only while VLOW is high. It compares a pfet from
+VIN (``XPC``, 0.42 by 16 um, its source and n-well on VIN and its gate at
+0 V) with an nfet sink that mirrors a reference current. While VIN is below
+the trip the sink holds node D low. Above it the pfet wins, D rises toward
+VIN, an nfet pulls E low against a mirrored pull-up, and MCL turns on. No
+device of the trip path sees the cell voltage, so the trip does not follow
+it.
 
-VIN is held between 1.11 V (ff_85, cell at 3.0 V) and 1.58 V (ss_m20, cell
-at 4.2 V), within 10 to 20 mV of the 1.1 to 1.6 V that the bench asks for,
-and the threshold draws up to 0.95 uA from VDDH while it works. A reference
-would give more margin at the cost of area and current. With VDDL valid the
-threshold draws nothing.
+The reference is a beta multiplier on VDDH. A pfet diode and a pfet of four
+times its width share a gate, the wider one with two 0.35 by 50 um
+res_xhigh_po units (``resistor_string_n2_w0p35_l50``) in its source, and an
+nfet mirror closes the loop. Its current, about 90 nA at 27 C, is set by the
+width ratio and the resistor and rises with absolute temperature. The pfet's
+threshold falls with temperature as the sink current rises, so the two
+nearly cancel and the trip moves by less than 20 mV from -20 to 85 C at each
+process corner. The spread that is left comes from the pfet's process
+corner (sf high, fs low). With the cell at 4.2 V the threshold draws 0.16 to
+0.22 uA from it, mostly in the reference.
+
+A beta multiplier also has a state with no current, so the reference has
+three ways out of it. When VLOW rises, a 72 fF MiM capacitor from VLOWB pulls
+PG down and another from VLOW pushes NG up, which starts it within 2 ns. A
+ramp of the cell leaves PG behind VDDH through its own capacitance, and the
+leakage of an off 5 um nfet on PG keeps the zero-current state from being an
+operating point. The start matters because the pfet is enabled at once: with
+the reference still off, D would rise, MCL would pull VIN down to about
+0.25 V and hold it there until the reference came up (16 us at tt_27 with
+smaller kick capacitors, and not within 30 us at sf_m20).
+
+Above the trip MCL pulls VIN down by about 0.15 V before it turns off again,
+and on the bench's source the clamp cycles about once a microsecond. A
+second mirrored pull-up, switched on by HIGH, snaps E high at the end of
+each cycle. Without it the slow edges of E and HIGH cost about 6 uA of
+crossover current in the gates that follow. The cell's draw while it holds
+VIN is printed by the clamp bench (``coarse_hold_iddh_ua``) and is not
+bounded. It is mostly the switching of MCL's gate and driver.
 
 Benches
 -------
@@ -359,10 +381,21 @@ temperature and our cells.
    point (at most 1.1 V), with the cell at 4.2 V and then 3.0 V.
    ``off_vin_na`` and ``off_iddh_na`` are what the clamp draws from VIN and
    VDDH with EN_CL low and VIN at 1.0 V. With VDDL at 0 V, the source's
-   capacitor starts at 2.0 V and the run lasts 40 us. ``coarse_max_v`` and
-   ``coarse_min_v`` are VIN's extremes over the last 20 us (1.1 to 1.6 V),
-   and ``coarse_iddh_ua`` and ``coarse_vin_ua`` the mean currents of the
-   clamp held at VIN 1.0 V.
+   capacitor starts at 2.0 V and the run lasts 40 us, with the cell at 4.2,
+   3.0 and 3.6 V. ``coarse_max_v`` and ``coarse_min_v`` are VIN's extremes
+   over the last 20 us (1.1 to 1.6 V), ``coarse_iddh_ua`` and
+   ``coarse_vin_ua`` the mean currents of the clamp held at VIN 1.0 V (at
+   most 1 uA), and ``coarse_hold_iddh_ua`` the mean VDDH current of the
+   clamp on the source while it holds VIN. ``rise_*`` start the source's
+   capacitor at 0 V, so the reference comes up from its zero-current
+   operating point as VIN rises, and take VIN's highest value over 60 us and
+   its lowest over the last 20 us. ``fall_*`` start with VDDL valid and VIN
+   at 1.1 V, where the controller leaves it, and drop VDDL at 0.1 us.
+   ``fall_start_vbat3_us`` runs from VLOW's half swing to NG at 0.7 V, and
+   ``fall_max_vbat3_v`` and ``fall_min_vbat3_v`` are VIN's extremes over
+   30 us and from 1 us on. A reference that failed to start would let VIN
+   climb to 2.0 V or, with the trip pfet already on, pull it to about
+   0.25 V, so one of the two bounds catches it.
 
 Results
 -------

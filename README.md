@@ -11,7 +11,7 @@ make sizing        # device data at the five locked corners against the committe
 make characterise  # device data at all fifteen corners into medwell/sizing/devices.csv, and the report at every corner
 make sizes         # rewrites medwell/sizing/sizes.toml from the committed device data
 make cell-sim      # the cell benches of benches/cells at tt_27 (CELL_CORNERS=locked for all five), failing on a figure out of bounds
-make cell-tables   # the cell benches at the five locked corners, as the tables of doc/stage.rst
+make cell-tables   # the cell benches at the five locked corners (CORNERS=all for all fifteen), as the tables of doc/stage.rst
 ```
 
 `make` needs Python 3.11 (`python3.11`), Magic and the sky130A kit under `$PDK_ROOT`. `make check` also needs ngspice, netgen and `signoff`, the machine's sign-off command, which the project does not carry. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make check` prints at the end. `.ci/run` installs the Debian packages that the machine lacks and then runs `make check` with an empty HOME.
@@ -250,7 +250,7 @@ The figures sit 0.2 points under the limit at ss 85 C. The estimate left out the
 | `hand_res` | sheet resistance times squares plus two heads, from the kit's equations at 27 C | 2934.1 kohm | 2948.3 | 1.0048 | 0.98 to 1.02 |
 | `hand_pnp` | NF*kT/q*ln 8 | 55.29 mV | 56.84 | 1.028 | 0.95 to 1.05 |
 | `hand_devices` | the sizing model's device data against signoff's rows and the kit, in the table under Sizing | | | | |
-| `hand_cells` | the cell benches' VX slope against i_L/C_VX, M1's driver delays against the same driver into a plain capacitor of M1's gate charge, the default state's VDDH current and release level against the detector alone at DC, the doubler's droop and start-up cycles against charge sharing, and the clamp's VIN against MCL's resistance and against its threshold at DC, in `doc/stage.rst` | | | | |
+| `hand_cells` | the cell benches' VX slope against i_L/C_VX, M1's driver delays against the same driver into a plain capacitor of M1's gate charge, the default state's VDDH current and release level against the detector alone at DC, the doubler's droop and start-up cycles against charge sharing, and the clamp's VIN against MCL's resistance and against its threshold at DC, and the clamp's DC trip against its trip pfet alone at the reference's current, in `doc/stage.rst` | | | | |
 
 The figures are from the run of commit 09a83c7 named above. Most of the resistor's 0.48 % is the body's temperature coefficient from 25 to 27 C, which ngspice leaves out. The PNP's 2.8 % is high injection, the Early term and the emitter resistance.
 
@@ -365,7 +365,7 @@ Notes on the figures:
 
 ## Stage cells
 
-The drivers, the level shifters with their default state, the turn-on delay, the VDDG doubler, M1's p-well network and the VIN clamp of the power stage are SPICE subcircuits in `cells/`, built only from instances of our switch, isolated and MiM tiles and of each other. `doc/stage.rst` describes them, with their ports and sizes, and gives the figures of their six benches (`benches/cells/drivers.sp`, `window.sp`, `default.sp`, `doubler.sp`, `pwell.sp` and `clamp.sp`) at the five locked corners, from `make cell-tables` at commit b64e552. `make check` runs the benches at tt_27 through `make cell-sim`.
+The drivers, the level shifters with their default state, the turn-on delay, the VDDG doubler, M1's p-well network and the VIN clamp of the power stage are SPICE subcircuits in `cells/`, built only from instances of our switch, isolated, MiM and resistor-string tiles and of each other. `doc/stage.rst` describes them, with their ports and sizes, and gives the figures of their six benches (`benches/cells/drivers.sp`, `window.sp`, `default.sp`, `doubler.sp`, `pwell.sp` and `clamp.sp`) at the five locked corners, from `make cell-tables` at commit b64e552. `make check` runs the benches at tt_27 through `make cell-sim`.
 
 ## Layout
 
@@ -373,6 +373,7 @@ The drivers, the level shifters with their default state, the turn-on delay, the
 |---|---|
 | `medwell/tech` | SKY130 layer map, rule values, placement and routing grids, templates, and the reader of the kit's model files |
 | `medwell/spice.py` | the one ngspice runner |
+| `medwell/output.py` | the reader of the `name = number` figures that a run prints |
 | `medwell/primitives` | generators and netlist writers |
 | `medwell/checks` | our own layout and figure checks |
 | `medwell/sizing` | device data, the sizing model, the report and the sizes file |
