@@ -3,14 +3,26 @@
 
 * Break-before-make. Each command passes only while the other switch's gate is low, as seen by
 * a NOR input on VDDL, so MS and MPW are never on together whatever the command timing.
-XPI1 EN_SB EN_S VDDL VDDL switch_p5_nf1_w2_l0p5
+XPI1 EN_SB EN_S VDDL VDDL switch_p5_nf1_w3_l0p5
 XNI1 EN_SB EN_S GND GND switch_n5_nf1_w1_l0p5
-XPI2 EN_PWB EN_PW VDDL VDDL switch_p5_nf1_w2_l0p5
+XPI2 EN_PWB EN_PW VDDL VDDL switch_p5_nf1_w3_l0p5
 XNI2 EN_PWB EN_PW GND GND switch_n5_nf1_w1_l0p5
-XPS1 SS EN_SB VDDL VDDL switch_p5_nf1_w4_l0p5
-XPS2 ON_S GPW SS VDDL switch_p5_nf1_w4_l0p5
+
+* MS's NOR also takes EN_PW, so a request for both resolves to MPW on and MS off. EN_PW cuts
+* the pull-up at once, before EN_SB can fall, but pulls ON_S down only through two inverters,
+* so that MS still opens on EN_SB at the end of a VOUT1 drain and MPW keeps its delay after M1.
+* The input inverters' pfets are 3 um to drive the wider stack, which keeps the MS and MPW
+* edges of a normal packet where the two-input gates had them.
+XPI3 EN_PWD EN_PWB VDDL VDDL switch_p5_nf1_w1_l0p5
+XNI3 EN_PWD EN_PWB GND GND switch_n5_nf1_w1_l0p5
+XPS1 SS1 EN_SB VDDL VDDL switch_p5_nf1_w8_l0p5
+XPS3 SS2 EN_PW SS1 VDDL switch_p5_nf1_w8_l0p5
+XPS2 ON_S GPW SS2 VDDL switch_p5_nf1_w8_l0p5
 XNS1 ON_S EN_SB GND GND switch_n5_nf1_w1_l0p5
 XNS2 ON_S GPW GND GND switch_n5_nf1_w1_l0p5
+XNS3 ON_S EN_PWD GND GND switch_n5_nf1_w1_l0p5
+
+* MPW's NOR
 XPP1 SP EN_PWB VDDL VDDL switch_p5_nf1_w4_l0p5
 XPP2 ON_PW GMS SP VDDL switch_p5_nf1_w4_l0p5
 XNP1 ON_PW EN_PWB GND GND switch_n5_nf1_w1_l0p5

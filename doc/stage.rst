@@ -75,7 +75,7 @@ Cells
      - VX VOUT1 GM1 EN_S EN_PW VLOW VDDL VDDG VDDH GND
      - VDDG, VDDH
      - M1 (gate GM1) with its selector and MS, and MPW, with MS and MPW
-       break-before-make
+       break-before-make and MPW on when both are asked for
    * - ``vin_clamp``
      - VIN EN_CL VLOW VDDL VDDH GND
      - VDDH
@@ -232,9 +232,32 @@ The controller gives EN_S and EN_PW. Each passes through a NOR gate on VDDL
 whose other input is the other switch's gate, so MS's command waits until
 MPW's gate is low and MPW's waits until MS's gate is low. The order then
 holds whatever the timing of the two commands, and the controller can
-change both at the same instant, as the ``pwell`` bench does. With both
-commands high while both switches are off, the two paths would race, so the
-controller must never ask for both.
+change both at the same instant, as the ``pwell`` bench does.
+
+MS's NOR gate has EN_PW as a third input, so a request for both resolves to
+MPW on and MS off, with the p-well at 0 V, which is safe in every phase. The
+cell does this itself and the controller is free to ask for both. With only
+the two inputs, both commands rising while both switches were off started
+both paths at once. In the ``pwell`` bench's double request at tt_27 that
+cell closed MS (its gate at 3.6 V) and left MPW open until EN_S fell.
+
+EN_PW drives the NOR's middle series pfet directly, so it cuts the pull-up
+before EN_SB has fallen. The matching pull-down nfet is driven through two
+inverters (EN_PWB, then EN_PWD). At the end of a VOUT1 drain, where EN_S
+falls and EN_PW rises together, MS therefore still opens on EN_SB, and MPW
+keeps its delay after M1. In a trial with EN_PW on that nfet directly, MS
+opened 0.24 ns earlier at tt_27 and MPW's gate crossed half swing only 0.04 ns
+after M1's gate had fallen, where it had been 0.28 ns. The three series
+pfets are 8 um each (the two-input gate had two of 4 um), and the pfets of
+the EN_S and EN_PW inverters are 3 um instead of 2 um to drive the added
+gates. At the locked corners ``bbm_start_ns``, ``bbm_end_ns``,
+``mpw_before_md_ns`` and ``md_after_m1_ns`` then lie within 0.035 ns of
+their values with the two-input gate.
+
+Once both are asked for, releasing EN_S changes nothing and MPW stays on.
+Releasing EN_PW first opens MPW, and MS then closes through the normal
+interlock, so the hand-over is break-before-make as at the start of a VOUT1
+drain.
 
 SEL, where the selector devices meet MS, is joined to the p-well by a
 0.21 pF MiM capacitor (``mim_array_w5_l5_ab_ba``). When MS opens, its gate
@@ -350,7 +373,26 @@ temperature and our cells.
    ``mpw_discharge_ua`` is MPW's peak current while it pulls the p-well
    down after the VOUT1 packet, ``mpw_peak_ua`` its peak at any other time,
    and ``mpw_quiet_ua`` the largest mean over the idle and energize
-   intervals (at most 1 uA).
+   intervals (at most 1 uA). These figures are taken before 2.1 us.
+
+   The bench then runs a double request with MD on. EN_PW falls at 2150 ns,
+   so both switches are off, and EN_S and EN_PW rise together at 2250 ns.
+   EN_S is released first (2400 ns) and then EN_PW (2500 ns). At 2600 ns
+   both rise together again, and this time EN_PW is released first
+   (2750 ns), so MS closes. At 2850 ns EN_S falls and EN_PW rises, as at
+   the end of a VOUT1 packet. ``both_gms_max_v`` is MS's largest gate
+   voltage from each request until EN_PW falls, and ``both_gpw_drop_v``
+   the largest fall of MPW's gate below VDDH over the same intervals, from
+   20 ns after the request. ``both_mpw_on_ns`` runs from EN_PW at half
+   swing to MPW's gate at half swing, the slower of the two requests.
+   ``both_lower_gate_v`` is the largest over the whole case, from 2150 ns,
+   of the lower of the two gate voltages, so it stays low only if one
+   switch is off at every instant. ``both_fwd_v`` is ``fwd_v`` over the
+   same case, and ``both_bbm_ns`` runs from MPW's gate to MS's when EN_PW
+   is released first. The bound of 0.2 V on both gate figures is well
+   below conduction. In a DC sweep at 1.8 V of drain, MPW carries 1 uA at
+   0.41 V of gate-source voltage and a 5 um MS at 0.50 V at sf_85, the
+   lowest of the fifteen corners.
 
 ``clamp``
    Three ``vin_clamp`` instances: on the bench's 2.0 V, 1 kohm source with
@@ -672,6 +714,10 @@ and again to 0.05 ns, and stayed at or below 0.249 V. M1's forward bias in
 ``pwell`` rose by 8 mV and ``mpw_quiet_ua`` fell from 0.13 to 0.04 uA. No
 other bounded figure moved by more than 1 % of its margin, and the start-up
 cycle counts did not change.
+
+The ``pwell`` halving was run again with the double request. It moved
+``both_gms_max_v`` by 3 mV and ``both_lower_gate_v`` by 1 mV, against bounds
+of 0.2 V, and each other new figure by less than 1 mV or 10 ps.
 
 Not run
 -------
