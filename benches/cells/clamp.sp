@@ -5,8 +5,8 @@ VIN clamp: commanded on with VDDL valid, and the coarse threshold with VDDL at 0
 .param vcell=4.2 vvalid=1.8 von=1.8 ishort=2m vstart=2.0
 vddl vddl 0 dc {vvalid} pwl(0 {vvalid} 1 {vvalid})
 ven en 0 {von}
-vddh vddh 0 {vcell}
-vddh1 vddh1 0 {vcell}
+vddh vddh 0 dc {vcell} pwl(0 {vcell} 1 {vcell})
+vddh1 vddh1 0 dc {vcell} pwl(0 {vcell} 1 {vcell})
 vddh3 vddh3 0 {vcell}
 xdetect vddl vlow vddh 0 vddl_low_detect
 
@@ -134,6 +134,20 @@ let fall_min_vbat3_v = m_min
 echo "fall_start_vbat3_us = $&fall_start_vbat3_us"
 echo "fall_max_vbat3_v = $&fall_max_vbat3_v"
 echo "fall_min_vbat3_v = $&fall_min_vbat3_v"
+
+* the cell connected while VDDL is at 0 V and VIN at 1.1 V, VDDH rising to 3.0 V in 10 us
+alterparam vvalid = 0
+reset
+alter @vddl[pwl] = [ 0 0 1 0 ]
+alter @vddh[pwl] = [ 0 0 10u 3.0 ]
+alter @vddh1[pwl] = [ 0 0 10u 3.0 ]
+tran 10n 40u
+meas tran m_max max v(vin1) from=0 to=40u
+meas tran m_min min v(vin1) from=20u to=40u
+let ramp_max_vbat3_v = m_max
+let ramp_min_vbat3_v = m_min
+echo "ramp_max_vbat3_v = $&ramp_max_vbat3_v"
+echo "ramp_min_vbat3_v = $&ramp_min_vbat3_v"
 .endc
 
 .end
