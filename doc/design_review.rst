@@ -417,9 +417,10 @@ the runs' figures and the plan was fixed. No limit was changed.
        Every cell bench runs at all fifteen corners before its cell is laid
        out. The threshold is now a pfet from VIN against a PTAT reference
        on VDDH (``doc/stage.rst``, VIN clamp).
-     - ``make cell-tables CORNERS=all``: ``clamp`` holds VIN between
-       D3_LOW and D3_HIGH at all fifteen corners with the cell at 3.0, 3.6
-       and 4.2 V, and the threshold draws at most D3_DRAW uA. ``make
+     - With the cell at 3.0, 3.6 and 4.2 V, the ``clamp`` bench at all
+       fifteen corners (``doc/stage.rst``, Results, cc80f58) holds VIN
+       between 1.212 V (fs_27) and 1.492 V (sf_m20), both with the cell at
+       4.2 V, and the threshold draws at most 0.222 uA (sf_85). ``make
        cell-sim`` runs the same bench at tt_27 in CI, and ``hand_cells``
        compares the trip with the trip pfet alone at the reference current.
    * - D5
@@ -428,7 +429,12 @@ the runs' figures and the plan was fixed. No limit was changed.
        commands rose while both switches were off.
      - A request for both resolves to MPW on and MS off in the cell, not by
        a promise of the controller.
-     - D5_RUN
+     - The ``pwell`` bench's double request (``both_*``) at all fifteen
+       corners (``doc/stage.rst``, Results, 1abc51e): MS's gate stays below
+       0.054 V and MPW's within 0.2 mV of VDDH while both are asked for, the
+       lower of the two gates never passes 0.020 V (bound 0.2 V), M1's
+       junctions are at most 0.043 V forward, and when EN_PW is released
+       first MS closes 0.61 to 0.86 ns after MPW has opened.
    * - D6
      - minor
      - KLU found a false operating point of the ``window`` bench (a shifter

@@ -68,7 +68,8 @@ CYCLES_BAND = (0.75, 1.35)
 # MCL in the linear region at V_GS = VDDH 3.0 V, from MD's per-micron figure at that drive
 CLAMP_BAND = (0.9, 1.15)
 
-# The coarse threshold oscillates by about 50 mV around its DC trip.
+# VIN cycles by 0.08 to 0.15 V, a little below the DC trip on average, because MCL pulls VIN
+# down faster than the source raises it.
 COARSE_BAND = (0.95, 1.05)
 
 # The coarse trip is where the pfet from VIN carries the reference current that the sink mirrors
