@@ -35,9 +35,9 @@ XPO E PG VDDH VDDH switch_p5_nf1_w2_l4
 XNO E D GND GND switch_n5_nf1_w0p42_l0p5
 XPEO E VLOW VDDH VDDH switch_p5_nf1_w0p42_l0p5
 
-* Once HIGH falls, a second mirrored pull-up snaps E high. While the clamp cycles about once
-* a microsecond, the slow edges of E and HIGH would otherwise cost about 6 uA of crossover
-* current in the gates that follow.
+* Once HIGH falls, a second mirrored pull-up snaps E high. While the clamp cycles, every 2 us
+* or so, the slow edges of E and HIGH would otherwise cost microamps of crossover current in
+* the gates that follow.
 XPF1 EF PG VDDH VDDH switch_p5_nf4_w2_l4
 XPF2 E HIGH EF VDDH switch_p5_nf1_w0p42_l0p5
 
