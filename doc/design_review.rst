@@ -450,5 +450,5 @@ the runs' figures and the plan was fixed. No limit was changed.
        gate levels (``held_*``), ``doubler`` ``vddg_precharge_v`` and
        ``vddg_precharge_vbat3_v`` (at least 1.5 and 1.0 V), ``pwell``
        ``bbm_start_ns`` and ``fwd_v``, and ``clamp`` ``vin_on_v``, the coarse
-       band from its ``.ic`` and the ``rise_*`` and ``fall_*`` cases, where
+       band from its ``.ic``, and the ``fall_*`` and ``ramp_*`` cases, where
        the threshold's reference starts from its zero-current state.

@@ -301,8 +301,10 @@ A beta multiplier also has a state with no current, so the reference has
 three ways out of it. When VLOW rises, an 80 fF MiM capacitor from VLOWB pulls
 PG down and another from VLOW pushes NG up, and NG passes 0.7 V about 1 ns
 before VLOW reaches half its swing. A ramp of the cell leaves PG behind
-VDDH through its own capacitance, and the leakage of an off 5 um nfet on PG keeps the zero-current state from being an
-operating point. The start matters because the trip pfet is enabled at
+VDDH through its own capacitance, and the leakage of an off 5 um nfet on
+PG keeps the zero-current state from being an operating point (in the
+``rise_*`` case NG sits at 0.80 to 1.00 V at the first point, tt_27, sf_85
+and fs_m20). The start matters because the trip pfet is enabled at
 once. With the reference still off, D would rise, and MCL would pull VIN
 down to about 0.25 V and hold it there until the reference came up. The
 bench's ``fall_*`` case on the cell of 7931836, which had one smaller
@@ -433,9 +435,9 @@ temperature and our cells.
    ``coarse_vin_ua`` the mean currents of the clamp held at VIN 1.0 V (at
    most 1 uA), and ``coarse_hold_iddh_ua`` the mean VDDH current of the
    clamp on the source while it holds VIN. ``rise_*`` start the source's
-   capacitor at 0 V, so the reference comes up from its zero-current
-   operating point as VIN rises, and take VIN's highest value over 60 us and
-   its lowest over the last 20 us. ``fall_*`` start with VDDL valid and VIN
+   capacitor at 0 V, with the reference already running at the operating
+   point, and take VIN's highest value over 60 us and its lowest over the
+   last 20 us, so MCL must stay off while VIN is low. ``fall_*`` start with VDDL valid and VIN
    at 1.1 V, where the controller leaves it, and drop VDDL at 0.1 us.
    ``fall_start_vbat3_us`` runs from VLOW's half swing to NG at 0.7 V, and
    ``fall_max_vbat3_v`` and ``fall_min_vbat3_v`` are VIN's extremes over

@@ -106,7 +106,7 @@ echo "coarse_min_vbat3p6_v = $&coarse_min_vbat3p6_v"
 echo "coarse_iddh_vbat3p6_ua = $&coarse_iddh_vbat3p6_ua"
 echo "coarse_hold_iddh_vbat3p6_ua = $&coarse_hold_iddh_vbat3p6_ua"
 
-* VIN rising from 0 V with the source, cell at 3.0 V: the reference starts from its zero state
+* VIN rising from 0 V with the source, cell at 3.0 V: no false clamp while VIN is low
 alterparam vcell = 3.0
 alterparam vstart = 0
 reset
