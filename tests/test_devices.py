@@ -116,10 +116,20 @@ def test_ramp_starts_at_its_start_value(start, stop, text):
 
 def test_contract_units():
     assert devices.FIGURES["rsp_m1_vgs1v6"] == "ohm*um"
+    assert devices.FIGURES["rsp_m1_vgs1v4"] == "ohm*um"
     assert devices.FIGURES["cg_p5_vbat3v0"] == "fF/um"
     assert devices.FIGURES["cd_md"] == "fF/um"
     assert devices.FIGURES["ioff_p"] == "pA/um"
-    assert len(devices.FIGURES) == 24
+    assert len(devices.FIGURES) == 27
+
+
+def test_m1_probes_differ_only_in_gate():
+    m1 = {probe.figure: probe for probe in devices.PROBES if probe.figure.startswith("rsp_m1_")}
+    assert list(m1) == ["rsp_m1_vgs1v8", "rsp_m1_vgs1v7", "rsp_m1_vgs1v6", "rsp_m1_vgs1v5", "rsp_m1_vgs1v4"]
+    for figure, probe in m1.items():
+        drive = float(figure.removeprefix("rsp_m1_vgs").replace("v", "."))
+        assert (probe.device, probe.finger, probe.drain, probe.source, probe.body) == ("nfet", "m1", 1.85, 1.8, 1.05)
+        assert probe.gate == pytest.approx(probe.source + drive)
 
 
 # load
@@ -136,15 +146,15 @@ def test_load_reads_the_table():
     ("no_such.csv", "does not exist"),
     ("missing_column.csv", "columns"),
     ("extra_column.csv", "columns"),
-    ("garbled_value.csv", "line 10: cg_mls at tt_27 is '1.5l64', not a number"),
-    ("nan_value.csv", "line 10: cg_mls at tt_27 is nan"),
-    ("inf_value.csv", "line 10: cg_mls at tt_27 is inf"),
+    ("garbled_value.csv", "line 13: cg_mls at tt_27 is '1.5l64', not a number"),
+    ("nan_value.csv", "line 13: cg_mls at tt_27 is nan"),
+    ("inf_value.csv", "line 13: cg_mls at tt_27 is inf"),
     ("zero_value.csv", "not a finite positive number"),
     ("negative_value.csv", "not a finite positive number"),
-    ("wrong_unit.csv", "line 10: cg_mls at tt_27 is in 'pF/um'"),
-    ("duplicate_row.csv", "line 11: cg_mls at tt_27 appears twice"),
+    ("wrong_unit.csv", "line 13: cg_mls at tt_27 is in 'pF/um'"),
+    ("duplicate_row.csv", "line 14: cg_mls at tt_27 appears twice"),
     ("missing_figure.csv", "corner ss_85 lacks cd_md"),
-    ("short_row.csv", "line 10: 5 fields"),
+    ("short_row.csv", "line 13: 5 fields"),
     ("other_process.csv", "ss_85 is ff at 85 C here"),
     ("garbled_temp.csv", "temperature '85C' of ss_85"),
     ("header_only.csv", "holds no rows"),
@@ -225,7 +235,7 @@ def test_compare_command_at_the_locked_corners_fails_without_them(capsys):
 def test_compare_command_fails_on_a_bad_table(capsys):
     assert devices.main(["--compare", str(case("garbled_value.csv")), str(case("good.csv")),
                          "--corners", "tt_27"]) == 2
-    assert "garbled_value.csv line 10" in capsys.readouterr().err
+    assert "garbled_value.csv line 13" in capsys.readouterr().err
 
 
 # run path with a stand-in ngspice
@@ -249,7 +259,7 @@ def test_run_writes_the_table(fake_ngspice, tmp_path):
 @pytest.mark.parametrize("old, new, message", [
     ("cg_mls = 1.51639", "cg_mls = 1.5l639", "'1.5l639' is not a number"),
     ("cd_md = 0.395635\n", "", "ngspice printed no cd_md"),
-    ("cd_md = 0.395635", "Error: no such vector qdown22", "reports an error"),
+    ("cd_md = 0.395635", "Error: no such vector qdown25", "reports an error"),
     ("ioff_p = 0.0373739", "ioff_p = -0.0373739", "ioff_p = -0.0373739 is not positive"),
     ("ioff_p = 0.0373739", "ioff_p = 0", "ioff_p = 0 is not positive"),
     ("rsp_mls = 3940.01", "rsp_mls = nan", "nan is not finite"),
@@ -303,7 +313,8 @@ def test_tt_27_in_ngspice(tmp_path):
     assert all(math.isfinite(value) and value > 0 for value in figures.values())
     assert figures["rsp_mb_vbat4v0"] > figures["rsp_mls"]
     assert figures["rsp_mb_vbat3v0"] > figures["rsp_mb_vbat4v0"]
-    assert figures["rsp_m1_vgs1v6"] > figures["rsp_m1_vgs1v8"]
+    m1 = [figures[f"rsp_m1_vgs{drive}"] for drive in ("1v8", "1v7", "1v6", "1v5", "1v4")]
+    assert m1 == sorted(m1) and len(set(m1)) == 5
     assert figures["rsp_md_vgs2v0"] > figures["rsp_md_vgs3v0"]
     assert figures["cg_n5_1v8"] == figures["cg_mls"]
     assert figures["cg_p5_vbat4v0"] == figures["cg_mb_vbat4v0"]
