@@ -280,11 +280,13 @@ The stage's widths, its peak current and its expected losses come from `medwell/
 |---|---|
 | `rsp_mls` | V_GS 1.8 V, V_DS 50 mV |
 | `rsp_mb_vbat4v0`, `rsp_mb_vbat3v0` | V_GS -4.0 and -3.0 V, body at VBAT |
-| `rsp_m1_vgs1v8`, `rsp_m1_vgs1v6` | source at VOUT1, V_SB 0.75 V, V_GS 1.8 and 1.6 V (VDDG and a drooped VDDG) |
+| `rsp_m1_vgs1v8`, `rsp_m1_vgs1v7`, `rsp_m1_vgs1v6`, `rsp_m1_vgs1v5`, `rsp_m1_vgs1v4` | source at VOUT1, V_SB 0.75 V, V_GS 1.8 to 1.4 V in steps of 0.1 V (the gate at 3.6 down to 3.2 V) |
 | `rsp_md_vgs3v0`, `rsp_md_vgs2v0` | source at VIN, V_SB 1.0 V, V_GS 3.0 and 2.0 V (VDDH at 4.0 and 3.0 V) |
 | `cg_*` | gate charge over the swing divided by the swing, drain and source at their conducting bias |
 | `cd_*` | drain charge over a 0 to 4.2 V ramp divided by 4.2 V, switch off |
 | `ioff_n`, `ioff_p` | V_DS 4.2 V, V_GS 0 |
+
+M1 sees less than 1.8 V of drive, since the drawn doubler settles below 2*VDDL and droops by each gate charge, and its on-resistance bends up steeply as the drive falls. The table therefore holds M1 every 0.1 V down to 1.4 V, so the sizing should interpolate between neighbouring points only. A straight line from 1.8 to 1.4 V would read 7.7 % (ff_85) to 19.8 % (ss_m20) above the 1.6 V point at the locked corners, and 27.5 % above it at fs_m20 (`python -m medwell.sizing.devices --corners all --out medwell/sizing/devices.csv --jobs 2` at commit 1882d8b).
 
 Charges are taken from a slow raised-cosine ramp up and down, so the leakage cancels. `make hand-compare` holds one figure of each kind at tt 27 C against a second source (`medwell/checks/hand_devices.py`, run at e97859f with the signoff figures of 09a83c7):
 
