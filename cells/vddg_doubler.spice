@@ -19,9 +19,9 @@ XNB2 B1 A1 GND GND switch_n5_nf1_w2_l0p5
 XPB3 BOTB B1 VDDL VDDL switch_p5_nf4_w10_l0p5
 XNB3 BOTB B1 GND GND switch_n5_nf4_w5_l0p5
 
-* flying capacitors, bottom plate on the clock
-XCFA TOPA TOPA BOTA mim_array_w25_l25_abba_baab
-XCFB TOPB TOPB BOTB mim_array_w25_l25_abba_baab
+* flying capacitors, bottom plate on the clock, drawn without the dummy ring
+XCFA TOPA TOPA BOTA mim_array_w25_l25_abba_baab_nodummy
+XCFB TOPB TOPB BOTB mim_array_w25_l25_abba_baab_nodummy
 
 * cross-coupled charge switches from VDDL
 XNA VDDL TOPB TOPA GND switch_n5_nf1_w10_l0p5
@@ -40,6 +40,6 @@ XWB NW TOPA TOPB NW switch_p5_nf1_w2_l0p5
 XPRE VDDH VDDH VDDG GND switch_n5_nf1_w2_l0p5
 XPRW VDDH VDDH NW GND switch_n5_nf1_w0p42_l0p5
 
-* reservoir, 39.85 pF drawn against the 39.09 pF of make sizing
-XRES VDDG VDDG GND mim_array_w20_l20_abababa_bababab_abababa_bababab_abababa_bababab_abababa
+* reservoir without the dummy ring, 39.85 pF drawn against the 39.09 pF of make sizing
+XRES VDDG VDDG GND mim_array_w20_l20_abababa_bababab_abababa_bababab_abababa_bababab_abababa_nodummy
 .ends

@@ -24,6 +24,9 @@ PAIR = dict(nf=8, wf=4, l=1)
 # 10 x 10 um units, 4 x 4 active with A placed once in every row and column: 4 on TA, 12 on TB
 MIM = dict(pattern=("BBAB", "ABBB", "BBBA", "BABB"), w=10, l=10)
 
+# a flying capacitor of the VDDG doubler: 25 x 25 um units, TA and TB tied, no dummy ring
+FLYING_MIM = dict(pattern=("ABBA", "BAAB"), w=25, l=25, dummy_ring=False)
+
 RESISTOR_STRING = dict(units=8, w=0.35, l=50)
 
 # name in the plan: (layout builder, netlist writer)
@@ -49,6 +52,7 @@ CELLS = {
     "nwell_ring": (partial(rings.build_ring, "nwell_ring", 5, 5),
                    partial(netlist.ring_subckt, "nwell_ring", 5, 5)),
     "mim": (partial(mim.build_mim, **MIM), partial(netlist.mim_subckt, **MIM)),
+    "mim_flying": (partial(mim.build_mim, **FLYING_MIM), partial(netlist.mim_subckt, **FLYING_MIM)),
     "pnp": (partial(pnp.build_pnp_array, emitter=0.68, ratio=8),
             partial(netlist.pnp_subckt, emitter=0.68, ratio=8)),
     "res": (partial(resistor.build_string, **RESISTOR_STRING), partial(netlist.resistor_subckt, **RESISTOR_STRING)),
@@ -60,7 +64,7 @@ TILE_NAME = re.compile(r"^(switch_n5|switch_p5|isolated_n5|isolated_lvt)_nf(\d+)
 TILE_DEVICES = {**{switch.CELL_PREFIX[kind]: device for device, kind in DEVICES.items()},
                 **{f"isolated_{kind}": device for device, (kind, _, _) in isolated.ISOLATED_DEVICES.items()}}
 TILE_TAGS = {"_sel": M1_SELECTOR}
-MIM_NAME = re.compile(r"^mim_array_w(\d+(?:p\d+)?)_l(\d+(?:p\d+)?)((?:_[ab]+)+)$")
+MIM_NAME = re.compile(rf"^mim_array_w(\d+(?:p\d+)?)_l(\d+(?:p\d+)?)((?:_[ab]+)+)({mim.NO_RING_SUFFIX})?$")
 RESISTOR_NAME = re.compile(r"^resistor_string_n(\d+)_w(\d+(?:p\d+)?)_l(\d+(?:p\d+)?)$")
 
 
@@ -86,9 +90,9 @@ def _mim_subckt(name):
     match = MIM_NAME.match(name)
     if not match:
         raise ParameterError(f"{name!r} is not the name of a mim_array tile")
-    width, length, rows = match.groups()
+    width, length, rows, no_ring = match.groups()
     pattern = tuple(row.upper() for row in rows[1:].split("_"))
-    return _as_named(name, *netlist.mim_subckt(pattern, um_value(width), um_value(length)))
+    return _as_named(name, *netlist.mim_subckt(pattern, um_value(width), um_value(length), dummy_ring=not no_ring))
 
 
 def _resistor_subckt(name):

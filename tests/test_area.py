@@ -2,13 +2,14 @@
 
 import math
 import os
+import re
 import shutil
 from pathlib import Path
 
 import pytest
 
 import medwell.cells
-from medwell.cells import M1, M1_SELECTOR, MIM
+from medwell.cells import FLYING_MIM, M1, M1_SELECTOR, MIM, tile_subckt
 from medwell.primitives import isolated, mim, switch
 from medwell.primitives.params import ParameterError
 from medwell.sizing import area
@@ -32,6 +33,8 @@ STAGE = {
 # the HVI past a switch_n5 ring reaches 215 nm on three sides and 185 nm on the top in Magic's GDS
 OVERSHOOT = area.SWITCH_HVI - area.ISOLATED_HVI
 
+MIM_CELLS = {"mim": MIM, "mim_flying": FLYING_MIM}
+
 
 def test_stage_table_matches_cells():
     for key, (_, nf, wf, l) in STAGE.items():
@@ -42,7 +45,7 @@ def test_stage_table_matches_cells():
 # against the built GDS
 @pytest.fixture(scope="module")
 def layouts(tmp_path_factory):
-    return built_layouts(tmp_path_factory.mktemp("area"), [*STAGE, "m1"])
+    return built_layouts(tmp_path_factory.mktemp("area"), [*STAGE, "m1", *MIM_CELLS])
 
 
 def gds_box(layout):
@@ -72,6 +75,11 @@ def test_isolated_area_matches_gds(layouts):
     gds_um2 = (box[2] - box[0]) * (box[3] - box[1]) / 1e6
     assert area.isolated_area_um2(M1["nf"], M1["wf"], M1["l"]) == pytest.approx(gds_um2, rel=0.01)
     assert_box_covers(area.isolated_box_nm(M1["nf"], M1["wf"], M1["l"]), box)
+
+
+@pytest.mark.parametrize("key", MIM_CELLS)
+def test_mim_box_is_the_gds_box(layouts, key):
+    assert area.mim_box_nm(**MIM_CELLS[key]) == gds_box(layouts[key])
 
 
 # growth
@@ -249,6 +257,131 @@ def test_missing_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(KitModelError, match="PDK_ROOT"):
         area.mim_area_um2(45e-12)
+
+
+# MiM arrays as drawn. Units of 10 um at pitches of 11.2 um across and 11.5 um up, the met3
+# sheet 1 um past the outer capm, a met4 bus 0.6 um past the sheet and 1 um wide on each side,
+# and 0.8 um tracks in the middle of each 1.5 um row gap.
+def test_ringed_box_by_hand():
+    # 4 x 4 units with the ring: capm to 43.6 um across and 44.5 um up, the sheet to 44.6 and 45.5 um,
+    # the right bus out to 46.2 um; the outer tracks lie over the dummy rows' gaps, inside the sheet
+    assert area.mim_box_nm(("AB", "BA"), 10, 10) == (-2600, -1000, 46200, 45500)
+    assert area.mim_array_area_um2(("AB", "BA"), 10, 10) == pytest.approx(48.8 * 46.5)
+
+
+def test_unringed_box_by_hand():
+    # 2 x 2 units: capm to 21.2 um across and 21.5 um up, the right bus out to 23.8 um. The track
+    # below the bottom row is centred 0.75 um under it and reaches -1.15 um, past the sheet's -1 um,
+    # and the one above the top row reaches 22.65 um.
+    assert area.mim_box_nm(("AB", "BA"), 10, 10, dummy_ring=False) == (-2600, -1150, 23800, 22650)
+    assert area.mim_array_area_um2(("AB", "BA"), 10, 10, dummy_ring=False) == pytest.approx(26.4 * 23.8)
+
+
+def test_one_row_unringed_by_hand():
+    # BAB of 5 um units: capm to 17.4 um across, 5 um up, tracks reach -1.15 and 6.15 um
+    assert area.mim_box_nm(("BAB",), 5, 5, dummy_ring=False) == (-2600, -1150, 20000, 6150)
+
+
+def test_ring_adds_one_pitch_on_every_side():
+    ringed = area.mim_box_nm(**MIM)
+    bare = area.mim_box_nm(**{**MIM, "dummy_ring": False})
+    x_pitch, y_pitch = 11200, 11500
+    assert ringed[2] - ringed[0] == bare[2] - bare[0] + 2 * x_pitch
+    # the bare array's outer tracks stand 150 nm past its sheet on each side
+    assert ringed[3] - ringed[1] == bare[3] - bare[1] + 2 * y_pitch - 2 * 150
+
+
+@pytest.mark.parametrize("pattern, w, l, ring, words", [
+    (("AB", "AB"), 10, 10, False, "not common-centroid"),
+    (("AB", "BC"), 10, 10, True, "other than A and B"),
+    ("AB/BA", 10, 10, False, "tuple of rows"),
+    (("AB", "BA"), 0.995, 10, False, "minimum of 1 um"),
+    (("AB", "BA"), 10, 10.0025, True, "5 nm grid"),
+    (("AB", "BA"), 10, math.nan, False, "l=nan"),
+    (("AB", "BA"), 10, 10, "no", "dummy_ring='no'"),
+])
+def test_bad_mim_array_refused(pattern, w, l, ring, words):
+    cached = area._mim_box.cache_info().currsize
+    with pytest.raises(ParameterError, match=re.escape(words)):
+        area.mim_array_area_um2(pattern, w, l, dummy_ring=ring)
+    assert area._mim_box.cache_info().currsize == cached
+
+
+# tied arrays without the ring
+@pytest.mark.parametrize("rows, columns", [(1, 1), (1, 2), (2, 1)])
+def test_too_few_units_hold_no_pattern(rows, columns):
+    assert area.tied_pattern(rows, columns) is None
+
+
+@pytest.mark.parametrize("rows, columns", [(rows, columns) for rows in range(1, 9) for columns in range(1, 10)
+                                           if rows * columns >= 3])
+def test_tied_patterns_are_common_centroid(rows, columns):
+    pattern = area.tied_pattern(rows, columns)
+    assert mim.check_pattern(pattern) == pattern
+    assert (len(pattern), len(pattern[0])) == (rows, columns)
+
+
+@pytest.mark.parametrize("units, rows, columns", [
+    (1, 2, 2), (2, 2, 2), (3, 2, 2), (4, 2, 2), (5, 2, 3), (6, 2, 3), (7, 3, 3), (9, 3, 3), (10, 3, 4), (13, 4, 4),
+])
+def test_tied_array_shape(units, rows, columns):
+    array = area.tied_mim_array(units * area.mim_unit_f(25), unit_um=25)
+    assert (array.rows, array.columns) == (rows, columns)
+
+
+def test_tied_array_just_past_a_shape():
+    unit = area.mim_unit_f(25)
+    assert area.tied_mim_array(4 * unit, 25).units == 4
+    assert area.tied_mim_array(4 * unit * (1 + 1e-6), 25).units == 6
+    assert area.tied_mim_array(6 * unit * (1 - 1e-6), 25).units == 6
+    assert area.tied_mim_array(6 * unit * (1 + 1e-6), 25).units == 9
+
+
+def test_flying_capacitor_by_hand():
+    # 10 pF of 25 um units: 1.26648 pF a unit (24.975 um drawn), so 7.9 units, 8 needed and 3 x 3 drawn
+    array = area.tied_mim_array(10e-12, unit_um=25)
+    assert array.unit_f == pytest.approx(2.0e-15 * 24.975 ** 2 + 0.19e-15 * 4 * 24.975, rel=1e-9)
+    assert array.pattern == ("ABA", "BAB", "ABA")
+    assert array.name == "mim_array_w25_l25_aba_bab_aba_nodummy"
+    assert array.capacitance_f == pytest.approx(9 * array.unit_f)
+    # capm to 77.4 um across (26.2 um pitch) and 78 um up (26.5 um), the right bus out to 80 um and
+    # the top track to 79.15 um: 82.6 by 80.3 um
+    assert array.box_nm == (-2600, -1150, 80000, 79150)
+    assert array.area_um2 == pytest.approx(82.6 * 80.3)
+
+
+def test_reservoir_is_the_doubler_pattern():
+    # 39.09 pF of 20 um units at 0.8132 pF takes 49: the 7 x 7 checkerboard of the doubler's XRES
+    array = area.tied_mim_array(39.09e-12, unit_um=20)
+    assert array.name == "mim_array_w20_l20_abababa_bababab_abababa_bababab_abababa_bababab_abababa_nodummy"
+    assert array.area_um2 == pytest.approx(area.mim_array_area_um2(array.pattern, 20, 20, dummy_ring=False))
+
+
+def test_tied_array_name_rebuilds_its_netlist():
+    array = area.tied_mim_array(5e-12, unit_um=10)
+    text = tile_subckt(array.name)
+    devices = [line.split() for line in text.splitlines() if line.startswith("X")]
+    assert len(devices) == array.units
+    assert {line[2] for line in devices} == {"BOT"} and not any(line[0].startswith("XD") for line in devices)
+
+
+@pytest.mark.parametrize("value", [0, -1e-12, math.nan, math.inf, True, "10p", None])
+def test_tied_array_bad_capacitance_refused(value):
+    with pytest.raises(ParameterError, match="capacitance_f="):
+        area.tied_mim_array(value)
+
+
+@pytest.mark.parametrize("unit_um, words", [(0.995, "minimum of 1 um"), (25.0025, "5 nm grid"), ("25", "unit_um='25'")])
+def test_tied_array_bad_unit_refused(unit_um, words):
+    with pytest.raises(ParameterError, match="unit_um") as refused:
+        area.tied_mim_array(10e-12, unit_um)
+    assert words in str(refused.value)
+
+
+def test_tied_array_without_kit_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitModelError, match="PDK_ROOT"):
+        area.tied_mim_array(10e-12, 25)
 
 
 # fingers

@@ -256,6 +256,14 @@ def test_jobs_below_one_fail(tmp_path):
     ("mim_array_w25_l25_ab_bc", "not the name of a mim_array tile"),
     ("mim_array_w25p0_l25_ab_ba", "is written as 'mim_array_w25_l25_ab_ba'"),
     ("mim_array_w0p5_l25_ab_ba", "capm.1"),
+    ("mim_array_w25_l25_abba_baab_nodumy", "not the name of a mim_array tile"),
+    ("mim_array_w25_l25_abba_baab_nodummy_nodummy", "not the name of a mim_array tile"),
+    ("mim_array_w25_l25_abba_nodummy_baab", "not the name of a mim_array tile"),
+    ("mim_array_w25_l25_nodummy", "not the name of a mim_array tile"),
+    ("mim_array_w25_l25_abba_baabnodummy", "not the name of a mim_array tile"),
+    ("mim_array_w25_l25_ab_nodummy", "the centroids"),
+    ("mim_array_w25p0_l25_ab_ba_nodummy", "is written as 'mim_array_w25_l25_ab_ba_nodummy'"),
+    ("mim_array_w0p5_l25_ab_ba_nodummy", "capm.1"),
     ("resistor_string_n2_w0p3_l50", "not a width of the kit's res_xhigh_po models"),
     ("resistor_string_n2_w0p35_l50p0", "is written as 'resistor_string_n2_w0p35_l50'"),
     ("resistor_string_n0_w0p35_l50", "units=0"),
@@ -277,6 +285,12 @@ def test_a_mim_tile_is_rebuilt_from_its_name():
     text = tile_subckt("mim_array_w25_l25_abba_baab")
     assert ".subckt mim_array_w25_l25_abba_baab TA TB BOT" in text
     assert text.count("XA") == 4 and text.count("XB") == 4 and text.count("XD") == 2 * (2 + 4) + 4
+
+
+def test_a_mim_tile_without_its_ring_is_rebuilt_from_its_name():
+    text = tile_subckt("mim_array_w25_l25_abba_baab_nodummy")
+    assert ".subckt mim_array_w25_l25_abba_baab_nodummy TA TB BOT" in text
+    assert text.count("XA") == 4 and text.count("XB") == 4 and "XD" not in text
 
 
 def test_a_resistor_tile_is_rebuilt_from_its_name():

@@ -7,13 +7,14 @@ from functools import partial
 
 import klayout.db as kdb
 import pytest
+from laygo2.object.physical import Rect
 
 import medwell.cells
 from medwell import build
-from medwell.cells import MIM
+from medwell.cells import FLYING_MIM, MIM
 from medwell.primitives import mim, netlist
 from medwell.primitives.params import ParameterError
-from medwell.tech.layers import GDS
+from medwell.tech.layers import GDS, layer
 
 ENTRIES = {
     "build_mim": lambda p: mim.build_mim(**p),
@@ -42,6 +43,9 @@ REFUSED = {
     "l_text": (dict(l="10"), ["l='10'", "not a number"]),
     "w_nan": (dict(w=math.nan), ["w=nan"]),
     "w_bool": (dict(w=True), ["w=True"]),
+    "ring_text": (dict(dummy_ring="no"), ["dummy_ring='no'", "True or False"]),
+    "ring_number": (dict(dummy_ring=0), ["dummy_ring=0", "True or False"]),
+    "ring_none": (dict(dummy_ring=None), ["dummy_ring=None"]),
 }
 
 # accepted: (parameters, cell name)
@@ -52,6 +56,10 @@ INSIDE = {
     "centre_unit": (dict(pattern=("BBB", "BAB", "BBB"), w=2.5, l=3), "mim_array_w2p5_l3_bbb_bab_bbb"),
     "checkerboard": (dict(pattern=("ABAB", "BABA", "ABAB", "BABA"), w=10, l=10),
                      "mim_array_w10_l10_abab_baba_abab_baba"),
+    "ring_named": (dict(pattern=("AB", "BA"), w=10, l=10, dummy_ring=True), "mim_array_w10_l10_ab_ba"),
+    "flying": (FLYING_MIM, "mim_array_w25_l25_abba_baab_nodummy"),
+    "no_ring_least": (dict(pattern=("AB", "BA"), w=1, l=1, dummy_ring=False), "mim_array_w1_l1_ab_ba_nodummy"),
+    "no_ring_one_row": (dict(pattern=("BAB",), w=5, l=5, dummy_ring=False), "mim_array_w5_l5_bab_nodummy"),
 }
 
 
@@ -121,19 +129,41 @@ def test_netlist_units(case):
     tops = [line[1] for line in lines]
     assert tops.count("TA") == letters.count("A")
     assert tops.count("TB") == letters.count("B")
-    assert tops.count("BOT") == (rows + 2) * (columns + 2) - rows * columns
+    ring = params.get("dummy_ring", True)
+    assert tops.count("BOT") == ((rows + 2) * (columns + 2) - rows * columns if ring else 0)
+    assert ("no dummies" in text.splitlines()[0]) == (not ring)
     for line in lines:
         assert line[2] == "BOT" and line[3] == "sky130_fd_pr__cap_mim_m3_1" and line[4:] == size
 
 
+def test_ring_leaves_active_units_alone():
+    """Without the ring the units, plates and tracks are those of the ringed array, moved by one pitch."""
+    ringed = mim.build_mim(**MIM)[1]
+    bare = mim.build_mim(**MIM, dummy_ring=False)[1]
+    x_pitch, y_pitch = MIM["w"] * 1000 + mim.COLUMN_GAP, MIM["l"] * 1000 + mim.ROW_GAP
+
+    def boxes(objects, name, dx=0, dy=0):
+        return sorted((int(item.bbox[0][0]) - dx, int(item.bbox[0][1]) - dy,
+                       int(item.bbox[1][0]) - dx, int(item.bbox[1][1]) - dy)
+                      for item in objects if isinstance(item, Rect) and list(item.layer) == list(layer(name)))
+
+    ringed_plates = set(boxes(ringed, "capm", x_pitch, y_pitch))
+    bare_plates = set(boxes(bare, "capm"))
+    assert len(bare_plates) == 16 and bare_plates < ringed_plates
+    assert boxes(bare, "via3") == []
+
+    def unit_met4(objects, dx=0, dy=0):
+        return {box for box in boxes(objects, "met4", dx, dy) for plate in bare_plates
+                if (box[0], box[2]) == (plate[0] + mim.PLATE_INSET, plate[2] - mim.PLATE_INSET)
+                and box[1] < plate[3] and box[3] > plate[1]}
+
+    assert len(unit_met4(bare)) == 16
+    assert unit_met4(bare) == unit_met4(ringed, x_pitch, y_pitch)
+
+
 # layout, read back from the GDS that Magic writes
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    if shutil.which("magic") is None:
-        pytest.fail("magic is not on PATH")
-    out = tmp_path_factory.mktemp("mim")
-    assert build.main(["--out", str(out), "--jobs", "1", "mim"]) == 0
-    name = mim.cell_name(mim.check_params(**MIM))
+def read_drawn(out, params):
+    name = mim.cell_name(mim.check_params(**params))
     layout = kdb.Layout()
     layout.read(str(out / "gds" / f"{name}.gds"))
     (top,) = layout.top_cells()
@@ -145,6 +175,25 @@ def drawn(tmp_path_factory):
         for text in kdb.Texts(top.begin_shapes_rec(index)).each():
             labels[text.string] = ((info.layer, info.datatype), kdb.Point(text.x, text.y))
     return top.name, regions, labels
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    out = tmp_path_factory.mktemp("mim")
+    assert build.main(["--out", str(out), "--jobs", "1", "mim", "mim_flying"]) == 0
+    return out
+
+
+@pytest.fixture(scope="module")
+def drawn(built):
+    return read_drawn(built, MIM)
+
+
+@pytest.fixture(scope="module")
+def drawn_flying(built):
+    return read_drawn(built, FLYING_MIM)
 
 
 def test_cell_name(drawn):
@@ -181,6 +230,28 @@ def net_of(regions, labels, point):
                 return "BOT"
             return None
     return None
+
+
+def test_flying_units_without_ring(drawn_flying):
+    name, regions, labels = drawn_flying
+    assert name == "mim_array_w25_l25_abba_baab_nodummy"
+    plates = list(regions["capm"].each())
+    assert len(plates) == 8
+    assert {(plate.bbox().width(), plate.bbox().height()) for plate in plates} == {(25000, 25000)}
+    assert regions["met3"].count() == 1
+    assert (regions["capm"].sized(140) - regions["met3"]).is_empty()
+    assert (regions["via3"] - regions["capm"]).is_empty()
+    assert sorted(labels) == ["BOT", "TA", "TB"]
+
+
+def test_flying_groups_follow_pattern(drawn_flying):
+    _, regions, labels = drawn_flying
+    pattern = FLYING_MIM["pattern"]
+    columns = len(pattern[0])
+    centres = sorted((plate.bbox().center() for plate in regions["capm"].each()), key=lambda p: (-p.y, p.x))
+    found = ["A" if net == "TA" else "B" if net == "TB" else "?"
+             for net in (net_of(regions, labels, centre) for centre in centres)]
+    assert ["".join(found[row * columns:(row + 1) * columns]) for row in range(len(pattern))] == list(pattern)
 
 
 def test_groups_follow_pattern(drawn):

@@ -3,6 +3,8 @@
 Each unit's top plate carries a met4 plate that reaches into the row gap above or below and joins
 its group's track there. The row gaps alternate between TB and TA tracks, so no track crosses
 another, and the dummies' plates drop to the met3 bottom plate through via3 in the column gaps.
+A capacitor that matches nothing can leave the ring out (dummy_ring=False). Its outermost tracks
+then lie on the edge of the bottom plate, as every row still needs a gap above and below.
 """
 
 from dataclasses import dataclass
@@ -18,6 +20,7 @@ from medwell.tech.templates import rect
 
 PORTS = ["TA", "TB", "BOT"]
 GROUPS = {"A": "TA", "B": "TB"}
+NO_RING_SUFFIX = "_nodummy"
 
 # gaps between capm plates, nm
 COLUMN_GAP = 1200                    # holds a dummy's via3 down to the bottom plate
@@ -48,6 +51,7 @@ class Params:
     columns: int
     width: int           # capm, nm
     length: int
+    dummy_ring: bool = True
 
     def group(self, row, column):
         """Group letter of active unit (row, column), counted from the bottom left."""
@@ -85,17 +89,20 @@ def check_pattern(pattern):
     return tuple(pattern)
 
 
-def check_params(pattern, w, l):
+def check_params(pattern, w, l, dummy_ring=True):
     """Parameters in nm, or ParameterError naming the parameter and its limit."""
     pattern = check_pattern(pattern)
     width = check_at_least("w", to_nm("w", w), RULES["capm.1"], "capm.1")
     length = check_at_least("l", to_nm("l", l), RULES["capm.1"], "capm.1")
-    return Params(pattern, len(pattern), len(pattern[0]), width, length)
+    if not isinstance(dummy_ring, bool):
+        raise ParameterError(f"dummy_ring={dummy_ring!r} must be True or False")
+    return Params(pattern, len(pattern), len(pattern[0]), width, length, dummy_ring)
 
 
 def cell_name(params):
     rows = "_".join(row.lower() for row in params.pattern)
-    return f"mim_array_w{um_text(params.width)}_l{um_text(params.length)}_{rows}"
+    suffix = "" if params.dummy_ring else NO_RING_SUFFIX
+    return f"mim_array_w{um_text(params.width)}_l{um_text(params.length)}_{rows}{suffix}"
 
 
 def count(params, letter):
@@ -103,25 +110,26 @@ def count(params, letter):
 
 
 def track_group(gap):
-    """Row gap 0 lies between the bottom dummy row and the first active row; even gaps carry TB."""
+    """Row gap k lies just below active row k, gap 0 under the first active row; even gaps carry TB."""
     return "B" if gap % 2 == 0 else "A"
 
 
-def build_mim(pattern, w, l):
+def build_mim(pattern, w, l, dummy_ring=True):
     """The array. Returns (cellname, objects, ports); nothing is written here."""
-    params = check_params(pattern, w, l)
+    params = check_params(pattern, w, l, dummy_ring)
     width, length = params.width, params.length
-    rows, columns = params.rows + 2, params.columns + 2
+    ring = 1 if params.dummy_ring else 0
+    rows, columns = params.rows + 2 * ring, params.columns + 2 * ring
     x_pitch, y_pitch = width + COLUMN_GAP, length + ROW_GAP
 
     def capm_box(row, column):
         return column * x_pitch, row * y_pitch, column * x_pitch + width, row * y_pitch + length
 
     def dummy(row, column):
-        return row in (0, rows - 1) or column in (0, columns - 1)
+        return bool(ring) and (row in (0, rows - 1) or column in (0, columns - 1))
 
     def track_span(gap):
-        centre = gap * y_pitch + length + ROW_GAP // 2
+        centre = (gap + ring - 1) * y_pitch + length + ROW_GAP // 2
         return centre - TRACK_WIDTH // 2, centre + TRACK_WIDTH // 2
 
     # bottom plate
@@ -138,12 +146,12 @@ def build_mim(pattern, w, l):
                                   x1 - CONTACT_INSET, y1 - CONTACT_INSET))
             plate = [x0 + PLATE_INSET, y0 + PLATE_INSET, x1 - PLATE_INSET, y1 - PLATE_INSET]
             if not dummy(row, column):
-                letter = params.group(row - 1, column - 1)
-                below = row - 1
+                below = row - ring
+                letter = params.group(below, column - ring)
                 if track_group(below) == letter:
                     plate[1] = track_span(below)[0]
                 else:
-                    plate[3] = track_span(row)[1]
+                    plate[3] = track_span(below + 1)[1]
             metal4.append(rect("met4", *plate))
 
     # dummy ties to the bottom plate across the column gaps
@@ -170,7 +178,7 @@ def build_mim(pattern, w, l):
     spans = {"A": (left_bus[0], right_bus[0] - TRACK_END_SPACE),
              "B": (left_bus[1] + TRACK_END_SPACE, right_bus[1])}
     reach = {"A": [], "B": []}
-    for gap in range(rows - 1):
+    for gap in range(params.rows + 1):
         letter = track_group(gap)
         y0, y1 = track_span(gap)
         metal4.append(rect("met4", spans[letter][0], y0, spans[letter][1], y1))

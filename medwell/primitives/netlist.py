@@ -81,16 +81,16 @@ def pair_subckt(device, nf, wf, l):
     return name, "\n".join(lines)
 
 
-def mim_subckt(pattern, w, l):
-    """One kit capacitor per unit, top plate first; the dummy ring is shorted to BOT."""
-    params = mim.check_params(pattern, w, l)
+def mim_subckt(pattern, w, l, dummy_ring=True):
+    """One kit capacitor per unit, top plate first; the dummy ring, where drawn, is shorted to BOT."""
+    params = mim.check_params(pattern, w, l, dummy_ring)
     name = mim.cell_name(params)
     size = f"w={_number(params.width)} l={_number(params.length)}"
     device = f"{KIT_PREFIX}cap_mim_m3_1"
     rows, columns = params.rows, params.columns
-    dummies = 2 * (rows + columns) + 4
+    dummies = 2 * (rows + columns) + 4 if params.dummy_ring else 0
     lines = [f"* {name}: {mim.count(params, 'A')} units on TA, {mim.count(params, 'B')} on TB, "
-             f"{dummies} dummies, {device} {size}",
+             f"{dummies or 'no'} dummies, {device} {size}",
              f".subckt {name} {' '.join(mim.PORTS)}"]
     for letter, port in mim.GROUPS.items():
         index = 0

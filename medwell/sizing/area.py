@@ -181,6 +181,99 @@ def mim_area_um2(capacitance_f, unit_um=10):
     return mim_capacitor(capacitance_f, unit_um).area_um2
 
 
+# MiM arrays as mim.py draws them. Magic grows none of capm, met3 and met4 when it writes the GDS
+# (sky130A.tech, cifoutput style gdsii) and cuts every via3 inside the contact area we draw, so the GDS box
+# is the box of our shapes.
+@lru_cache(maxsize=None)
+def _mim_box(pattern, width, length, dummy_ring):
+    _, objects, _ = mim.build_mim(pattern, width / 1000, length / 1000, dummy_ring)
+    return _extent(objects)
+
+
+def mim_box_nm(pattern, w, l, dummy_ring=True):
+    """(x0, y0, x1, y1) of a mim_array, buses and outer tracks included, nm."""
+    params = mim.check_params(pattern, w, l, dummy_ring)
+    return _mim_box(params.pattern, params.width, params.length, params.dummy_ring)
+
+
+def mim_array_area_um2(pattern, w, l, dummy_ring=True):
+    return _um2(mim_box_nm(pattern, w, l, dummy_ring))
+
+
+def tied_pattern(rows, columns):
+    """A pattern of rows x columns units for a capacitor whose TA and TB are tied, or None.
+
+    The letters are symmetric about the array's centre, so both groups have their centroid there.
+    Units are paired with their mirror image and the pairs alternate between A and B, which needs
+    at least three units (two pairs, or a pair and the centre unit).
+    """
+    units = rows * columns
+    if units < 3:
+        return None
+    letters = ["AB"[min(index, units - 1 - index) % 2] for index in range(units)]
+    return tuple("".join(letters[row * columns:(row + 1) * columns]) for row in range(rows))
+
+
+@dataclass(frozen=True)
+class TiedMimArray:
+    name: str
+    pattern: tuple
+    unit_um: float
+    unit_f: float
+    box_nm: tuple
+
+    @property
+    def rows(self):
+        return len(self.pattern)
+
+    @property
+    def columns(self):
+        return len(self.pattern[0])
+
+    @property
+    def units(self):
+        return self.rows * self.columns
+
+    @property
+    def capacitance_f(self):
+        return self.units * self.unit_f
+
+    @property
+    def width_um(self):
+        return (self.box_nm[2] - self.box_nm[0]) / 1000
+
+    @property
+    def height_um(self):
+        return (self.box_nm[3] - self.box_nm[1]) / 1000
+
+    @property
+    def area_um2(self):
+        return _um2(self.box_nm)
+
+
+def tied_mim_array(capacitance_f, unit_um=10):
+    """The fewest square units that reach capacitance_f at tt, drawn without the dummy ring.
+
+    The array is near-square, with as many columns as rows or one more. Shapes of one or two units
+    hold no common-centroid pattern, so the least array is 2 x 2.
+    """
+    capacitance_f = _positive("capacitance_f", capacitance_f, "F")
+    unit_f = mim_unit_f(unit_um)
+    needed = _least_whole(capacitance_f / unit_f)
+
+    rows = columns = 1
+    while rows * columns < needed or tied_pattern(rows, columns) is None:
+        if columns == rows:
+            columns += 1
+        else:
+            rows += 1
+
+    pattern = tied_pattern(rows, columns)
+    params = mim.check_params(pattern, unit_um, unit_um, dummy_ring=False)
+    box = mim_box_nm(pattern, unit_um, unit_um, dummy_ring=False)
+    return TiedMimArray(mim.cell_name(params), pattern, unit_um, unit_f, box)
+
+
 def fingers(width_um, wf):
     """The least finger count whose total width reaches width_um."""
     return _least_whole(_positive("width_um", width_um, "um") / _positive("wf", wf, "um"))
