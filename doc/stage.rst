@@ -188,12 +188,16 @@ VDDG doubler
 ------------
 
 ``vddg_doubler`` is a cross-coupled doubler. Two flying capacitors
-(``mim_array_w25_l25_abba_baab``, 10.1 pF each) have their bottom plates
-driven in antiphase from CK on VDDL. Each top plate is recharged to VDDL by
-a 10 um nfet whose gate is the other top plate, and passes its charge to
-VDDG through a 10 um pfet gated the same way. The reservoir is
+(``mim_array_w25_l25_abba_baab_nodummy``, 10.1 pF each) have their bottom
+plates driven in antiphase from CK on VDDL. Each top plate is recharged to
+VDDL by a 10 um nfet whose gate is the other top plate, and passes its charge
+to VDDG through a 10 um pfet gated the same way. The reservoir is
 ``mim_array_w20_l20`` with 49 units, 39.85 pF drawn against the 39.09 pF of
-``make sizing``.
+``make sizing``. None of the three is matched to anything, so they are drawn
+without the dummy ring (finding D7). The dummies were shorted to BOT in the
+netlist, so ``.venv/bin/python -m medwell.benches.cell_sim --corners tt_27
+--bench doubler --jobs 1`` printed the same figures with the ringed tiles
+(commit 33be0df) and without them (commit d25a2e7).
 
 Both output pfets sit in one n-well, which two 2 um pfets take to the higher
 top plate. The top plates move in antiphase, so their pull on the well

@@ -27,7 +27,7 @@ make cell-tables   # the cell benches at the five locked corners (CORNERS=all fo
 | `isolated_nfet` | `isolated_n5_nf90_w10_l0p5_sel` (M1 with its selector pair and MS), `isolated_n5_nf1_w0p42_l0p5`, `isolated_lvt_nf1_w1_l0p15` (pump diode) | laygo2 Magic interface, GDS written by Magic |
 | `matched_pair` | `matched_pair_n_nf8_w4_l1`, `matched_pair_p_nf8_w4_l1` (comparator input pairs) | laygo2 Magic interface, GDS written by Magic |
 | `current_mirror` | `current_mirror_n_1to4_nf2_w2_l16` (next release's bias) | laygo2 Magic interface, GDS written by Magic |
-| `mim_array` | `mim_array_w10_l10_bbab_abbb_bbba_babb` (pump capacitors, C_X) | laygo2 Magic interface, GDS written by Magic |
+| `mim_array` | `mim_array_w10_l10_bbab_abbb_bbba_babb` (pump capacitors, C_X), `mim_array_w25_l25_abba_baab_nodummy` (a VDDG doubler flying capacitor, no dummy ring) | laygo2 Magic interface, GDS written by Magic |
 | `resistor_string` | `resistor_string_n8_w0p35_l50` (pump gate bias, next release reference) | laygo2 Magic interface, GDS written by Magic |
 | `pnp_array` | `pnp_array_w0p68_1to8` (the next release's bandgap reference) | laygo2 Magic interface, GDS written by Magic |
 
@@ -108,7 +108,9 @@ A 1:3 array gives 0.83, 2.5 or 3.3 pF depending on how the block ties TA and TB,
 
 Each top plate is covered by a via3 contact area (capm 0.26 um around the cuts, capm.4) under a met4 plate. The met4 plate reaches into the row gap above or below its unit and joins its group's track there. The row gaps alternate between TB and TA tracks, so every active row has one of each beside it and no track crosses another. The TA tracks end on a met4 bus on the left, the TB tracks on one on the right. A pattern is accepted only if both groups have the same centroid, which also rules out an odd group on an even side. Units are 1.5 um apart across a row gap, which holds one 0.8 um track, and 1.2 um apart across a column gap.
 
-The two groups share the bottom plate because a continuous met3 sheet avoids the 1.2 um bottom-plate spacing of capm.2b, and because the pump and C_X both hang their capacitors from one node. A block that needs separate bottom plates places two arrays. The bottom plate has about 76 fF to the substrate (Magic), so it should go to the driven node. The dummies' top plates are tied to BOT through via3 in the column gaps. They hold no charge and need no extra port, and LVS sees them as capacitors from BOT to BOT, which the netlist writer lists too.
+A capacitor that is matched to nothing, such as the VDDG reservoir or a flying capacitor, is drawn without the ring (`dummy_ring=False`), and its cell name ends in `_nodummy` (`mim_array_w25_l25_abba_baab_nodummy`). The active units, their plates, tracks and buses and the bottom plate's margin stay as in the ringed array. The outermost tracks then run along the edge of the sheet, 0.15 um past it, because every active row keeps a row gap above and below. The ring costs a unit pitch on every side: the doubler's 7 x 7 reservoir of 20 um units takes 37791 um2 with it and 23058 um2 without, and each 2 x 4 flying capacitor of 25 um units 17168 um2 and 5853 um2 (`medwell.sizing.area.mim_array_area_um2` at commit d25a2e7, measured from the generator's shapes, which Magic writes without growing them; `signoff run signoff/primitives.toml` gives the same 5853.44 um2 for the flying capacitor). `tied_mim_array` in the same module gives, for a capacitance and a unit size, the fewest-unit near-square array without the ring whose TA and TB are tied, with its name, tt capacitance and drawn area.
+
+The two groups share the bottom plate because a continuous met3 sheet avoids the 1.2 um bottom-plate spacing of capm.2b, and because the pump and C_X both hang their capacitors from one node. A block that needs separate bottom plates places two arrays. The bottom plate has about 76 fF to the substrate (Magic), so it should go to the driven node. The dummies' top plates are tied to BOT through via3 in the column gaps. They hold no charge and need no extra port, and LVS sees them as capacitors from BOT to BOT, which the netlist writer lists too. An array without the ring has no via3 outside its units and no BOT-to-BOT devices.
 
 | Port | Layer | Place |
 |---|---|---|
