@@ -1,4 +1,4 @@
-VDDG doubler: start-up from 0 V, then the droop of one M1 gate charge and its recovery
+VDDG doubler: start-up from 0 V, then the droop of one M1 gate charge, its recovery and the VDDL charge
 
 .include corner.sp
 
@@ -13,7 +13,9 @@ vck2 ck2 0 pulse(0 1.8 3.4u 0.1n 0.1n 49.9n 100n 4)
 ven en 0 pulse(0 1.8 3.3u 0.1n 0.1n 200n 1)
 
 xdetect vddl vlow vddh 0 vddl_low_detect
-xdbl ck vddl vddg vddh 0 vddg_doubler
+* the doubler's own VDDL through a 0 V meter
+vm_dbl vddl dbl_vddl 0
+xdbl ck dbl_vddl vddg vddh 0 vddg_doubler
 
 * M1 at the sized width, its channel at VOUT1 and its p-well a threshold below
 xls en o_m1 ob_m1 vlow 0 vddl vddg 0 level_shifter
@@ -23,7 +25,7 @@ xm1 vout1 g_m1 vout1 vout1 0 pw vddh 0 isolated_n5_nf137_w10_l0p5_sel
 .ic v(vddg)=0
 
 .control
-save v(vddg) v(vddl) v(xdbl.topa) v(xdbl.topb) v(xdbl.bota) v(xdbl.botb) v(xdbl.nw)
+save v(vddg) v(vddl) v(xdbl.topa) v(xdbl.topb) v(xdbl.bota) v(xdbl.botb) v(xdbl.nw) i(vm_dbl)
 
 * cell at 4.2 V
 tran 0.2n 3.9u
@@ -61,6 +63,14 @@ echo "vddg_settled_v = $&vddg_settled_v"
 echo "droop_v = $&droop_v"
 echo "vddg_recovered_v = $&vddg_recovered_v"
 echo "fwd_v = $&fwd_v"
+* VDDL charge of the last two idle clocks (rising at 3.0 and 3.1 us), and from M1's gate
+* rise through the 4 clocks after it
+meas tran m_q_idle integ i(vm_dbl) from=2.99u to=3.19u
+meas tran m_q_four integ i(vm_dbl) from=3.3u to=3.79u
+let e_clock_pj = 1e12 * v(vddl)[0] * m_q_idle / 2
+let q_restore_pc = 1e12 * (m_q_four - 2 * m_q_idle)
+echo "e_clock_pj = $&e_clock_pj"
+echo "q_restore_pc = $&q_restore_pc"
 
 * cell at 3.0 V, where the precharge leaves VDDG lowest
 alter vddh dc=3.0
@@ -98,6 +108,12 @@ echo "vddg_settled_vbat3_v = $&vddg_settled_vbat3_v"
 echo "droop_vbat3_v = $&droop_vbat3_v"
 echo "vddg_recovered_vbat3_v = $&vddg_recovered_vbat3_v"
 echo "fwd_vbat3_v = $&fwd_vbat3_v"
+meas tran m_q_idle integ i(vm_dbl) from=2.99u to=3.19u
+meas tran m_q_four integ i(vm_dbl) from=3.3u to=3.79u
+let e_clock_vbat3_pj = 1e12 * v(vddl)[0] * m_q_idle / 2
+let q_restore_vbat3_pc = 1e12 * (m_q_four - 2 * m_q_idle)
+echo "e_clock_vbat3_pj = $&e_clock_vbat3_pj"
+echo "q_restore_vbat3_pc = $&q_restore_vbat3_pc"
 .endc
 
 .end

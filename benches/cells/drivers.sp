@@ -1,4 +1,4 @@
-Driver and level-shifter delays into the stage-size gates
+Driver and level-shifter delays and energy into the stage-size gates
 
 .include corner.sp
 
@@ -9,40 +9,69 @@ vddh vddh 0 4.0
 vvout1 vout1 0 1.8
 vvin vin 0 1.0
 
-* one command for every path: on at 5 ns, off at 35 ns
+* one command for every path: on at 5 ns, off at 35 ns, every 100 ns
 vcmd cmd 0 pulse(0 1.8 5n 0.1n 0.1n 29.9n 100n)
 
 * default off, as when VDDL is valid
 xdetect vddl vlow vddh 0 vddl_low_detect
 
+* Meters: a 0 V source from the rail into each driver and each shifter supply, so that
+* every cell's energy is its own. The detector stays on the rails.
+vm_mls_drv vddl mls_drv 0
+vm_m1_ls_vddl vddl m1_ls_vddl 0
+vm_m1_ls_vddo vddg m1_ls_vddo 0
+vm_m1_drv vddg m1_drv 0
+vm_ms_ls_vddl vddl ms_ls_vddl 0
+vm_ms_ls_vddo vddg ms_ls_vddo 0
+vm_ms_drv vddg ms_drv 0
+vm_mb_ls_vddl vddl mb_ls_vddl 0
+vm_mb_ls_vddo vddh mb_ls_vddo 0
+vm_mb_drv vddh mb_drv 0
+vm_md_ls_vddl vddl md_ls_vddl 0
+vm_md_ls_vddo vddh md_ls_vddo 0
+vm_md_drv vddh md_drv 0
+vm_mpw_ls_vddl vddl mpw_ls_vddl 0
+vm_mpw_ls_vddo vddh mpw_ls_vddo 0
+vm_mpw_drv vddh mpw_drv 0
+vm_mcl_ls_vddl vddl mcl_ls_vddl 0
+vm_mcl_ls_vddo vddh mcl_ls_vddo 0
+vm_mcl_drv vddh mcl_drv 0
+
 * MLS on VDDL
-xdrv_mls cmd g_mls vddl 0 driver_mls
+xdrv_mls cmd g_mls mls_drv 0 driver_mls
 xmls 0 g_mls 0 0 switch_n5_nf186_w10_l0p5
 
 * M1 and MS on VDDG, both gates on one M1 tile
-xls_m1 cmd o_m1 ob_m1 vlow 0 vddl vddg 0 level_shifter
-xdrv_m1 ob_m1 g_m1 vddg 0 driver_m1
-xls_ms cmd o_ms ob_ms vlow 0 vddl vddg 0 level_shifter
-xdrv_ms ob_ms g_ms vddg 0 driver_ms
+xls_m1 cmd o_m1 ob_m1 vlow 0 m1_ls_vddl m1_ls_vddo 0 level_shifter
+xdrv_m1 ob_m1 g_m1 m1_drv 0 driver_m1
+xls_ms cmd o_ms ob_ms vlow 0 ms_ls_vddl ms_ls_vddo 0 level_shifter
+xdrv_ms ob_ms g_ms ms_drv 0 driver_ms
 xm1 vout1 g_m1 vout1 sel g_ms 0 vddh 0 isolated_n5_nf137_w10_l0p5_sel
 
 * MB, MD, MPW and MCL on VDDH; MPW's shifter defaults to on
-xls_mb cmd o_mb ob_mb vlow 0 vddl vddh 0 level_shifter
-xdrv_mb ob_mb g_mb vddh 0 driver_mb
+xls_mb cmd o_mb ob_mb vlow 0 mb_ls_vddl mb_ls_vddo 0 level_shifter
+xdrv_mb ob_mb g_mb mb_drv 0 driver_mb
 xmb vddh g_mb vddh vddh switch_p5_nf60_w10_l0p5
-xls_md cmd o_md ob_md vlow 0 vddl vddh 0 level_shifter
-xdrv_md ob_md g_md vddh 0 driver_md
+xls_md cmd o_md ob_md vlow 0 md_ls_vddl md_ls_vddo 0 level_shifter
+xdrv_md ob_md g_md md_drv 0 driver_md
 xmd vin g_md vin 0 switch_n5_nf3_w5_l0p5
-xls_mpw cmd o_mpw ob_mpw 0 vlow vddl vddh 0 level_shifter
-xdrv_mpw ob_mpw g_mpw vddh 0 driver_mpw
+xls_mpw cmd o_mpw ob_mpw 0 vlow mpw_ls_vddl mpw_ls_vddo 0 level_shifter
+xdrv_mpw ob_mpw g_mpw mpw_drv 0 driver_mpw
 xmpw 0 g_mpw 0 0 switch_n5_nf4_w5_l0p5
-xls_mcl cmd o_mcl ob_mcl vlow 0 vddl vddh 0 level_shifter
-xdrv_mcl ob_mcl g_mcl vddh 0 driver_mcl
+xls_mcl cmd o_mcl ob_mcl vlow 0 mcl_ls_vddl mcl_ls_vddo 0 level_shifter
+xdrv_mcl ob_mcl g_mcl mcl_drv 0 driver_mcl
 xmcl 0 g_mcl 0 0 switch_n5_nf4_w5_l0p5
 
+* With the meters in, KLU's Newton no longer finds the operating point directly, and
+* ngspice's fallbacks take about two minutes a run at ss_85. Each latch is therefore started
+* in the state that a low command gives it.
+.nodeset v(o_m1)=0 v(ob_m1)=3.6 v(o_ms)=0 v(ob_ms)=3.6 v(o_mb)=0 v(ob_mb)=4.0
+.nodeset v(o_md)=0 v(ob_md)=4.0 v(o_mpw)=0 v(ob_mpw)=4.0 v(o_mcl)=0 v(ob_mcl)=4.0
+
 .control
-save v(cmd) v(g_mls) v(g_m1) v(g_ms) v(g_mb) v(g_md) v(g_mpw) v(g_mcl) v(ob_m1) v(ob_mb)
-tran 10p 60n
+save v(cmd) v(g_mls) v(g_m1) v(g_ms) v(g_mb) v(g_md) v(g_mpw) v(g_mcl) v(ob_m1) v(ob_mb) v(vddl) v(vddg) v(vddh)
+save i(vm_mls_drv) i(vm_m1_ls_vddl) i(vm_m1_ls_vddo) i(vm_m1_drv) i(vm_ms_ls_vddl) i(vm_ms_ls_vddo) i(vm_ms_drv) i(vm_mb_ls_vddl) i(vm_mb_ls_vddo) i(vm_mb_drv) i(vm_md_ls_vddl) i(vm_md_ls_vddo) i(vm_md_drv) i(vm_mpw_ls_vddl) i(vm_mpw_ls_vddo) i(vm_mpw_drv) i(vm_mcl_ls_vddl) i(vm_mcl_ls_vddo) i(vm_mcl_drv)
+tran 10p 200n
 
 * delay from the command's half swing to the gate's, on and off
 meas tran m_mls_a trig v(cmd) val=0.9 rise=1 targ v(g_mls) val=0.9 rise=1
@@ -121,9 +150,64 @@ echo "mb_rise_ns = $&mb_rise_ns"
 let mb_fall_ns = 1e9 * m_mb_f
 echo "mb_fall_ns = $&mb_fall_ns"
 
+* Energy from each cell's supplies over the second command cycle (100 to 200 ns), one on
+* and one off edge. The first cycle starts from the operating point, so it is left out.
+let p_mls_drv = v(vddl) * i(vm_mls_drv)
+let p_m1_drv = v(vddg) * i(vm_m1_drv)
+let p_ms_drv = v(vddg) * i(vm_ms_drv)
+let p_mb_drv = v(vddh) * i(vm_mb_drv)
+let p_md_drv = v(vddh) * i(vm_md_drv)
+let p_mpw_drv = v(vddh) * i(vm_mpw_drv)
+let p_mcl_drv = v(vddh) * i(vm_mcl_drv)
+let p_m1_ls = v(vddl) * i(vm_m1_ls_vddl) + v(vddg) * i(vm_m1_ls_vddo)
+let p_ms_ls = v(vddl) * i(vm_ms_ls_vddl) + v(vddg) * i(vm_ms_ls_vddo)
+let p_mb_ls = v(vddl) * i(vm_mb_ls_vddl) + v(vddh) * i(vm_mb_ls_vddo)
+let p_md_ls = v(vddl) * i(vm_md_ls_vddl) + v(vddh) * i(vm_md_ls_vddo)
+let p_mpw_ls = v(vddl) * i(vm_mpw_ls_vddl) + v(vddh) * i(vm_mpw_ls_vddo)
+let p_mcl_ls = v(vddl) * i(vm_mcl_ls_vddl) + v(vddh) * i(vm_mcl_ls_vddo)
+meas tran m_e_mls_drv integ p_mls_drv from=100n to=200n
+meas tran m_e_m1_drv integ p_m1_drv from=100n to=200n
+meas tran m_e_ms_drv integ p_ms_drv from=100n to=200n
+meas tran m_e_mb_drv integ p_mb_drv from=100n to=200n
+meas tran m_e_md_drv integ p_md_drv from=100n to=200n
+meas tran m_e_mpw_drv integ p_mpw_drv from=100n to=200n
+meas tran m_e_mcl_drv integ p_mcl_drv from=100n to=200n
+meas tran m_e_m1_ls integ p_m1_ls from=100n to=200n
+meas tran m_e_ms_ls integ p_ms_ls from=100n to=200n
+meas tran m_e_mb_ls integ p_mb_ls from=100n to=200n
+meas tran m_e_md_ls integ p_md_ls from=100n to=200n
+meas tran m_e_mpw_ls integ p_mpw_ls from=100n to=200n
+meas tran m_e_mcl_ls integ p_mcl_ls from=100n to=200n
+let e_mls_drv_pj = 1e12 * m_e_mls_drv
+echo "e_mls_drv_pj = $&e_mls_drv_pj"
+let e_m1_drv_pj = 1e12 * m_e_m1_drv
+echo "e_m1_drv_pj = $&e_m1_drv_pj"
+let e_ms_drv_pj = 1e12 * m_e_ms_drv
+echo "e_ms_drv_pj = $&e_ms_drv_pj"
+let e_mb_drv_pj = 1e12 * m_e_mb_drv
+echo "e_mb_drv_pj = $&e_mb_drv_pj"
+let e_md_drv_pj = 1e12 * m_e_md_drv
+echo "e_md_drv_pj = $&e_md_drv_pj"
+let e_mpw_drv_pj = 1e12 * m_e_mpw_drv
+echo "e_mpw_drv_pj = $&e_mpw_drv_pj"
+let e_mcl_drv_pj = 1e12 * m_e_mcl_drv
+echo "e_mcl_drv_pj = $&e_mcl_drv_pj"
+let e_m1_ls_pj = 1e12 * m_e_m1_ls
+echo "e_m1_ls_pj = $&e_m1_ls_pj"
+let e_ms_ls_pj = 1e12 * m_e_ms_ls
+echo "e_ms_ls_pj = $&e_ms_ls_pj"
+let e_mb_ls_pj = 1e12 * m_e_mb_ls
+echo "e_mb_ls_pj = $&e_mb_ls_pj"
+let e_md_ls_pj = 1e12 * m_e_md_ls
+echo "e_md_ls_pj = $&e_md_ls_pj"
+let e_mpw_ls_pj = 1e12 * m_e_mpw_ls
+echo "e_mpw_ls_pj = $&e_mpw_ls_pj"
+let e_mcl_ls_pj = 1e12 * m_e_mcl_ls
+echo "e_mcl_ls_pj = $&e_mcl_ls_pj"
+
 * the same VDDH paths with the cell at 3.0 V
 alter vddh dc=3.0
-tran 10p 60n
+tran 10p 200n
 meas tran m_mb_a3 trig v(cmd) val=0.9 rise=1 targ v(g_mb) val=1.5 fall=1
 meas tran m_mb_b3 trig v(cmd) val=0.9 fall=1 targ v(g_mb) val=1.5 rise=1
 meas tran m_md_a3 trig v(cmd) val=0.9 rise=1 targ v(g_md) val=1.5 rise=1
@@ -160,6 +244,40 @@ let mb_rise_vbat3_ns = 1e9 * m_mb_r3
 echo "mb_rise_vbat3_ns = $&mb_rise_vbat3_ns"
 let mb_fall_vbat3_ns = 1e9 * m_mb_f3
 echo "mb_fall_vbat3_ns = $&mb_fall_vbat3_ns"
+
+* the VDDH cells' energy at 3.0 V
+let p_mb_drv = v(vddh) * i(vm_mb_drv)
+let p_md_drv = v(vddh) * i(vm_md_drv)
+let p_mpw_drv = v(vddh) * i(vm_mpw_drv)
+let p_mcl_drv = v(vddh) * i(vm_mcl_drv)
+let p_mb_ls = v(vddl) * i(vm_mb_ls_vddl) + v(vddh) * i(vm_mb_ls_vddo)
+let p_md_ls = v(vddl) * i(vm_md_ls_vddl) + v(vddh) * i(vm_md_ls_vddo)
+let p_mpw_ls = v(vddl) * i(vm_mpw_ls_vddl) + v(vddh) * i(vm_mpw_ls_vddo)
+let p_mcl_ls = v(vddl) * i(vm_mcl_ls_vddl) + v(vddh) * i(vm_mcl_ls_vddo)
+meas tran m_e_mb_drv integ p_mb_drv from=100n to=200n
+meas tran m_e_md_drv integ p_md_drv from=100n to=200n
+meas tran m_e_mpw_drv integ p_mpw_drv from=100n to=200n
+meas tran m_e_mcl_drv integ p_mcl_drv from=100n to=200n
+meas tran m_e_mb_ls integ p_mb_ls from=100n to=200n
+meas tran m_e_md_ls integ p_md_ls from=100n to=200n
+meas tran m_e_mpw_ls integ p_mpw_ls from=100n to=200n
+meas tran m_e_mcl_ls integ p_mcl_ls from=100n to=200n
+let e_mb_drv_vbat3_pj = 1e12 * m_e_mb_drv
+echo "e_mb_drv_vbat3_pj = $&e_mb_drv_vbat3_pj"
+let e_md_drv_vbat3_pj = 1e12 * m_e_md_drv
+echo "e_md_drv_vbat3_pj = $&e_md_drv_vbat3_pj"
+let e_mpw_drv_vbat3_pj = 1e12 * m_e_mpw_drv
+echo "e_mpw_drv_vbat3_pj = $&e_mpw_drv_vbat3_pj"
+let e_mcl_drv_vbat3_pj = 1e12 * m_e_mcl_drv
+echo "e_mcl_drv_vbat3_pj = $&e_mcl_drv_vbat3_pj"
+let e_mb_ls_vbat3_pj = 1e12 * m_e_mb_ls
+echo "e_mb_ls_vbat3_pj = $&e_mb_ls_vbat3_pj"
+let e_md_ls_vbat3_pj = 1e12 * m_e_md_ls
+echo "e_md_ls_vbat3_pj = $&e_md_ls_vbat3_pj"
+let e_mpw_ls_vbat3_pj = 1e12 * m_e_mpw_ls
+echo "e_mpw_ls_vbat3_pj = $&e_mpw_ls_vbat3_pj"
+let e_mcl_ls_vbat3_pj = 1e12 * m_e_mcl_ls
+echo "e_mcl_ls_vbat3_pj = $&e_mcl_ls_vbat3_pj"
 .endc
 
 .end
