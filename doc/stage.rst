@@ -342,6 +342,19 @@ temperature and our cells.
    the half swing of the shifter's OUTB, and ``_rise_ns`` and ``_fall_ns``
    are 10 to 90 % of the gate swing.
 
+   The command repeats every 100 ns and each run lasts two cycles. Each
+   supply of every driver and every shifter comes through its own 0 V
+   source from the rail, and the energies are integrated over the second
+   cycle (100 to 200 ns, one on and one off edge), away from the operating
+   point. ``e_<switch>_drv_pj`` is what the driver draws, its switch's gate
+   included, and ``e_<switch>_ls_pj`` what the shifter draws from VDDL and
+   VDDO together, the driver's input included. The command source charges
+   the shifters' inputs and ``driver_mls``'s, so that charge is in no
+   figure. The ``_vbat3`` energies are those of the VDDH cells with VDDH at
+   3.0 V. With the meters in place KLU's Newton no longer finds the
+   operating point directly, so a ``.nodeset`` starts every shifter's latch
+   in the state that a low command gives it.
+
 ``window``
    MLS, M1 with its selector, MB, MD and MPW at their sized widths, with all
    their drivers and shifters, ``turn_on_delay`` and the 47 uH, 5.6 ohm
@@ -382,6 +395,17 @@ temperature and our cells.
    (at most 0.19 V) and ``vddg_recovered_v`` VDDG after the 4 cycles.
    ``fwd_v`` is the largest forward bias of any junction of the doubler's
    switches and bottom-plate drivers over the run.
+
+   The doubler takes VDDL through its own 0 V source. ``e_clock_pj`` is
+   the energy it draws from VDDL per clock cycle, the mean of the last two
+   cycles before M1's gate rises, when VDDG has settled. ``q_restore_pc``
+   is the charge it draws from VDDL from M1's gate rise to the end of the
+   4 cycles that follow, less the charge of four idle cycles. M1's gate
+   falls again during those cycles, so the off edge's draw on VDDG is
+   included. VDDG is not quite back at its settled level after the 4
+   cycles (``vddg_recovered_v``), and the rest of the restore is left out.
+   The clock is an ideal source, so the charge of the bottom-plate
+   drivers' inputs is in neither figure.
 
 ``pwell``
    MLS, M1's gate path, ``pwell_network``, MB and MD with all their

@@ -365,7 +365,7 @@ Notes on the figures:
 
 ## Stage cells
 
-The drivers, the level shifters with their default state, the turn-on delay, the VDDG doubler, M1's p-well network and the VIN clamp of the power stage are SPICE subcircuits in `cells/`, built only from instances of our switch, isolated, MiM and resistor-string tiles and of each other. `doc/stage.rst` describes them, with their ports and sizes, and gives the figures of their six benches (`benches/cells/drivers.sp`, `window.sp`, `default.sp`, `doubler.sp`, `pwell.sp` and `clamp.sp`) at the five locked corners and at all fifteen, from `make cell-tables` and `make cell-tables CORNERS=all` at commit 1abc51e (the clamp bench at cc80f58). Every bound holds at every corner. `make check` runs the benches at tt_27 through `make cell-sim`.
+The drivers, the level shifters with their default state, the turn-on delay, the VDDG doubler, M1's p-well network and the VIN clamp of the power stage are SPICE subcircuits in `cells/`, built only from instances of our switch, isolated, MiM and resistor-string tiles and of each other. `doc/stage.rst` describes them, with their ports and sizes, and gives the figures of their six benches (`benches/cells/drivers.sp`, `window.sp`, `default.sp`, `doubler.sp`, `pwell.sp` and `clamp.sp`) at the five locked corners and at all fifteen, from `make cell-tables` and `make cell-tables CORNERS=all` at commit 1abc51e (the clamp bench at cc80f58). Every bound holds at every corner. `make check` runs the benches at tt_27 through `make cell-sim`. `python -m medwell.benches.cell_sim --corners all --csv FILE` also writes every figure of every bench that ran to one CSV table (corner, bench, figure, value) whose first line quotes the command, and writes nothing and exits non-zero if a run fails or a figure is missing.
 
 ## Layout
 
