@@ -9,7 +9,7 @@ SOURCES := $(shell find medwell -name '*.py')
 STAMP := build/.layouts
 
 .PHONY: all layouts netlists summary check pytest ring-check ring-net signoff ron-compare hand-compare pending clean \
-	devices sizing sizes characterise cell-sim cell-tables
+	devices sizing sizes characterise cell-sim cell-tables cell-figures
 
 all: summary sizing
 
@@ -63,6 +63,7 @@ hand-compare: $(VENV)/.installed
 	$(PYTHON) -m medwell.checks.hand_pnp
 	$(PYTHON) -m medwell.checks.hand_devices
 	$(PYTHON) -m medwell.checks.hand_cells
+	$(PYTHON) -m medwell.checks.hand_sizing
 
 # device data per micron: the five locked corners in CI against the committed fifteen
 DEVICES := medwell/sizing/devices.csv
@@ -95,6 +96,11 @@ cell-sim: $(VENV)/.installed
 CORNERS ?= locked
 cell-tables: $(VENV)/.installed
 	$(PYTHON) -m medwell.benches.cell_sim --corners $(CORNERS) --jobs $$(nproc) --rst build/cell-sim/tables-$(CORNERS).rst
+
+# every cell bench at all fifteen corners, rewrites the figures that the sizing takes from the drawn cells
+CELL_FIGURES := medwell/sizing/cells.csv
+cell-figures: $(VENV)/.installed
+	$(PYTHON) -m medwell.benches.cell_sim --corners all --jobs $$(nproc) --csv $(CELL_FIGURES)
 
 pending:
 	@echo "signoff/pending:"

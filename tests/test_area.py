@@ -322,7 +322,8 @@ def test_tied_patterns_are_common_centroid(rows, columns):
 
 
 @pytest.mark.parametrize("units, rows, columns", [
-    (1, 2, 2), (2, 2, 2), (3, 2, 2), (4, 2, 2), (5, 2, 3), (6, 2, 3), (7, 3, 3), (9, 3, 3), (10, 3, 4), (13, 4, 4),
+    (1, 2, 2), (2, 2, 2), (3, 2, 2), (4, 2, 2), (5, 2, 3), (6, 2, 3), (7, 2, 4), (8, 2, 4), (9, 3, 3), (10, 3, 4),
+    (13, 3, 5), (49, 7, 7), (67, 7, 10),
 ])
 def test_tied_array_shape(units, rows, columns):
     array = area.tied_mim_array(units * area.mim_unit_f(25), unit_um=25)
@@ -334,20 +335,19 @@ def test_tied_array_just_past_a_shape():
     assert area.tied_mim_array(4 * unit, 25).units == 4
     assert area.tied_mim_array(4 * unit * (1 + 1e-6), 25).units == 6
     assert area.tied_mim_array(6 * unit * (1 - 1e-6), 25).units == 6
-    assert area.tied_mim_array(6 * unit * (1 + 1e-6), 25).units == 9
+    assert area.tied_mim_array(6 * unit * (1 + 1e-6), 25).units == 8
 
 
 def test_flying_capacitor_by_hand():
-    # 10 pF of 25 um units: 1.26648 pF a unit (24.975 um drawn), so 7.9 units, 8 needed and 3 x 3 drawn
+    # 10 pF of 25 um units: 1.26648 pF a unit (24.975 um drawn), so 7.9 units and 8 drawn as 2 x 4
     array = area.tied_mim_array(10e-12, unit_um=25)
     assert array.unit_f == pytest.approx(2.0e-15 * 24.975 ** 2 + 0.19e-15 * 4 * 24.975, rel=1e-9)
-    assert array.pattern == ("ABA", "BAB", "ABA")
-    assert array.name == "mim_array_w25_l25_aba_bab_aba_nodummy"
-    assert array.capacitance_f == pytest.approx(9 * array.unit_f)
-    # capm to 77.4 um across (26.2 um pitch) and 78 um up (26.5 um), the right bus out to 80 um and
-    # the top track to 79.15 um: 82.6 by 80.3 um
-    assert array.box_nm == (-2600, -1150, 80000, 79150)
-    assert array.area_um2 == pytest.approx(82.6 * 80.3)
+    assert array.pattern == ("ABAB", "BABA")
+    assert array.name == "mim_array_w25_l25_abab_baba_nodummy"
+    assert array.capacitance_f == pytest.approx(8 * array.unit_f)
+    # the doubler's own 2 x 4 pattern is drawn in the same box, 5853.44 um2 in signoff's area figure
+    assert array.box_nm == area.mim_box_nm(("ABBA", "BAAB"), 25, 25, dummy_ring=False)
+    assert array.area_um2 == pytest.approx(5853.44, rel=1e-6)
 
 
 def test_reservoir_is_the_doubler_pattern():

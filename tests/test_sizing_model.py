@@ -5,11 +5,13 @@ import pytest
 from medwell.sizing import model
 from medwell.sizing.area import fingers
 from medwell.sizing.model import Conditions, Design, Model, ModelError
+from tests import sizing_cells
 from tests.sizing_table import CORNERS, Table
 
 L = 47e-6
 I_PK = 6e-3
 TT = Conditions(corner="tt_27")
+DRAWN = sizing_cells.stage()
 
 
 # each formula at one point
@@ -108,9 +110,9 @@ def test_smaller_of_two_losses_in_both_orders():
 def test_widths_come_from_the_corner_that_needs_them_widest(slow):
     scale = {corner: 1.0 for corner in CORNERS}
     scale[slow] = 1.3
-    sized = model.size_stage(Table(scale))
+    sized = model.size_stage(Table(scale), drawn_stage=DRAWN)
     assert set(sized.sizing_corner[name] for name in ("mls_um", "mb_um", "m1_um")) == {slow}
-    alone = Model(Table(scale), model.locked_conditions()[CORNERS.index(slow)]).sized(sized.design.i_pk,
+    alone = Model(Table(scale), model.locked_conditions()[CORNERS.index(slow)], drawn_stage=DRAWN).sized(sized.design.i_pk,
                                                                                        sized.design.droop)
     assert sized.design.mls_um == 10 * fingers(alone.mls_um, 10)
 
@@ -122,7 +124,7 @@ def test_larger_of_two_corners_in_both_orders():
 
 
 def test_droop_is_the_largest_within_the_tolerance():
-    stage_model = Model(Table(), TT)
+    stage_model = Model(Table(), TT, drawn_stage=DRAWN)
     droop = stage_model.best_droop(6.6e-3)
     packets = {d: stage_model.packet("vout1", stage_model.sized(6.6e-3, d)) for d in stage_model.stage.droops}
     lowest = min(packet.loss for packet in packets.values())
@@ -132,13 +134,14 @@ def test_droop_is_the_largest_within_the_tolerance():
 
 
 def test_area_target_raises_the_droop():
-    free = model.size_stage(Table(), area=lambda design, stage_model: 0.0)
-    tight = model.size_stage(Table(), area=lambda design, stage_model: 1e6 * (design.droop < 0.2))
+    free = model.size_stage(Table(), area=lambda design, stage_model: 0.0, drawn_stage=DRAWN)
+    tight = model.size_stage(Table(), area=lambda design, stage_model: 1e6 * (design.droop < 0.2),
+                             drawn_stage=DRAWN)
     assert free.design.droop <= tight.design.droop == 0.2
 
 
 def test_efficiency_mix_feeds_the_vout1_load_first():
-    stage_model = Model(Table(), TT)
+    stage_model = Model(Table(), TT, drawn_stage=DRAWN)
     design = stage_model.sized(6.6e-3, 0.2)
     mix = stage_model.efficiency(design)
     assert mix.vout1_rate * mix.vout1.e_out == pytest.approx(0.18e-3)
@@ -181,9 +184,14 @@ def test_unknown_corner_is_named():
         Model(Table(), Conditions(corner="nokit_27"))
 
 
-def test_droop_outside_the_characterised_range():
-    with pytest.raises(ModelError, match="droop 0.3"):
-        Model(Table(), TT).m1_rsp(0.3)
+def test_drive_outside_the_characterised_range():
+    # 3.55 - 0.36 - 1.8 = 1.39 V, below the 1.4 V point
+    stage_model = Model(Table(), TT, drawn_stage=DRAWN)
+    assert stage_model.m1_rsp(0.35) == pytest.approx(7300, rel=1e-6)
+    with pytest.raises(ModelError, match="droop 0.36"):
+        stage_model.m1_rsp(0.36)
+    with pytest.raises(ModelError, match="outside"):
+        Model(Table(), TT, drawn_stage=sizing_cells.stage({("doubler", "vddg_settled_v"): 3.7})).m1_rsp(0.0)
 
 
 def test_locked_conditions_read_the_specification():
@@ -205,16 +213,9 @@ def test_ripple_limit_is_the_specification_row():
     assert math.isclose(model.ripple_limit(), 20e-3)
 
 
-def test_reservoir_sheet_density_agrees_with_the_area_module():
-    from medwell.sizing import area
-    capacitor = area.mim_capacitor(45e-12)
-    density = capacitor.capacitance_f / capacitor.area_um2
-    assert model.STAGE.mim_sheet_f_per_um2 == pytest.approx(density, rel=0.05)
-
-
 def test_report_lists_every_loss_category():
     from medwell.sizing import report
-    stage_model = Model(Table(), TT)
+    stage_model = Model(Table(), TT, drawn_stage=DRAWN)
     design = stage_model.sized(6.6e-3, 0.2)
     for kind in ("vbat", "vout1"):
         assert set(stage_model.packet(kind, design).losses) <= set(report.CATEGORIES)
@@ -222,6 +223,97 @@ def test_report_lists_every_loss_category():
 
 @pytest.mark.parametrize("low_drive, expected", [(8000, "VBAT 3 V"), (1000, None)])
 def test_damper_sized_at_the_weaker_drive_in_both_orders(low_drive, expected):
-    sized = model.size_stage(Table(rsp_md_vgs2v0=low_drive, rsp_md_vgs3v0=4000))
+    sized = model.size_stage(Table(rsp_md_vgs2v0=low_drive, rsp_md_vgs3v0=4000), drawn_stage=DRAWN)
     corner = sized.sizing_corner["md_um"]
     assert (expected in corner) if expected else ("VBAT" not in corner)
+
+
+# what the drawn cells give
+
+def test_m1_resistance_between_two_drives():
+    # 3.55 - 0.1 - 1.8 = 1.65 V, halfway from 5300 at 1.6 V to 4850 at 1.7 V
+    assert Model(Table(), TT, drawn_stage=DRAWN).m1_rsp(0.1) == pytest.approx(5075, rel=1e-9)
+
+
+def test_drive_is_the_settled_level_less_droop_and_vout1():
+    stage_model = Model(Table(), TT, drawn_stage=DRAWN)
+    assert stage_model.vddg() == pytest.approx(3.55)
+    assert stage_model.m1_drive(0.15) == pytest.approx(1.6)
+    # a bench VDDL of 1.8 V scales to the condition's
+    other = Model(Table(), Conditions(corner="tt_27", vout1=1.7), drawn_stage=DRAWN)
+    assert other.vddg() == pytest.approx(3.55 * 1.7 / 1.8)
+
+
+def test_driver_factor_is_the_bench_energy_over_its_load_gate():
+    stage_model = Model(Table(), TT, drawn_stage=DRAWN)
+    # MLS: 14 pJ over 1.7 fF/um * 1860 um * (1.8 V)^2
+    assert stage_model.driver_factor("mls") == pytest.approx(14e-12 / (1.7e-15 * 1860 * 3.24), rel=1e-9)
+    assert stage_model.driver_energy("mls", 930) == pytest.approx(7e-12, rel=1e-9)
+    # M1 runs from the settled VDDG, the bench from a stiff 3.6 V
+    assert stage_model.driver_energy("m1", 1370) == pytest.approx(36e-12 * (3.55 / 3.6) ** 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("vbat, energy", [(4.0, 20e-12), (3.0, 11e-12)])
+def test_cell_voltage_picks_the_bench_case(vbat, energy):
+    stage_model = Model(Table(), Conditions(corner="tt_27", vbat=vbat), drawn_stage=DRAWN)
+    assert stage_model.driver_energy("mb", 600) == pytest.approx(energy, rel=1e-9)
+    assert stage_model.shifter_energy("mb") == pytest.approx(1.4e-12 if vbat == 4.0 else 0.9e-12)
+
+
+def test_missing_cell_figure_is_named():
+    drawn_stage = sizing_cells.stage({("drivers", "e_mb_drv_vbat3_pj"): None})
+    assert Model(Table(), TT, drawn_stage=drawn_stage).driver_energy("mb", 600) > 0
+    with pytest.raises(ModelError, match="e_mb_drv_vbat3_pj"):
+        Model(Table(), Conditions(corner="tt_27", vbat=3.0), drawn_stage=drawn_stage).driver_energy("mb", 600)
+    with pytest.raises(ModelError, match="cell-bench figures"):
+        Model(Table(), TT, drawn_stage=sizing_cells.stage(corners=("ss_85",)))
+
+
+def test_turn_on_vx_follows_the_slew():
+    stage_model = Model(Table(), TT, drawn_stage=DRAWN)
+    bench = Design(i_pk=6.7e-3, mls_um=1860, mb_um=600, m1_um=1370, md_um=15, droop=0.1)
+    assert stage_model.turn_on_vx("m1", bench) == pytest.approx(1.2, rel=1e-9)
+    assert stage_model.turn_on_vx("mb", replace_i(bench, 3.35e-3)) == pytest.approx(1.2, rel=1e-9)
+    # a larger C_VX slows VX in proportion
+    c_vx = stage_model.vx_capacitance(bench)
+    slower = Design(**{**bench.__dict__, "c_x": c_vx})
+    assert stage_model.turn_on_vx("mb", slower) == pytest.approx(1.2, rel=1e-9)
+
+
+def replace_i(design, i_pk):
+    return Design(**{**design.__dict__, "i_pk": i_pk})
+
+
+def test_c_x_added_only_past_the_window():
+    bench = Design(i_pk=6.7e-3, mls_um=1860, mb_um=600, m1_um=1370, md_um=15, droop=0.1)
+    inside = Model(Table(), TT, drawn_stage=sizing_cells.stage({("window", "vx_on_mb_v"): 4.29}))
+    assert inside.least_c_x(bench) == 0.0
+    late = Model(Table(), TT, drawn_stage=sizing_cells.stage({("window", "vx_on_mb_v"): 4.4}))
+    c_x = late.least_c_x(bench)
+    assert c_x > 0
+    assert late.turn_on_vx("mb", Design(**{**bench.__dict__, "c_x": c_x})) == pytest.approx(4.3, rel=1e-9)
+
+
+def test_early_turn_on_loss_uses_the_drawn_turn_on():
+    stage_model = Model(Table(), TT, drawn_stage=DRAWN)
+    design = Design(i_pk=6.7e-3, mls_um=1860, mb_um=600, m1_um=1370, md_um=15, droop=0.1)
+    c_vx = stage_model.vx_capacitance(design)
+    assert stage_model.packet("vbat", design).losses["early turn-on"] == pytest.approx(
+        0.5 * c_vx * (4.0 - 2.4) ** 2, rel=1e-9)
+
+
+def test_doubler_energy_by_hand():
+    stage_model = Model(Table(), TT, drawn_stage=DRAWN)
+    design = Design(i_pk=6.7e-3, mls_um=1860, mb_um=600, m1_um=1370, md_um=15, droop=0.1)
+    vddg = 3.55
+    charge = (36e-12 + 0.3e-12) * (vddg / 3.6) ** 2 / vddg
+    hand = 4 * 4e-12 + 4 * 2 * 12.37e-18 * 5600 * 1.8 ** 2 + charge * (3.6 - vddg)
+    assert stage_model.doubler_energy(design) == pytest.approx(hand, rel=1e-9)
+
+
+def test_droop_of_the_drawn_reservoir():
+    stage_model = Model(Table(), TT, drawn_stage=DRAWN)
+    design = stage_model.sized(6.6e-3, 0.15)
+    assert stage_model.droop(design) == pytest.approx(0.15, rel=1e-9)
+    design.c_res *= 2
+    assert stage_model.droop(design) == pytest.approx(0.075, rel=1e-9)

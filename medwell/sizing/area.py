@@ -251,22 +251,25 @@ class TiedMimArray:
         return _um2(self.box_nm)
 
 
+# widest array that a tied capacitor may take, in columns over rows
+TIED_ASPECT = 2
+
+
 def tied_mim_array(capacitance_f, unit_um=10):
     """The fewest square units that reach capacitance_f at tt, drawn without the dummy ring.
 
-    The array is near-square, with as many columns as rows or one more. Shapes of one or two units
-    hold no common-centroid pattern, so the least array is 2 x 2.
+    Of the shapes with those units, in whole rows and at most TIED_ASPECT columns a row, the most
+    nearly square is taken. Shapes of one or two units hold no common-centroid pattern, so the
+    least array is 2 x 2.
     """
     capacitance_f = _positive("capacitance_f", capacitance_f, "F")
     unit_f = mim_unit_f(unit_um)
-    needed = _least_whole(capacitance_f / unit_f)
+    needed = max(4, _least_whole(capacitance_f / unit_f))
 
-    rows = columns = 1
-    while rows * columns < needed or tied_pattern(rows, columns) is None:
-        if columns == rows:
-            columns += 1
-        else:
-            rows += 1
+    shapes = [(rows * columns, columns - rows, rows, columns)
+              for rows in range(2, math.isqrt(needed) + 1)
+              for columns in [math.ceil(needed / rows)] if columns <= TIED_ASPECT * rows]
+    _, _, rows, columns = min(shapes)
 
     pattern = tied_pattern(rows, columns)
     params = mim.check_params(pattern, unit_um, unit_um, dummy_ring=False)

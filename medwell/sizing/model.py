@@ -7,7 +7,9 @@ import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from medwell.sizing import drawn
 from medwell.sizing.area import fingers
+from medwell.sizing.drawn import DrawnError
 
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "sido.limits.toml"
 
@@ -26,6 +28,13 @@ CLAMP_ON = 1.1
 RIPPLE_MARGIN = 2.5e-3
 
 VBAT_LEAST = 3.0
+
+# M1's characterised drives, V_GS in V and the device figure
+M1_DRIVES = tuple((vgs / 10, f"rsp_m1_vgs{vgs // 10}v{vgs % 10}") for vgs in (18, 17, 16, 15, 14))
+
+# switches with a driver in the drivers bench, and those whose driver runs from the cell
+DRIVEN = ("mls", "m1", "ms", "mb", "md", "mpw", "mcl")
+CELL_SUPPLIED = ("mb", "md", "mpw", "mcl")
 
 
 class ModelError(ValueError):
@@ -117,6 +126,14 @@ def greatest(candidates, key):
     return max(candidates, key=key)
 
 
+def default_drawn():
+    """The committed cell-bench figures with the cells and benches of the working tree."""
+    try:
+        return drawn.committed_stage()
+    except DrawnError as error:
+        raise ModelError(str(error)) from None
+
+
 # conditions
 
 @dataclass(frozen=True)
@@ -187,31 +204,20 @@ def ripple_limit(limits=LIMITS):
         raise ModelError(f"{limits}: no single ripple row in mV ({error})") from None
 
 
-# stage parts not yet built; each value is an estimate until its own bench replaces it
+# stage parts that no cell bench gives yet
 
 @dataclass(frozen=True)
 class Stage:
-    driver_taper: float = 4.0
-    level_shifter_pull_down_um: float = 4.0
-    level_shifter_pull_up_um: float = 1.5
-    level_shifter_contention: float = 2.0      # crowbar roughly doubles the switched charge
     sense_ratio: float = 100.0                 # sense device is 1/N of its switch
-    mpw_um: float = 20.0
-    ms_um: float = 5.0
     selector_um: float = 5.0
-    mcl_um: float = 20.0
-    doubler_switch_um: float = 10.0
-    doubler_switches: int = 4
-    doubler_clocks: int = 4                    # per VOUT1 packet
+    # The controller is not built, so the doubler's clocks per VOUT1 packet are the plan's four.
+    doubler_clocks: int = 4
     wiring_f: float = 0.2e-12
-    # the turn-on path less MLS's release moved 0.17 ns over eight corners in the second
-    # revision's review probes; the delay bench of the drivers will replace it
-    turn_on_spread_s: float = 0.17e-9
-    turn_on_late_v: float = 0.15               # latest turn-on, above the rail
     md_damping: float = 10.0                   # R_MD at most sqrt(L/C_VX) over this
+    window_margin_v: float = 0.3               # latest turn-on, above the rail
     bottom_plate_f_per_um2: float = 12.37e-18  # met3 to substrate, sky130A.tech defaultareacap allm3
-    mim_sheet_f_per_um2: float = 1.54e-15      # 45 pF on its 29202 um2 met3 sheet (area.mim_capacitor)
     mim_low_fraction: float = 0.88             # low cap corner over tt, signoff rows mim_ca and mim_cb
+    reservoir_unit_um: float = 20.0
     area_target_um2: float = 50000.0
     routing_overhead: float = 1.2
     droops: tuple = tuple(round(0.05 + 0.01 * step, 2) for step in range(16))
@@ -231,6 +237,7 @@ class Design:
     droop: float
     c_res: float = 0.0   # VDDG reservoir as drawn, tt value
     c_x: float = 0.0
+    reservoir_tile: str = ""
 
 
 @dataclass
@@ -253,53 +260,103 @@ class Packet:
 
 
 class Model:
-    """Device data at one corner and the stage's own estimates."""
+    """Device data and the drawn cells' bench figures at one corner, with the stage's own estimates."""
 
-    def __init__(self, table, conditions: Conditions, stage: Stage = STAGE):
+    def __init__(self, table, conditions: Conditions, stage: Stage = STAGE, drawn_stage=None):
         if conditions.corner not in table.corners:
             raise ModelError(f"corner {conditions.corner!r} is not in the device data "
                              f"({', '.join(table.corners)})")
         self.table = table
         self.conditions = conditions
         self.stage = stage
+        self.drawn = drawn_stage if drawn_stage is not None else default_drawn()
+        if conditions.corner not in self.drawn.corners:
+            raise ModelError(f"corner {conditions.corner!r} is not in the cell-bench figures "
+                             f"({', '.join(self.drawn.corners)})")
 
     def figure(self, name):
         return self.table.value(self.conditions.corner, name)
 
-    # per micron
+    def cell_figure(self, bench, name, cell_voltage=False):
+        """A cell bench's figure here; cell_voltage picks the bench's VBAT 3.0 V case where the cell is low."""
+        if cell_voltage and self.conditions.vbat == VBAT_LEAST:
+            stem, unit = name.rsplit("_", 1)
+            name = f"{stem}_vbat3_{unit}"
+        try:
+            return self.drawn.value(self.conditions.corner, bench, name)
+        except DrawnError as error:
+            raise ModelError(str(error)) from None
 
-    def driver_factor(self):
-        """Gate energy of a tapered inverter chain over that of the gate it drives."""
-        self_load = self.figure("cd_mls") / self.figure("cg_n5_1v8")
-        return 1 + (1 + self_load) / (self.stage.driver_taper - 1)
+    # VDDG
+
+    def vddg(self):
+        """The drawn doubler's settled level, scaled from the bench's VDDL to this one."""
+        return self.cell_figure("doubler", "vddg_settled_v", True) * self.conditions.vddl / drawn.BENCH_VDDL
+
+    def m1_drive(self, droop):
+        return self.vddg() - droop - self.conditions.vout1
 
     def m1_rsp(self, droop):
-        """On-resistance at V_GS 1.8 V less the droop, linear between the 1.8 and 1.6 V points."""
-        if not 0 <= droop <= 0.2 + 1e-12:
-            raise ModelError(f"droop {droop:g} V is outside the characterised 0 to 0.2 V")
-        high, low = self.figure("rsp_m1_vgs1v8"), self.figure("rsp_m1_vgs1v6")
-        return high + (low - high) * droop / 0.2
+        """On-resistance at M1's drive after the droop, linear between the characterised drives."""
+        drive = self.m1_drive(droop)
+        points = sorted((vgs, self.figure(name)) for vgs, name in M1_DRIVES)
+        if not points[0][0] - 1e-9 <= drive <= points[-1][0] + 1e-9:
+            raise ModelError(f"M1's drive {drive:.3f} V (droop {droop:g} V) is outside the characterised "
+                             f"{points[0][0]:g} to {points[-1][0]:g} V")
+        for (low, r_low), (high, r_high) in zip(points, points[1:]):
+            if drive <= high + 1e-9:
+                return r_low + (r_high - r_low) * (drive - low) / (high - low)
+        return points[-1][1]
 
-    def bottom_plate_ratio(self):
-        return self.stage.bottom_plate_f_per_um2 / self.stage.mim_sheet_f_per_um2
+    # drivers and level shifters, from the drivers bench
+
+    def gate_figure(self, switch):
+        battery = self.conditions.battery
+        return {"mls": "cg_mls", "m1": "cg_m1", "ms": "cg_m1", "mb": f"cg_mb_{battery}",
+                "md": f"cg_md_{battery}", "mpw": f"cg_n5_{battery}", "mcl": f"cg_n5_{battery}"}[switch]
+
+    def bench_supply(self, switch):
+        if switch == "mls":
+            return drawn.BENCH_VDDL
+        if switch in ("m1", "ms"):
+            return drawn.BENCH_VDDG
+        return self.conditions.vbat
+
+    def supply(self, switch):
+        if switch == "mls":
+            return self.conditions.vddl
+        if switch in ("m1", "ms"):
+            return self.vddg()
+        return self.conditions.vddh
+
+    def driver_factor(self, switch):
+        """Energy of the drawn driver with its bench load over that load's gate energy alone."""
+        if switch not in DRIVEN:
+            raise ModelError(f"unknown switch {switch!r}")
+        energy = self.cell_figure("drivers", f"e_{switch}_drv_pj", switch in CELL_SUPPLIED) * 1e-12
+        gate = (self.figure(self.gate_figure(switch)) * 1e-15 * self.drawn.driver_load_um[switch]
+                * self.bench_supply(switch) ** 2)
+        return _positive(f"{switch} driver energy", energy) / gate
+
+    def driver_energy(self, switch, width_um):
+        """Drawn from the driver's supply per on and off, the driver scaled with its switch."""
+        return (self.driver_factor(switch) * self.figure(self.gate_figure(switch)) * 1e-15 * width_um
+                * self.supply(switch) ** 2)
+
+    def shifter_energy(self, switch):
+        return self.cell_figure("drivers", f"e_{switch}_ls_pj", switch in CELL_SUPPLIED) * 1e-12
 
     def m1_gate_charge_per_um(self):
-        return self.figure("cg_m1") * 1e-15 * self.conditions.vddg
+        """Drawn from VDDG by M1's gate and its driver, per micron of M1."""
+        return self.driver_energy("m1", 1.0) / self.vddg()
 
-    def switch_gate_energy_per_um(self, switch, droop=None):
+    def switch_gate_energy_per_um(self, switch):
         c = self.conditions
-        factor = self.driver_factor()
-        if switch == "mls":
-            return self.figure("cg_mls") * 1e-15 * c.vddl ** 2 * factor
-        if switch == "mb":
-            return self.figure(f"cg_mb_{c.battery}") * 1e-15 * c.vddh ** 2 * factor
         if switch == "m1":
-            # the doubler's bottom plate is charged once per clock, and the reservoir grows with M1
-            bottom = (self.bottom_plate_ratio() * self.m1_gate_charge_per_um()
-                      / (droop * self.stage.mim_low_fraction) * c.vddl ** 2)
-            return self.figure("cg_m1") * 1e-15 * c.vddg ** 2 * factor + bottom
-        if switch == "md":
-            return self.figure(f"cg_md_{c.battery}") * 1e-15 * c.vddh ** 2 * factor
+            # every coulomb out of VDDG costs 2*VDDL from VDDL
+            return self.m1_gate_charge_per_um() * 2 * c.vddl
+        if switch in ("mls", "mb", "md"):
+            return self.driver_energy(switch, 1.0)
         raise ModelError(f"unknown switch {switch!r}")
 
     # widths
@@ -313,7 +370,7 @@ class Model:
             "mls": optimum_width(i_pk, t_e, self.figure("rsp_mls"), self.switch_gate_energy_per_um("mls")),
             "mb": optimum_width(i_pk, t_db, self.figure(f"rsp_mb_{c.battery}"),
                                 self.switch_gate_energy_per_um("mb")),
-            "m1": optimum_width(i_pk, t_d1, self.m1_rsp(droop), self.switch_gate_energy_per_um("m1", droop)),
+            "m1": optimum_width(i_pk, t_d1, self.m1_rsp(droop), self.switch_gate_energy_per_um("m1")),
         }
 
     def switch_capacitance(self, design: Design):
@@ -334,11 +391,26 @@ class Model:
         r_max = math.sqrt(c.inductance / c_vx) / self.stage.md_damping
         return rsp / r_max
 
-    def least_c_x(self, i_pk, design: Design):
-        """C_X that lets the turn-on spread fit the VOUT1 window (VX from 0 V to VOUT1 + 0.3 V)."""
+    def turn_on_vx(self, switch, design: Design):
+        """VX at the destination's turn-on: the window bench's, scaled by the slew here over the bench's."""
+        if switch not in ("m1", "mb"):
+            raise ModelError(f"{switch!r} is not a destination switch")
+        vx = self.cell_figure("window", f"vx_on_{switch}_v", True)
+        i_bench = self.cell_figure("window", "il_release_ma") * 1e-3
+        widths = self.drawn.window_widths_um
+        bench = Design(i_pk=i_bench, mls_um=widths["mls"], mb_um=widths["mb"], m1_um=widths["m1"],
+                       md_um=widths["md"], droop=0.0)
+        slew_bench = i_bench / self.vx_capacitance(bench)
+        return vx * (design.i_pk / self.vx_capacitance(design)) / slew_bench
+
+    def least_c_x(self, design: Design):
+        """C_X that slows VX enough for each destination to turn on before its rail plus the margin."""
         c = self.conditions
-        needed = i_pk * self.stage.turn_on_spread_s / (c.vout1 + 0.3)
-        return max(0.0, needed - self.switch_capacitance(design) - self.stage.wiring_f)
+        bare = replace(design, c_x=0.0)
+        c_vx = self.vx_capacitance(bare)
+        needed = max(c_vx * self.turn_on_vx(switch, bare) / (rail + self.stage.window_margin_v)
+                     for switch, rail in (("m1", c.vout1), ("mb", c.vbat)))
+        return max(0.0, needed - c_vx)
 
     def sized(self, i_pk, droop):
         """Optimum widths at this i_pk; MD from the damping bound, found by fixed point on C_VX."""
@@ -350,18 +422,11 @@ class Model:
             if abs(md - design.md_um) < 1e-6 * md:
                 break
             design.md_um = md
-        design.c_x = self.least_c_x(i_pk, design)
+        design.c_x = self.least_c_x(design)
         design.c_res = self.reservoir_needed(design.m1_um, droop)
         return design
 
     # losses
-
-    def level_shifter_energy(self, supply):
-        s = self.stage
-        node = (s.level_shifter_pull_down_um * self.figure("cd_mls")
-                + s.level_shifter_pull_up_um * self.figure("cd_mb")) * 1e-15
-        # one side charges on each edge, two edges a packet
-        return 2 * s.level_shifter_contention * node * supply ** 2
 
     def packet(self, kind, design: Design) -> Packet:
         c, s = self.conditions, self.stage
@@ -375,60 +440,61 @@ class Model:
 
         losses["inductor ESR"] = resistive_energy(i_pk, c.esr, t_e + t_d)
         mls_r = resistive_energy(i_pk, self.figure("rsp_mls") / design.mls_um, t_e)
-        mls_g = design.mls_um * self.switch_gate_energy_per_um("mls")
+        mls_g = self.driver_energy("mls", design.mls_um)
         losses["MLS conduction"] = mls_r
         losses["MLS gate and driver"] = mls_g
 
         if kind == "vbat":
             dest_r = resistive_energy(i_pk, self.figure(f"rsp_mb_{c.battery}") / design.mb_um, t_d)
-            dest_g = design.mb_um * self.switch_gate_energy_per_um("mb")
+            dest_g = self.driver_energy("mb", design.mb_um)
             losses["MB conduction"] = dest_r
             losses["MB gate and driver"] = dest_g
-            losses["level shifters"] = 2 * self.level_shifter_energy(c.vddh)   # MB, MD
+            losses["level shifters"] = self.shifter_energy("mb") + self.shifter_energy("md")
         else:
-            dest_r = resistive_energy(i_pk, self.m1_rsp(design.droop) / design.m1_um, t_d)
-            gate = self.figure("cg_m1") * 1e-15 * design.m1_um
-            dest_g = gate * c.vddg ** 2 * self.driver_factor()
+            dest_r = resistive_energy(i_pk, self.m1_rsp(self.droop(design)) / design.m1_um, t_d)
+            dest_g = self.driver_energy("m1", design.m1_um)
             losses["M1 conduction"] = dest_r
             losses["M1 gate and driver"] = dest_g
             losses["VDDG doubler"] = self.doubler_energy(design)
-            losses["p-well switches"] = (s.mpw_um * self.figure(f"cg_n5_{c.battery}") * c.vddh ** 2
-                                         + s.ms_um * self.figure("cg_m1") * c.vddg ** 2) * 1e-15 * self.driver_factor()
-            # MD and MPW from VDDH, M1 and MS from VDDG
-            losses["level shifters"] = 2 * self.level_shifter_energy(c.vddh) + 2 * self.level_shifter_energy(c.vddg)
+            losses["p-well switches"] = self.driver_energy("mpw", self.drawn.driver_load_um["mpw"]) \
+                + self.driver_energy("ms", self.drawn.driver_load_um["ms"])
+            losses["level shifters"] = sum(self.shifter_energy(switch) for switch in ("md", "mpw", "m1", "ms"))
 
-        losses["MD gate and driver"] = design.md_um * self.switch_gate_energy_per_um("md")
+        losses["MD gate and driver"] = self.driver_energy("md", design.md_um)
         c_vx = self.vx_capacitance(design)
         losses["C_VX"] = vx_energy(c_vx, v_rail, c.vin)
-        losses["early turn-on"] = early_turn_on_energy(c_vx, v_rail, self.earliest_turn_on(i_pk, c_vx, v_rail))
+        losses["early turn-on"] = early_turn_on_energy(c_vx, v_rail, self.turn_on_vx(
+            "mb" if kind == "vbat" else "m1", design))
         residual = ZERO_OFFSET + (v_rail - c.vin) / c.inductance * COMPARATOR_DELAY
         losses["zero-current residual"] = 0.5 * c.inductance * residual ** 2
         losses["current sense"] = (mls_r + mls_g + dest_r + dest_g) / s.sense_ratio
         return packet
 
-    def earliest_turn_on(self, i_pk, c_vx, v_rail):
-        """VX at the earliest turn-on, the latest landing turn_on_late_v above the rail."""
-        slew = i_pk / c_vx
-        return max(0.0, v_rail + self.stage.turn_on_late_v - slew * self.stage.turn_on_spread_s)
-
     def doubler_energy(self, design: Design):
-        """Bottom-plate charge of the flying capacitors and the doubler's switch gates, per VOUT1 packet."""
+        """The doubler's own clocks, its flying capacitors' bottom plates, and the doubling of what VDDG gives."""
         c, s = self.conditions, self.stage
-        bottom = self.bottom_plate_ratio() * design.c_res * c.vddl ** 2
-        # the switches' gates swing by VDDL, between 0 and VDDL or between VDDL and VDDG
-        switches = (s.doubler_clocks * s.doubler_switches * s.doubler_switch_um
-                    * self.figure("cg_n5_1v8") * 1e-15 * c.vddl ** 2)
-        return bottom + switches
+        clocks = s.doubler_clocks * self.cell_figure("doubler", "e_clock_pj", True) * 1e-12
+        bottom = (s.doubler_clocks * len(self.drawn.flying_sheets_um2) * s.bottom_plate_f_per_um2
+                  * sum(self.drawn.flying_sheets_um2) / len(self.drawn.flying_sheets_um2) * c.vddl ** 2)
+        charge = (self.driver_energy("m1", design.m1_um)
+                  + self.driver_energy("ms", self.drawn.driver_load_um["ms"])) / self.vddg()
+        return clocks + bottom + charge * (2 * c.vddl - self.vddg())
 
     def reservoir_needed(self, m1_um, droop):
-        """Drawn reservoir that holds the droop with M1's gate charge here, at the low cap corner."""
+        """Reservoir that holds the droop with M1's gate charge here, at the low cap corner."""
         return reservoir(self.m1_gate_charge_per_um() * m1_um, droop) / self.stage.mim_low_fraction
+
+    def droop(self, design: Design):
+        """The droop that the drawn reservoir gives M1's gate charge here, at the low cap corner."""
+        if design.c_res <= 0:
+            return design.droop
+        return self.m1_gate_charge_per_um() * design.m1_um / (design.c_res * self.stage.mim_low_fraction)
 
     def leakage_power(self, design: Design):
         """Idle leakage with VX at VIN, bounded by each switch's off current at 4.2 V."""
         c = self.conditions
         ioff_n, ioff_p = self.figure("ioff_n") * 1e-12, self.figure("ioff_p") * 1e-12
-        return (ioff_n * (design.mls_um + self.stage.mcl_um) * c.vin
+        return (ioff_n * (design.mls_um + self.drawn.mcl_um) * c.vin
                 + ioff_n * design.m1_um * (c.vout1 - c.vin)
                 + ioff_p * design.mb_um * (c.vbat - c.vin))
 
@@ -546,7 +612,7 @@ def ripple_caps(conditions, limit):
     return [(ripple_cap(case, conditions, limit), case.name) for case in ripple_cases(conditions)]
 
 
-def size_stage(table, limits=LIMITS, stage: Stage = STAGE, area=None):
+def size_stage(table, limits=LIMITS, stage: Stage = STAGE, area=None, drawn_stage=None):
     """i_pk between the optimum and the ripple cap, and the widths at the corner that needs them widest.
 
     area(design, model) gives the stage's area in um2; with it the droop rises until the area target holds.
@@ -558,8 +624,8 @@ def size_stage(table, limits=LIMITS, stage: Stage = STAGE, area=None):
     cap, cap_case = least(ripple_caps(charging[0], limit), key=lambda item: item[0])
 
     # optimum at the design corner
-    models = {conditions.corner: Model(table, conditions, stage) for conditions in charging}
-    low_cell = {conditions.corner: Model(table, conditions, stage)
+    models = {conditions.corner: Model(table, conditions, stage, drawn_stage) for conditions in charging}
+    low_cell = {conditions.corner: Model(table, conditions, stage, drawn_stage)
                 for conditions in locked_conditions(limits, vbat=VBAT_LEAST)}
     if DESIGN_CORNER not in models:
         raise ModelError(f"the design corner {DESIGN_CORNER} is not a locked corner")
@@ -601,5 +667,10 @@ def _widest(models, low_cell, i_pk, droop):
         if needed <= design.md_um:
             break
         design.md_um = 5 * fingers(needed, 5)
-    design.c_res = max(stage_model.reservoir_needed(design.m1_um, droop) for stage_model in models.values())
+    needed = max(stage_model.reservoir_needed(design.m1_um, droop) for stage_model in models.values())
+    unit = next(iter(models.values())).stage.reservoir_unit_um
+    try:
+        design.reservoir_tile, design.c_res = drawn.reservoir(needed, unit)
+    except DrawnError as error:
+        raise ModelError(str(error)) from None
     return design, sizing_corner

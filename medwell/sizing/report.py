@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import replace
 from pathlib import Path
 
-from medwell.sizing import area, devices, model
+from medwell.sizing import area, devices, drawn, model
 
 DEVICES = Path("medwell/sizing/devices.csv")
 SIZES = Path("medwell/sizing/sizes.toml")
@@ -21,6 +21,8 @@ SWITCHES = (
     ("MD", "md_um", "nfet_g5v0d10v5", 5),
 )
 
+
+CX_UNIT_UM = 10
 
 CATEGORIES = (
     "inductor ESR", "MLS conduction", "MLS gate and driver", "MB conduction", "MB gate and driver",
@@ -36,30 +38,19 @@ def _switch(device, width_um, finger_um=10):
     return area.switch_area_um2(device, nf, min(finger_um, width_um))
 
 
-def area_items(design: model.Design, stage_model: model.Model):
-    """Drawn area of every part of the stage in um2, before the routing allowance."""
-    stage = stage_model.stage
-    c_res = design.c_res
+def area_items(design: model.Model, stage_model: model.Model):
+    """Drawn area of every part of the stage in um2, rings included, before the routing allowance."""
     items = {
         "MLS": _switch("nfet_g5v0d10v5", design.mls_um),
         "MB": _switch("pfet_g5v0d10v5", design.mb_um),
         "M1 and selector": area.isolated_area_um2(area.fingers(design.m1_um, 10), 10),
         "MD": _switch("nfet_g5v0d10v5", design.md_um, 5),
-        "MPW": _switch("nfet_g5v0d10v5", stage.mpw_um),
-        "MCL": _switch("nfet_g5v0d10v5", stage.mcl_um),
-        "VDDG reservoir": area.mim_area_um2(c_res),
-        "VDDG flying capacitors": area.mim_area_um2(c_res / stage.doubler_clocks),
-        "doubler switches": stage.doubler_switches * _switch("nfet_g5v0d10v5", stage.doubler_switch_um),
+        "VDDG reservoir": drawn.tile_area_um2(design.reservoir_tile),
     }
     if design.c_x > 0:
-        items["C_X"] = area.mim_area_um2(design.c_x)
-
-    # driver chains: the stages before each gate hold 1/(taper - 1) of its width, half n and half p
-    chain = (design.mls_um + design.mb_um + design.m1_um + design.md_um) / (stage.driver_taper - 1)
-    items["drivers"] = _switch("nfet_g5v0d10v5", chain / 2) + _switch("pfet_g5v0d10v5", chain / 2)
-    shifter = (2 * _switch("nfet_g5v0d10v5", stage.level_shifter_pull_down_um)
-               + 2 * _switch("pfet_g5v0d10v5", stage.level_shifter_pull_up_um))
-    items["level shifters"] = 6 * shifter     # MB, M1, MD, MPW, MS, MCL
+        items["C_X"] = drawn.tile_area_um2(drawn.reservoir(design.c_x, CX_UNIT_UM)[0])
+    for name, count in drawn.STAGE_CELLS:
+        items[name if count == 1 else f"{name} x{count}"] = count * drawn.cell_area_um2(name)
     return items
 
 
@@ -77,7 +68,7 @@ def sizes_text(sizing: model.Sizing, stage_model: model.Model, source: Path):
         width = getattr(design, field)
         lines += [f"[{name.lower()}]", f'device = "{device}"', f"nf = {area.fingers(width, finger)}",
                   f"wf = {finger}", "l = 0.5", ""]
-    lines += ["[vddg_reservoir]", f"capacitance_pf = {design.c_res * 1e12:.2f}",
+    lines += ["[vddg_reservoir]", f'tile = "{design.reservoir_tile}"', f"capacitance_pf = {design.c_res * 1e12:.2f}",
               f"droop_v = {design.droop:.2f}", "", "[c_x]", f"capacitance_pf = {design.c_x * 1e12:.2f}", ""]
     return "\n".join(lines)
 
@@ -102,10 +93,11 @@ def print_design(sizing, stage_model, limits, out):
     for name, field, _, finger in SWITCHES:
         width = getattr(design, field)
         out(f"{name:<8}{width:>10.0f}{area.fingers(width, finger):>9}  {sizing.sizing_corner[field]}")
-    out(f"VDDG reservoir {design.c_res * 1e12:.1f} pF drawn: M1's gate charge "
-        f"{stage_model.m1_gate_charge_per_um() * design.m1_um * 1e12:.2f} pC at {design.droop:.2f} V droop "
-        f"({sizing.droop_why}), held at the low cap corner ({stage_model.stage.mim_low_fraction:g} of tt)")
-    out(f"C_X {design.c_x * 1e12:.2f} pF (turn-on spread {stage_model.stage.turn_on_spread_s * 1e9:g} ns)")
+    out(f"VDDG reservoir {design.c_res * 1e12:.2f} pF drawn ({design.reservoir_tile}): M1's gate charge with "
+        f"its driver {stage_model.m1_gate_charge_per_um() * design.m1_um * 1e12:.2f} pC, sized for "
+        f"{design.droop:.2f} V droop ({sizing.droop_why}) at the low cap corner "
+        f"({stage_model.stage.mim_low_fraction:g} of tt)")
+    out(f"C_X {design.c_x * 1e12:.2f} pF (VX at each destination's turn-on scaled from the window bench)")
     out("")
 
 
@@ -145,6 +137,11 @@ def print_condition(stage_model, design, limits, out):
         f"(all-VBAT rate {c.p_in / mix.vbat.e_in * 1e-3:.1f} kHz)")
     out(f"  t_E {mix.vbat.t_e * 1e9:.1f} ns, t_D VBAT {mix.vbat.t_d * 1e9:.1f} ns, "
         f"t_D VOUT1 {mix.vout1.t_d * 1e9:.1f} ns")
+    droop = stage_model.droop(design)
+    out(f"  M1's drive: VDDG {stage_model.vddg():.3f} V settled (doubler bench), droop {droop:.3f} V, "
+        f"V_GS {stage_model.m1_drive(droop):.3f} V, {stage_model.m1_rsp(droop):.0f} ohm*um")
+    out(f"  VX at turn-on (window bench, scaled): M1 {stage_model.turn_on_vx('m1', design):.2f} V, "
+        f"MB {stage_model.turn_on_vx('mb', design):.2f} V")
     out(f"  {'loss per packet':<24}{'VBAT pJ':>9}{'%':>7}{'VOUT1 pJ':>10}{'%':>7}")
     for name in CATEGORIES:
         cells_text = ""

@@ -305,19 +305,32 @@ The on-resistance and off-current comparisons use the same models at the same bi
 
 ### The model
 
-`medwell/sizing/model.py` books, per packet: the inductor's ESR, each switch's conduction (i_pk^2/3 times its resistance and conduction time) and gate energy (C_G*dv_G^2 with its tapered driver chain), the level shifters, the VDDG doubler's bottom-plate charge and switches, the p-well switches MPW and MS, the C_VX loss 0.5*C_VX*((V_rail - VIN)^2 + VIN^2), the early turn-on loss 0.5*C_VX*(V_rail - VX_on)^2 at the earliest end of the turn-on spread, the residual current at the zero-current decision (0.2 mA plus 3 ns of slope), and a 1:100 current sense. Idle leakage is bounded by the off current at 4.2 V.
+`medwell/sizing/model.py` books, per packet: the inductor's ESR, each switch's conduction (i_pk^2/3 times its resistance and conduction time) and its gate with its driver, the level shifters, the VDDG doubler, the p-well switches MPW and MS, the C_VX loss 0.5*C_VX*((V_rail - VIN)^2 + VIN^2), the early turn-on loss 0.5*C_VX*(V_rail - VX_on)^2, the residual current at the zero-current decision (0.2 mA plus 3 ns of slope), and a 1:100 current sense. Idle leakage is bounded by the off current at 4.2 V.
+
+The parts of the stage that are drawn enter as drawn (`medwell/sizing/drawn.py`). Their bench figures come from `medwell/sizing/cells.csv`, every figure of the six cell benches at all fifteen corners, which `make cell-figures` writes:
+
+| Model figure | Taken from |
+|---|---|
+| VDDG before M1's gate charge | `vddg_settled_v` of the doubler bench, at each corner and cell voltage |
+| M1's drive | VDDG less the droop less VOUT1, with the on-resistance interpolated between the device table's 0.1 V points |
+| droop | the charge that M1's gate and driver draw from VDDG over the reservoir as drawn, at the low cap corner |
+| each driver's energy | `e_*_drv_pj` of the drivers bench over its load's gate energy, a factor that scales with the switch the model chooses |
+| level shifters | `e_*_ls_pj` of the drivers bench, per on and off |
+| the doubler's own energy | four clocks of `e_clock_pj` a VOUT1 packet, the flying capacitors' bottom plates (met3 over the drawn plate), and the charge that VDDG gives M1 and MS at 2*VDDL a coulomb |
+| VX at M1's and MB's turn-on | `vx_on_m1_v` and `vx_on_mb_v` of the window bench, scaled by the model's slew i_pk/C_VX over the bench's |
+| area | each cell's tiles as our generators draw them, rings included, times a routing allowance of 1.2 |
 
 The design is chosen in this order:
 
 1. The ripple cap is the least i_pk whose VOUT1 ripple reaches 20 mV with the comparators at the table's worst end (peak 5 % high and 3 ns late, VIN 15 mV high, VOUT1 15 mV low), the wait for one VBAT packet at the 100 uA load, and 2.5 mV of margin. Three cases are run: charging at VBAT 4.0 V and at 3.0 V, and VIN held by the clamp at 1.115 V (1.1 V plus the comparator's offset) with no VBAT packet ahead.
 2. The optimum i_pk is the most efficient at tt 27 C, with the widths re-optimised at every point from 1 to 15 mA. i_pk is the optimum or the cap, whichever is lower.
 3. MLS, MB and M1 take the optimum width where conduction and gate energy are equal, at the locked corner that needs each widest. MD is the least width whose on-resistance is a tenth of sqrt(L/C_VX), at the worst corner and cell voltage.
-4. M1 is sized together with the VDDG reservoir, which holds M1's gate charge within the allowed droop at the low cap corner. M1's on-resistance is interpolated between its 1.8 and 1.6 V points. The loss is flat in the droop while the reservoir shrinks as its inverse, so we take the largest droop whose VOUT1 packet loss is within 0.1 % of the least, and raise it further while the area misses 0.05 mm2.
-5. C_X is added only if the turn-on spread does not fit the VOUT1 window.
+4. M1 is sized together with the VDDG reservoir, which holds M1's gate charge within the allowed droop at the low cap corner. The loss is flat in the droop while the reservoir shrinks as its inverse, so we take the largest droop whose VOUT1 packet loss is within 0.1 % of the least, and raise it further, up to 0.2 V, while the area misses 0.05 mm2. The reservoir is then the fewest 20 um units, without the dummy ring, that hold it.
+5. C_X is added only if VX would pass a destination's rail plus 0.3 V before it turns on.
 
-The parts of the stage that are not built yet enter as estimates (`Stage` in `model.py`): a driver taper of 4, level shifters of 4 um pull-downs and 1.5 um pull-ups with twice their switched charge for contention, MPW and MCL at 20 um, MS and the selector devices at 5 um, four 10 um doubler switches clocked four times per VOUT1 packet, 0.2 pF of VX wiring, a turn-on spread of 0.17 ns, and a routing allowance of 1.2 on the area. Each will be replaced by its own bench.
+What is still an estimate stays in `Stage` in `model.py`: four doubler clocks per VOUT1 packet (the controller is not built), 0.2 pF of VX wiring, the selector devices at 5 um, the routing allowance, and the driver of a switch whose width differs from the bench's scaled with it.
 
-`make sizing` prints the design and, at each locked corner at VBAT 4.0 and 3.0 V, the packet rates, t_E and t_D, the i_pk that corner alone would choose, and the loss breakdown in pJ and percent of each packet type's input energy. It fails if `medwell/sizing/sizes.toml`, which the stage's cells will read, differs from what the model gives.
+`make sizing` prints the design and, at each locked corner at VBAT 4.0 and 3.0 V, the packet rates, t_E and t_D, M1's drive, VX at turn-on, the i_pk that corner alone would choose, and the loss breakdown in pJ and percent of each packet type's input energy. It fails if `medwell/sizing/sizes.toml` differs from what the model gives. The cells and benches must name the tiles of `sizes.toml` (`tests/test_drawn.py`), so a width that changes is followed by every cell that places it.
 
 ### The design
 
