@@ -97,10 +97,10 @@ CORNERS ?= locked
 cell-tables: $(VENV)/.installed
 	$(PYTHON) -m medwell.benches.cell_sim --corners $(CORNERS) --jobs $$(nproc) --rst build/cell-sim/tables-$(CORNERS).rst
 
-# every cell bench at all fifteen corners, rewrites the figures that the sizing takes from the drawn cells
+# the doubler, drivers and window benches at all fifteen corners, rewriting the figures that the sizing takes
 CELL_FIGURES := medwell/sizing/cells.csv
 cell-figures: $(VENV)/.installed
-	$(PYTHON) -m medwell.benches.cell_sim --corners all --jobs $$(nproc) --csv $(CELL_FIGURES)
+	$(PYTHON) -m medwell.benches.cell_sim --corners all --bench doubler --bench drivers --bench window --jobs $$(nproc) --csv $(CELL_FIGURES)
 
 pending:
 	@echo "signoff/pending:"

@@ -1,4 +1,4 @@
-* driver_m1: M1's gate on VDDG from the level shifter's OUTB, inverting, three stages for 1.8 pF
+* driver_m1: M1's gate on VDDG from the level shifter's OUTB, inverting, three stages, drawn for 1.8 pF
 .subckt driver_m1 IN OUT VDD GND
 XP1 A IN VDD VDD switch_p5_nf1_w4_l0p5
 XN1 A IN GND GND switch_n5_nf1_w2_l0p5

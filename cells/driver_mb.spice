@@ -1,4 +1,4 @@
-* driver_mb: MB's gate on VDDH from the level shifter's OUTB, non-inverting, four stages for 0.83 pF
+* driver_mb: MB's gate on VDDH from the level shifter's OUTB, non-inverting, four stages, drawn for 0.83 pF
 .subckt driver_mb IN OUT VDD GND
 XP1 A IN VDD VDD switch_p5_nf1_w2_l0p5
 XN1 A IN GND GND switch_n5_nf1_w1_l0p5

@@ -1,4 +1,4 @@
-* driver_mls: MLS's gate from EN_LS on VDDL, non-inverting, four stages for 2.8 pF
+* driver_mls: MLS's gate from EN_LS on VDDL, non-inverting, four stages, drawn for 2.8 pF
 .subckt driver_mls IN OUT VDD GND
 XP1 A IN VDD VDD switch_p5_nf1_w2_l0p5
 XN1 A IN GND GND switch_n5_nf1_w1_l0p5

@@ -38,7 +38,7 @@ XDP OB_PW GPW VDDH GND driver_mpw
 XMPW PW GPW GND GND switch_n5_nf4_w5_l0p5
 
 * M1, its selector pair meeting at SEL and MS, in a p-well in deep n-well on VDDH
-XM1 VX GM1 VOUT1 SEL GMS PW VDDH GND isolated_n5_nf137_w10_l0p5_sel
+XM1 VX GM1 VOUT1 SEL GMS PW VDDH GND isolated_n5_nf106_w10_l0p5_sel
 
 * MS's gate falls by VDDG when it opens and would pull SEL below the floating p-well
 * through its overlap, so SEL is held to the p-well by 0.21 pF.

@@ -40,6 +40,6 @@ XWB NW TOPA TOPB NW switch_p5_nf1_w2_l0p5
 XPRE VDDH VDDH VDDG GND switch_n5_nf1_w2_l0p5
 XPRW VDDH VDDH NW GND switch_n5_nf1_w0p42_l0p5
 
-* reservoir without the dummy ring, 39.85 pF drawn against the 39.09 pF of make sizing
-XRES VDDG VDDG GND mim_array_w20_l20_abababa_bababab_abababa_bababab_abababa_bababab_abababa_nodummy
+* reservoir without the dummy ring, the 36.59 pF tile of make sizing
+XRES VDDG VDDG GND mim_array_w20_l20_ababababa_babababab_ababababa_babababab_ababababa_nodummy
 .ends

@@ -116,8 +116,8 @@ def test_our_cells_are_tiles_and_our_cells_only():
 
 def test_library_writes_each_tile_once_after_our_generator():
     library = cell_sim.cell_library()
-    assert library.count(".subckt switch_n5_nf186_w10_l0p5 ") == 1
-    assert library.count(".subckt isolated_n5_nf137_w10_l0p5_sel ") == 1
+    assert library.count(f".subckt switch_n5_nf{SIZES['mls']['nf']}_w10_l0p5 ") == 1
+    assert library.count(f".subckt isolated_n5_nf{SIZES['m1']['nf']}_w10_l0p5_sel ") == 1
     assert library.count(".subckt turn_on_delay ") == 1
 
 

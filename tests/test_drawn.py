@@ -116,3 +116,9 @@ def test_cells_and_benches_name_the_sized_tiles():
                             ("pwell", "mls mb md"), ("doubler", "m1")):
         for switch in switches.split():
             assert drawn.bench_tile(bench, f"x{switch}") == tiles[switch], (bench, switch)
+
+
+def test_pwell_bench_sums_every_finger_of_m1():
+    sizes = tomllib.loads(SIZES.read_text())
+    text = Path("benches/cells/pwell.sp").read_text()
+    assert f"let m1_fingers = {sizes['m1']['nf']}\n" in text

@@ -20,7 +20,7 @@ def test_c_vx_sums_each_switch_once():
 
 def test_committed_sizes_give_every_width():
     widths = hand_cells.widths_um()
-    assert widths["mls"] == 1860 and widths["md"] == 15
+    assert widths["mls"] == 1620 and widths["md"] == 10
 
 
 def test_sizes_without_a_switch_fail(tmp_path):
@@ -98,7 +98,7 @@ def test_startup_levels_out_of_order_fail(start, target, top):
 
 def test_the_committed_doubler_gives_its_capacitors():
     c_res, c_fly = hand_cells.doubler_capacitors()
-    assert c_res == pytest.approx(39.85e-12, rel=0.01) and c_fly == pytest.approx(10.13e-12, rel=0.01)
+    assert c_res == pytest.approx(36.59e-12, rel=0.01) and c_fly == pytest.approx(10.13e-12, rel=0.01)
 
 
 @pytest.mark.parametrize("text, message", [

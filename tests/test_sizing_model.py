@@ -107,14 +107,63 @@ def test_smaller_of_two_losses_in_both_orders():
 
 
 @pytest.mark.parametrize("slow", ["ss_85", "sf_m20"])
-def test_widths_come_from_the_corner_that_needs_them_widest(slow):
+def test_search_starts_at_the_widest_corner_and_ends_at_the_least_efficient(slow):
     scale = {corner: 1.0 for corner in CORNERS}
     scale[slow] = 1.3
     sized = model.size_stage(Table(scale), drawn_stage=DRAWN)
     assert set(sized.sizing_corner[name] for name in ("mls_um", "mb_um", "m1_um")) == {slow}
-    alone = Model(Table(scale), model.locked_conditions()[CORNERS.index(slow)], drawn_stage=DRAWN).sized(sized.design.i_pk,
-                                                                                       sized.design.droop)
-    assert sized.design.mls_um == 10 * fingers(alone.mls_um, 10)
+    assert sized.sizing_corner["efficiency"] == slow
+
+
+def models_of(table):
+    charging = {c.corner: Model(table, c, drawn_stage=DRAWN) for c in model.locked_conditions()}
+    low = {c.corner: Model(table, c, drawn_stage=DRAWN) for c in model.locked_conditions(vbat=3.0)}
+    return charging, low
+
+
+def test_searched_widths_are_the_narrowest_near_the_peak():
+    charging, low = models_of(Table())
+    start, _ = model._widest(charging, low, 6.6e-3, 0.15)
+    best, corner = model.best_widths(charging, low, start)
+    score, _ = model.least_efficiency(charging, best)
+    peak = score
+    for field_name, finger in model.SEARCHED:
+        for sign in (1, -1):
+            trial = model.completed(charging, low, model.replace(best, **{field_name: getattr(best, field_name)
+                                                                           + sign * finger}), 0.15)
+            trial_score = model.least_efficiency(charging, trial)[0]
+            peak = max(peak, trial_score)
+            if sign < 0:
+                # one finger narrower falls out of the tolerance
+                assert trial_score < score + model.WIDTH_TOLERANCE
+    assert score >= peak - model.WIDTH_TOLERANCE
+    assert score >= model.least_efficiency(charging, model.completed(charging, low, start, 0.15))[0] \
+        - model.WIDTH_TOLERANCE
+    assert best.mls_um % 10 == 0 and best.m1_um % 10 == 0 and best.md_um % 5 == 0
+    assert best.reservoir_tile.endswith("_nodummy")
+
+
+def test_least_efficiency_in_both_orders():
+    class Fixed:
+        def __init__(self, value):
+            self.value = value
+
+        def efficiency(self, design):
+            return model.Mix(self.value, 0, 0, None, None)
+
+    models = {"tt_27": Fixed(0.93), "ss_85": Fixed(0.91)}
+    assert model.least_efficiency(models, None) == (0.91, "ss_85")
+    assert model.least_efficiency(dict(reversed(list(models.items()))), None) == (0.91, "ss_85")
+
+
+def test_completed_design_damps_and_holds_the_droop():
+    charging, low = models_of(Table())
+    design = model.completed(charging, low, Design(i_pk=6.6e-3, mls_um=1500, mb_um=500, m1_um=1000, md_um=1.0,
+                                                    droop=0.0), 0.15)
+    assert design.droop == 0.15
+    for stage_model in list(charging.values()) + list(low.values()):
+        assert stage_model.md_width(stage_model.vx_capacitance(design)) <= design.md_um
+        assert stage_model.droop(design) <= 0.15 + 1e-12
 
 
 def test_larger_of_two_corners_in_both_orders():
@@ -244,13 +293,16 @@ def test_drive_is_the_settled_level_less_droop_and_vout1():
     assert other.vddg() == pytest.approx(3.55 * 1.7 / 1.8)
 
 
-def test_driver_factor_is_the_bench_energy_over_its_load_gate():
+def test_driver_energy_is_the_bench_figure_with_its_load_moved():
     stage_model = Model(Table(), TT, drawn_stage=DRAWN)
-    # MLS: 14 pJ over 1.7 fF/um * 1860 um * (1.8 V)^2
-    assert stage_model.driver_factor("mls") == pytest.approx(14e-12 / (1.7e-15 * 1860 * 3.24), rel=1e-9)
-    assert stage_model.driver_energy("mls", 930) == pytest.approx(7e-12, rel=1e-9)
+    # MLS: 14 pJ at 1860 um, less 930 um of 1.7 fF/um at (1.8 V)^2
+    assert stage_model.driver_energy("mls", 930) == pytest.approx(14e-12 - 930 * 1.7e-15 * 3.24, rel=1e-9)
+    assert stage_model.driver_energy("mls", 2000) == pytest.approx(14e-12 + 140 * 1.7e-15 * 3.24, rel=1e-9)
     # M1 runs from the settled VDDG, the bench from a stiff 3.6 V
     assert stage_model.driver_energy("m1", 1370) == pytest.approx(36e-12 * (3.55 / 3.6) ** 2, rel=1e-9)
+    assert stage_model.m1_gate_charge(1370) == pytest.approx(36e-12 * 3.55 / 3.6 ** 2, rel=1e-9)
+    # one more micron of M1 costs its gate charge at 2*VDDL
+    assert stage_model.switch_gate_energy_per_um("m1") == pytest.approx(1.7e-15 * 3.55 * 3.6, rel=1e-9)
 
 
 @pytest.mark.parametrize("vbat, energy", [(4.0, 20e-12), (3.0, 11e-12)])
@@ -317,3 +369,28 @@ def test_droop_of_the_drawn_reservoir():
     assert stage_model.droop(design) == pytest.approx(0.15, rel=1e-9)
     design.c_res *= 2
     assert stage_model.droop(design) == pytest.approx(0.075, rel=1e-9)
+
+
+def test_drawn_widths_are_kept_only_within_the_tolerance():
+    free = model.size_stage(Table(), drawn_stage=DRAWN)
+    design = free.design
+    widths = {"mls_um": design.mls_um, "mb_um": design.mb_um, "m1_um": design.m1_um}
+    kept = model.size_stage(Table(), drawn_stage=DRAWN, incumbent=widths)
+    assert kept.sizing_corner["kept"] and kept.design.m1_um == design.m1_um
+
+    # M1 far too wide loses more than the tolerance, so the search's widths are taken
+    wide = model.size_stage(Table(), drawn_stage=DRAWN, incumbent={**widths, "m1_um": 3 * design.m1_um})
+    assert not wide.sizing_corner["kept"] and wide.design.m1_um == design.m1_um
+
+    # a neighbour within the tolerance is kept as drawn
+    charging, low = models_of(Table())
+    peak = model.least_efficiency(charging, design)[0]
+    outcomes = set()
+    for extra in (10, 20, 40, 80, 160, 320):
+        trial = model.completed(charging, low, model.replace(design, mls_um=design.mls_um + extra), design.droop)
+        inside = model.least_efficiency(charging, trial)[0] >= peak - model.WIDTH_TOLERANCE
+        moved = model.size_stage(Table(), drawn_stage=DRAWN, incumbent={**widths, "mls_um": design.mls_um + extra})
+        assert moved.sizing_corner["kept"] == inside
+        assert moved.design.mls_um == (design.mls_um + extra if inside else design.mls_um)
+        outcomes.add(inside)
+    assert outcomes == {True, False}

@@ -17,18 +17,18 @@ ven_pw en_pw 0 pwl(0 0 1 0)
 xdetect vddl vlow vddh 0 vddl_low_detect
 
 xdrv_mls en g_mls vddl 0 driver_mls
-xmls vin g_mls 0 0 switch_n5_nf186_w10_l0p5
+xmls vin g_mls 0 0 switch_n5_nf162_w10_l0p5
 xls_m1 en o_m1 ob_m1 vlow 0 vddl vddh 0 level_shifter
 xdrv_m1 ob_m1 g_m1 vddh 0 driver_m1
 xls_ms en o_ms ob_ms vlow 0 vddl vddh 0 level_shifter
 xdrv_ms ob_ms g_ms vddh 0 driver_ms
-xm1 vin g_m1 vout1 sel g_ms 0 vbat 0 isolated_n5_nf137_w10_l0p5_sel
+xm1 vin g_m1 vout1 sel g_ms 0 vbat 0 isolated_n5_nf106_w10_l0p5_sel
 xls_mb en o_mb ob_mb vlow 0 vddl vddh 0 level_shifter
 xdrv_mb ob_mb g_mb vddh 0 driver_mb
-xmb vin g_mb vbat vbat switch_p5_nf60_w10_l0p5
+xmb vin g_mb vbat vbat switch_p5_nf66_w10_l0p5
 xls_md en o_md ob_md vlow 0 vddl vddh 0 level_shifter
 xdrv_md ob_md g_md vddh 0 driver_md
-xmd vin g_md vin 0 switch_n5_nf3_w5_l0p5
+xmd vin g_md vin 0 switch_n5_nf2_w5_l0p5
 xls_mpw en_pw o_mpw ob_mpw 0 vlow vddl vddh 0 level_shifter
 xdrv_mpw ob_mpw g_mpw vddh 0 driver_mpw
 xmpw 0 g_mpw 0 0 switch_n5_nf4_w5_l0p5

@@ -20,7 +20,7 @@ xdbl ck dbl_vddl vddg vddh 0 vddg_doubler
 * M1 at the sized width, its channel at VOUT1 and its p-well a threshold below
 xls en o_m1 ob_m1 vlow 0 vddl vddg 0 level_shifter
 xdrv ob_m1 g_m1 vddg 0 driver_m1
-xm1 vout1 g_m1 vout1 vout1 0 pw vddh 0 isolated_n5_nf137_w10_l0p5_sel
+xm1 vout1 g_m1 vout1 vout1 0 pw vddh 0 isolated_n5_nf106_w10_l0p5_sel
 
 .ic v(vddg)=0
 

@@ -39,22 +39,22 @@ vm_mcl_drv vddh mcl_drv 0
 
 * MLS on VDDL
 xdrv_mls cmd g_mls mls_drv 0 driver_mls
-xmls 0 g_mls 0 0 switch_n5_nf186_w10_l0p5
+xmls 0 g_mls 0 0 switch_n5_nf162_w10_l0p5
 
 * M1 and MS on VDDG, both gates on one M1 tile
 xls_m1 cmd o_m1 ob_m1 vlow 0 m1_ls_vddl m1_ls_vddo 0 level_shifter
 xdrv_m1 ob_m1 g_m1 m1_drv 0 driver_m1
 xls_ms cmd o_ms ob_ms vlow 0 ms_ls_vddl ms_ls_vddo 0 level_shifter
 xdrv_ms ob_ms g_ms ms_drv 0 driver_ms
-xm1 vout1 g_m1 vout1 sel g_ms 0 vddh 0 isolated_n5_nf137_w10_l0p5_sel
+xm1 vout1 g_m1 vout1 sel g_ms 0 vddh 0 isolated_n5_nf106_w10_l0p5_sel
 
 * MB, MD, MPW and MCL on VDDH; MPW's shifter defaults to on
 xls_mb cmd o_mb ob_mb vlow 0 mb_ls_vddl mb_ls_vddo 0 level_shifter
 xdrv_mb ob_mb g_mb mb_drv 0 driver_mb
-xmb vddh g_mb vddh vddh switch_p5_nf60_w10_l0p5
+xmb vddh g_mb vddh vddh switch_p5_nf66_w10_l0p5
 xls_md cmd o_md ob_md vlow 0 md_ls_vddl md_ls_vddo 0 level_shifter
 xdrv_md ob_md g_md md_drv 0 driver_md
-xmd vin g_md vin 0 switch_n5_nf3_w5_l0p5
+xmd vin g_md vin 0 switch_n5_nf2_w5_l0p5
 xls_mpw cmd o_mpw ob_mpw 0 vlow mpw_ls_vddl mpw_ls_vddo 0 level_shifter
 xdrv_mpw ob_mpw g_mpw mpw_drv 0 driver_mpw
 xmpw 0 g_mpw 0 0 switch_n5_nf4_w5_l0p5

@@ -30,7 +30,7 @@ xdelay en_ls en_1 en_b on_1 on_b vddl 0 turn_on_delay
 
 * MLS
 xdrv_mls en_ls g_mls vddl 0 driver_mls
-xmls vx g_mls 0 0 switch_n5_nf186_w10_l0p5
+xmls vx g_mls 0 0 switch_n5_nf162_w10_l0p5
 
 * M1's gate, and the p-well network
 xls_m1 on_1 o_m1 ob_m1 vlow 0 vddl vddg 0 level_shifter
@@ -40,14 +40,16 @@ xpn vx vout1 g_m1 en_s en_pw vlow vddl vddg vddh 0 pwell_network
 * MB
 xls_mb on_b o_mb ob_mb vlow 0 vddl vddh 0 level_shifter
 xdrv_mb ob_mb g_mb vddh 0 driver_mb
-xmb vx g_mb vddh vddh switch_p5_nf60_w10_l0p5
+xmb vx g_mb vddh vddh switch_p5_nf66_w10_l0p5
 
 * MD
 xls_md en_d o_md ob_md vlow 0 vddl vddh 0 level_shifter
 xdrv_md ob_md g_md vddh 0 driver_md
-xmd vx g_md vin 0 switch_n5_nf3_w5_l0p5
+xmd vx g_md vin 0 switch_n5_nf2_w5_l0p5
 
 .control
+* fingers of M1's tile in pwell_network, whose body diodes are summed below
+let m1_fingers = 106
 set model = msky130_fd_pr__nfet_g5v0d10v5
 
 * first run: the zero crossings of the inductor current
@@ -77,7 +79,7 @@ alter @ven_d[pwl] = [ 0 1.8 20n 1.8 20.1n 0 $&m_c 0 $&m_d 1.8 1390n 1.8 1390.1n 
 save v(vx) v(vout1) v(g_m1) v(g_md) v(g_mb) i(l1) v(vddh) v(en_pw)
 save v(xpn.pw) v(xpn.sel) v(xpn.gms) v(xpn.gpw)
 let k = 0
-while k < 137
+while k < m1_fingers
   save @m.xpn.xm1.xm{$&k}.{$model}[ibd] @m.xpn.xm1.xm{$&k}.{$model}[ibs]
   let k = k + 1
 end
@@ -98,7 +100,7 @@ let m_c = tran1.m_c
 * forward current only, summed over the tile
 let ibody = 0 * time
 let k = 0
-while k < 137
+while k < m1_fingers
   let d = @m.xpn.xm1.xm{$&k}.{$model}[ibd]
   let s = @m.xpn.xm1.xm{$&k}.{$model}[ibs]
   let ibody = ibody + (d + abs(d) + s + abs(s)) / 2

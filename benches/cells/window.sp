@@ -29,14 +29,14 @@ xdelay en_ls en_1 en_b on_1 on_b vddl 0 turn_on_delay
 
 * MLS
 xdrv_mls en_ls g_mls vddl 0 driver_mls
-xmls vx g_mls 0 0 switch_n5_nf186_w10_l0p5
+xmls vx g_mls 0 0 switch_n5_nf162_w10_l0p5
 
 * M1 with its selector and MS, and MPW on the p-well
 xls_m1 on_1 o_m1 ob_m1 vlow 0 vddl vddg 0 level_shifter
 xdrv_m1 ob_m1 g_m1 vddg 0 driver_m1
 xls_ms en_s o_ms ob_ms vlow 0 vddl vddg 0 level_shifter
 xdrv_ms ob_ms g_ms vddg 0 driver_ms
-xm1 vx g_m1 vout1 sel g_ms pw vddh 0 isolated_n5_nf137_w10_l0p5_sel
+xm1 vx g_m1 vout1 sel g_ms pw vddh 0 isolated_n5_nf106_w10_l0p5_sel
 xls_mpw en_pw o_mpw ob_mpw 0 vlow vddl vddh 0 level_shifter
 xdrv_mpw ob_mpw g_mpw vddh 0 driver_mpw
 xmpw pw g_mpw 0 0 switch_n5_nf4_w5_l0p5
@@ -44,12 +44,12 @@ xmpw pw g_mpw 0 0 switch_n5_nf4_w5_l0p5
 * MB
 xls_mb on_b o_mb ob_mb vlow 0 vddl vddh 0 level_shifter
 xdrv_mb ob_mb g_mb vddh 0 driver_mb
-xmb vx g_mb vddh vddh switch_p5_nf60_w10_l0p5
+xmb vx g_mb vddh vddh switch_p5_nf66_w10_l0p5
 
 * MD, held off
 xls_md en_d o_md ob_md vlow 0 vddl vddh 0 level_shifter
 xdrv_md ob_md g_md vddh 0 driver_md
-xmd vx g_md vin 0 switch_n5_nf3_w5_l0p5
+xmd vx g_md vin 0 switch_n5_nf2_w5_l0p5
 
 .control
 * source step that holds i_pk (6.6588 mA, make sizing) at the start

@@ -22,7 +22,7 @@ SIGNOFF = Path("build/signoff/primitives")
 AREA_BAND = (0.98, 1.02)
 
 # met3 to substrate over the drawn bottom plate against the extracted capacitance from BOT to the
-# substrate, which adds the plate's fringe (0.85 of it at tt_27 when this band was set)
+# substrate, which adds the plate's fringe (0.84 of it at tt_27 when this band was set)
 BOTTOM_BAND = (0.7, 1.05)
 
 # The committed table came from the same benches, so a fresh run that moves a figure by more
@@ -41,7 +41,7 @@ DROOP_BAND = (0.9, 1.4)
 
 # Gate and drain charge of every node that driver_mb switches, with its 600 um MB, at VDDH 4 V.
 # The hand sum leaves out the crowbar current and the tiles' own wiring, so the bench is higher,
-# 1.16 at tt_27 when this band was set. Half or twice the energy falls outside.
+# 1.13 at tt_27 when this band was set. Half or twice the energy falls outside.
 HAND_DRIVER = "driver_mb"
 HAND_BAND = (1.0, 1.4)
 
@@ -55,9 +55,10 @@ DRIVEN = {"mls": False, "m1": False, "ms": False, "mb": True, "md": True, "mpw":
 SHIFTED = {"m1": False, "ms": False, "mb": True, "md": True, "mpw": True, "mcl": True}
 
 
-def node_energy(table, corner: str, cell: str, supply: float, load_f: float = 0.0) -> float:
+def node_energy(table, corner: str, cell: str, supply: float, load_f: float = 0.0,
+                cell_dir: Path = drawn.CELL_DIR) -> float:
     """Sum of C*V^2 over the nets that a driver's devices switch, its output load added."""
-    ports, instances = drawn.cell(cell)
+    ports, instances = drawn.cell(cell, cell_dir)
     if len(ports) != 4:
         raise HandError(f"{cell} has ports {' '.join(ports)}, not IN OUT VDD GND")
     fixed = {ports[0], ports[2], ports[3]}
@@ -156,7 +157,7 @@ def main(argv=None) -> int:
         # the droop of the doubler bench's M1 on its own reservoir
         m1_um = drawn.switch_width_um(drawn.bench_tile("doubler", "xm1"))
         c_res = drawn.mim_capacitance_f(drawn.instance_cell("vddg_doubler", "XRES"))
-        charge = stage_model.m1_gate_charge_per_um() * m1_um
+        charge = stage_model.m1_gate_charge(m1_um)
         lines.append(compare(f"droop_v against the model's {charge * 1e12:.2f} pC for {m1_um:.0f} um over "
                              f"{c_res * 1e12:.2f} + {stage.flying_f[0] * 1e12:.2f} pF", doubler["droop_v"],
                              charge / (c_res + stage.flying_f[0]), DROOP_BAND))

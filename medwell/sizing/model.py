@@ -329,34 +329,35 @@ class Model:
             return self.vddg()
         return self.conditions.vddh
 
-    def driver_factor(self, switch):
-        """Energy of the drawn driver with its bench load over that load's gate energy alone."""
+    def driver_energy(self, switch, width_um):
+        """Drawn from the driver's supply per on and off: the drawn driver's bench figure, its load moved to width_um.
+
+        The driver cell stays as drawn, so only the switch's own gate follows the width.
+        """
         if switch not in DRIVEN:
             raise ModelError(f"unknown switch {switch!r}")
-        energy = self.cell_figure("drivers", f"e_{switch}_drv_pj", switch in CELL_SUPPLIED) * 1e-12
-        gate = (self.figure(self.gate_figure(switch)) * 1e-15 * self.drawn.driver_load_um[switch]
-                * self.bench_supply(switch) ** 2)
-        return _positive(f"{switch} driver energy", energy) / gate
+        bench = self.cell_figure("drivers", f"e_{switch}_drv_pj", switch in CELL_SUPPLIED) * 1e-12
+        scale = (self.supply(switch) / self.bench_supply(switch)) ** 2
+        moved = self.gate_energy_per_um(switch) * (width_um - self.drawn.driver_load_um[switch])
+        return _positive(f"{switch} driver energy", bench * scale + moved)
 
-    def driver_energy(self, switch, width_um):
-        """Drawn from the driver's supply per on and off, the driver scaled with its switch."""
-        return (self.driver_factor(switch) * self.figure(self.gate_figure(switch)) * 1e-15 * width_um
-                * self.supply(switch) ** 2)
+    def gate_energy_per_um(self, switch):
+        return self.figure(self.gate_figure(switch)) * 1e-15 * self.supply(switch) ** 2
 
     def shifter_energy(self, switch):
         return self.cell_figure("drivers", f"e_{switch}_ls_pj", switch in CELL_SUPPLIED) * 1e-12
 
-    def m1_gate_charge_per_um(self):
-        """Drawn from VDDG by M1's gate and its driver, per micron of M1."""
-        return self.driver_energy("m1", 1.0) / self.vddg()
+    def m1_gate_charge(self, m1_um):
+        """Drawn from VDDG by M1's gate and its driver per VOUT1 packet."""
+        return self.driver_energy("m1", m1_um) / self.vddg()
 
     def switch_gate_energy_per_um(self, switch):
-        c = self.conditions
+        """What one more micron of the switch costs at its gate, from VDDL for M1."""
         if switch == "m1":
             # every coulomb out of VDDG costs 2*VDDL from VDDL
-            return self.m1_gate_charge_per_um() * 2 * c.vddl
+            return self.gate_energy_per_um("m1") / self.vddg() * 2 * self.conditions.vddl
         if switch in ("mls", "mb", "md"):
-            return self.driver_energy(switch, 1.0)
+            return self.gate_energy_per_um(switch)
         raise ModelError(f"unknown switch {switch!r}")
 
     # widths
@@ -482,13 +483,13 @@ class Model:
 
     def reservoir_needed(self, m1_um, droop):
         """Reservoir that holds the droop with M1's gate charge here, at the low cap corner."""
-        return reservoir(self.m1_gate_charge_per_um() * m1_um, droop) / self.stage.mim_low_fraction
+        return reservoir(self.m1_gate_charge(m1_um), droop) / self.stage.mim_low_fraction
 
     def droop(self, design: Design):
         """The droop that the drawn reservoir gives M1's gate charge here, at the low cap corner."""
         if design.c_res <= 0:
             return design.droop
-        return self.m1_gate_charge_per_um() * design.m1_um / (design.c_res * self.stage.mim_low_fraction)
+        return self.m1_gate_charge(design.m1_um) / (design.c_res * self.stage.mim_low_fraction)
 
     def leakage_power(self, design: Design):
         """Idle leakage with VX at VIN, bounded by each switch's off current at 4.2 V."""
@@ -603,7 +604,7 @@ class Sizing:
     optimum: float               # i_pk of the highest efficiency at the design corner
     cap: float
     cap_case: str
-    sizing_corner: dict          # switch: corner whose optimum width was taken
+    sizing_corner: dict          # switch: corner whose E_R = E_G width started the search; efficiency: the least
     droop_why: str
 
 
@@ -612,10 +613,12 @@ def ripple_caps(conditions, limit):
     return [(ripple_cap(case, conditions, limit), case.name) for case in ripple_cases(conditions)]
 
 
-def size_stage(table, limits=LIMITS, stage: Stage = STAGE, area=None, drawn_stage=None):
-    """i_pk between the optimum and the ripple cap, and the widths at the corner that needs them widest.
+def size_stage(table, limits=LIMITS, stage: Stage = STAGE, area=None, drawn_stage=None, incumbent=None):
+    """i_pk between the optimum and the ripple cap, and the widths of the highest least efficiency.
 
     area(design, model) gives the stage's area in um2; with it the droop rises until the area target holds.
+    incumbent holds the widths now drawn (mls_um, mb_um, m1_um); they are kept while their least
+    efficiency is within WIDTH_TOLERANCE of the search's.
     """
     charging = locked_conditions(limits)
     limit = ripple_limit(limits)
@@ -638,7 +641,14 @@ def size_stage(table, limits=LIMITS, stage: Stage = STAGE, area=None, drawn_stag
     best = design_model.best_droop(i_pk, droops)
     droop_why = "largest within the loss tolerance"
     for droop in droops[droops.index(best):]:
-        design, sizing_corner = _widest(models, low_cell, i_pk, droop)
+        start, sizing_corner = _widest(models, low_cell, i_pk, droop)
+        design, sizing_corner["efficiency"] = best_widths(models, low_cell, start)
+        sizing_corner["kept"] = False
+        if incumbent:
+            drawn_now = completed(models, low_cell, replace(design, **incumbent), droop)
+            score, corner = least_efficiency(models, drawn_now)
+            if score >= least_efficiency(models, design)[0] - WIDTH_TOLERANCE:
+                design, sizing_corner["efficiency"], sizing_corner["kept"] = drawn_now, corner, True
         if area is None or area(design, design_model) <= stage.area_target_um2:
             break
         droop_why = "area target"
@@ -674,3 +684,92 @@ def _widest(models, low_cell, i_pk, droop):
     except DrawnError as error:
         raise ModelError(str(error)) from None
     return design, sizing_corner
+
+
+# The E_R = E_G width of each switch leaves out what its width costs elsewhere: its drain on VX in
+# every packet of either kind, the current sense, and for M1 the reservoir that its gate charge
+# needs. So the widths are searched, in whole fingers from the E_R = E_G start, for the highest
+# least efficiency over the locked corners.
+SEARCH_STEPS = (16, 8, 4, 2, 1)
+SEARCHED = (("mls_um", 10), ("m1_um", 10), ("mb_um", 10))
+
+# The least efficiency is flat near its peak (M1 from 1000 to 1200 um within 0.006 points), so the
+# peak's width would move with the last digit of a bench figure. Each width is therefore taken at
+# the narrowest whose least efficiency stays within this of the peak.
+WIDTH_TOLERANCE = 1e-4
+
+
+def completed(models, low_cell, design: Design, droop):
+    """The design with MD, C_X and the reservoir that its three widths need at every corner."""
+    design = replace(design, droop=droop)
+    every = list(models.values()) + list(low_cell.values())
+    design.c_x = 0.0
+    for _ in range(20):
+        needed = max(stage_model.md_width(stage_model.vx_capacitance(design)) for stage_model in every)
+        md = 5 * fingers(needed, 5)
+        c_x = max(stage_model.least_c_x(replace(design, md_um=md)) for stage_model in every)
+        if md == design.md_um and c_x == design.c_x:
+            break
+        design.md_um, design.c_x = md, c_x
+    needed = max(stage_model.reservoir_needed(design.m1_um, droop) for stage_model in models.values())
+    unit = next(iter(models.values())).stage.reservoir_unit_um
+    try:
+        design.reservoir_tile, design.c_res = _reservoir(needed, unit)
+    except DrawnError as error:
+        raise ModelError(str(error)) from None
+    return design
+
+
+_RESERVOIRS = {}
+
+
+def _reservoir(capacitance_f, unit_um):
+    key = (round(capacitance_f, 18), unit_um)
+    if key not in _RESERVOIRS:
+        _RESERVOIRS[key] = drawn.reservoir(capacitance_f, unit_um)
+    return _RESERVOIRS[key]
+
+
+def least_efficiency(models, design: Design):
+    """(efficiency, corner) of the corner where the design is least efficient; the first of equals."""
+    scores = [(stage_model.efficiency(design).efficiency, name) for name, stage_model in models.items()]
+    return least(scores, key=lambda item: item[0])
+
+
+def best_widths(models, low_cell, start: Design):
+    """The narrowest widths, in whole fingers, within WIDTH_TOLERANCE of the highest least efficiency.
+
+    Returns the design and the corner where it is least efficient.
+    """
+    droop = start.droop
+    best = completed(models, low_cell, start, droop)
+    score, corner = least_efficiency(models, best)
+    for step in SEARCH_STEPS:
+        improved = True
+        while improved:
+            improved = False
+            for field_name, finger in SEARCHED:
+                for sign in (1, -1):
+                    width = getattr(best, field_name) + sign * step * finger
+                    if width < finger:
+                        continue
+                    trial = completed(models, low_cell, replace(best, **{field_name: width}), droop)
+                    trial_score, trial_corner = least_efficiency(models, trial)
+                    if trial_score > score + 1e-9:
+                        best, score, corner, improved = trial, trial_score, trial_corner, True
+                        break
+
+    floor = score - WIDTH_TOLERANCE
+    narrowed = True
+    while narrowed:
+        narrowed = False
+        for field_name, finger in SEARCHED:
+            # from half the width upward, since the reservoir's whole units make the curve step
+            width = getattr(best, field_name)
+            for count in range(int(round(width / finger)) // 2, 0, -1):
+                trial = completed(models, low_cell, replace(best, **{field_name: width - count * finger}), droop)
+                trial_score, trial_corner = least_efficiency(models, trial)
+                if trial_score >= floor:
+                    best, corner, narrowed = trial, trial_corner, True
+                    break
+    return best, corner
