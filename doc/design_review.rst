@@ -357,8 +357,10 @@ Findings from our own runs
 These faults of the plan were found by our own runs, not by a reviewer. D1
 and D2 came from the extracted M1 tile, and their figures are from
 ``signoff run signoff/primitives.toml`` and ``make hand-compare`` at commit
-f0a43c5. D3, D5 and D6 came from the cell benches. Each was checked against
-the runs' figures and the plan was fixed. No limit was changed.
+f0a43c5. D3, D5 and D6 came from the cell benches, and D9 and D10 from the
+sizing taken from them. D4 and D7 were found by a reviewer of the budgets
+and checked against our cells. Each was checked against the runs' figures
+and the plan was fixed. No limit was changed.
 
 .. list-table::
    :header-rows: 1
@@ -423,6 +425,26 @@ the runs' figures and the plan was fixed. No limit was changed.
        4.2 V, and the threshold draws at most 0.222 uA (sf_85). ``make
        cell-sim`` runs the same bench at tt_27 in CI, and ``hand_cells``
        compares the trip with the trip pfet alone at the reference current.
+   * - D4
+     - major
+     - The sizing took M1's drive as 1.8 V less its droop. The drawn doubler
+       settles at 3.525 to 3.556 V over the fifteen corners, so M1 has 1.54
+       to 1.58 V after its gate charge at the locked corners, and the
+       flying capacitors are twice the model's estimate. M1's width and the
+       efficiency were chosen for a drive it does not get.
+     - The model takes VDDG's level from the ``doubler`` bench and the droop
+       from the reservoir as drawn, interpolates M1's on-resistance between
+       device points 0.1 V apart down to 1.4 V, and takes the drivers' and
+       shifters' energy and VX at M1's and MB's turn-on from the
+       ``drivers`` and ``window`` benches (``medwell/sizing/cells.csv``, all
+       fifteen corners). M1 is 1060 um at that drive (README, Sizing).
+     - ``make hand-compare`` (``hand_sizing``) at tt_27: every figure that
+       the sizing takes against a fresh run of its bench, the doubler's
+       droop against the model's gate charge over the reservoir and one
+       flying capacitor, VX at turn-on against the window bench, and
+       ``e_mb_drv_pj`` against C*V^2 of ``driver_mb``'s nodes.
+       ``hand_devices`` keeps ``rsp_m1_vgs1v8`` against signoff's
+       ``ron_m1``.
    * - D5
      - minor
      - The break-before-make interlock of MS and MPW raced when both
@@ -452,3 +474,54 @@ the runs' figures and the plan was fixed. No limit was changed.
        ``bbm_start_ns`` and ``fwd_v``, and ``clamp`` ``vin_on_v``, the coarse
        band from its ``.ic``, and the ``fall_*`` and ``ramp_*`` cases, where
        the threshold's reference starts from its zero-current state.
+   * - D7
+     - major
+     - Every mim_array was drawn in a ring of dummies. The reservoir (7 by 7
+       units of 20 um in 9 by 9) and the two 10 pF flying capacitors (2 by 4
+       of 25 um in 4 by 6) took 0.0721 mm2 as drawn where the model counted
+       0.032 mm2.
+     - A capacitor that matches nothing is drawn without the ring
+       (``dummy_ring=False``, names ending in ``_nodummy``), and the area
+       model takes every cell's drawn area, rings included, from our
+       generators. The three took 0.0348 mm2 without the ring at their old
+       sizes. The reservoir is now 5 by 9 units, 0.0211 mm2 (0.0358 mm2
+       with a ring), and each flying capacitor 0.0059 mm2 (0.0172 mm2).
+     - ``mim_array_w25_l25_abba_baab_nodummy`` signed off in
+       ``signoff/primitives.toml``. ``hand_sizing`` holds our box of both
+       signed-off capacitors against signoff's area of each (the same to
+       the square micron) and the flying capacitor's bottom plate against
+       its extraction. The stage's area row is ``sido:spec:area``, open
+       until the stage is drawn.
+   * - D9
+     - minor
+     - The plan gave the drawn doubler's shortfall below 2*VDDL (3.525 to
+       3.556 V) to its top plates' own capacitance. The switches put about
+       41 fF on each top plate and the extraction of the flying capacitor
+       13 fF, which would cost under 10 mV of the 45 to 75 mV. At each
+       clock edge a bottom plate rises while the other top plate is still
+       high, so the rising top plate's charge switch passes part of the
+       edge back to VDDL. A probe of the bench at tt_27 showed each top
+       plate swinging 1.746 V on a 1.80 V bottom-plate step, and the
+       overlap costs 4.4 pJ from VDDL a clock with no load.
+     - The sizing takes VDDG's level and the doubler's energy a clock from
+       the ``doubler`` bench, not from a capacitance ratio. A doubler whose
+       edges do not overlap is not drawn yet.
+     - ``doubler`` bench figures ``vddg_settled_v`` and ``e_clock_pj`` at
+       all fifteen corners, and ``hand_sizing``'s comparison of both with a
+       fresh run.
+   * - D10
+     - minor
+     - The plan sized each switch where its conduction and gate energy are
+       equal. That rule leaves out the drain that each switch puts on VX,
+       paid in every packet of either kind, the current sense and M1's
+       reservoir. With the drawn cells and the committed tables it gives
+       MLS 2210, MB 710 and M1 1750 um, whose least efficiency over the
+       locked corners is 91.88 % (ff_85), against 92.06 % (ss_85) at the
+       searched 1620, 660 and 1060 um.
+     - MLS, MB and M1 start at the equal-energy width and are searched in
+       whole fingers for the highest least efficiency over the locked
+       corners, each taken at the narrowest within 0.01 points of the peak,
+       and the drawn widths are kept while they stay within 0.01 points.
+     - ``tests/test_sizing_model.py``: the searched widths are the
+       narrowest near the peak, and drawn widths are kept exactly while
+       they are within the tolerance.

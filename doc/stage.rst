@@ -93,9 +93,11 @@ Drivers
 
 The loads are the tiles at the widths of ``make sizing``
 (``medwell/sizing/sizes.toml``), with the gate charge per micron of the
-committed device table at tt 27 C. MPW and MCL are not sized yet, and their
-drivers are sized for the model's estimate of 20 um each until the p-well
-network and the clamp replace it. Widths are n/p in um, input stage first.
+committed device table at tt 27 C. The drivers were drawn when MLS, M1 and MB
+had 186, 137 and 60 fingers. They are unchanged at the new widths, which move
+the loads by -33 to +10 %, and the drivers bench holds their delays at every
+corner. MPW and MCL are 20 um each, as drawn in the p-well network and the
+clamp. Widths are n/p in um, input stage first.
 
 .. list-table::
    :header-rows: 1
@@ -106,27 +108,27 @@ network and the clamp replace it. Widths are n/p in um, input stage first.
      - Gate charge
      - Stages (n/p, um)
    * - ``driver_mls``
-     - MLS, 186 x 10 um
-     - 2.82 pF over 1.8 V
+     - MLS, 162 x 10 um
+     - 2.46 pF over 1.8 V
      - 1/2, 5/10, 20/40, 80/160
    * - ``driver_m1``
-     - M1, 137 x 10 um
-     - 1.78 pF over 3.6 V
+     - M1, 106 x 10 um
+     - 1.37 pF over 3.6 V
      - 2/4, 8/16, 40/100
    * - ``driver_mb``
-     - MB, 60 x 10 um
-     - 0.83 pF over 4.0 V
+     - MB, 66 x 10 um
+     - 0.91 pF over 4.0 V
      - 1/2, 4/8, 15/30, 40/80
    * - ``driver_md``
-     - MD, 3 x 5 um
-     - 21 fF
+     - MD, 2 x 5 um
+     - 14 fF
      - 2/4
    * - ``driver_ms``
      - MS, 5 um in M1's tile
      - 7 fF
      - 1/2
    * - ``driver_mpw``, ``driver_mcl``
-     - 20 um each (estimate)
+     - MPW and MCL, 4 x 5 um each
      - 32 fF
      - 3/6
 
@@ -192,12 +194,13 @@ VDDG doubler
 plates driven in antiphase from CK on VDDL. Each top plate is recharged to
 VDDL by a 10 um nfet whose gate is the other top plate, and passes its charge
 to VDDG through a 10 um pfet gated the same way. The reservoir is
-``mim_array_w20_l20`` with 49 units, 39.85 pF drawn against the 39.09 pF of
-``make sizing``. None of the three is matched to anything, so they are drawn
-without the dummy ring (finding D7). The dummies were shorted to BOT in the
-netlist, so ``.venv/bin/python -m medwell.benches.cell_sim --corners tt_27
---bench doubler --jobs 1`` printed the same figures with the ringed tiles
-(commit 33be0df) and without them (commit d25a2e7).
+``mim_array_w20_l20`` with 45 units in 5 rows of 9, 36.59 pF drawn, the tile
+that ``make sizing`` names in ``medwell/sizing/sizes.toml``. None of the
+three is matched to anything, so they are drawn without the dummy ring
+(finding D7). The dummies were shorted to BOT in the netlist, so
+``.venv/bin/python -m medwell.benches.cell_sim --corners tt_27 --bench
+doubler --jobs 1`` printed the same figures with the ringed tiles (commit
+33be0df) and without them (commit d25a2e7).
 
 Both output pfets sit in one n-well, which two 2 um pfets take to the higher
 top plate. The top plates move in antiphase, so their pull on the well
@@ -211,22 +214,28 @@ threshold below VDDH, before the clock starts. Without the precharge, the
 first clock edges take a top plate that has just shared its charge with an
 empty reservoir below GND.
 
-With no load VDDG settles at 3.52 to 3.55 V, not 3.6 V, because the top
-plates' own capacitance takes a part of each clock edge. The flying
-capacitors are twice the sizing model's estimate (a quarter of the
-reservoir over both), which raised the settled level from 3.50 to 3.55 V
-and the level after four clock cycles from 3.45 to 3.52 V at tt_27. The
-model's doubler area and bottom-plate energy still use its own estimate.
+With no load VDDG settles at 3.52 to 3.56 V, not 3.6 V. The top plates'
+own capacitance is not the cause. The switches put about 41 fF on each top
+plate (their gate and junction charge per micron from the device table), and
+the extraction of the flying capacitor adds 13 fF, which together would cost
+under 10 mV. The shortfall comes from the clock edges. A bottom plate rises
+while the other top plate is still high, so the rising top plate's charge
+switch is on and passes part of the edge back into VDDL (finding D9). A probe
+of the bench at tt_27 showed each top plate swinging from 1.800 to 3.546 V
+on a 1.80 V bottom-plate step. The same overlap draws 4.4 pJ from VDDL per
+clock cycle with no load (``e_clock_pj``). The sizing takes the settled level
+and that energy from the bench (``medwell/sizing/cells.csv``).
 
-M1 therefore has 1.72 to 1.75 V of drive before its gate charge is drawn
-and 1.55 to 1.59 V after it, where the sizing assumed 1.8 V and 0.19 V of
-droop. The controller sends no VOUT1 packet until VDDG is at least
-VDDL + 1.6 V, and four clock cycles bring VDDG back above 3.5 V.
+M1 therefore has 1.72 to 1.76 V of drive before its gate charge is drawn.
+After it M1 has 1.54 to 1.58 V over the locked corners, with the reservoir
+at its low cap corner (``make sizing``). The controller
+sends no VOUT1 packet until VDDG is at least VDDL + 1.6 V, and four clock
+cycles bring VDDG back above 3.5 V.
 
 P-well network
 --------------
 
-``pwell_network`` holds M1's tile (``isolated_n5_nf137_w10_l0p5_sel``) with
+``pwell_network`` holds M1's tile (``isolated_n5_nf106_w10_l0p5_sel``) with
 its selector pair and MS, MPW (``switch_n5_nf4_w5_l0p5``) from the p-well to
 GND, and the shifters and drivers of MS and MPW. M1's own gate, GM1, comes
 from its shifter and ``driver_m1`` outside the cell, since M1 turns on
@@ -479,232 +488,46 @@ temperature and our cells.
 Results
 -------
 
-The tables are printed by ``make cell-tables`` (the five locked corners) and
-``make cell-tables CORNERS=all`` (all fifteen) at commit 1abc51e, at
-schematic level with one run a bench and corner. The ``clamp`` tables are
-from ``python -m medwell.benches.cell_sim --bench clamp`` with the same two
-corner sets at cc80f58, which adds the ``ramp_*`` case to the bench and
-changes no cell. Spread is the greatest over the least of a delay over the
-corners of its table. All 90 runs at the fifteen corners and the 15 of the
-new clamp bench completed, and no figure is outside its bound at any
+The tables are printed by ``python -m medwell.benches.cell_sim --corners all
+--jobs 8`` at the cells of efca60e (the widths of ``make sizing``), at
+schematic level with one run a bench and corner. The ``pwell`` bench ran
+again on its own (``--bench pwell``) after its sum over M1's fingers was
+made to follow the tile. The five locked corners are the columns tt_27,
+ss_m20, ss_85, ff_85 and sf_m20, and a separate run at those five was not
+made. Spread is the greatest over the least of a delay over the fifteen
+corners. All 90 runs completed, and no figure is outside its bound at any
 corner, so ``signoff/pending`` gains no row for the stage cells.
 
-The doubler reaches VDDL + 1.6 V in 5 to 6 clock cycles with the cell at
-4.2 V and 8 to 10 at 3.0 V, where the precharge leaves VDDG lower. One M1
-gate charge lowers VDDG by 0.163 to 0.170 V (most at ff_m20), and no
-junction of the doubler is forward-biased by more than 0.26 V (fs_85, cell
-at 3.0 V, at the first clock edges). In the ``pwell`` run M1's largest
-forward bias is 0.11 V (ff_m20) and its body current stays below 0.002 uA
-at every corner. MPW carries up to 5.9 mA while VX swings past the p-well's
-capacitance, which is what it is there for, and at most 0.38 uA on average
-when nothing switches. In the double request MS's gate stays below 0.054 V
-and MPW's within 0.2 mV of VDDH, the lower of the two gates never exceeds
-0.020 V, M1's junctions are at most 0.043 V forward, and when EN_PW is
-released first MS closes 0.61 to 0.86 ns after MPW has opened.
+The doubler reaches VDDL + 1.6 V in 4 to 5 clock cycles with the cell at
+4.2 V and 7 to 9 at 3.0 V, where the precharge leaves VDDG lower. It settles
+at 3.525 to 3.556 V, and one gate charge of the 106-finger M1 lowers it by
+0.143 to 0.151 V (most at ff_85). No junction of the doubler is
+forward-biased by more than 0.26 V (fs_85, cell at 3.0 V, at the first
+clock edges). In the ``pwell`` run M1's largest forward bias is 0.08 V
+(ss_m20) and its body current stays below 0.0001 uA at every corner. MPW
+carries up to 5.3 mA while VX swings past the p-well's capacitance, which is
+what it is there for, and at most 0.30 uA on average when nothing switches.
+MPW turns on 0.85 to 1.56 ns before MD, and MD 1.25 to 1.80 ns after M1
+turns off. In the double request MS's gate stays below 0.054 V and MPW's
+within 0.2 mV of VDDH, the lower of the two gates never exceeds 0.020 V,
+M1's junctions are at most 0.043 V forward, and when EN_PW is released first
+MS closes 0.61 to 0.86 ns after MPW has opened.
+
+M1 turns on with VX at 1.10 to 1.57 V and MB at 2.57 to 3.73 V (2.23 to
+3.19 V with the cell at 3.0 V), 0.16 to 0.27 ns and 0.53 to 0.82 ns after
+MLS's gate passes half its swing.
 
 The clamp holds VIN at 0.34 V or less when commanded. The coarse threshold
 holds it between 1.212 V (fs_27, cell at 4.2 V) and 1.492 V (sf_m20, cell at
 4.2 V) at the fifteen corners with the cell at 3.0, 3.6 and 4.2 V, and draws
 at most 0.222 uA from the cell (sf_85, 4.2 V). While the cell is connected
 VIN rises to at most 1.538 V (ss_85) before the logic on VDDH works. The
-middle of the band moves by at most 21 mV from -20 to 85 C at any process
-corner, and by at most 16 mV between a cell of 3.0 and 4.2 V. The cell
-draws 0.45 to 1.33 uA while the clamp holds VIN on the bench's source.
-
-Five locked corners
-~~~~~~~~~~~~~~~~~~~
-
-``drivers``
-^^^^^^^^^^^
-
-========================  =======  =======  =======  =======  =======  ======  =========
-Figure                    tt_27    ss_m20   ss_85    ff_85    sf_m20   Spread  Bound
-========================  =======  =======  =======  =======  =======  ======  =========
-``mls_on_ns``             1.753    1.922    2.046    1.63     1.856    1.26    at most 5
-``mls_off_ns``            1.824    2.006    2.121    1.691    1.873    1.25    at most 5
-``m1_on_ns``              0.6515   0.6456   0.7608   0.6678   0.5857   1.30    at most 5
-``m1_off_ns``             1.211    1.25     1.42     1.202    1.175    1.21    at most 5
-``ms_on_ns``              0.1673   0.1735   0.1982   0.1647   0.1443   1.37    at most 5
-``ms_off_ns``             0.5804   0.6511   0.6874   0.5267   0.5952   1.31    at most 5
-``mb_on_ns``              0.6061   0.5922   0.7137   0.635    0.5325   1.34    at most 5
-``mb_off_ns``             1.028    1.085    1.209    0.9958   1.011    1.21    at most 5
-``md_on_ns``              0.2178   0.228    0.2601   0.2132   0.1799   1.45    at most 5
-``md_off_ns``             0.6606   0.7304   0.7812   0.6107   0.6678   1.28    at most 5
-``mpw_on_ns``             0.269    0.2834   0.321    0.2619   0.2217   1.45    at most 5
-``mpw_off_ns``            0.7115   0.7797   0.8423   0.6641   0.7147   1.27    at most 5
-``mcl_on_ns``             0.2687   0.2832   0.3206   0.2616   0.2216   1.45    at most 5
-``mcl_off_ns``            0.7115   0.7796   0.8422   0.664    0.7146   1.27    at most 5
-``ls_vddg_on_ns``         0.09871  0.1046   0.1161   0.09513  0.07768  1.49    at most 5
-``ls_vddg_off_ns``        0.5338   0.6031   0.6287   0.4799   0.5649   1.31    at most 5
-``ls_vddh_on_ns``         0.08609  0.09232  0.1006   0.08204  0.06837  1.47    at most 5
-``ls_vddh_off_ns``        0.4881   0.5621   0.5745   0.431    0.5164   1.33    at most 5
-``mls_rise_ns``           1.154    1.253    1.302    1.091    1.403    1.29
-``mls_fall_ns``           0.6956   0.6811   0.8418   0.734    0.5967   1.41
-``m1_rise_ns``            0.4106   0.3713   0.4779   0.4579   0.3872   1.29
-``m1_fall_ns``            0.3688   0.3359   0.4263   0.4153   0.3273   1.30
-``mb_rise_ns``            0.2288   0.2096   0.2693   0.2532   0.208    1.30
-``mb_fall_ns``            0.2197   0.1985   0.26     0.2476   0.1876   1.39
-``mb_on_vbat3_ns``        0.7078   0.6942   0.8388   0.7325   0.635    1.32    at most 5
-``mb_off_vbat3_ns``       1.188    1.248    1.407    1.149    1.168    1.22    at most 5
-``md_on_vbat3_ns``        0.1926   0.1996   0.2277   0.1892   0.1682   1.35    at most 5
-``md_off_vbat3_ns``       0.7005   0.7666   0.8323   0.6506   0.7111   1.28    at most 5
-``mpw_on_vbat3_ns``       0.2368   0.2439   0.2808   0.2338   0.2065   1.36    at most 5
-``mpw_off_vbat3_ns``      0.7706   0.8394   0.9166   0.7194   0.7769   1.27    at most 5
-``mcl_on_vbat3_ns``       0.2367   0.2438   0.2807   0.2337   0.2064   1.36    at most 5
-``mcl_off_vbat3_ns``      0.7706   0.8394   0.9165   0.7193   0.7768   1.27    at most 5
-``ls_vddh_on_vbat3_ns``   0.06738  0.07098  0.07724  0.06477  0.05536  1.40    at most 5
-``ls_vddh_off_vbat3_ns``  0.4852   0.5533   0.5706   0.4307   0.5213   1.33    at most 5
-``mb_rise_vbat3_ns``      0.2794   0.2595   0.3319   0.3056   0.2599   1.28
-``mb_fall_vbat3_ns``      0.2509   0.2258   0.3032   0.2841   0.2089   1.45
-========================  =======  =======  =======  =======  =======  ======  =========
-
-``window``
-^^^^^^^^^^
-
-======================  ======  ======  ======  ======  ======  ======  ===========
-Figure                  tt_27   ss_m20  ss_85   ff_85   sf_m20  Spread  Bound
-======================  ======  ======  ======  ======  ======  ======  ===========
-``il_release_ma``       6.787   6.792   6.79    6.784   6.79            6.6 to 7
-``vx_on_m1_v``          1.1933  1.3999  1.3502  1.0001  1.1583          at most 2.1
-``dead_m1_ns``          0.1819  0.2059  0.2396  0.1725  0.1874  1.39    at least 0
-``vg_mls_at_m1_v``      0.7189  0.6615  0.6973  0.7377  0.6336
-``vx_peak_m1_v``        1.9481  2.1796  2.1183  1.8673  1.8972
-``tod_m1_ns``           1.202   1.383   1.423   1.062   1.306   1.34
-``vx_on_mb_v``          2.3647  2.8163  3.0077  2.1957  2.2195          at most 4.3
-``dead_mb_ns``          0.6003  0.6918  0.754   0.5384  0.6126  1.40    at least 0
-``vg_mls_at_mb_v``      0.2370  0.1590  0.2631  0.3511  0.1431
-``vx_peak_mb_v``        4.0653  4.0595  4.0785  4.0719  4.0591
-``tod_mb_ns``           1.607   1.854   1.909   1.416   1.734   1.35
-``vx_on_mb_vbat3_v``    2.2320  2.7533  2.8903  1.9048  2.2141          at most 3.3
-``dead_mb_vbat3_ns``    0.6539  0.7366  0.8265  0.5924  0.6633  1.40    at least 0
-``vx_peak_mb_vbat3_v``  3.0822  3.0758  3.0994  3.0893  3.0755
-``vx_on_m1_vbat3_v``    1.1893  1.3919  1.3447  0.9990  1.1537          at most 2.1
-``dead_m1_vbat3_ns``    0.1823  0.2064  0.2401  0.1726  0.1879  1.39    at least 0
-``vx_peak_m1_vbat3_v``  1.9427  2.1638  2.1062  1.8667  1.8941
-``vx_slope_v_per_ns``   4.253   4.205   4.104   4.284   4.581
-======================  ======  ======  ======  ======  ======  ======  ===========
-
-``default``
-^^^^^^^^^^^
-
-=========================  ======  ======  ======  ======  ======  ======  ===========
-Figure                     tt_27   ss_m20  ss_85   ff_85   sf_m20  Spread  Bound
-=========================  ======  ======  ======  ======  ======  ======  ===========
-``held_mls_v``             0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.3
-``held_m1_v``              0.0327  0.0408  0.0347  0.0238  0.0266          at most 0.3
-``held_ms_v``              0.1589  0.2182  0.1358  0.0780  0.1456          at most 0.3
-``held_md_v``              0.1151  0.1582  0.0998  0.0634  0.1156          at most 0.3
-``held_mcl_v``             0.1185  0.1665  0.1005  0.0648  0.1221          at most 0.3
-``held_mb_drop_v``         0.0003  0.0016  0.0000  0.0000  0.0000          at most 0.3
-``held_mpw_drop_v``        0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.1
-``held_iddh_ua``           0.0019  0.0006  0.0036  0.0135  0.0316          at most 1
-``ramp_mls_v``             0.0287  0.0374  0.0250  0.0200  0.0307          at most 0.3
-``ramp_m1_v``              0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.3
-``ramp_ms_v``              0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.3
-``ramp_md_v``              0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.3
-``ramp_mcl_v``             0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.3
-``ramp_mb_drop_v``         0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.3
-``ramp_mpw_drop_v``        0.0000  0.0000  0.0001  0.0000  0.0000          at most 0.3
-``ramp_iddh_ua``           0.2164  0.2095  0.1735  0.2457  0.2166          at most 1
-``release_vddl_v``         0.8854  0.9969  0.8857  0.7593  0.7812          0.5 to 1.5
-``held_mls_vbat3_v``       0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.3
-``held_m1_vbat3_v``        0.0331  0.0411  0.0329  0.0224  0.0255          at most 0.3
-``held_ms_vbat3_v``        0.1504  0.2133  0.1250  0.0703  0.1387          at most 0.3
-``held_md_vbat3_v``        0.1096  0.1546  0.0929  0.0580  0.1107          at most 0.3
-``held_mcl_vbat3_v``       0.1129  0.1624  0.0936  0.0594  0.1171          at most 0.3
-``held_mb_drop_vbat3_v``   0.0001  0.0005  0.0000  0.0000  0.0001          at most 0.3
-``held_mpw_drop_vbat3_v``  0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.1
-``held_iddh_vbat3_ua``     0.0013  0.0004  0.0025  0.0095  0.0206          at most 1
-``ramp_mls_vbat3_v``       0.0287  0.0374  0.0250  0.0200  0.0307          at most 0.3
-``ramp_m1_vbat3_v``        0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.3
-``ramp_ms_vbat3_v``        0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.3
-``ramp_md_vbat3_v``        0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.3
-``ramp_mcl_vbat3_v``       0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.3
-``ramp_mb_drop_vbat3_v``   0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.3
-``ramp_mpw_drop_vbat3_v``  0.0001  0.0000  0.0001  0.0001  0.0001          at most 0.3
-``ramp_iddh_vbat3_ua``     0.0092  0.0043  0.0114  0.0254  0.0033          at most 1
-``release_vddl_vbat3_v``   0.8136  0.9288  0.8100  0.6843  0.7164          0.5 to 1.5
-=========================  ======  ======  ======  ======  ======  ======  ===========
-
-``doubler``
-^^^^^^^^^^^
-
-==========================  ======  ======  ======  ======  ======  ======  ============
-Figure                      tt_27   ss_m20  ss_85   ff_85   sf_m20  Spread  Bound
-==========================  ======  ======  ======  ======  ======  ======  ============
-``vddg_precharge_v``        2.2082  2.1902  2.0354  2.2042  2.3654          at least 1.5
-``startup_cycles``          5       6       6       5       5
-``vddg_settled_v``          3.5469  3.5525  3.5473  3.5401  3.5249          at least 3.4
-``droop_v``                 0.1663  0.1629  0.1630  0.1701  0.1648          at most 0.19
-``vddg_recovered_v``        3.5239  3.5306  3.5225  3.5161  3.5086          at least 3.4
-``fwd_v``                   0.1336  0.1180  0.1892  0.1883  0.0908          at most 0.3
-``vddg_precharge_vbat3_v``  1.3333  1.3033  1.2139  1.3504  1.4596          at least 1
-``startup_vbat3_cycles``    9       10      9       8       10
-``vddg_settled_vbat3_v``    3.5469  3.5524  3.5473  3.5401  3.5249          at least 3.4
-``droop_vbat3_v``           0.1663  0.1629  0.1630  0.1701  0.1648          at most 0.19
-``vddg_recovered_vbat3_v``  3.5239  3.5306  3.5225  3.5161  3.5086          at least 3.4
-``fwd_vbat3_v``             0.1602  0.1332  0.2458  0.2370  0.1308          at most 0.3
-==========================  ======  ======  ======  ======  ======  ======  ============
-
-``pwell``
-^^^^^^^^^
-
-=====================  =========  =========  =========  =========  =========  ======  ===========
-Figure                 tt_27      ss_m20     ss_85      ff_85      sf_m20     Spread  Bound
-=====================  =========  =========  =========  =========  =========  ======  ===========
-``fwd_v``              0.0413     0.0617     0.0396     0.1010     0.0786             at most 0.3
-``body_ua``            0.0000     0.0000     0.0000     0.0012     0.0000             at most 10
-``bbm_start_ns``       0.7034     0.7993     0.829      0.6509     0.7574     1.27    at least 0
-``bbm_end_ns``         0.8766     0.9839     1.04       0.7988     0.8992     1.30    at least 0
-``mpw_before_md_ns``   1.249      1.016      0.8644     1.423      1.235      1.65    at least 0
-``md_after_m1_ns``     1.537      1.442      1.223      1.572      1.554      1.29    at least 0
-``mpw_discharge_ua``   814.0060   1011.6500  753.1410   883.3660   1000.4800
-``mpw_peak_ua``        5085.6200  5274.8100  3991.9300  4583.6900  3888.1900
-``mpw_quiet_ua``       0.1288     0.0826     0.0967     0.3755     0.0738             at most 1
-``both_gms_max_v``     0.0407     0.0302     0.0422     0.0527     0.0271             at most 0.2
-``both_gpw_drop_v``    0.0001     0.0001     0.0001     0.0002     0.0001             at most 0.1
-``both_mpw_on_ns``     1.077      1.199      1.278      0.981      1.074      1.30
-``both_lower_gate_v``  0.0161     0.0127     0.0175     0.0183     0.0125             at most 0.2
-``both_fwd_v``         0.0405     0.0383     0.0379     0.0398     0.0404             at most 0.3
-``both_bbm_ns``        0.736      0.826      0.863      0.676      0.77       1.28    at least 0
-=====================  =========  =========  =========  =========  =========  ======  ===========
-
-``clamp``
-^^^^^^^^^
-
-===============================  =========  =========  =========  =========  ========  ======  ============
-Figure                           tt_27      ss_m20     ss_85      ff_85      sf_m20    Spread  Bound
-===============================  =========  =========  =========  =========  ========  ======  ============
-``vin_on_v``                     0.1800     0.1621     0.2201     0.2035     0.1524            at most 1.1
-``vin_2ma_v``                    0.1991     0.1774     0.2498     0.2284     0.1657            at most 1.1
-``vin_on_vbat3_v``               0.2253     0.2019     0.2820     0.2555     0.1851            at most 1.1
-``vin_2ma_vbat3_v``              0.2581     0.2277     0.3371     0.2990     0.2062            at most 1.1
-``off_vin_na``                   0.01417    0.005062   0.1209     0.6188     0.007124          at most 100
-``off_iddh_na``                  0.1147     0.06779    0.4609     2.766      0.0878            at most 100
-``coarse_max_v``                 1.4199     1.4773     1.4814     1.3576     1.4920            at most 1.6
-``coarse_min_v``                 1.2827     1.3344     1.3509     1.2347     1.3405            at least 1.1
-``coarse_iddh_ua``               0.1841     0.1610     0.2158     0.2171     0.1610            at most 1
-``coarse_vin_ua``                0.0052     0.0009     0.0090     0.0194     0.0004            at most 1
-``coarse_hold_iddh_ua``          1.0181     0.9660     0.7782     1.3284     0.8490
-``coarse_max_vbat3_v``           1.4033     1.4577     1.4666     1.3426     1.4759            at most 1.6
-``coarse_min_vbat3_v``           1.3115     1.3731     1.3660     1.2466     1.3880            at least 1.1
-``coarse_iddh_vbat3_ua``         0.1754     0.1526     0.2065     0.2070     0.1526            at most 1
-``coarse_hold_iddh_vbat3_ua``    0.7130     0.4532     0.5332     0.7913     0.6030
-``coarse_max_vbat3p6_v``         1.4124     1.4643     1.4739     1.3500     1.4854            at most 1.6
-``coarse_min_vbat3p6_v``         1.2968     1.3673     1.3565     1.2412     1.3624            at least 1.1
-``coarse_iddh_vbat3p6_ua``       0.1795     0.1566     0.2108     0.2116     0.1566            at most 1
-``coarse_hold_iddh_vbat3p6_ua``  0.9019     0.5702     0.6789     0.9002     0.7188
-``rise_max_vbat3_v``             1.4034     1.4605     1.4700     1.3456     1.4759            at most 1.6
-``rise_min_vbat3_v``             1.3141     1.3735     1.3660     1.2461     1.3860            at least 1.1
-``fall_start_vbat3_us``          -0.001186  -0.001518  -0.001374  -0.001112  -0.00106
-``fall_max_vbat3_v``             1.4033     1.4603     1.4693     1.3462     1.4755            at most 1.6
-``fall_min_vbat3_v``             1.1857     1.1860     1.1859     1.1859     1.1856            at least 1.1
-``ramp_max_vbat3_v``             1.4756     1.4645     1.5381     1.4699     1.4757            at most 1.6
-``ramp_min_vbat3_v``             1.3093     1.3757     1.3659     1.2459     1.3871            at least 1.1
-===============================  =========  =========  =========  =========  ========  ======  ============
+clamp cell and its bench did not change since cc80f58, and its figures are
+the same.
 
 All fifteen corners
 ~~~~~~~~~~~~~~~~~~~
+
 
 ``drivers``
 ^^^^^^^^^^^
@@ -712,17 +535,17 @@ All fifteen corners
 ========================  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  ======  =========
 Figure                    tt_m20   tt_27    tt_85    ss_m20   ss_27    ss_85    ff_m20   ff_27    ff_85    sf_m20   sf_27    sf_85    fs_m20   fs_27    fs_85    Spread  Bound
 ========================  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  ======  =========
-``mls_on_ns``             1.688    1.753    1.821    1.922    1.982    2.046    1.494    1.56     1.63     1.856    1.888    1.922    1.628    1.711    1.8      1.37    at most 5
-``mls_off_ns``            1.761    1.824    1.89     2.006    2.062    2.121    1.558    1.622    1.691    1.873    1.901    1.931    1.736    1.821    1.911    1.36    at most 5
-``m1_on_ns``              0.604    0.6515   0.7118   0.6456   0.6966   0.7608   0.567    0.6113   0.6678   0.5857   0.6323   0.6908   0.6377   0.6861   0.748    1.34    at most 5
-``m1_off_ns``             1.138    1.211    1.303    1.25     1.325    1.42     1.044    1.114    1.202    1.175    1.237    1.316    1.133    1.213    1.312    1.36    at most 5
+``mls_on_ns``             1.629    1.693    1.76     1.856    1.915    1.979    1.441    1.505    1.574    1.778    1.81     1.845    1.581    1.663    1.75     1.37    at most 5
+``mls_off_ns``            1.717    1.777    1.839    1.958    2.01     2.065    1.518    1.579    1.644    1.834    1.859    1.885    1.685    1.766    1.852    1.36    at most 5
+``m1_on_ns``              0.5751   0.6204   0.6778   0.6154   0.664    0.7253   0.5394   0.5815   0.6353   0.5558   0.6      0.6557   0.6097   0.6558   0.7149   1.34    at most 5
+``m1_off_ns``             1.091    1.16     1.246    1.202    1.274    1.362    0.9976   1.063    1.146    1.128    1.186    1.26     1.085    1.161    1.255    1.37    at most 5
 ``ms_on_ns``              0.1572   0.1673   0.1797   0.1735   0.1845   0.1982   0.1445   0.1535   0.1647   0.1443   0.1539   0.1657   0.1803   0.1906   0.2036   1.41    at most 5
 ``ms_off_ns``             0.5622   0.5804   0.6003   0.6511   0.6685   0.6874   0.4892   0.5072   0.5267   0.5952   0.6027   0.6111   0.5584   0.5826   0.6091   1.41    at most 5
-``mb_on_ns``              0.5571   0.6061   0.6705   0.5922   0.6448   0.7137   0.5296   0.575    0.635    0.5325   0.5794   0.6408   0.5968   0.6477   0.7153   1.35    at most 5
-``mb_off_ns``             0.9743   1.028    1.095    1.085    1.141    1.209    0.8816   0.9328   0.9958   1.011    1.054    1.108    0.9716   1.031    1.104    1.37    at most 5
-``md_on_ns``              0.2051   0.2178   0.2349   0.228    0.2418   0.2601   0.1857   0.1974   0.2132   0.1799   0.1919   0.2078   0.2455   0.2584   0.2763   1.54    at most 5
-``md_off_ns``             0.6363   0.6606   0.6888   0.7304   0.7539   0.7812   0.5591   0.583    0.6107   0.6678   0.6813   0.698    0.6385   0.6687   0.7037   1.40    at most 5
-``mpw_on_ns``             0.2543   0.269    0.289    0.2834   0.2994   0.321    0.23     0.2435   0.2619   0.2217   0.2357   0.2545   0.3049   0.3195   0.3401   1.53    at most 5
+``mb_on_ns``              0.5647   0.6144   0.6801   0.5999   0.6533   0.7234   0.537    0.5832   0.6444   0.5396   0.5873   0.6498   0.6048   0.6566   0.7255   1.35    at most 5
+``mb_off_ns``             0.9847   1.039    1.107    1.096    1.153    1.222    0.8915   0.9434   1.007    1.022    1.066    1.121    0.9815   1.042    1.115    1.37    at most 5
+``md_on_ns``              0.1913   0.2027   0.218    0.2132   0.2255   0.242    0.1729   0.1833   0.1975   0.1662   0.1768   0.1909   0.2316   0.2431   0.2591   1.56    at most 5
+``md_off_ns``             0.6134   0.6358   0.6616   0.7062   0.7276   0.7523   0.5373   0.5595   0.585    0.6453   0.6569   0.6712   0.6153   0.6435   0.6759   1.40    at most 5
+``mpw_on_ns``             0.2543   0.269    0.289    0.2834   0.2994   0.321    0.23     0.2435   0.2619   0.2217   0.2357   0.2544   0.3049   0.3195   0.3401   1.53    at most 5
 ``mpw_off_ns``            0.6822   0.7115   0.7458   0.7797   0.8084   0.8423   0.6022   0.6307   0.6641   0.7147   0.733    0.7556   0.6851   0.7203   0.7615   1.40    at most 5
 ``mcl_on_ns``             0.254    0.2687   0.2887   0.2832   0.2991   0.3206   0.2298   0.2432   0.2616   0.2216   0.2356   0.2542   0.3045   0.3191   0.3397   1.53    at most 5
 ``mcl_off_ns``            0.6822   0.7115   0.7457   0.7796   0.8084   0.8422   0.6022   0.6306   0.664    0.7146   0.7329   0.7555   0.685    0.7202   0.7614   1.40    at most 5
@@ -730,24 +553,45 @@ Figure                    tt_m20   tt_27    tt_85    ss_m20   ss_27    ss_85    
 ``ls_vddg_off_ns``        0.5192   0.5338   0.548    0.6031   0.6162   0.6287   0.4505   0.4653   0.4799   0.5649   0.5702   0.5748   0.504    0.5234   0.5427   1.40    at most 5
 ``ls_vddh_on_ns``         0.08324  0.08609  0.0906   0.09232  0.09554  0.1006   0.07557  0.07811  0.08204  0.06837  0.07062  0.07398  0.1081   0.1115   0.1171   1.71    at most 5
 ``ls_vddh_off_ns``        0.479    0.4881   0.4964   0.5621   0.5689   0.5745   0.4117   0.4217   0.431    0.5164   0.5157   0.5136   0.474    0.4878   0.5012   1.40    at most 5
-``mls_rise_ns``           1.119    1.154    1.189    1.253    1.277    1.302    1.007    1.049    1.091    1.403    1.404    1.404    0.9255   0.9768   1.032    1.52
-``mls_fall_ns``           0.6288   0.6956   0.7843   0.6811   0.7502   0.8418   0.5845   0.6485   0.734    0.5967   0.6563   0.7357   0.6952   0.7673   0.8625   1.48
-``m1_rise_ns``            0.3646   0.4106   0.4676   0.3713   0.419    0.4779   0.3579   0.4024   0.4579   0.3872   0.4353   0.4943   0.3443   0.3885   0.4438   1.44
-``m1_fall_ns``            0.3322   0.3688   0.4205   0.3359   0.3735   0.4263   0.329    0.3648   0.4153   0.3273   0.3631   0.4132   0.3387   0.3765   0.4299   1.31
-``mb_rise_ns``            0.2036   0.2288   0.2612   0.2096   0.2358   0.2693   0.1976   0.2221   0.2532   0.208    0.233    0.2653   0.2001   0.2254   0.2579   1.36
-``mb_fall_ns``            0.1951   0.2197   0.2537   0.1985   0.2242   0.26     0.192    0.2154   0.2476   0.1876   0.2112   0.2439   0.2038   0.2293   0.2645   1.41
-``mb_on_vbat3_ns``        0.6486   0.7078   0.7825   0.6942   0.7584   0.8388   0.6088   0.6634   0.7325   0.635    0.6915   0.7622   0.6728   0.7349   0.8137   1.38    at most 5
-``mb_off_vbat3_ns``       1.119    1.188    1.269    1.248    1.321    1.407    1.01     1.074    1.149    1.168    1.226    1.295    1.099    1.174    1.263    1.39    at most 5
-``md_on_vbat3_ns``        0.1809   0.1926   0.207    0.1996   0.2122   0.2277   0.1648   0.1755   0.1892   0.1682   0.1797   0.1937   0.2033   0.2151   0.2298   1.39    at most 5
-``md_off_vbat3_ns``       0.6699   0.7005   0.7345   0.7666   0.7978   0.8323   0.5894   0.6185   0.6506   0.7111   0.7312   0.7534   0.6539   0.6909   0.7323   1.41    at most 5
+``mls_rise_ns``           0.9869   1.019    1.052    1.105    1.127    1.151    0.8884   0.9264   0.9656   1.234    1.237    1.238    0.8189   0.8657   0.9171   1.51
+``mls_fall_ns``           0.5633   0.6227   0.7015   0.6105   0.672    0.753    0.5232   0.5804   0.6565   0.5394   0.5921   0.6625   0.6189   0.683    0.7676   1.47
+``m1_rise_ns``            0.2982   0.3364   0.384    0.3039   0.3433   0.3924   0.2928   0.3296   0.3762   0.3149   0.3545   0.4036   0.2836   0.3203   0.367    1.42
+``m1_fall_ns``            0.2709   0.3017   0.3444   0.2742   0.3057   0.3494   0.2683   0.2982   0.34     0.2682   0.2983   0.34     0.2752   0.3068   0.3508   1.31
+``mb_rise_ns``            0.2205   0.2475   0.2824   0.227    0.2553   0.2914   0.2139   0.2401   0.2738   0.2253   0.2526   0.2873   0.2165   0.2436   0.2785   1.36
+``mb_fall_ns``            0.2101   0.2366   0.2732   0.2139   0.2416   0.2798   0.2069   0.2319   0.2668   0.2015   0.2271   0.2624   0.2201   0.2474   0.2854   1.42
+``e_mls_drv_pj``          10.24    10.35    10.47    9.968    10.07    10.2     10.53    10.63    10.76    10.41    10.51    10.63    10.08    10.18    10.31
+``e_m1_drv_pj``           21.16    21.38    21.7     20.47    20.68    20.98    21.91    22.15    22.48    21.4     21.63    21.95    20.93    21.16    21.46
+``e_ms_drv_pj``           0.1458   0.148    0.1511   0.1424   0.1448   0.1476   0.1485   0.1511   0.1543   0.1466   0.1488   0.1518   0.1459   0.1484   0.1518
+``e_mb_drv_pj``           22.13    22.42    22.79    21.64    21.91    22.27    22.67    22.97    23.36    21.98    22.24    22.62    22.31    22.6     22.99
+``e_md_drv_pj``           0.3566   0.3645   0.3757   0.3454   0.3531   0.3644   0.3705   0.378    0.3895   0.3502   0.358    0.3685   0.3736   0.3807   0.3925
+``e_mpw_drv_pj``          0.7482   0.7622   0.7819   0.7303   0.7441   0.7636   0.768    0.7822   0.8023   0.7385   0.7522   0.7709   0.774    0.7872   0.8075
+``e_mcl_drv_pj``          0.748    0.762    0.7817   0.7301   0.7438   0.7633   0.7678   0.7819   0.802    0.7383   0.752    0.7708   0.7736   0.7868   0.8071
+``e_m1_ls_pj``            0.5562   0.5575   0.5621   0.5582   0.5582   0.5615   0.556    0.5583   0.5642   0.535    0.5346   0.5383   0.5937   0.5936   0.5967
+``e_ms_ls_pj``            0.4641   0.4653   0.4694   0.4678   0.4679   0.4707   0.4621   0.4643   0.4694   0.4479   0.4469   0.4493   0.4959   0.4962   0.4993
+``e_mb_ls_pj``            0.5894   0.5881   0.5907   0.5982   0.595    0.5954   0.5835   0.5838   0.5881   0.5666   0.563    0.5639   0.6346   0.6311   0.6314
+``e_md_ls_pj``            0.713    0.7116   0.7143   0.7204   0.7166   0.717    0.709    0.7093   0.714    0.6833   0.68     0.6819   0.7668   0.7623   0.7621
+``e_mpw_ls_pj``           0.8378   0.8361   0.839    0.8437   0.8393   0.8394   0.8356   0.8361   0.8411   0.8034   0.8003   0.8026   0.8976   0.8922   0.8915
+``e_mcl_ls_pj``           0.8372   0.8356   0.8384   0.8431   0.8387   0.8388   0.835    0.8355   0.8405   0.8029   0.7997   0.802    0.897    0.8916   0.8909
+``mb_on_vbat3_ns``        0.6567   0.7169   0.793    0.7025   0.7677   0.8496   0.6168   0.6723   0.7428   0.6425   0.7      0.7719   0.6816   0.7448   0.8252   1.38    at most 5
+``mb_off_vbat3_ns``       1.133    1.203    1.285    1.262    1.337    1.423    1.023    1.087    1.164    1.183    1.242    1.312    1.112    1.188    1.278    1.39    at most 5
+``md_on_vbat3_ns``        0.1648   0.1749   0.1877   0.1824   0.1934   0.207    0.1502   0.1594   0.171    0.1513   0.1612   0.1733   0.1873   0.1976   0.2103   1.40    at most 5
+``md_off_vbat3_ns``       0.6428   0.6707   0.7011   0.7381   0.7663   0.7969   0.5638   0.5902   0.6193   0.6842   0.7014   0.7204   0.6267   0.6609   0.6986   1.41    at most 5
 ``mpw_on_vbat3_ns``       0.2216   0.2368   0.2557   0.2439   0.2604   0.2808   0.2026   0.2164   0.2338   0.2065   0.2211   0.2391   0.2488   0.2642   0.2836   1.40    at most 5
 ``mpw_off_vbat3_ns``      0.7351   0.7706   0.8103   0.8394   0.8761   0.9166   0.648    0.6816   0.7194   0.7769   0.802    0.8302   0.7192   0.7614   0.8086   1.41    at most 5
 ``mcl_on_vbat3_ns``       0.2215   0.2367   0.2556   0.2438   0.2603   0.2807   0.2025   0.2163   0.2337   0.2064   0.2211   0.2391   0.2486   0.264    0.2834   1.40    at most 5
 ``mcl_off_vbat3_ns``      0.735    0.7706   0.8102   0.8394   0.876    0.9165   0.6479   0.6815   0.7193   0.7768   0.8019   0.8301   0.7191   0.7613   0.8085   1.41    at most 5
 ``ls_vddh_on_vbat3_ns``   0.06502  0.06738  0.07064  0.07098  0.07356  0.07724  0.06006  0.06201  0.06477  0.05536  0.05708  0.05964  0.07874  0.08168  0.08577  1.55    at most 5
-``ls_vddh_off_vbat3_ns``  0.474    0.4852   0.4948   0.5533   0.5629   0.5706   0.4091   0.4206   0.4307   0.5213   0.5234   0.5232   0.4522   0.4683   0.4832   1.39    at most 5
-``mb_rise_vbat3_ns``      0.2487   0.2794   0.3183   0.2595   0.2916   0.3319   0.2387   0.268    0.3056   0.2599   0.2908   0.3292   0.2398   0.2703   0.3099   1.39
-``mb_fall_vbat3_ns``      0.2203   0.2509   0.2934   0.2258   0.2581   0.3032   0.2151   0.2441   0.2841   0.2089   0.2379   0.2784   0.2341   0.2666   0.3115   1.49
+``ls_vddh_off_vbat3_ns``  0.474    0.4852   0.4948   0.5533   0.5629   0.5706   0.4091   0.4206   0.4307   0.5213   0.5234   0.5232   0.4522   0.4683   0.4832   1.40    at most 5
+``mb_rise_vbat3_ns``      0.2696   0.3026   0.3443   0.2817   0.3159   0.3591   0.2585   0.2904   0.3306   0.2822   0.3153   0.3567   0.2595   0.2927   0.3347   1.39
+``mb_fall_vbat3_ns``      0.2371   0.2701   0.3156   0.2432   0.2779   0.3262   0.2314   0.2626   0.3057   0.2242   0.2555   0.2987   0.2526   0.2876   0.3359   1.50
+``e_mb_drv_vbat3_pj``     11.65    11.82    12.06    11.39    11.55    11.77    11.93    12.12    12.37    11.53    11.69    11.92    11.78    11.96    12.2
+``e_md_drv_vbat3_pj``     0.1648   0.1684   0.1734   0.1604   0.1637   0.1683   0.1698   0.1737   0.179    0.1677   0.1714   0.1763   0.1623   0.166    0.1712
+``e_mpw_drv_vbat3_pj``    0.3637   0.3707   0.3803   0.3544   0.3609   0.3699   0.3738   0.3814   0.3916   0.3695   0.3765   0.3859   0.359    0.3662   0.3764
+``e_mcl_drv_vbat3_pj``    0.3637   0.3707   0.3803   0.3544   0.3609   0.3699   0.3738   0.3814   0.3916   0.3695   0.3765   0.3859   0.3589   0.3662   0.3763
+``e_mb_ls_vbat3_pj``      0.3128   0.3159   0.321    0.3122   0.315    0.3197   0.3141   0.3174   0.3229   0.303    0.3044   0.3081   0.3298   0.3332   0.3385
+``e_md_ls_vbat3_pj``      0.3706   0.3745   0.3807   0.3685   0.3719   0.3776   0.3736   0.3778   0.3846   0.3579   0.3605   0.3658   0.3917   0.3953   0.4013
+``e_mpw_ls_vbat3_pj``     0.4326   0.4368   0.4437   0.4289   0.4326   0.4388   0.4372   0.442    0.4494   0.4171   0.4203   0.4265   0.4568   0.4605   0.4668
+``e_mcl_ls_vbat3_pj``     0.4323   0.4365   0.4434   0.4287   0.4323   0.4385   0.4369   0.4416   0.449    0.4168   0.42     0.4262   0.4565   0.4602   0.4664
 ========================  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  ======  =========
 
 ``window``
@@ -756,24 +600,24 @@ Figure                    tt_m20   tt_27    tt_85    ss_m20   ss_27    ss_85    
 ======================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ===========
 Figure                  tt_m20  tt_27   tt_85   ss_m20  ss_27   ss_85   ff_m20  ff_27   ff_85   sf_m20  sf_27   sf_85   fs_m20  fs_27   fs_85   Spread  Bound
 ======================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ===========
-``il_release_ma``       6.787   6.787   6.787   6.792   6.791   6.79    6.783   6.784   6.784   6.79    6.789   6.789   6.786   6.786   6.785           6.6 to 7
-``vx_on_m1_v``          1.2104  1.1933  1.1382  1.3999  1.3918  1.3502  1.0680  1.0326  1.0001  1.1583  1.1188  1.0746  1.3494  1.3339  1.2800          at most 2.1
-``dead_m1_ns``          0.1678  0.1819  0.2032  0.2059  0.2194  0.2396  0.1398  0.1546  0.1725  0.1874  0.1993  0.2167  0.1484  0.1563  0.1744  1.71    at least 0
-``vg_mls_at_m1_v``      0.7111  0.7189  0.7138  0.6615  0.6845  0.6973  0.7418  0.7373  0.7377  0.6336  0.6424  0.6504  0.7783  0.7913  0.7936
-``vx_peak_m1_v``        1.9571  1.9481  1.9206  2.1796  2.1729  2.1183  1.8772  1.8783  1.8673  1.8972  1.8942  1.8837  2.1431  2.1297  2.0587
+``il_release_ma``       6.785   6.785   6.783   6.789   6.788   6.786   6.782   6.782   6.781   6.788   6.787   6.786   6.784   6.783   6.781           6.6 to 7
+``vx_on_m1_v``          1.2953  1.3056  1.2863  1.5650  1.5682  1.5461  1.1431  1.1352  1.0982  1.2291  1.2196  1.1778  1.5011  1.5036  1.4748          at most 2.1
+``dead_m1_ns``          0.1925  0.2053  0.2237  0.2355  0.2489  0.2675  0.1601  0.1725  0.1909  0.203   0.2126  0.23    0.1878  0.1977  0.2145  1.67    at least 0
+``vg_mls_at_m1_v``      0.6007  0.6251  0.6404  0.5399  0.5766  0.6072  0.6500  0.6607  0.6625  0.5365  0.5639  0.5777  0.6614  0.6874  0.7076
+``vx_peak_m1_v``        2.0168  2.0297  2.0118  2.3155  2.3330  2.3211  1.8954  1.9039  1.9026  1.9251  1.9295  1.9227  2.2606  2.2778  2.2565
 ``tod_m1_ns``           1.175   1.202   1.226   1.383   1.406   1.423   1.006   1.036   1.062   1.306   1.308   1.304   1.118   1.161   1.2     1.41
-``vx_on_mb_v``          2.2476  2.3647  2.5158  2.8163  2.8993  3.0077  1.8792  2.0116  2.1957  2.2195  2.2534  2.3185  2.5272  2.6771  2.8614          at most 4.3
-``dead_mb_ns``          0.5737  0.6003  0.6326  0.6918  0.7194  0.754   0.4839  0.5082  0.5384  0.6126  0.6238  0.6416  0.5577  0.5892  0.631   1.56    at least 0
-``vg_mls_at_mb_v``      0.1875  0.2370  0.3049  0.1590  0.2016  0.2631  0.2254  0.2787  0.3511  0.1431  0.1831  0.2419  0.2529  0.3117  0.3882
-``vx_peak_mb_v``        4.0570  4.0653  4.0751  4.0595  4.0683  4.0785  4.0546  4.0625  4.0719  4.0591  4.0676  4.0777  4.0551  4.0632  4.0727
+``vx_on_mb_v``          2.9679  3.1175  3.3063  3.5478  3.6337  3.7255  2.5707  2.7492  2.9906  2.9054  2.9738  3.0883  3.2864  3.4484  3.6240          at most 4.3
+``dead_mb_ns``          0.6267  0.6576  0.6961  0.7498  0.7822  0.8245  0.5336  0.5622  0.5984  0.6599  0.6751  0.6985  0.6211  0.6574  0.7067  1.55    at least 0
+``vg_mls_at_mb_v``      0.1869  0.2271  0.2816  0.1409  0.1683  0.2045  0.2297  0.2750  0.3372  0.1430  0.1787  0.2301  0.2358  0.2767  0.3253
+``vx_peak_mb_v``        4.0519  4.0594  4.0684  4.0541  4.0621  4.0714  4.0497  4.0569  4.0654  4.0537  4.0615  4.0707  4.0501  4.0575  4.0661
 ``tod_mb_ns``           1.57    1.607   1.64    1.854   1.885   1.909   1.341   1.381   1.416   1.734   1.737   1.733   1.503   1.561   1.614   1.42
-``vx_on_mb_vbat3_v``    2.1241  2.2320  2.3503  2.7533  2.8316  2.8903  1.6456  1.7680  1.9048  2.2141  2.2479  2.2796  2.2509  2.4047  2.5629          at most 3.3
-``dead_mb_vbat3_ns``    0.6177  0.6539  0.6953  0.7366  0.7778  0.8265  0.5227  0.555   0.5924  0.6633  0.6848  0.7114  0.5877  0.6308  0.684   1.58    at least 0
-``vx_peak_mb_vbat3_v``  3.0718  3.0822  3.0943  3.0758  3.0867  3.0994  3.0681  3.0779  3.0893  3.0755  3.0864  3.0989  3.0684  3.0784  3.0900
-``vx_on_m1_vbat3_v``    1.2057  1.1893  1.1351  1.3919  1.3848  1.3447  1.0650  1.0306  0.9990  1.1537  1.1154  1.0728  1.3433  1.3287  1.2761          at most 2.1
-``dead_m1_vbat3_ns``    0.1682  0.1823  0.2035  0.2064  0.2199  0.2401  0.1401  0.1548  0.1726  0.1879  0.1996  0.217   0.1488  0.1568  0.1748  1.71    at least 0
-``vx_peak_m1_vbat3_v``  1.9505  1.9427  1.9184  2.1638  2.1592  2.1062  1.8754  1.8773  1.8667  1.8941  1.8927  1.8830  2.1311  2.1181  2.0508
-``vx_slope_v_per_ns``   4.314   4.253   4.194   4.205   4.15    4.104   4.408   4.349   4.284   4.581   4.519   4.456   4.018   3.972   3.937
+``vx_on_mb_vbat3_v``    2.7631  2.8691  2.9471  3.1815  3.1922  3.1908  2.2301  2.3911  2.5713  2.8525  2.8900  2.9203  2.8695  2.9608  3.0212          at most 3.3
+``dead_mb_vbat3_ns``    0.6725  0.7155  0.7663  0.8032  0.8476  0.9     0.5733  0.6101  0.6542  0.7129  0.74    0.7744  0.655   0.7054  0.7661  1.57    at least 0
+``vx_peak_mb_vbat3_v``  3.0653  3.0748  3.0857  3.3110  3.3593  3.3801  3.0619  3.0709  3.0813  3.0687  3.0785  3.0899  3.0622  3.0713  3.0819
+``vx_on_m1_vbat3_v``    1.2877  1.2984  1.2802  1.5517  1.5554  1.5349  1.1379  1.1306  1.0949  1.2219  1.2131  1.1729  1.4909  1.4939  1.4665          at most 2.1
+``dead_m1_vbat3_ns``    0.1929  0.2058  0.2242  0.236   0.2494  0.268   0.1605  0.1729  0.1912  0.2035  0.2131  0.2304  0.1882  0.1981  0.215   1.67    at least 0
+``vx_peak_m1_vbat3_v``  2.0042  2.0182  2.0031  2.2931  2.3098  2.2992  1.8915  1.9007  1.9012  1.9193  1.9246  1.9197  2.2430  2.2603  2.2404
+``vx_slope_v_per_ns``   4.906   4.835   4.767   4.775   4.712   4.662   5.021   4.949   4.874   5.191   5.118   5.046   4.583   4.53    4.492
 ======================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ===========
 
 ``default``
@@ -783,14 +627,14 @@ Figure                  tt_m20  tt_27   tt_85   ss_m20  ss_27   ss_85   ff_m20  
 Figure                     tt_m20  tt_27   tt_85   ss_m20  ss_27   ss_85   ff_m20  ff_27   ff_85   sf_m20  sf_27   sf_85   fs_m20  fs_27   fs_85   Spread  Bound
 =========================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ===========
 ``held_mls_v``             0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.3
-``held_m1_v``              0.0351  0.0327  0.0289  0.0408  0.0390  0.0347  0.0326  0.0293  0.0238  0.0266  0.0228  0.0174  0.0296  0.0310  0.0381          at most 0.3
+``held_m1_v``              0.0442  0.0406  0.0348  0.0508  0.0484  0.0420  0.0408  0.0359  0.0288  0.0331  0.0271  0.0201  0.0378  0.0392  0.0476          at most 0.3
 ``held_ms_v``              0.1943  0.1589  0.1050  0.2182  0.1869  0.1358  0.1691  0.1288  0.0780  0.1456  0.0976  0.0499  0.1908  0.1811  0.1841          at most 0.3
-``held_md_v``              0.1406  0.1151  0.0807  0.1582  0.1338  0.0998  0.1225  0.0960  0.0634  0.1156  0.0833  0.0490  0.1363  0.1234  0.1223          at most 0.3
+``held_md_v``              0.1894  0.1524  0.1039  0.2135  0.1779  0.1294  0.1647  0.1265  0.0808  0.1545  0.1100  0.0617  0.1852  0.1652  0.1524          at most 0.3
 ``held_mcl_v``             0.1475  0.1185  0.0818  0.1665  0.1379  0.1005  0.1285  0.0991  0.0648  0.1221  0.0879  0.0511  0.1449  0.1285  0.1218          at most 0.3
-``held_mb_drop_v``         0.0008  0.0003  0.0000  0.0016  0.0006  0.0000  0.0006  0.0001  0.0000  0.0000  0.0000  0.0000  0.0005  0.0002  0.0000          at most 0.3
+``held_mb_drop_v``         0.0007  0.0002  0.0000  0.0015  0.0005  0.0000  0.0005  0.0001  0.0000  0.0000  0.0000  0.0000  0.0004  0.0002  0.0000          at most 0.3
 ``held_mpw_drop_v``        0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.1
 ``held_iddh_ua``           0.0010  0.0019  0.0067  0.0006  0.0012  0.0036  0.0015  0.0030  0.0135  0.0316  0.0332  0.0290  0.0003  0.0003  0.0016          at most 1
-``ramp_mls_v``             0.0343  0.0287  0.0223  0.0374  0.0318  0.0250  0.0312  0.0255  0.0200  0.0307  0.0219  0.0133  0.0358  0.0324  0.0313          at most 0.3
+``ramp_mls_v``             0.0389  0.0322  0.0247  0.0423  0.0359  0.0278  0.0352  0.0286  0.0221  0.0344  0.0240  0.0141  0.0407  0.0366  0.0352          at most 0.3
 ``ramp_m1_v``              0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.3
 ``ramp_ms_v``              0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.3
 ``ramp_md_v``              0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.3
@@ -800,14 +644,14 @@ Figure                     tt_m20  tt_27   tt_85   ss_m20  ss_27   ss_85   ff_m2
 ``ramp_iddh_ua``           0.2412  0.2164  0.2015  0.2095  0.1883  0.1735  0.2915  0.2597  0.2457  0.2166  0.1970  0.2063  0.2676  0.2384  0.2167          at most 1
 ``release_vddl_v``         0.9325  0.8854  0.8242  0.9969  0.9468  0.8857  0.8712  0.8208  0.7593  0.7812  0.7309  0.6697  1.0872  1.0368  0.9756          0.5 to 1.5
 ``held_mls_vbat3_v``       0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.3
-``held_m1_vbat3_v``        0.0354  0.0331  0.0270  0.0411  0.0384  0.0329  0.0306  0.0280  0.0224  0.0255  0.0217  0.0164  0.0320  0.0302  0.0384          at most 0.3
+``held_m1_vbat3_v``        0.0446  0.0407  0.0326  0.0517  0.0476  0.0396  0.0382  0.0344  0.0268  0.0316  0.0259  0.0188  0.0409  0.0382  0.0477          at most 0.3
 ``held_ms_vbat3_v``        0.1885  0.1504  0.0954  0.2133  0.1792  0.1250  0.1627  0.1198  0.0703  0.1387  0.0901  0.0440  0.1868  0.1764  0.1764          at most 0.3
-``held_md_vbat3_v``        0.1365  0.1096  0.0743  0.1546  0.1285  0.0929  0.1183  0.0904  0.0580  0.1107  0.0778  0.0443  0.1333  0.1198  0.1183          at most 0.3
+``held_md_vbat3_v``        0.1838  0.1450  0.0954  0.2082  0.1706  0.1202  0.1589  0.1190  0.0735  0.1479  0.1026  0.0551  0.1811  0.1602  0.1464          at most 0.3
 ``held_mcl_vbat3_v``       0.1433  0.1129  0.0755  0.1624  0.1324  0.0936  0.1241  0.0936  0.0594  0.1171  0.0824  0.0462  0.1418  0.1247  0.1180          at most 0.3
-``held_mb_drop_vbat3_v``   0.0003  0.0001  0.0000  0.0005  0.0001  0.0000  0.0002  0.0000  0.0000  0.0001  0.0000  0.0000  0.0001  0.0000  0.0000          at most 0.3
+``held_mb_drop_vbat3_v``   0.0002  0.0001  0.0000  0.0004  0.0001  0.0000  0.0002  0.0000  0.0000  0.0001  0.0000  0.0000  0.0001  0.0000  0.0000          at most 0.3
 ``held_mpw_drop_vbat3_v``  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.1
 ``held_iddh_vbat3_ua``     0.0007  0.0013  0.0047  0.0004  0.0008  0.0025  0.0010  0.0021  0.0095  0.0206  0.0228  0.0205  0.0002  0.0002  0.0011          at most 1
-``ramp_mls_vbat3_v``       0.0343  0.0287  0.0223  0.0374  0.0318  0.0250  0.0312  0.0255  0.0200  0.0307  0.0219  0.0133  0.0358  0.0324  0.0313          at most 0.3
+``ramp_mls_vbat3_v``       0.0388  0.0322  0.0247  0.0424  0.0359  0.0278  0.0353  0.0286  0.0221  0.0344  0.0240  0.0141  0.0407  0.0366  0.0352          at most 0.3
 ``ramp_m1_vbat3_v``        0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.3
 ``ramp_ms_vbat3_v``        0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.3
 ``ramp_md_vbat3_v``        0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000  0.0000          at most 0.3
@@ -824,18 +668,22 @@ Figure                     tt_m20  tt_27   tt_85   ss_m20  ss_27   ss_85   ff_m2
 ==========================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ============
 Figure                      tt_m20  tt_27   tt_85   ss_m20  ss_27   ss_85   ff_m20  ff_27   ff_85   sf_m20  sf_27   sf_85   fs_m20  fs_27   fs_85   Spread  Bound
 ==========================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ============
-``vddg_precharge_v``        2.2729  2.2082  2.1187  2.1902  2.1248  2.0354  2.3576  2.2936  2.2042  2.3654  2.2994  2.2081  2.1802  2.1168  2.0294          at least 1.5
-``startup_cycles``          5       5       5       6       6       6       5       5       5       5       5       5       5       5       6
-``vddg_settled_v``          3.5489  3.5469  3.5438  3.5525  3.5505  3.5473  3.5452  3.5432  3.5401  3.5249  3.5322  3.5353  3.5559  3.5528  3.5486          at least 3.4
-``droop_v``                 0.1666  0.1663  0.1663  0.1629  0.1629  0.1630  0.1702  0.1702  0.1701  0.1648  0.1653  0.1659  0.1667  0.1666  0.1668          at most 0.19
-``vddg_recovered_v``        3.5270  3.5239  3.5194  3.5306  3.5272  3.5225  3.5232  3.5204  3.5161  3.5086  3.5113  3.5111  3.5338  3.5298  3.5244          at least 3.4
-``fwd_v``                   0.1188  0.1336  0.1607  0.1180  0.1396  0.1892  0.1327  0.1354  0.1883  0.0908  0.1218  0.1349  0.1504  0.1763  0.2101          at most 0.3
-``vddg_precharge_vbat3_v``  1.3713  1.3333  1.2812  1.3033  1.2653  1.2139  1.4412  1.4032  1.3504  1.4596  1.4197  1.3651  1.2830  1.2469  1.1974          at least 1
-``startup_vbat3_cycles``    9       9       9       10      10      9       8       8       8       10      9       9       9       9       9
+``vddg_precharge_v``        2.3378  2.2769  2.1918  2.2548  2.1930  2.1076  2.4227  2.3627  2.2780  2.4324  2.3703  2.2835  2.2430  2.1832  2.1001          at least 1.5
+``startup_cycles``          5       5       5       5       5       5       4       4       4       5       5       5       5       5       5
+``vddg_settled_v``          3.5489  3.5469  3.5438  3.5524  3.5505  3.5473  3.5452  3.5432  3.5401  3.5249  3.5322  3.5353  3.5559  3.5528  3.5486          at least 3.4
+``droop_v``                 0.1470  0.1468  0.1469  0.1435  0.1435  0.1438  0.1503  0.1504  0.1505  0.1451  0.1456  0.1464  0.1471  0.1471  0.1474          at most 0.19
+``vddg_recovered_v``        3.5320  3.5291  3.5249  3.5357  3.5326  3.5280  3.5283  3.5257  3.5215  3.5130  3.5164  3.5166  3.5389  3.5350  3.5298          at least 3.4
+``fwd_v``                   0.1202  0.1349  0.1626  0.1180  0.1412  0.1908  0.1342  0.1375  0.1902  0.0897  0.1234  0.1363  0.1520  0.1777  0.2116          at most 0.3
+``e_clock_pj``              4.215   4.382   4.579   3.919   4.078   4.272   4.525   4.709   4.919   4.741   4.875   5.049   3.663   3.845   4.071
+``q_restore_pc``            10.94   10.87   10.82   10.65   10.55   10.46   11.25   11.22   11.15   11.15   10.94   10.84   10.88   10.87   10.82
+``vddg_precharge_vbat3_v``  1.4122  1.3769  1.3278  1.3435  1.3081  1.2595  1.4826  1.4475  1.3980  1.5025  1.4656  1.4141  1.3217  1.2882  1.2416          at least 1
+``startup_vbat3_cycles``    8       8       8       9       9       9       7       7       7       9       9       8       8       8       8
 ``vddg_settled_vbat3_v``    3.5489  3.5469  3.5438  3.5524  3.5505  3.5473  3.5452  3.5432  3.5401  3.5249  3.5322  3.5353  3.5559  3.5528  3.5486          at least 3.4
-``droop_vbat3_v``           0.1666  0.1663  0.1663  0.1629  0.1629  0.1630  0.1702  0.1702  0.1701  0.1648  0.1653  0.1659  0.1667  0.1666  0.1668          at most 0.19
-``vddg_recovered_vbat3_v``  3.5270  3.5239  3.5194  3.5306  3.5272  3.5225  3.5232  3.5204  3.5161  3.5086  3.5113  3.5111  3.5338  3.5298  3.5244          at least 3.4
-``fwd_vbat3_v``             0.1300  0.1602  0.2108  0.1332  0.1774  0.2458  0.1302  0.1660  0.2370  0.1308  0.1331  0.1613  0.1633  0.2133  0.2564          at most 0.3
+``droop_vbat3_v``           0.1470  0.1468  0.1469  0.1435  0.1435  0.1438  0.1503  0.1504  0.1505  0.1451  0.1456  0.1464  0.1471  0.1471  0.1474          at most 0.19
+``vddg_recovered_vbat3_v``  3.5320  3.5291  3.5249  3.5357  3.5326  3.5280  3.5283  3.5257  3.5214  3.5130  3.5164  3.5166  3.5389  3.5350  3.5298          at least 3.4
+``fwd_vbat3_v``             0.1299  0.1572  0.2067  0.1332  0.1728  0.2411  0.1303  0.1623  0.2360  0.1308  0.1301  0.1605  0.1610  0.2101  0.2530          at most 0.3
+``e_clock_vbat3_pj``        4.215   4.382   4.578   3.919   4.078   4.272   4.525   4.709   4.919   4.741   4.875   5.05    3.663   3.845   4.071
+``q_restore_vbat3_pc``      10.94   10.87   10.82   10.65   10.54   10.46   11.25   11.22   11.15   11.15   10.94   10.84   10.88   10.87   10.82
 ==========================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ============
 
 ``pwell``
@@ -844,21 +692,21 @@ Figure                      tt_m20  tt_27   tt_85   ss_m20  ss_27   ss_85   ff_m
 =====================  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  ======  ===========
 Figure                 tt_m20     tt_27      tt_85      ss_m20     ss_27      ss_85      ff_m20     ff_27      ff_85      sf_m20     sf_27      sf_85      fs_m20     fs_27      fs_85      Spread  Bound
 =====================  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  ======  ===========
-``fwd_v``              0.0561     0.0413     0.0479     0.0617     0.0374     0.0396     0.1071     0.0957     0.1010     0.0786     0.0638     0.0728     0.0515     0.0385     0.0399             at most 0.3
-``body_ua``            0.0000     0.0000     0.0002     0.0000     0.0000     0.0000     0.0000     0.0000     0.0012     0.0000     0.0000     0.0005     0.0000     0.0000     0.0000             at most 10
-``bbm_start_ns``       0.6871     0.7034     0.7258     0.7993     0.8129     0.829      0.5985     0.6241     0.6509     0.7574     0.7553     0.761      0.6645     0.6987     0.7332     1.39    at least 0
-``bbm_end_ns``         0.852      0.8766     0.9134     0.9839     1.003      1.04       0.7276     0.7637     0.7988     0.8992     0.9063     0.9213     0.8501     0.8802     0.9258     1.43    at least 0
-``mpw_before_md_ns``   1.314      1.249      1.166      1.016      0.96       0.8644     1.583      1.499      1.423      1.235      1.194      1.16       1.329      1.234      1.119      1.83    at least 0
-``md_after_m1_ns``     1.615      1.537      1.416      1.442      1.34       1.223      1.782      1.692      1.572      1.554      1.486      1.401      1.639      1.527      1.399      1.46    at least 0
-``mpw_discharge_ua``   1005.8000  814.0060   670.7340   1011.6500  854.3790   753.1410   702.3070   756.5700   883.3660   1000.4800  845.8970   652.7400   1027.8800  870.8510   743.3740
-``mpw_peak_ua``        5713.0700  5085.6200  4459.5500  5274.8100  4783.9500  3991.9300  5935.6800  5240.5700  4583.6900  3888.1900  4877.8000  4294.5400  5752.1600  4951.7100  4369.3700
-``mpw_quiet_ua``       0.1246     0.1288     0.2254     0.0826     0.0387     0.0967     0.0732     0.1314     0.3755     0.0738     0.2924     0.0440     0.1176     0.0270     0.0465             at most 1
-``both_gms_max_v``     0.0325     0.0407     0.0489     0.0302     0.0342     0.0422     0.0366     0.0333     0.0527     0.0271     0.0359     0.0434     0.0383     0.0439     0.0536             at most 0.2
+``fwd_v``              0.0395     0.0382     0.0405     0.0794     0.0584     0.0390     0.0690     0.0417     0.0416     0.0481     0.0388     0.0417     0.0555     0.0461     0.0389             at most 0.3
+``body_ua``            0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0001     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000             at most 10
+``bbm_start_ns``       0.6847     0.6998     0.72       0.7971     0.807      0.8261     0.5957     0.6187     0.6462     0.7514     0.7478     0.7506     0.672      0.6987     0.7348     1.39    at least 0
+``bbm_end_ns``         0.8558     0.8698     0.9098     0.9852     0.9982     1.034      0.7328     0.7656     0.7907     0.8882     0.9016     0.9238     0.8562     0.8856     0.9121     1.41    at least 0
+``mpw_before_md_ns``   1.294      1.242      1.148      0.9942     0.9471     0.8513     1.562      1.477      1.399      1.237      1.18       1.127      1.302      1.207      1.115      1.83    at least 0
+``md_after_m1_ns``     1.644      1.556      1.449      1.457      1.363      1.25       1.802      1.716      1.615      1.6        1.52       1.435      1.656      1.549      1.437      1.44    at least 0
+``mpw_discharge_ua``   1088.1100  999.4650   809.7390   1056.7300  1039.1400  870.1580   965.6490   1009.6000  802.7220   1152.1300  986.4740   784.6510   1024.5600  1080.6900  832.4910
+``mpw_peak_ua``        5107.8000  4572.7900  3970.5700  4853.6300  4392.5800  3840.5600  5151.2900  4821.6400  3730.8900  3470.2800  3905.7200  3935.2200  5265.5900  4664.1200  4052.6600
+``mpw_quiet_ua``       0.1083     0.1155     0.2260     0.0749     0.0354     0.0974     0.1436     0.1440     0.2581     0.0851     0.2991     0.1089     0.1048     0.0607     0.0764             at most 1
+``both_gms_max_v``     0.0325     0.0403     0.0489     0.0302     0.0318     0.0376     0.0315     0.0333     0.0444     0.0271     0.0359     0.0434     0.0384     0.0439     0.0538             at most 0.2
 ``both_gpw_drop_v``    0.0001     0.0001     0.0002     0.0001     0.0001     0.0001     0.0001     0.0001     0.0002     0.0001     0.0001     0.0001     0.0001     0.0002     0.0002             at most 0.1
-``both_mpw_on_ns``     1.033      1.077      1.112      1.199      1.241      1.278      0.891      0.933      0.981      1.074      1.084      1.112      1.054      1.102      1.161      1.43
-``both_lower_gate_v``  0.0133     0.0161     0.0179     0.0127     0.0156     0.0175     0.0133     0.0148     0.0183     0.0125     0.0134     0.0159     0.0136     0.0163     0.0195             at most 0.2
-``both_fwd_v``         0.0393     0.0405     0.0388     0.0383     0.0379     0.0379     0.0428     0.0409     0.0398     0.0404     0.0393     0.0355     0.0400     0.0399     0.0399             at most 0.3
-``both_bbm_ns``        0.708      0.736      0.755      0.826      0.852      0.863      0.613      0.648      0.676      0.77       0.781      0.777      0.695      0.731      0.768      1.41    at least 0
+``both_mpw_on_ns``     1.033      1.077      1.112      1.199      1.237      1.278      0.89       0.933      0.981      1.074      1.091      1.109      1.06       1.102      1.157      1.44
+``both_lower_gate_v``  0.0131     0.0161     0.0179     0.0125     0.0157     0.0175     0.0133     0.0148     0.0187     0.0125     0.0134     0.0159     0.0136     0.0163     0.0197             at most 0.2
+``both_fwd_v``         0.0391     0.0409     0.0387     0.0381     0.0384     0.0383     0.0429     0.0407     0.0386     0.0400     0.0388     0.0350     0.0403     0.0405     0.0391             at most 0.3
+``both_bbm_ns``        0.709      0.735      0.755      0.827      0.852      0.863      0.613      0.648      0.676      0.77       0.781      0.777      0.695      0.73       0.768      1.41    at least 0
 =====================  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  ======  ===========
 
 ``clamp``
@@ -895,11 +743,12 @@ Figure                           tt_m20     tt_27      tt_85      ss_m20     ss_
 ``ramp_min_vbat3_v``             1.3193     1.3093     1.3053     1.3757     1.3655     1.3659     1.2673      1.2626     1.2459     1.3871    1.3711     1.3712     1.2527     1.2412     1.2384             at least 1.1
 ===============================  =========  =========  =========  =========  =========  =========  ==========  =========  =========  ========  =========  =========  =========  =========  =========  ======  ============
 
+
 Checks of the benches
 ---------------------
 
 ``make hand-compare`` runs ``medwell/checks/hand_cells.py`` on the tt_27
-runs of ``make cell-sim``. The rows below were printed at cc80f58 on the
+runs of ``make cell-sim``. The rows below were printed at efca60e on the
 tt_27 runs of the tables above.
 
 .. list-table::
@@ -914,23 +763,23 @@ tt_27 runs of the tables above.
      - Band
    * - ``vx_slope_v_per_ns``
      - i_L / C_VX, with C_VX the drain charge per micron of the device table
-       (``cd_*``) times the four switches' widths, 1.504 pF
-     - 4.253
-     - 4.513
-     - 0.943
+       (``cd_*``) times the four switches' widths, 1.309 pF
+     - 4.835
+     - 5.185
+     - 0.932
      - 0.75 to 1.1
    * - ``m1_on_ns``
-     - the same shifter and driver into a 1.777 pF capacitor, M1's
-       ``cg_m1`` times 1370 um (``benches/hand/driver_m1_cap.sp``)
-     - 0.6515
-     - 0.7052
-     - 0.924
+     - the same shifter and driver into a 1.375 pF capacitor, M1's
+       ``cg_m1`` times 1060 um (``benches/hand/driver_m1_cap.sp``)
+     - 0.6204
+     - 0.6631
+     - 0.935
      - 0.8 to 1.25
    * - ``m1_off_ns``
      - the same run
-     - 1.211
-     - 1.207
-     - 1.004
+     - 1.160
+     - 1.157
+     - 1.003
      - 0.8 to 1.25
    * - ``ramp_iddh_ua``
      - ``vddl_low_detect`` alone at VDDH 4.2 V and VDDL 1.8 V, an operating
@@ -947,18 +796,18 @@ tt_27 runs of the tables above.
      - 0.95 to 1.05
    * - ``droop_v``
      - the charge that the shifter, ``driver_m1`` and the 1.777 pF capacitor
-       draw from a stiff VDDG (7.312 pC, ``driver_m1_cap.sp``) over the
-       reservoir and one flying capacitor at tt (39.85 + 10.13 pF)
-     - 0.1663
-     - 0.1463
-     - 1.137
+       draw from a stiff VDDG (5.867 pC, ``driver_m1_cap.sp``) over the
+       reservoir and one flying capacitor at tt (36.59 + 10.13 pF)
+     - 0.1468
+     - 0.1256
+     - 1.169
      - 0.9 to 1.4
    * - ``startup_cycles``
      - half cycles of charge sharing, each closing C_F/(C_F + C_res) of the
        gap from the bench's precharge level to 2*VDDL, until VDDL + 1.6 V
      - 5
-     - 5
-     - 1.000
+     - 4
+     - 1.250
      - 0.75 to 1.35
    * - ``vin_on_vbat3_v``
      - 2.0 V divided by 1 kohm and MCL's 126.4 ohm, ``rsp_md_vgs3v0`` of
@@ -1027,6 +876,21 @@ The ``pwell`` halving was run again with the double request. It moved
 ``both_gms_max_v`` by 3 mV and ``both_lower_gate_v`` by 1 mV, against bounds
 of 0.2 V, and each other new figure by less than 1 mV or 10 ps.
 
+The sizing's own figures are held by ``medwell/checks/hand_sizing.py`` in
+the same ``make hand-compare``, printed at efca60e. Every figure that the
+sizing takes from ``medwell/sizing/cells.csv`` agreed with the fresh tt_27
+run of its bench to the printed digits (bands 0.995 to 1.005 for levels and
+0.97 to 1.03 for energies). The model's VX at turn-on at the window bench's
+own current (6.785 mA) gives 1.306 and 3.118 V, as the bench does. The
+bench's droop of 0.1468 V is 1.17 times the model's 5.85 pC over the
+reservoir and one flying capacitor (band 0.9 to 1.4). ``e_mb_drv_pj`` is 1.13
+times the C*V^2 of ``driver_mb``'s nodes and MB's gate (band 1.0 to 1.4),
+the rest being the crowbar current. Both signed-off capacitors' boxes equal
+signoff's area of each (4948 and 5853 um2), and the flying capacitor's
+bottom plate, met3 to substrate over its drawn plate, is 0.84 times its
+extracted capacitance to the substrate (69.9 against 82.9 fF, band 0.7 to
+1.05).
+
 Not run
 -------
 
@@ -1034,6 +898,11 @@ Not run
   no Monte Carlo run of the two paths has been made. The body bench's
   Monte Carlo rows at ss_m20 will include the drivers.
 * Extracted netlists. These are schematic runs of our tiles, with no wiring.
+  The extracted flying capacitor adds 0.24 pF between each top plate and
+  its bottom plate and 83 fF from the bottom plate to the substrate, which
+  the doubler bench does not see.
+* The five locked corners were not run on their own after the widths
+  changed. Their figures are the columns of the fifteen-corner tables.
 * VDDG from the doubler's real start-up value through the first packets,
   and the controller's wait for VDDG >= VDDL + 1.6 V, belong to the
   startup bench. The doubler's droop was measured with the clock paused,

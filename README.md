@@ -12,6 +12,7 @@ make characterise  # device data at all fifteen corners into medwell/sizing/devi
 make sizes         # rewrites medwell/sizing/sizes.toml from the committed device data
 make cell-sim      # the cell benches of benches/cells at tt_27 (CELL_CORNERS=locked for all five), failing on a figure out of bounds
 make cell-tables   # the cell benches at the five locked corners (CORNERS=all for all fifteen), as the tables of doc/stage.rst
+make cell-figures  # the doubler, drivers and window benches at all fifteen corners into medwell/sizing/cells.csv, for the sizing
 ```
 
 `make` needs Python 3.11 (`python3.11`), Magic and the sky130A kit under `$PDK_ROOT`. `make check` also needs ngspice, netgen and `signoff`, the machine's sign-off command, which the project does not carry. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make check` prints at the end. `.ci/run` installs the Debian packages that the machine lacks and then runs `make check` with an empty HOME.
@@ -253,6 +254,7 @@ The figures sit 0.2 points under the limit at ss 85 C. The estimate left out the
 | `hand_pnp` | NF*kT/q*ln 8 | 55.29 mV | 56.84 | 1.028 | 0.95 to 1.05 |
 | `hand_devices` | the sizing model's device data against signoff's rows and the kit, in the table under Sizing | | | | |
 | `hand_cells` | the cell benches' VX slope against i_L/C_VX, M1's driver delays against the same driver into a plain capacitor of M1's gate charge, the default state's VDDH current and release level against the detector alone at DC, the doubler's droop and start-up cycles against charge sharing, and the clamp's VIN against MCL's resistance and against its threshold at DC, and the clamp's DC trip against its trip pfet alone at the reference's current, in `doc/stage.rst` | | | | |
+| `hand_sizing` | each figure that the sizing takes from `medwell/sizing/cells.csv` against a fresh tt_27 run of its bench, the model's VX at turn-on and droop against the window and doubler benches, `e_mb_drv_pj` against C*V^2 of `driver_mb`'s nodes, our box of each signed-off capacitor against signoff's area, and the flying capacitor's bottom plate against its extraction, in `doc/stage.rst` | | | | |
 
 The figures are from the run of commit 09a83c7 named above. Most of the resistor's 0.48 % is the body's temperature coefficient from 25 to 27 C, which ngspice leaves out. The PNP's 2.8 % is high injection, the Early term and the emitter resistance.
 
@@ -307,14 +309,14 @@ The on-resistance and off-current comparisons use the same models at the same bi
 
 `medwell/sizing/model.py` books, per packet: the inductor's ESR, each switch's conduction (i_pk^2/3 times its resistance and conduction time) and its gate with its driver, the level shifters, the VDDG doubler, the p-well switches MPW and MS, the C_VX loss 0.5*C_VX*((V_rail - VIN)^2 + VIN^2), the early turn-on loss 0.5*C_VX*(V_rail - VX_on)^2, the residual current at the zero-current decision (0.2 mA plus 3 ns of slope), and a 1:100 current sense. Idle leakage is bounded by the off current at 4.2 V.
 
-The parts of the stage that are drawn enter as drawn (`medwell/sizing/drawn.py`). Their bench figures come from `medwell/sizing/cells.csv`, every figure of the six cell benches at all fifteen corners, which `make cell-figures` writes:
+The parts of the stage that are drawn enter as drawn (`medwell/sizing/drawn.py`). Their bench figures come from `medwell/sizing/cells.csv`, every figure of the doubler, drivers and window benches at all fifteen corners, which `make cell-figures` writes:
 
 | Model figure | Taken from |
 |---|---|
 | VDDG before M1's gate charge | `vddg_settled_v` of the doubler bench, at each corner and cell voltage |
 | M1's drive | VDDG less the droop less VOUT1, with the on-resistance interpolated between the device table's 0.1 V points |
 | droop | the charge that M1's gate and driver draw from VDDG over the reservoir as drawn, at the low cap corner |
-| each driver's energy | `e_*_drv_pj` of the drivers bench over its load's gate energy, a factor that scales with the switch the model chooses |
+| each driver's energy | `e_*_drv_pj` of the drivers bench, with the switch's gate energy moved from the bench's width to the model's (the driver cell stays as drawn) |
 | level shifters | `e_*_ls_pj` of the drivers bench, per on and off |
 | the doubler's own energy | four clocks of `e_clock_pj` a VOUT1 packet, the flying capacitors' bottom plates (met3 over the drawn plate), and the charge that VDDG gives M1 and MS at 2*VDDL a coulomb |
 | VX at M1's and MB's turn-on | `vx_on_m1_v` and `vx_on_mb_v` of the window bench, scaled by the model's slew i_pk/C_VX over the bench's |
@@ -324,65 +326,67 @@ The design is chosen in this order:
 
 1. The ripple cap is the least i_pk whose VOUT1 ripple reaches 20 mV with the comparators at the table's worst end (peak 5 % high and 3 ns late, VIN 15 mV high, VOUT1 15 mV low), the wait for one VBAT packet at the 100 uA load, and 2.5 mV of margin. Three cases are run: charging at VBAT 4.0 V and at 3.0 V, and VIN held by the clamp at 1.115 V (1.1 V plus the comparator's offset) with no VBAT packet ahead.
 2. The optimum i_pk is the most efficient at tt 27 C, with the widths re-optimised at every point from 1 to 15 mA. i_pk is the optimum or the cap, whichever is lower.
-3. MLS, MB and M1 take the optimum width where conduction and gate energy are equal, at the locked corner that needs each widest. MD is the least width whose on-resistance is a tenth of sqrt(L/C_VX), at the worst corner and cell voltage.
+3. MLS, MB and M1 start from the width where conduction and gate energy are equal, at the locked corner that needs each widest. That width leaves out what a switch's width costs elsewhere (its drain on VX in every packet of either kind, the current sense, and for M1 the reservoir), so from there the three widths are searched in whole fingers for the highest least efficiency over the locked corners at VBAT 4.0 V. The least efficiency is flat near its peak, so each width is then taken at the narrowest within 0.01 points of the peak, and the widths now drawn (`sizes.toml`) are kept while they are within 0.01 points of the search. MD is the least width whose on-resistance is a tenth of sqrt(L/C_VX), at the worst corner and cell voltage.
 4. M1 is sized together with the VDDG reservoir, which holds M1's gate charge within the allowed droop at the low cap corner. The loss is flat in the droop while the reservoir shrinks as its inverse, so we take the largest droop whose VOUT1 packet loss is within 0.1 % of the least, and raise it further, up to 0.2 V, while the area misses 0.05 mm2. The reservoir is then the fewest 20 um units, without the dummy ring, that hold it.
 5. C_X is added only if VX would pass a destination's rail plus 0.3 V before it turns on.
 
-What is still an estimate stays in `Stage` in `model.py`: four doubler clocks per VOUT1 packet (the controller is not built), 0.2 pF of VX wiring, the selector devices at 5 um, the routing allowance, and the driver of a switch whose width differs from the bench's scaled with it.
+What is still an estimate stays in `Stage` in `model.py`: four doubler clocks per VOUT1 packet (the controller is not built), 0.2 pF of VX wiring, the selector devices at 5 um and the routing allowance. The turn-on delay cell, the p-well network's gates and the shifters' command inputs switch every packet but are not in any bench figure, so the model leaves them out.
 
 `make sizing` prints the design and, at each locked corner at VBAT 4.0 and 3.0 V, the packet rates, t_E and t_D, M1's drive, VX at turn-on, the i_pk that corner alone would choose, and the loss breakdown in pJ and percent of each packet type's input energy. It fails if `medwell/sizing/sizes.toml` differs from what the model gives. The cells and benches must name the tiles of `sizes.toml` (`tests/test_drawn.py`), so a width that changes is followed by every cell that places it.
 
 ### The design
 
-Figures from `make sizing` at 1d18ef6.
+The design before is the one the model chose from estimates (`make sizing` at 1d18ef6). The design after is the one it chooses from the drawn cells (`make sizing` at the commit that closes issue 27, with `medwell/sizing/cells.csv` from `make cell-figures` on the same cells).
 
-| Quantity | Value |
-|---|---|
-| i_pk | 6.659 mA, the ripple cap (clamp case); optimum 7.19 mA at tt 27 C |
-| Ripple at i_pk, worst end | 19.27 mV (VBAT 4.0 V), 19.47 mV (VBAT 3.0 V), 20.00 mV (clamp) |
-| t_E, t_D to VBAT, t_D to VOUT1 | 313.0 ns, 104.3 ns, 391.2 ns |
-| Packet rate at tt 27 C | 581.5 kHz VBAT, 82.0 kHz VOUT1 |
-| MLS | 1860 um (186 fingers of 10 um), sized at ss_85 |
-| MB | 600 um (60 x 10 um), ss_85 |
-| M1 | 1370 um (137 x 10 um), ss_85 |
-| MD | 15 um (3 x 5 um), ss_85 at VBAT 3.0 V |
-| VDDG reservoir | 39.1 pF drawn, 6.40 pC at 0.19 V droop (set by the area target) |
-| C_X | none |
-| Area | 0.0474 mm2, of which 0.032 mm2 is the reservoir and flying capacitors (limit 0.2 mm2) |
-
-| Corner | Efficiency, VBAT 4.0 V | VBAT 3.0 V |
+| Quantity | Before | After |
 |---|---|---|
-| tt_27 | 92.69 % | 93.19 % |
-| ss_m20 | 92.89 % | 93.41 % |
-| ss_85 | 92.27 % | 92.64 % |
-| ff_85 | 92.43 % | 92.91 % |
-| sf_m20 | 93.02 % | 93.52 % |
+| i_pk | 6.659 mA, the ripple cap (clamp case); optimum 7.19 mA at tt 27 C | 6.659 mA, the same cap; optimum 8.44 mA |
+| Ripple at i_pk, worst end | 19.27, 19.47, 20.00 mV | the same |
+| MLS | 1860 um (186 x 10 um) | 1620 um (162 x 10 um) |
+| MB | 600 um (60 x 10 um) | 660 um (66 x 10 um) |
+| M1 | 1370 um (137 x 10 um) at 1.61 V of drive (1.8 V less 0.19 V) | 1060 um (106 x 10 um) at 1.54 to 1.58 V over the locked corners, VDDG 3.525 to 3.552 V from the doubler bench less 0.17 to 0.19 V of droop at the low cap corner |
+| MD | 15 um (3 x 5 um) | 10 um (2 x 5 um) |
+| VDDG reservoir | 39.1 pF, 6.40 pC at 0.19 V droop | 36.59 pF drawn (5 x 9 units of 20 um without the ring), 5.85 pC with M1's driver, sized for 0.20 V |
+| Flying capacitors | a quarter of the reservoir, one counted | two of 10.13 pF as drawn (2 x 4 units of 25 um without the ring) |
+| C_X | none | none |
+| Area | 0.0474 mm2 | 0.0554 mm2, every cell's tiles as drawn (limit 0.2 mm2, budget 0.05 mm2) |
+
+| Corner | Before, VBAT 4.0 V | VBAT 3.0 V | After, VBAT 4.0 V | VBAT 3.0 V |
+|---|---|---|---|---|
+| tt_27 | 92.69 % | 93.19 % | 92.48 % | 93.17 % |
+| ss_m20 | 92.89 % | 93.41 % | 92.74 % | 93.41 % |
+| ss_85 | 92.27 % | 92.64 % | 92.05 % | 92.60 % |
+| ff_85 | 92.43 % | 92.91 % | 92.16 % | 92.85 % |
+| sf_m20 | 93.02 % | 93.52 % | 92.82 % | 93.52 % |
+
+The before widths, booked with the drawn cells, give 92.02 % (ss_85) to 92.71 % (sf_m20) at VBAT 4.0 V, so the estimates were 0.2 to 0.35 points optimistic and the new widths win back 0.03 to 0.11 points of it. The area before counted each capacitor's plates only. Drawn as the cells then were, with every MiM array in its dummy ring, the before design takes 0.104 mm2.
 
 Loss per packet at tt 27 C, VBAT 4.0 V, in percent of the packet's input energy (1389 pJ for VBAT, 2344 pJ for VOUT1):
 
 | Loss | VBAT | VOUT1 |
 |---|---|---|
 | inductor ESR | 2.49 | 2.49 |
-| MLS conduction, gate and driver | 0.71, 0.93 | 0.42, 0.55 |
-| MB conduction, gate and driver | 1.09, 1.36 | |
-| M1 conduction, gate and driver | | 1.05, 1.39 |
-| VDDG doubler, p-well switches | | 0.08, 0.04 |
-| C_VX | 0.62 | 0.06 |
+| MLS conduction, gate and driver | 0.81, 0.74 | 0.48, 0.44 |
+| MB conduction, gate and driver | 0.99, 1.61 | |
+| M1 conduction, gate and driver | | 1.46, 0.89 |
+| VDDG doubler, p-well switches | | 0.84, 0.04 |
+| C_VX | 0.55 | 0.05 |
 | zero-current residual | 0.26 | 0.06 |
-| MD, level shifters, early turn-on, sense | 0.11 | 0.08 |
-| total | 7.56 | 6.23 |
+| MD, level shifters, early turn-on, sense | 0.21 | 0.17 |
+| total | 7.66 | 6.91 |
 
-The model is not yet compared with a simulation of the stage. That comparison, category by category against the power bench, is `todo:study:model_comparison` in `signoff/pending`. One figure is compared now: the conduction energy of the MLS tile's schematic under a 0 to 6 mA ramp over 282 ns in ngspice (`benches/hand/er_triangle.sp`, `tests/test_sizing_er.py`) is 8.58 pJ against the model's 8.89 pJ, within the test's 10 %.
+The doubler's own clocks are most of its 0.84 %: four clocks of 4.4 pJ a VOUT1 packet, drawn from VDDL by the overlap of the charge switches at each clock edge (finding D9). MB's driver draws 1.5 times MB's gate energy, since its last stages are large for its 0.91 pF.
+
+The model is not yet compared with a simulation of the stage. That comparison, category by category against the power bench, is `todo:study:model_comparison` in `signoff/pending`. `make hand-compare` compares each figure that the model takes from a drawn cell with its cell bench at tt 27 C (`medwell/checks/hand_sizing.py`), and the conduction energy of the MLS tile's schematic under a 0 to 6 mA ramp over 282 ns in ngspice (`benches/hand/er_triangle.sp`, `tests/test_sizing_er.py`) is 8.58 pJ against the model's 8.89 pJ, within the test's 10 %.
 
 Notes on the figures:
 
-- The fs 85 C corner is not locked, but it has the highest nfet on-resistance of the fifteen (`rsp_mls` 5246 against 5093 ohm*um at ss 85 C). `make characterise` prints the design there at 92.25 %, against 92.27 % at ss_85.
-- The reservoir sets the area. The droop rose from the loss rule's choice (0.17 V) to 0.19 V to keep the stage under 0.05 mm2.
-- The model's efficiency is about 3 points above the first estimate of 88 to 90 %. The switches put 1.5 pF on VX, half the 3 pF first assumed, and the gate charge per micron of MLS and MB is 11 and 14 % below the 1.7 and 1.6 fF/um first assumed.
+- The fs 85 C corner is not locked, but it has the highest nfet on-resistance of the fifteen. `make characterise` prints the design at every corner.
+- The area misses the plan's 0.05 mm2 budget at the largest droop the model takes (0.20 V), by 0.0054 mm2. The reservoir is 0.021 mm2 of it and the doubler's flying capacitors 0.012 mm2.
 
 ## Stage cells
 
-The drivers, the level shifters with their default state, the turn-on delay, the VDDG doubler, M1's p-well network and the VIN clamp of the power stage are SPICE subcircuits in `cells/`, built only from instances of our switch, isolated, MiM and resistor-string tiles and of each other. `doc/stage.rst` describes them, with their ports and sizes, and gives the figures of their six benches (`benches/cells/drivers.sp`, `window.sp`, `default.sp`, `doubler.sp`, `pwell.sp` and `clamp.sp`) at the five locked corners and at all fifteen, from `make cell-tables` and `make cell-tables CORNERS=all` at commit 1abc51e (the clamp bench at cc80f58). Every bound holds at every corner. `make check` runs the benches at tt_27 through `make cell-sim`. `python -m medwell.benches.cell_sim --corners all --csv FILE` also writes every figure of every bench that ran to one CSV table (corner, bench, figure, value) whose first line quotes the command, and writes nothing and exits non-zero if a run fails or a figure is missing.
+The drivers, the level shifters with their default state, the turn-on delay, the VDDG doubler, M1's p-well network and the VIN clamp of the power stage are SPICE subcircuits in `cells/`, built only from instances of our switch, isolated, MiM and resistor-string tiles and of each other. `doc/stage.rst` describes them, with their ports and sizes, and gives the figures of their six benches (`benches/cells/drivers.sp`, `window.sp`, `default.sp`, `doubler.sp`, `pwell.sp` and `clamp.sp`) at all fifteen corners, from `python -m medwell.benches.cell_sim --corners all` at the cells of efca60e, which the widths of `make sizing` name. Every bound holds at every corner. `make check` runs the benches at tt_27 through `make cell-sim`. `python -m medwell.benches.cell_sim --corners all --csv FILE` also writes every figure of every bench that ran to one CSV table (corner, bench, figure, value) whose first line quotes the command, and writes nothing and exits non-zero if a run fails or a figure is missing.
 
 ## Layout
 
