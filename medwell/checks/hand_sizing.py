@@ -162,7 +162,7 @@ def main(argv=None) -> int:
                              f"{c_res * 1e12:.2f} + {stage.flying_f[0] * 1e12:.2f} pF", doubler["droop_v"],
                              charge / (c_res + stage.flying_f[0]), DROOP_BAND))
 
-        # one driver's energy by hand
+        # one driver's energy summed over its nodes
         load_f = table.value(CORNER, "cg_mb_vbat4v0") * stage.driver_load_um["mb"] * 1e-15
         hand = node_energy(table, CORNER, HAND_DRIVER, 4.0, load_f)
         lines.append(compare(f"e_mb_drv_pj against C*V^2 of {HAND_DRIVER}'s nodes and MB's gate",

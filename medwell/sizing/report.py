@@ -38,7 +38,7 @@ def _switch(device, width_um, finger_um=10):
     return area.switch_area_um2(device, nf, min(finger_um, width_um))
 
 
-def area_items(design: model.Model, stage_model: model.Model):
+def area_items(design: model.Design, stage_model: model.Model):
     """Drawn area of every part of the stage in um2, rings included, before the routing allowance."""
     items = {
         "MLS": _switch("nfet_g5v0d10v5", design.mls_um),
