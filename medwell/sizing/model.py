@@ -659,7 +659,10 @@ def size_stage(table, limits=LIMITS, stage: Stage = STAGE, area=None, drawn_stag
 
 
 def _widest(models, low_cell, i_pk, droop):
-    """Each width from the corner that needs it widest; MD and C_X also at the least cell voltage."""
+    """The search's start: each width from the corner that needs it widest, in whole fingers.
+
+    MD, C_X and the reservoir are left to completed(), which the search calls on every trial.
+    """
     sized = {name: stage_model.sized(i_pk, droop) for name, stage_model in models.items()}
     sized_low = {f"{name}, VBAT {VBAT_LEAST:g} V": stage_model.sized(i_pk, droop)
                  for name, stage_model in low_cell.items()}
@@ -668,22 +671,7 @@ def _widest(models, low_cell, i_pk, droop):
                                 ("md_um", {**sized, **sized_low}), ("c_x", {**sized, **sized_low})):
         corner = greatest(choices, key=lambda name: getattr(choices[name], field_name))
         widths[field_name], sizing_corner[field_name] = getattr(choices[corner], field_name), corner
-    design = round_to_fingers(Design(i_pk=i_pk, droop=droop, **widths))
-
-    # whole fingers add to C_VX, which MD must still damp
-    every = list(models.values()) + list(low_cell.values())
-    for _ in range(20):
-        needed = max(stage_model.md_width(stage_model.vx_capacitance(design)) for stage_model in every)
-        if needed <= design.md_um:
-            break
-        design.md_um = 5 * fingers(needed, 5)
-    needed = max(stage_model.reservoir_needed(design.m1_um, droop) for stage_model in models.values())
-    unit = next(iter(models.values())).stage.reservoir_unit_um
-    try:
-        design.reservoir_tile, design.c_res = drawn.reservoir(needed, unit)
-    except DrawnError as error:
-        raise ModelError(str(error)) from None
-    return design, sizing_corner
+    return round_to_fingers(Design(i_pk=i_pk, droop=droop, **widths)), sizing_corner
 
 
 # The E_R = E_G width of each switch leaves out what its width costs elsewhere: its drain on VX in
