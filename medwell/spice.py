@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+import time
 from pathlib import Path
 
 # one thread a run, and the KLU solver, which is about four times faster on extracted netlists
@@ -45,10 +46,27 @@ def error_lines(text: str) -> list[tuple[int, str]]:
             if ERROR_LINE.search(line)]
 
 
-def run(run_dir: Path | str, deck_name: str, timeout_s: float, init=KIT_INIT) -> str:
+def _wait(process: subprocess.Popen, timeout_s: float) -> tuple[int | None, float]:
+    """(exit status or None after the hang guard, the child's CPU seconds, user and system)."""
+    deadline = time.monotonic() + timeout_s
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            process.kill()
+            _, _, usage = os.wait4(process.pid, 0)
+            process.returncode = -9
+            return None, usage.ru_utime + usage.ru_stime
+        time.sleep(0.05)
+
+
+def run(run_dir: Path | str, deck_name: str, timeout_s: float, init=KIT_INIT, usage: dict | None = None) -> str:
     """Output of ngspice -b on run_dir/deck_name, also left in the log beside the deck.
 
-    init holds the .spiceinit lines after the thread count and the solver.
+    init holds the .spiceinit lines after the thread count and the solver. A dict given as usage
+    receives the run's CPU time as cpu_s, also when the run fails.
     """
     run_dir = Path(run_dir)
     deck = run_dir / deck_name
@@ -71,12 +89,9 @@ def run(run_dir: Path | str, deck_name: str, timeout_s: float, init=KIT_INIT) ->
                                        stdout=stdout, stderr=stderr)
         except OSError as error:
             raise _fail(deck, f"ngspice cannot be started: {error}") from None
-        try:
-            status = process.wait(timeout=timeout_s)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            process.wait()
-            status = None
+        status, cpu_s = _wait(process, timeout_s)
+        if usage is not None:
+            usage["cpu_s"] = cpu_s
         stdout.seek(0)
         stderr.seek(0)
         text = (stdout.read() + stderr.read()).decode(errors="replace")

@@ -1,0 +1,315 @@
+"""The stage benches at schematic level, one ngspice run a case of benches/stage_runs.toml."""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from medwell import spice
+from medwell.benches.cell_sim import Bound, CellSimError, cell_library, number, outside
+from medwell.output import OutputError, read_figures
+from medwell.sizing import devices
+from medwell.sizing.devices import Corner, DeviceError
+from medwell.tech.kit import KitError, kit_root
+
+RUNS = Path("benches/stage_runs.toml")
+BENCH_DIR = Path("benches")
+RUN_DIR = Path("build/stage-sim")
+LIMITS = Path("signoff/sido.limits.toml")
+DECK = "run.sp"
+TIMEOUT_S = 1800
+KIT_LIB = "libs.tech/combined/sky130.lib.spice"
+COMMAND = "python -m medwell.benches.stage_sim"
+
+# the corner's conditions other than VBAT, as the locked limits give them
+VIN_V = 1.0
+VOUT1_V = 1.8
+PIN_UW = 1000
+
+RESCAP = ("low", "high")
+LIB_SECTION = re.compile(r"^\.lib\s+(\w+)\s*$(.*?)^\.endl\s+\1\s*$", re.MULTILINE | re.DOTALL)
+
+
+class StageSimError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    bench: str
+    corner: Corner
+    vbat: float
+    td_cmp_ns: float
+    offset: int
+    ci: bool = False
+    bounds: dict[str, Bound] = field(default_factory=dict)
+
+
+# runs table
+def _bound(where: str, entry) -> Bound:
+    if not isinstance(entry, dict) or set(entry) - {"min", "max"}:
+        raise StageSimError(f"{where} must be a table of min and max only")
+    low, high = entry.get("min"), entry.get("max")
+    for value in (low, high):
+        if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))
+                                  or not math.isfinite(value)):
+            raise StageSimError(f"{where}: {value!r} is not a finite number")
+    if low is not None and high is not None and low > high:
+        raise StageSimError(f"{where} has min {low} above max {high}")
+    return Bound(low, high)
+
+
+def read_runs(path: Path = RUNS) -> list[Case]:
+    """Every run of the table, each with the bounds of its bench's figures and its own."""
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise StageSimError(f"{path} cannot be read: {error}") from None
+    benches = table.get("bench")
+    entries = table.get("run")
+    if not isinstance(benches, dict) or not benches:
+        raise StageSimError(f"{path} names no [bench.NAME]")
+    if not isinstance(entries, list) or not entries:
+        raise StageSimError(f"{path} holds no [[run]]")
+
+    figures = {bench: {name: _bound(f"{path}: {bench}.{name}", entry) for name, entry in listed.items()}
+               for bench, listed in benches.items()}
+    known = {corner.name: corner for corner in devices.all_corners()}
+    cases, names = [], set()
+    for index, entry in enumerate(entries, start=1):
+        where = f"{path}: run {index}"
+        unknown = set(entry) - {"name", "bench", "corner", "vbat", "td_cmp_ns", "offset", "ci", "bounds", "without"}
+        if unknown:
+            raise StageSimError(f"{where} has unknown keys {', '.join(sorted(unknown))}")
+        try:
+            name, bench, corner = entry["name"], entry["bench"], entry["corner"]
+            vbat, td_cmp_ns, offset = entry["vbat"], entry["td_cmp_ns"], entry["offset"]
+        except KeyError as error:
+            raise StageSimError(f"{where} lacks {error.args[0]}") from None
+        if name in names:
+            raise StageSimError(f"{where}: run {name} is named twice")
+        names.add(name)
+        if bench not in figures:
+            raise StageSimError(f"{where}: bench {bench!r} has no [bench.{bench}]")
+        if corner not in known:
+            raise StageSimError(f"{where}: unknown corner {corner!r}")
+        if offset not in (-1, 0, 1) or isinstance(offset, bool):
+            raise StageSimError(f"{where}: offset {offset!r} must be 1, 0 or -1")
+        for key, value, low, high in (("vbat", vbat, 2.5, 4.5), ("td_cmp_ns", td_cmp_ns, 0.1, 10)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
+                raise StageSimError(f"{where}: {key} = {value!r} is not between {low} and {high}")
+
+        bounds = dict(figures[bench])
+        for figure in entry.get("without", []):
+            if figure not in bounds:
+                raise StageSimError(f"{where}: without names {figure!r}, which {bench} does not print")
+            del bounds[figure]
+        for figure, own in entry.get("bounds", {}).items():
+            if figure not in bounds:
+                raise StageSimError(f"{where}: bounds name {figure!r}, which this run does not print")
+            bounds[figure] = _bound(f"{where}: {figure}", own)
+        cases.append(Case(name, bench, known[corner], float(vbat), float(td_cmp_ns), offset,
+                          bool(entry.get("ci", False)), bounds))
+    return cases
+
+
+def select(cases: list[Case], spec: str) -> list[Case]:
+    if spec == "all":
+        return cases
+    if spec == "ci":
+        return [case for case in cases if case.ci]
+    by_name = {case.name: case for case in cases}
+    chosen = []
+    for name in spec.split(","):
+        if name not in by_name:
+            raise StageSimError(f"no run {name!r}; the runs are {', '.join(by_name)}")
+        chosen.append(by_name[name])
+    return chosen
+
+
+# decks
+def locked_rescap(path: Path = LIMITS) -> dict[str, tuple[str, str]]:
+    """(res, cap) of each locked corner that sets them."""
+    try:
+        entries = tomllib.loads(path.read_text()).get("corner", [])
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise StageSimError(f"{path} cannot be read: {error}") from None
+    rescap = {}
+    for entry in entries:
+        res, cap = entry.get("res"), entry.get("cap")
+        if res is None and cap is None:
+            continue
+        if res not in RESCAP or cap not in RESCAP:
+            raise StageSimError(f"{path}: corner {entry.get('name')} has res {res!r} and cap {cap!r}")
+        rescap[entry["name"]] = (res, cap)
+    return rescap
+
+
+def kit_header(process: str, rescap: tuple[str, str] | None, library: Path) -> str:
+    """The kit's section for the process, with its resistors and capacitors at rescap if given."""
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise StageSimError(f"the kit's library cannot be read: {error}") from None
+    sections = {match.group(1): match.group(2) for match in LIB_SECTION.finditer(text)}
+    if process not in sections:
+        raise StageSimError(f"{library} has no section {process}")
+    body = sections[process]
+    if rescap is not None:
+        res, cap = rescap
+        replaced = body.replace("parameters_res_nom", f"parameters_res_{res}")
+        replaced = replaced.replace("parameters_cap_nom", f"parameters_cap_{cap}")
+        replaced = replaced.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
+        if replaced.count(f"_{res}") < 2 or f"parameters_cap_{cap}" not in replaced:
+            raise StageSimError(f"{library}: section {process} does not name its resistor and capacitor files")
+        body = replaced
+    lines = []
+    for line in body.strip().splitlines():
+        if line.startswith(".include "):
+            line = f".include {library.parent / line.split(maxsplit=1)[1]}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def corner_text(case: Case, rescap: dict[str, tuple[str, str]]) -> str:
+    try:
+        library = kit_root() / KIT_LIB
+    except KitError as error:
+        raise StageSimError(str(error)) from None
+    corner = case.corner
+    where = rescap.get(corner.name)
+    label = f"res {where[0]}, cap {where[1]}" if where else "res and cap nominal"
+    return "\n".join([f"* {corner.name}, {label}: kit models, temperature, conditions and our cells",
+                      kit_header(corner.process, where, library),
+                      f".temp {corner.temp_c}",
+                      f".param vdd = {VIN_V:g} vbat = {case.vbat:g} vout1 = {VOUT1_V:g} pin_uw = {PIN_UW:g}",
+                      ".include cells.sp", ""])
+
+
+def deck_text(deck: str, case: Case) -> str:
+    """The bench with the corner's header after its title and our comparator case before .control."""
+    lines = deck.splitlines()
+    if not lines or not lines[0].strip() or lines[0].startswith(("*", ".")):
+        raise StageSimError("the bench does not begin with a title line")
+    controls = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(controls) != 1:
+        raise StageSimError(f"the bench has {len(controls)} .control lines, not one")
+    case_lines = [f"* run {case.name}", f".param td_cmp = {case.td_cmp_ns:g}n", f".param offset = {case.offset}"]
+    at = controls[0]
+    return "\n".join([lines[0], ".include corner.sp", *lines[1:at], *case_lines, *lines[at:]]) + "\n"
+
+
+# runs
+def run_case(case: Case, library: str, rescap, run_root: Path = RUN_DIR, bench_dir: Path = BENCH_DIR,
+             timeout_s: float = TIMEOUT_S) -> tuple[dict[str, float], float]:
+    """(figures, CPU seconds) of one case in its own folder, or StageSimError."""
+    label = f"{case.name} ({case.bench} at {case.corner.name})"
+    deck = bench_dir / f"{case.bench}.sp"
+    try:
+        text = deck.read_text()
+    except OSError as error:
+        raise StageSimError(f"{label}: {error}") from None
+    run_dir = run_root / case.name
+    run_dir.mkdir(parents=True, exist_ok=True)
+    try:
+        (run_dir / DECK).write_text(deck_text(text, case))
+    except StageSimError as error:
+        raise StageSimError(f"{label}: {deck}: {error}") from None
+    (run_dir / "corner.sp").write_text(corner_text(case, rescap))
+    (run_dir / "cells.sp").write_text(library)
+    usage: dict[str, float] = {}
+    try:
+        output = spice.run(run_dir, DECK, timeout_s, usage=usage)
+        return read_figures(output, list(case.bounds)), usage["cpu_s"]
+    except spice.SpiceError as error:
+        raise StageSimError(f"{label}: {error}") from None
+    except OutputError as error:
+        raise StageSimError(f"{label}: {error} (log {spice.log_path(run_dir / DECK)})") from None
+
+
+def run_all(cases: list[Case], jobs: int, run_root: Path = RUN_DIR, timeout_s: float = TIMEOUT_S):
+    """(figures by run, CPU seconds by run, failures); a run that fails is a failure, never a figure."""
+    if jobs < 1:
+        raise StageSimError(f"--jobs {jobs} is below 1")
+    try:
+        library = cell_library()
+    except CellSimError as error:
+        raise StageSimError(str(error)) from None
+    rescap = locked_rescap()
+    # the benches include the controller from the project's root
+    os.environ["ROOT"] = str(Path.cwd())
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {case.name: pool.submit(run_case, case, library, rescap, run_root, BENCH_DIR, timeout_s)
+                   for case in cases}
+    results, cpu, failures = {}, {}, []
+    for case in cases:
+        try:
+            figures, cpu[case.name] = futures[case.name].result()
+        except StageSimError as error:
+            failures.append(str(error))
+            continue
+        results[case.name] = figures
+        failures += [f"{case.name}: {line}" for line in outside(figures, case.bounds)]
+    return results, cpu, failures
+
+
+# report
+def rst_table(cases: list[Case], results, names: list[str], commit: str) -> str:
+    header = ["Run", "Corner", "VBAT (V)", "Delay (ns)", "Offset", *[f"``{name}``" for name in names]]
+    rows = []
+    for case in cases:
+        figures = results.get(case.name)
+        values = [number(name, figures[name]) if figures and name in figures else ("failed" if not figures else "")
+                  for name in names]
+        sign = {1: "+", 0: "none", -1: "-"}[case.offset]
+        rows.append([case.name, case.corner.name, f"{case.vbat:g}", f"{case.td_cmp_ns:g}", sign, *values])
+    widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [f"Made by ``{COMMAND} --runs all`` at {commit}.", "", rule,
+             "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
+    return "\n".join(lines + [rule, ""])
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog=COMMAND)
+    parser.add_argument("--runs", default="ci", help="'ci', 'all' or run names joined by commas (default ci)")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--table", type=Path, default=RUNS)
+    parser.add_argument("--rst", type=Path, help="write the figures as a reStructuredText table to this file")
+    parser.add_argument("--commit", default="the working tree", help="the commit that the --rst table names")
+    args = parser.parse_args(argv)
+
+    try:
+        cases = select(read_runs(args.table), args.runs)
+        results, cpu, failures = run_all(cases, args.jobs)
+    except (StageSimError, DeviceError) as error:
+        print(f"stage-sim: {error}", file=sys.stderr)
+        return 1
+
+    for case in cases:
+        for name, value in results.get(case.name, {}).items():
+            print(f"{case.name} {name} = {value:.6g}")
+    for case in cases:
+        if case.name in cpu:
+            print(f"stage-sim CPU: {case.name} {cpu[case.name]:.0f} s")
+    if args.rst:
+        names = list(dict.fromkeys(name for case in cases for name in case.bounds))
+        args.rst.parent.mkdir(parents=True, exist_ok=True)
+        args.rst.write_text(rst_table(cases, results, names, args.commit))
+    for line in failures:
+        print(f"stage-sim FAIL: {line}")
+    print(f"stage-sim: {len(results)} of {len(cases)} runs completed, {len(failures)} failures")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
