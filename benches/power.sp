@@ -95,12 +95,14 @@ let on_cmd = v(en_b) gt 0.9
 let rises = ((on_cmd[1,n_t-1] - on_cmd[0,n_t-2]) gt 0.5) * in_window
 let n_vbat_packets = mean(rises) * length(rises)
 
-* VOUT1 ripple, VX at M1's and MB's turn-on, VDDG's droop over the VOUT1 packet
+* VOUT1 ripple, VX's extremes and at M1's turn-on, VDDG's droop over the VOUT1 packet
 meas tran v_max max v(vout1) from=t_a to=t_b
 meas tran v_min min v(vout1) from=t_a to=t_b
 let m1_half = v(xstage.g_1) - 0.5 * v(vddg)
 let mb_half = v(xstage.g_b) - 0.5 * v(vddh)
 meas tran vx_m1 find v(vx) when m1_half=0 rise=1 from=t_a
+meas tran vx_max max v(vx) from=t_a to=t_b
+meas tran vx_min min v(vx) from=t_a to=t_b
 meas tran vddg_before find v(vddg) at=t_a
 let t_a1 = t_a + 1u
 meas tran vddg_low min v(vddg) from=t_a to=t_a1
@@ -109,6 +111,8 @@ let e_out = e_vout1 + e_vbat - e_vddl - e_vddh - e_sense
 let efficiency_pct = 100 * e_out / e_in
 let ripple_mv = 1e3 * (v_max - v_min)
 let vx_on_m1_v = vx_m1
+let vx_peak_v = vx_max
+let vx_least_v = vx_min
 let vddg_droop_v = vddg_before - vddg_low
 let period_us = 1e6 * (t_b - t_a)
 let il_start_ma = 1e3 * il_start
@@ -127,6 +131,8 @@ let e_rest_pj = e_in_pj - e_vout1_pj - e_vbat_pj - e_esr_pj - e_mls_pj - e_m1_pj
 echo "efficiency_pct = $&efficiency_pct"
 echo "ripple_mv = $&ripple_mv"
 echo "vx_on_m1_v = $&vx_on_m1_v"
+echo "vx_peak_v = $&vx_peak_v"
+echo "vx_least_v = $&vx_least_v"
 echo "vddg_droop_v = $&vddg_droop_v"
 echo "period_us = $&period_us"
 echo "il_start_ma = $&il_start_ma"

@@ -37,7 +37,7 @@ acmp [c_vin c_vinhi c_vinlo c_vout1 c_vbat c_vddg c_start c_peak c_zero1 c_zerob
 * leaves the rail by 0.1 to 0.2 V (0.2 to 0.3 V for MLS's), so that a replica whose gate is still
 * low is not driven to a false voltage.
 bref_ls VREF SNS_LS i = {i_pk * (1 + o_peak) / 1746} * u(v(EN_LS) - 0.9) * max(0, min(1, (0.3 - v(SNS_LS)) / 0.1))
-bref_1 VREF SNS_1 i = {o_zero / 1148} * u(v(EN_1) - 0.9) * max(0, min(1, (0.2 - abs(v(SNS_1) - v(VOUT1))) / 0.1))
+bref_1 VREF SNS_1 i = {o_zero / 1152} * u(v(EN_1) - 0.9) * max(0, min(1, (0.2 - abs(v(SNS_1) - v(VOUT1))) / 0.1))
 bref_b VREF SNS_B i = {o_zero / 706} * u(v(EN_B) - 0.9) * max(0, min(1, (0.2 - abs(v(SNS_B) - v(VBAT))) / 0.1))
 
 * priority table, inputs (vin_high_start, vddg_ok, vbat_hi, vout1_hi), first input the lowest bit
