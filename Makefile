@@ -9,7 +9,7 @@ SOURCES := $(shell find medwell -name '*.py')
 STAMP := build/.layouts
 
 .PHONY: all layouts netlists summary check pytest ring-check ring-net signoff ron-compare hand-compare pending clean \
-	devices sizing sizes characterise cell-sim cell-tables cell-figures
+	devices sizing sizes characterise cell-sim cell-tables cell-figures stage-sim
 
 all: summary sizing
 
@@ -102,6 +102,14 @@ CELL_FIGURES := medwell/sizing/cells.csv
 cell-figures: $(VENV)/.installed
 	$(PYTHON) -m medwell.benches.cell_sim --corners all --bench doubler --bench drivers --bench window --jobs $$(nproc) --csv $(CELL_FIGURES)
 
+# the stage benches at schematic level, every run of benches/stage_runs.toml, or those marked ci with STAGE_RUNS=ci
+STAGE_RUNS ?= all
+stage-sim: $(VENV)/.installed
+	@start=$$(date +%s); \
+	$(PYTHON) -m medwell.benches.stage_sim --runs $(STAGE_RUNS) --jobs $$(nproc) --rst build/stage-sim/table-$(STAGE_RUNS).rst \
+		--commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown) || exit 1; \
+	echo "stage-sim wall time: $$(( $$(date +%s) - start )) s on $$(nproc) cores"
+
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -111,6 +119,7 @@ check: $(STAMP)
 	$(MAKE) --no-print-directory pytest
 	$(MAKE) --no-print-directory sizing
 	$(MAKE) --no-print-directory cell-sim
+	$(MAKE) --no-print-directory stage-sim STAGE_RUNS=ci
 	$(MAKE) --no-print-directory ring-check
 	$(MAKE) --no-print-directory ring-net
 	$(MAKE) --no-print-directory signoff

@@ -933,3 +933,185 @@ false operating point of the ``window`` bench at tt_27 (M1's shifter latched
 on against its input, the inductor at -126 mA), where the SPARSE solver found
 the right one. The committed cells give the same point with both. The bound
 on ``il_release_ma`` makes such a point fail the run.
+
+The stage netlist
+-----------------
+
+``cells/sido_stage.spice`` joins the cells above and the four power
+switches into the subcircuit ``sido_stage``, which the layout will draw and
+LVS will hold. MLS (``switch_n5_nf162_w10_l0p5``), MB
+(``switch_p5_nf66_w10_l0p5``) and MD (``switch_n5_nf2_w5_l0p5``) are
+instances of our switch tiles at the widths of ``make sizing``. M1 is the
+106-finger isolated tile inside ``pwell_network``, and the VDDG reservoir
+is inside ``vddg_doubler``. The netlist holds no ideal element, no
+behavioural source and no ``m=``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 72
+
+   * - Port
+     - Type
+     - Description
+   * - VX
+     - analog
+     - switch node, to the off-chip inductor
+   * - VIN
+     - analog
+     - rectifier side of the inductor, for MD and MCL
+   * - VOUT1
+     - power
+     - 1.8 V rail, 100 nF off chip
+   * - VBAT
+     - power
+     - battery, MB's source and n-well
+   * - VDDL
+     - power
+     - VDDL-level logic, MLS's driver, the shifters' inputs and the doubler
+   * - VDDH
+     - power
+     - VDDH drivers, the shifters' defaults, M1's deep n-well
+   * - GND
+     - ground
+     - substrate and power ground
+   * - EN_LS, EN_1, EN_B, EN_D
+     - digital in, VDDL levels
+     - MLS, M1, MB and MD commands, active high. M1 and MB turn on only
+       once ``turn_on_delay``'s copy of EN_LS has fallen.
+   * - EN_PW, EN_S
+     - digital in, VDDL levels
+     - MPW and MS, break-before-make inside ``pwell_network``
+   * - EN_CL
+     - digital in, VDDL levels
+     - MCL, the VIN clamp
+   * - CK_G
+     - digital in, VDDL levels
+     - the doubler's clock
+   * - VDDG
+     - analog out
+     - the doubler's output and reservoir, for the controller's VDDG
+       comparator
+   * - SNS_LS, SNS_1, SNS_B
+     - analog
+     - drains of the sense replicas of MLS, M1 and MB
+
+The current sense is one 1 um finger beside each of MLS, M1 and MB, with
+its gate on the switch's gate and its source on the switch's source (M1's
+replica has its own p-well on VOUT1, not M1's floating one). A reference
+current into SNS_LS drops across the MLS replica what MLS drops at the
+reference times the ratio, so the peak comparator compares VX with SNS_LS.
+The zero comparators compare VX with SNS_1 or SNS_B, and an offset current
+into that replica moves the crossing by the offset times the ratio. A 1 um
+finger carries 7 to 8 % less than a tenth of a 10 um one, so the ratios
+are measured rather than drawn. ``benches/hand/sense_ratio.sp`` gives
+1746 (MLS), 1152 (M1) and 706 (MB) at tt 27 C and 20 mV, against 1620,
+1060 and 660 by width. The controller uses these, as a trim at tt would.
+Over the fifteen corners the same deck gives 1669 to 1825 for MLS (ff_85
+to ss_m20, -4.4 to +4.5 %), 1093 to 1217 for M1 and 666 to 744 for MB, so
+the peak current moves with the corner by that much on top of the
+comparator's own offset. The reference is i_pk/1746, 3.8 uA, for the 313 ns
+of energize.
+
+Controller
+----------
+
+``benches/control/sido_control.sp`` is the controller that the benches
+instance as ``sido_control``. It is an XSPICE netlist of the bench, not part
+of the stage. Each comparator is a behavioural difference of the sensed
+voltage and its threshold into an ``adc_bridge`` whose delay is the deck's
+``td_cmp``. The sequencing is ``d_srlatch``, ``d_dlatch`` and ``d_dff``
+with ``d_buffer`` delays, and the priority table is three ``d_lut``. The
+commands leave through a ``dac_bridge`` scaled to VDDL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Comparator
+     - Senses
+     - Offset at ``offset = 1`` (the sign flips with ``offset = -1``)
+   * - VIN
+     - VIN against 1.0 V (packet start), 1.1 and 1.05 V (clamp)
+     - +15 mV
+   * - VOUT1
+     - VOUT1 against 1.8 V
+     - -15 mV
+   * - VBAT
+     - VBAT against 4.2 V
+     - +10 mV
+   * - start-up
+     - VIN against VOUT1 - 0.3 V
+     - +15 mV
+   * - VDDG
+     - VDDG against VDDL + 1.6 V
+     - none
+   * - peak
+     - VX against SNS_LS with i_pk/1746 in the replica
+     - +5 % of i_pk, in the reference current
+   * - zero
+     - VX against SNS_1 or SNS_B
+     - +0.2 mA, as 0.2 mA/1152 or 0.2 mA/706 in the replica
+
+The signs at ``offset = 1`` are the ripple's worst end: a late VOUT1
+request, a packet started at a high VIN and a high peak. Every comparator
+has the same delay, 1 or 3 ns. A packet runs as follows.
+
+#. A packet starts when VIN has recovered to 1.0 V, at least 20 ns after
+   the last one ended. The route is taken from the priority table then and
+   held to the packet's end. EN_D falls.
+#. EN_LS rises 5 ns later, MD's slowest turn-off. In a VOUT1 packet EN_PW
+   falls 10 ns into the energize phase. The peak comparator is ignored for
+   its first 20 ns, while VX falls.
+#. At the peak, EN_LS falls and EN_1 with EN_S (or EN_B) rises.
+   ``turn_on_delay`` holds M1's or MB's turn-on until its copy of EN_LS has
+   fallen. The zero comparator is ignored for the first 15 ns.
+#. At the zero crossing EN_1 and EN_S (or EN_B) fall. After a VBAT packet
+   EN_D rises with them. After a VOUT1 packet EN_PW rises 0.5 ns later and
+   EN_D 1.5 ns after M1's command, as the plan's finding D1 has it.
+
+The priority table sends VOUT1 packets while VOUT1 is below its threshold
+and VDDG is at least VDDL + 1.6 V, VBAT packets while VOUT1 is above and
+VBAT below, and nothing while both are above. While VIN is above
+VOUT1 - 0.3 V and VBAT is below its threshold, VBAT packets go first (the
+start-up exception). EN_CL rises above 1.1 V and falls below 1.05 V. The
+doubler's clock runs at 10 MHz for four whole periods after each VOUT1
+packet, and without stop while VDDG is below VDDL + 1.6 V. A power-on reset
+of 10 ns clears every latch.
+
+Power bench
+-----------
+
+``benches/power.sp`` runs the stage and the controller from a 2.0 V source
+behind the resistance that gives ``pin_uw`` at VIN = ``vdd`` (1 kohm at
+1 mW), with 10 nF on VIN, the 47 uH inductor with its 5.6 ohm, VBAT and
+VDDH as sources at ``vbat``, VDDL and the sense's reference at ``vout1``, and
+100 nF with a sink of 18 % of the input power on VOUT1. The conditions come
+with the corner, as signoff gives them, and the comparator case is the
+deck's ``td_cmp`` and ``offset``, which a run may set again after the
+deck's defaults. An ``.ic`` puts VIN at ``vdd``, VDDG at 3.5 V and VOUT1
+2 mV above the VOUT1 comparator's threshold, so the first VOUT1 packet
+comes after a few VBAT packets. The run lasts 22 us with a 1 ns largest
+step and measures one VOUT1 period, between the first two M1 turn-on
+commands.
+
+Efficiency is the energy into VBAT and VOUT1, less all energy drawn at VDDL,
+VDDH and the sense's reference, over the energy drawn from VIN by the
+inductor and the stage's VIN pin. The bench also prints the ripple of VOUT1
+over the window, VX at M1's and MB's turn-on (when each gate passes half
+its swing), VX's greatest and least values, VDDG's droop in the microsecond
+after M1's command, the inductor current at M1's command (the start figure,
+which a false operating point would move), the packets in the window, and
+energies in pJ: each supply's, the ESR's, and each switch's conduction
+while its gate is past half its swing. ``e_rest_pj`` is what remains of
+the input: C_VX, the switching transitions and the gate charge that the
+inductor supplies. With the battery full (``vbat`` above 4.205 V) MB's
+turn-on is not measured and the run must send no VBAT packet.
+
+``python -m medwell.benches.stage_sim`` runs the cases of
+``benches/stage_runs.toml``, each in its own folder under
+``build/stage-sim`` with one thread and the KLU solver, the corner's
+resistor and capacitor files for the locked corners that set them, and the
+figures held to the table's bounds. ``make stage-sim`` runs all of them on
+the cores there are, and ``make check`` runs the two marked ``ci``. It
+prints each run's CPU time against the run table's 120 s a power run on the
+extracted stage.

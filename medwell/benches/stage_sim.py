@@ -28,6 +28,9 @@ TIMEOUT_S = 1800
 KIT_LIB = "libs.tech/combined/sky130.lib.spice"
 COMMAND = "python -m medwell.benches.stage_sim"
 
+# CPU a run in the plan's run table, set for the extracted stage; a schematic run should be well inside it
+RUN_TABLE_CPU_S = {"power": 120}
+
 # the corner's conditions other than VBAT, as the locked limits give them
 VIN_V = 1.0
 VOUT1_V = 1.8
@@ -300,7 +303,9 @@ def main(argv=None) -> int:
             print(f"{case.name} {name} = {value:.6g}")
     for case in cases:
         if case.name in cpu:
-            print(f"stage-sim CPU: {case.name} {cpu[case.name]:.0f} s")
+            planned = RUN_TABLE_CPU_S.get(case.bench)
+            against = f" (run table: {planned} s a {case.bench} run on the extracted stage)" if planned else ""
+            print(f"stage-sim CPU: {case.name} {cpu[case.name]:.0f} s{against}")
     if args.rst:
         names = list(dict.fromkeys(name for case in cases for name in case.bounds))
         args.rst.parent.mkdir(parents=True, exist_ok=True)

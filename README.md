@@ -13,6 +13,7 @@ make sizes         # rewrites medwell/sizing/sizes.toml from the committed devic
 make cell-sim      # the cell benches of benches/cells at tt_27 (CELL_CORNERS=locked for all five), failing on a figure out of bounds
 make cell-tables   # the cell benches at the five locked corners (CORNERS=all for all fifteen), as the tables of doc/stage.rst
 make cell-figures  # the doubler, drivers and window benches at all fifteen corners into medwell/sizing/cells.csv, for the sizing
+make stage-sim     # every run of benches/stage_runs.toml, the stage and its controller at schematic level (STAGE_RUNS=ci for CI's two)
 ```
 
 `make` needs Python 3.11 (`python3.11`), Magic and the sky130A kit under `$PDK_ROOT`. `make check` also needs ngspice, netgen and `signoff`, the machine's sign-off command, which the project does not carry. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make check` prints at the end. `.ci/run` installs the Debian packages that the machine lacks and then runs `make check` with an empty HOME.
@@ -242,6 +243,7 @@ The figures sit 0.2 points under the limit at ss 85 C. The estimate left out the
 | `make ron-compare` | `medwell/checks/ron_compare.py`: the extracted on-resistance at tt 27 C lies between 1.0 and 1.3 times that of the bare kit devices (`benches/hand/ron_kit.sp`, and `benches/hand/ron_m1_kit.sp` for M1) |
 | `make hand-compare` | each new primitive's row at tt 27 C against its hand calculation, in the table below |
 | `make cell-sim` | `medwell/benches/cell_sim.py`: every deck in `benches/cells` runs at tt_27 in its own folder, and each printed figure lies within its bound in `benches/cells/bounds.toml`. A run that does not complete, an ngspice error line or a missing figure fails it |
+| `make stage-sim` | `medwell/benches/stage_sim.py`: each run of `benches/stage_runs.toml` (a bench, a corner, VBAT, the comparators' delay and offset sign) completes in its own folder and each figure lies within its bound, so the power runs at VBAT 4.0 V hold efficiency at 80 % or more and the battery-full runs send no VBAT packet. It exits with 1 on a run that fails or a figure out of bounds, and prints each run's CPU time |
 
 `make hand-compare` reads signoff's `spec/values.csv` of the last run and fails when a figure leaves its band. Each band admits what the hand calculation leaves out and catches a factor of 2, a swapped group or sense, and a wrong unit count. The kit's parameters are read from its model files at run time, through `medwell/tech/kit.py`, which the sizing also uses for the MiM capacitance.
 
@@ -387,6 +389,10 @@ Notes on the figures:
 ## Stage cells
 
 The drivers, the level shifters with their default state, the turn-on delay, the VDDG doubler, M1's p-well network and the VIN clamp of the power stage are SPICE subcircuits in `cells/`, built only from instances of our switch, isolated, MiM and resistor-string tiles and of each other. `doc/stage.rst` describes them, with their ports and sizes, and gives the figures of their six benches (`benches/cells/drivers.sp`, `window.sp`, `default.sp`, `doubler.sp`, `pwell.sp` and `clamp.sp`) at all fifteen corners, from `python -m medwell.benches.cell_sim --corners all` at the cells of efca60e, which the widths of `make sizing` name. Every bound holds at every corner. `make check` runs the benches at tt_27 through `make cell-sim`. `python -m medwell.benches.cell_sim --corners all --csv FILE` also writes every figure of every bench that ran to one CSV table (corner, bench, figure, value) whose first line quotes the command, and writes nothing and exits non-zero if a run fails or a figure is missing.
+
+## Power stage
+
+`cells/sido_stage.spice` is the SIDO stage as one subcircuit of our tiles and cells: MLS, MB and MD as switch tiles at the widths of `make sizing`, M1 in `pwell_network`, the drivers, level shifters, turn-on delay, doubler, clamp, VDDL-low detector and a 1 um sense replica beside MLS, M1 and MB. `benches/control/sido_control.sp` is the XSPICE controller that the benches instance, and `benches/power.sp` runs both over one VOUT1 period. `doc/stage.rst` gives the ports, the controller's comparators and sequence, and the figures of every run of `make stage-sim`.
 
 ## Layout
 
