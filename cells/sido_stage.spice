@@ -1,6 +1,5 @@
 * sido_stage: the SIDO boost stage, MLS to GND, M1 to VOUT1, MB to VBAT and MD to VIN, with their drivers
-.subckt sido_stage VX VIN VOUT1 VBAT VDDL VDDH GND EN_LS EN_1 EN_B EN_D EN_PW EN_S EN_CL CK_G VDDG
-+ SNS_LS SNS_1 SNS_B
+.subckt sido_stage VX VIN VOUT1 VBAT VDDL VDDH GND EN_LS EN_1 EN_B EN_D EN_PW EN_S EN_CL CK_G VDDG SNS_LS SNS_1 SNS_B
 * VLOW holds every shifter in its default state while VDDL is low
 XDET VDDL VLOW VDDH GND vddl_low_detect
 

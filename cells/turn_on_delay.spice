@@ -15,13 +15,6 @@ XC3 GND D3 GND GND switch_n5_nf1_w2_l0p5
 XP4 LATE_1 D3 VDDL VDDL switch_p5_nf1_w2_l0p5
 XN4 LATE_1 D3 GND GND switch_n5_nf1_w1_l0p5
 
-* further delay to MB's turn-on
-XP5 D5 LATE_1 VDDL VDDL switch_p5_nf1_w2_l0p5
-XN5 D5 LATE_1 GND GND switch_n5_nf1_w1_l0p5
-XC5 GND D5 GND GND switch_n5_nf1_w2_l0p5
-XP6 LATE_B D5 VDDL VDDL switch_p5_nf1_w2_l0p5
-XN6 LATE_B D5 GND GND switch_n5_nf1_w1_l0p5
-
 * command complements
 XP7 EN_1B EN_1 VDDL VDDL switch_p5_nf1_w2_l0p5
 XN7 EN_1B EN_1 GND GND switch_n5_nf1_w1_l0p5
@@ -34,9 +27,10 @@ XP10 ON_1 LATE_1 S1 VDDL switch_p5_nf1_w4_l0p5
 XN9 ON_1 EN_1B GND GND switch_n5_nf1_w1_l0p5
 XN10 ON_1 LATE_1 GND GND switch_n5_nf1_w1_l0p5
 
-* ON_B = not (EN_BB or LATE_B)
+* ON_B = not (EN_BB or LATE_1). MB's own shifter and four-stage driver already put it about
+* 0.4 ns behind M1, and any later its gate falls after VX has passed a 3.0 V cell.
 XP11 SB EN_BB VDDL VDDL switch_p5_nf1_w4_l0p5
-XP12 ON_B LATE_B SB VDDL switch_p5_nf1_w4_l0p5
+XP12 ON_B LATE_1 SB VDDL switch_p5_nf1_w4_l0p5
 XN11 ON_B EN_BB GND GND switch_n5_nf1_w1_l0p5
-XN12 ON_B LATE_B GND GND switch_n5_nf1_w1_l0p5
+XN12 ON_B LATE_1 GND GND switch_n5_nf1_w1_l0p5
 .ends

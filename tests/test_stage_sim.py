@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import tomllib
@@ -87,6 +86,10 @@ def test_a_table_that_is_not_text_fails(tmp_path):
     ('corner = "tt_27"', 'corner = "tt_28"', "unknown corner 'tt_28'"),
     ("offset = 0", "offset = 2", "offset 2 must be 1, 0 or -1"),
     ("offset = 0", "offset = true", "offset True must be 1, 0 or -1"),
+    ("offset = 0", "offset = 1.0", "offset 1.0 must be 1, 0 or -1"),
+    ("ci = true", 'ci = "false"', "ci = 'false' is not true or false"),
+    ('name = "tt_27_3n_free"', "name = 3", "name = 3 is not a string"),
+    ('corner = "tt_27"', 'corner = ["tt_27"]', "corner = .* is not a string"),
     ("vbat = 4.0", "vbat = 4.5001", "vbat = 4.5001 is not between 2.5 and 4.5"),
     ("vbat = 4.0", "vbat = 2.4999", "vbat = 2.4999 is not between 2.5 and 4.5"),
     ("vbat = 4.0", "vbat = '4.0'", "vbat = '4.0' is not between"),
@@ -117,6 +120,18 @@ def test_values_at_their_limits_pass(tmp_path, key, value):
 
 
 # selection
+@pytest.mark.parametrize("spec, message", [("tt_27_3n_free,tt_27_3n_free", "named twice"),
+                                           ("nothing", "no run 'nothing'")])
+def test_a_repeated_or_unknown_run_fails(spec, message):
+    with pytest.raises(StageSimError, match=message):
+        stage_sim.select(stage_sim.read_runs(), spec)
+
+
+def test_a_selection_of_no_run_fails():
+    cases = [case for case in stage_sim.read_runs() if not case.ci]
+    with pytest.raises(StageSimError, match="selects no run"):
+        stage_sim.select(cases, "ci")
+
 def test_ci_all_and_names_select_their_runs():
     table = tomllib.loads(stage_sim.RUNS.read_text())
     cases = stage_sim.read_runs()
@@ -182,8 +197,19 @@ def test_an_unknown_process_fails():
 
 def test_a_section_without_res_and_cap_files_fails_only_at_a_res_and_cap():
     assert "parameters_fet_ff" in stage_sim.kit_header("ff", None, LIBRARY)
-    with pytest.raises(StageSimError, match="section ff does not name its resistor and capacitor files"):
+    with pytest.raises(StageSimError, match="section ff does not name parameters_res_nom"):
         stage_sim.kit_header("ff", ("low", "low"), LIBRARY)
+
+
+@pytest.mark.parametrize("dropped", ["parameters_res_nom", "parameters_cap_nom", "res_typical__cap_typical"])
+def test_a_section_lacking_one_res_or_cap_file_fails(tmp_path, dropped):
+    text = LIBRARY.read_text()
+    section = text[text.index(".lib tt"):text.index(".endl tt")]
+    kept = "\n".join(line for line in section.splitlines() if dropped not in line)
+    library = tmp_path / "sky130.lib.spice"
+    library.write_text(text.replace(section, kept + "\n"))
+    with pytest.raises(StageSimError, match=f"does not name {dropped}"):
+        stage_sim.kit_header("tt", ("low", "low"), library)
 
 
 def test_a_missing_library_fails(tmp_path):
@@ -232,8 +258,6 @@ def fake_kit(tmp_path, monkeypatch):
     shutil.copy(LIBRARY, combined)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
 
-    # run_all sets ROOT for the whole process; this puts it back after the test
-    monkeypatch.setenv("ROOT", "")
     monkeypatch.setattr(stage_sim, "cell_library", lambda: CELLS)
     log = tmp_path / "fake.log"
     log.write_text((CASES / "power.log").read_text())
@@ -248,7 +272,7 @@ def test_a_run_writes_its_folder_and_gives_every_figure(tmp_path, fake_kit):
     assert list(results["tt_27_3n_free"]) == list(chosen[0].bounds)
     assert results["ss_85_1n_neg"]["e_rest_pj"] == 988
     assert all(isinstance(seconds, float) and seconds >= 0 for seconds in cpu.values())
-    assert os.environ["ROOT"] == str(Path.cwd())
+    assert "$ROOT" not in (tmp_path / "runs" / "tt_27_3n_free" / "run.sp").read_text()
 
     folder = tmp_path / "runs" / "ss_85_1n_neg"
     assert (folder / "cells.sp").read_text() == CELLS

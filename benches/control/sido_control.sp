@@ -40,7 +40,7 @@ bref_ls VREF SNS_LS i = {i_pk * (1 + o_peak) / 1746} * u(v(EN_LS) - 0.9) * max(0
 bref_1 VREF SNS_1 i = {o_zero / 1152} * u(v(EN_1) - 0.9) * max(0, min(1, (0.2 - abs(v(SNS_1) - v(VOUT1))) / 0.1))
 bref_b VREF SNS_B i = {o_zero / 706} * u(v(EN_B) - 0.9) * max(0, min(1, (0.2 - abs(v(SNS_B) - v(VBAT))) / 0.1))
 
-* priority table, inputs (vin_high_start, vddg_ok, vbat_hi, vout1_hi), first input the lowest bit
+* priority table; the first input of each d_lut is the lowest bit of its index
 * VOUT1 below target and VDDG up: VOUT1. VOUT1 above and VBAT below: VBAT. Both above: stop.
 * While VIN is above VOUT1 - 0.3 V and VBAT is below target: VBAT (start-up exception).
 aroute_1 [vout1_hi vbat_hi vddg_ok vin_high_start] route_1 table_1

@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import re
 import sys
 import tomllib
@@ -97,6 +96,13 @@ def read_runs(path: Path = RUNS) -> list[Case]:
             vbat, td_cmp_ns, offset = entry["vbat"], entry["td_cmp_ns"], entry["offset"]
         except KeyError as error:
             raise StageSimError(f"{where} lacks {error.args[0]}") from None
+        for key, value in (("name", name), ("bench", bench), ("corner", corner)):
+            if not isinstance(value, str):
+                raise StageSimError(f"{where}: {key} = {value!r} is not a string")
+        if not isinstance(entry.get("ci", False), bool):
+            raise StageSimError(f"{where}: ci = {entry['ci']!r} is not true or false")
+        if not isinstance(entry.get("without", []), list) or not isinstance(entry.get("bounds", {}), dict):
+            raise StageSimError(f"{where}: without must be a list and bounds a table")
         if name in names:
             raise StageSimError(f"{where}: run {name} is named twice")
         names.add(name)
@@ -104,7 +110,7 @@ def read_runs(path: Path = RUNS) -> list[Case]:
             raise StageSimError(f"{where}: bench {bench!r} has no [bench.{bench}]")
         if corner not in known:
             raise StageSimError(f"{where}: unknown corner {corner!r}")
-        if offset not in (-1, 0, 1) or isinstance(offset, bool):
+        if not isinstance(offset, int) or isinstance(offset, bool) or offset not in (-1, 0, 1):
             raise StageSimError(f"{where}: offset {offset!r} must be 1, 0 or -1")
         for key, value, low, high in (("vbat", vbat, 2.5, 4.5), ("td_cmp_ns", td_cmp_ns, 0.1, 10)):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
@@ -126,15 +132,20 @@ def read_runs(path: Path = RUNS) -> list[Case]:
 
 def select(cases: list[Case], spec: str) -> list[Case]:
     if spec == "all":
-        return cases
-    if spec == "ci":
-        return [case for case in cases if case.ci]
-    by_name = {case.name: case for case in cases}
-    chosen = []
-    for name in spec.split(","):
-        if name not in by_name:
-            raise StageSimError(f"no run {name!r}; the runs are {', '.join(by_name)}")
-        chosen.append(by_name[name])
+        chosen = cases
+    elif spec == "ci":
+        chosen = [case for case in cases if case.ci]
+    else:
+        by_name = {case.name: case for case in cases}
+        chosen = []
+        for name in (part.strip() for part in spec.split(",")):
+            if name not in by_name:
+                raise StageSimError(f"no run {name!r}; the runs are {', '.join(by_name)}")
+            if by_name[name] in chosen:
+                raise StageSimError(f"run {name} is named twice")
+            chosen.append(by_name[name])
+    if not chosen:
+        raise StageSimError(f"--runs {spec} selects no run")
     return chosen
 
 
@@ -147,6 +158,8 @@ def locked_rescap(path: Path = LIMITS) -> dict[str, tuple[str, str]]:
         raise StageSimError(f"{path} cannot be read: {error}") from None
     rescap = {}
     for entry in entries:
+        if "name" not in entry:
+            raise StageSimError(f"{path}: a [[corner]] has no name")
         res, cap = entry.get("res"), entry.get("cap")
         if res is None and cap is None:
             continue
@@ -160,7 +173,7 @@ def kit_header(process: str, rescap: tuple[str, str] | None, library: Path) -> s
     """The kit's section for the process, with its resistors and capacitors at rescap if given."""
     try:
         text = library.read_text()
-    except OSError as error:
+    except (OSError, UnicodeDecodeError) as error:
         raise StageSimError(f"the kit's library cannot be read: {error}") from None
     sections = {match.group(1): match.group(2) for match in LIB_SECTION.finditer(text)}
     if process not in sections:
@@ -168,12 +181,12 @@ def kit_header(process: str, rescap: tuple[str, str] | None, library: Path) -> s
     body = sections[process]
     if rescap is not None:
         res, cap = rescap
-        replaced = body.replace("parameters_res_nom", f"parameters_res_{res}")
-        replaced = replaced.replace("parameters_cap_nom", f"parameters_cap_{cap}")
-        replaced = replaced.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
-        if replaced.count(f"_{res}") < 2 or f"parameters_cap_{cap}" not in replaced:
-            raise StageSimError(f"{library}: section {process} does not name its resistor and capacitor files")
-        body = replaced
+        for nominal in ("parameters_res_nom", "parameters_cap_nom", "res_typical__cap_typical"):
+            if nominal not in body:
+                raise StageSimError(f"{library}: section {process} does not name {nominal}")
+        body = body.replace("parameters_res_nom", f"parameters_res_{res}")
+        body = body.replace("parameters_cap_nom", f"parameters_cap_{cap}")
+        body = body.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
     lines = []
     for line in body.strip().splitlines():
         if line.startswith(".include "):
@@ -197,8 +210,13 @@ def corner_text(case: Case, rescap: dict[str, tuple[str, str]]) -> str:
                       ".include cells.sp", ""])
 
 
-def deck_text(deck: str, case: Case) -> str:
-    """The bench with the corner's header after its title and our comparator case before .control."""
+def deck_text(deck: str, case: Case, root: Path | None = None) -> str:
+    """The bench with the corner's header after its title and our comparator case before .control.
+
+    $ROOT, which signoff gives as the project's folder, becomes root where one is given.
+    """
+    if root is not None:
+        deck = deck.replace("$ROOT/", f"{root}/")
     lines = deck.splitlines()
     if not lines or not lines[0].strip() or lines[0].startswith(("*", ".")):
         raise StageSimError("the bench does not begin with a title line")
@@ -223,10 +241,10 @@ def run_case(case: Case, library: str, rescap, run_root: Path = RUN_DIR, bench_d
     run_dir = run_root / case.name
     run_dir.mkdir(parents=True, exist_ok=True)
     try:
-        (run_dir / DECK).write_text(deck_text(text, case))
+        (run_dir / DECK).write_text(deck_text(text, case, Path.cwd().resolve()))
+        (run_dir / "corner.sp").write_text(corner_text(case, rescap))
     except StageSimError as error:
-        raise StageSimError(f"{label}: {deck}: {error}") from None
-    (run_dir / "corner.sp").write_text(corner_text(case, rescap))
+        raise StageSimError(f"{label}: {error}") from None
     (run_dir / "cells.sp").write_text(library)
     usage: dict[str, float] = {}
     try:
@@ -247,8 +265,6 @@ def run_all(cases: list[Case], jobs: int, run_root: Path = RUN_DIR, timeout_s: f
     except CellSimError as error:
         raise StageSimError(str(error)) from None
     rescap = locked_rescap()
-    # the benches include the controller from the project's root
-    os.environ["ROOT"] = str(Path.cwd())
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {case.name: pool.submit(run_case, case, library, rescap, run_root, BENCH_DIR, timeout_s)
                    for case in cases}
@@ -265,7 +281,7 @@ def run_all(cases: list[Case], jobs: int, run_root: Path = RUN_DIR, timeout_s: f
 
 
 # report
-def rst_table(cases: list[Case], results, names: list[str], commit: str) -> str:
+def rst_table(cases: list[Case], results, names: list[str], commit: str, runs: str = "all") -> str:
     header = ["Run", "Corner", "VBAT (V)", "Delay (ns)", "Offset", *[f"``{name}``" for name in names]]
     rows = []
     for case in cases:
@@ -276,7 +292,7 @@ def rst_table(cases: list[Case], results, names: list[str], commit: str) -> str:
         rows.append([case.name, case.corner.name, f"{case.vbat:g}", f"{case.td_cmp_ns:g}", sign, *values])
     widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
-    lines = [f"Made by ``{COMMAND} --runs all`` at {commit}.", "", rule,
+    lines = [f"Made by ``{COMMAND} --runs {runs}`` at {commit}.", "", rule,
              "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
     lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
     return "\n".join(lines + [rule, ""])
@@ -289,10 +305,18 @@ def main(argv=None) -> int:
     parser.add_argument("--table", type=Path, default=RUNS)
     parser.add_argument("--rst", type=Path, help="write the figures as a reStructuredText table to this file")
     parser.add_argument("--commit", default="the working tree", help="the commit that the --rst table names")
+    parser.add_argument("--figures", help="the --rst table's figures, joined by commas (default every figure)")
     args = parser.parse_args(argv)
 
     try:
         cases = select(read_runs(args.table), args.runs)
+        names = list(dict.fromkeys(name for case in cases for name in case.bounds))
+        if args.figures:
+            chosen = [name.strip() for name in args.figures.split(",")]
+            unknown = [name for name in chosen if name not in names]
+            if unknown:
+                raise StageSimError(f"no run prints {', '.join(unknown)}")
+            names = chosen
         results, cpu, failures = run_all(cases, args.jobs)
     except (StageSimError, DeviceError) as error:
         print(f"stage-sim: {error}", file=sys.stderr)
@@ -307,9 +331,8 @@ def main(argv=None) -> int:
             against = f" (run table: {planned} s a {case.bench} run on the extracted stage)" if planned else ""
             print(f"stage-sim CPU: {case.name} {cpu[case.name]:.0f} s{against}")
     if args.rst:
-        names = list(dict.fromkeys(name for case in cases for name in case.bounds))
         args.rst.parent.mkdir(parents=True, exist_ok=True)
-        args.rst.write_text(rst_table(cases, results, names, args.commit))
+        args.rst.write_text(rst_table(cases, results, names, args.commit, args.runs))
     for line in failures:
         print(f"stage-sim FAIL: {line}")
     print(f"stage-sim: {len(results)} of {len(cases)} runs completed, {len(failures)} failures")
