@@ -101,7 +101,13 @@ def test_our_cells_are_tiles_and_our_cells_only():
     cells = {path.stem for path in Path("cells").glob("*.spice")}
     for path in sorted(Path("cells").glob("*.spice")):
         inside = False
+        lines = []
         for line in path.read_text().splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line)
+        for line in lines:
             if line.lower().startswith(".subckt"):
                 inside = True
             elif line.lower().startswith(".ends"):

@@ -21,12 +21,19 @@ def test_subcircuits_and_their_instances():
     assert [item.cell for item in found["b"][1]] == ["a", "resistor_string_n2_w0p35_l50"]
 
 
+def test_continuation_lines_join_their_line():
+    text = ".subckt a IN\n* ports go on\n+ OUT\nXN1 OUT IN 0\n+ 0 switch_n5_nf1_w1_l0p5\n.ends\n"
+    found = drawn.read_subckts(text, "case")
+    assert found["a"] == (("IN", "OUT"), [drawn.Instance("XN1", ("OUT", "IN", "0", "0"), "switch_n5_nf1_w1_l0p5")])
+
+
 @pytest.mark.parametrize("text, message", [
     (".subckt a X\nM1 a b c d nfet\n.ends\n", "not an instance"),
     (".subckt a X\nXN1 X\n.ends\n", "names no cell"),
     (".subckt a X\nXN1 X Y c\n", "no .ends"),
     (".ends\n", "outside"),
     (".subckt a X\n.subckt b Y\n.ends\n", "inside"),
+    ("+ X\n.subckt a X\n.ends\n", "nothing to continue"),
 ])
 def test_garbled_netlists_fail(text, message):
     with pytest.raises(DrawnError, match=message):

@@ -53,13 +53,27 @@ class Instance:
 _SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*)$", re.IGNORECASE)
 
 
-def read_subckts(text: str, source: str) -> dict[str, tuple[tuple, list[Instance]]]:
-    """Every subcircuit of a netlist: its ports and instances, parameters left out."""
-    found, current = {}, None
+def _joined(text: str, source: str) -> list[tuple[int, str]]:
+    """(number of the first line, line) with comments dropped and continuation lines joined."""
+    lines = []
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
         if not line or line.startswith("*"):
             continue
+        if line.startswith("+"):
+            if not lines:
+                raise DrawnError(f"{source}:{number}: continuation line with nothing to continue")
+            first, previous = lines[-1]
+            lines[-1] = (first, f"{previous} {line[1:].strip()}")
+            continue
+        lines.append((number, line))
+    return lines
+
+
+def read_subckts(text: str, source: str) -> dict[str, tuple[tuple, list[Instance]]]:
+    """Every subcircuit of a netlist: its ports and instances, parameters left out."""
+    found, current = {}, None
+    for number, line in _joined(text, source):
         match = _SUBCKT.match(line)
         if match:
             if current:
