@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import pytest
 
@@ -7,6 +9,9 @@ from medwell.sizing.area import fingers
 from medwell.sizing.model import Conditions, Design, Model, ModelError
 from tests import sizing_cells
 from tests.sizing_table import CORNERS, Table
+
+CONTROL = Path("benches/control/sido_control.sp")
+REFERENCES = {"ls": "mls", "1": "m1", "b": "mb"}
 
 L = 47e-6
 I_PK = 6e-3
@@ -67,6 +72,33 @@ def test_vx_loss_is_five_pj_per_pf_at_four_volts():
 def test_early_turn_on():
     assert model.early_turn_on_energy(3e-12, 1.8, 0.0) == pytest.approx(4.86e-12)
     assert model.early_turn_on_energy(3e-12, 1.8, 2.0) == 0.0
+
+
+def test_sense_energy_is_the_references_from_vddl():
+    # VOUT1 packet: 6 mA over 1746 for 282 ns, 0.2 mA over 1152 for 352.5 ns, at 1.8 V
+    hand = 1.8 * (6e-3 / 1746 * 282e-9 + 0.2e-3 / 1152 * 352.5e-9)
+    assert model.sense_energy(1.8, I_PK, 282e-9, 352.5e-9, "m1") == pytest.approx(hand, rel=1e-9)
+    assert model.sense_energy(1.8, I_PK, 282e-9, 94e-9, "mb") == pytest.approx(
+        1.8 * (6e-3 / 1746 * 282e-9 + 0.2e-3 / 706 * 94e-9), rel=1e-9)
+
+
+def test_sense_ratios_are_the_controller_divisors():
+    text = CONTROL.read_text()
+    divisors = {}
+    for line in text.splitlines():
+        match = re.match(r"^bref_(\w+)\s.*?/\s*([0-9.]+)\s*}", line, re.IGNORECASE)
+        if match:
+            divisors[REFERENCES[match.group(1).lower()]] = float(match.group(2))
+    assert divisors == {switch: float(ratio) for switch, ratio in model.SENSE_RATIOS.items()}
+
+
+def test_packet_books_the_drawn_sense():
+    stage_model = Model(Table(), TT, drawn_stage=DRAWN)
+    design = stage_model.sized(I_PK, 0.15)
+    for kind, destination in (("vbat", "mb"), ("vout1", "m1")):
+        packet = stage_model.packet(kind, design)
+        assert packet.losses["current sense"] == pytest.approx(
+            model.sense_energy(1.8, I_PK, packet.t_e, packet.t_d, destination), rel=1e-12)
 
 
 def test_ripple_at_the_comparator_worst_end():

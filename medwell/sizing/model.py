@@ -29,6 +29,10 @@ RIPPLE_MARGIN = 2.5e-3
 
 VBAT_LEAST = 3.0
 
+# current sense, each switch's current over its 1 um replica's at tt_27 and 20 mV: the divisors of
+# the controller's references (benches/hand/sense_ratio.sp)
+SENSE_RATIOS = {"mls": 1746, "m1": 1152, "mb": 706}
+
 # M1's characterised drives, V_GS in V and the device figure
 M1_DRIVES = tuple((vgs / 10, f"rsp_m1_vgs{vgs // 10}v{vgs % 10}") for vgs in (18, 17, 16, 15, 14))
 
@@ -109,6 +113,14 @@ def reservoir(gate_charge, droop):
 def packet_charge(inductance, i_pk, vin, v_rail):
     _above("V_rail", v_rail, "VIN", vin)
     return inductance * i_pk ** 2 / (2 * (v_rail - vin))
+
+
+def sense_energy(vddl, i_pk, t_e, t_d, destination):
+    """The references drawn from VDDL: i_pk into MLS's replica, the zero offset into the destination's.
+
+    Each replica's 1 um gate costs 5 fJ (MLS) to 22 fJ (MB) a packet, at most 1 % of this, and is left out.
+    """
+    return vddl * (i_pk / SENSE_RATIOS["mls"] * t_e + ZERO_OFFSET / SENSE_RATIOS[destination] * t_d)
 
 
 def least(candidates, key):
@@ -208,7 +220,6 @@ def ripple_limit(limits=LIMITS):
 
 @dataclass(frozen=True)
 class Stage:
-    sense_ratio: float = 100.0                 # sense device is 1/N of its switch
     selector_um: float = 5.0
     # The controller is not built, so the doubler's clocks per VOUT1 packet are the plan's four.
     doubler_clocks: int = 4
@@ -430,7 +441,7 @@ class Model:
     # losses
 
     def packet(self, kind, design: Design) -> Packet:
-        c, s = self.conditions, self.stage
+        c = self.conditions
         i_pk = design.i_pk
         v_rail = c.vbat if kind == "vbat" else c.vout1
         e_l = inductor_energy(c.inductance, i_pk)
@@ -440,22 +451,16 @@ class Model:
         losses = packet.losses
 
         losses["inductor ESR"] = resistive_energy(i_pk, c.esr, t_e + t_d)
-        mls_r = resistive_energy(i_pk, self.figure("rsp_mls") / design.mls_um, t_e)
-        mls_g = self.driver_energy("mls", design.mls_um)
-        losses["MLS conduction"] = mls_r
-        losses["MLS gate and driver"] = mls_g
+        losses["MLS conduction"] = resistive_energy(i_pk, self.figure("rsp_mls") / design.mls_um, t_e)
+        losses["MLS gate and driver"] = self.driver_energy("mls", design.mls_um)
 
         if kind == "vbat":
-            dest_r = resistive_energy(i_pk, self.figure(f"rsp_mb_{c.battery}") / design.mb_um, t_d)
-            dest_g = self.driver_energy("mb", design.mb_um)
-            losses["MB conduction"] = dest_r
-            losses["MB gate and driver"] = dest_g
+            losses["MB conduction"] = resistive_energy(i_pk, self.figure(f"rsp_mb_{c.battery}") / design.mb_um, t_d)
+            losses["MB gate and driver"] = self.driver_energy("mb", design.mb_um)
             losses["level shifters"] = self.shifter_energy("mb") + self.shifter_energy("md")
         else:
-            dest_r = resistive_energy(i_pk, self.m1_rsp(self.droop(design)) / design.m1_um, t_d)
-            dest_g = self.driver_energy("m1", design.m1_um)
-            losses["M1 conduction"] = dest_r
-            losses["M1 gate and driver"] = dest_g
+            losses["M1 conduction"] = resistive_energy(i_pk, self.m1_rsp(self.droop(design)) / design.m1_um, t_d)
+            losses["M1 gate and driver"] = self.driver_energy("m1", design.m1_um)
             losses["VDDG doubler"] = self.doubler_energy(design)
             losses["p-well switches"] = self.driver_energy("mpw", self.drawn.driver_load_um["mpw"]) \
                 + self.driver_energy("ms", self.drawn.driver_load_um["ms"])
@@ -468,7 +473,7 @@ class Model:
             "mb" if kind == "vbat" else "m1", design))
         residual = ZERO_OFFSET + (v_rail - c.vin) / c.inductance * COMPARATOR_DELAY
         losses["zero-current residual"] = 0.5 * c.inductance * residual ** 2
-        losses["current sense"] = (mls_r + mls_g + dest_r + dest_g) / s.sense_ratio
+        losses["current sense"] = sense_energy(c.vddl, i_pk, t_e, t_d, "mb" if kind == "vbat" else "m1")
         return packet
 
     def doubler_energy(self, design: Design):
@@ -675,9 +680,9 @@ def _widest(models, low_cell, i_pk, droop):
 
 
 # The E_R = E_G width of each switch leaves out what its width costs elsewhere: its drain on VX in
-# every packet of either kind, the current sense, and for M1 the reservoir that its gate charge
-# needs. So the widths are searched, in whole fingers from the E_R = E_G start, for the highest
-# least efficiency over the locked corners.
+# every packet of either kind, and for M1 the reservoir that its gate charge needs. So the widths
+# are searched, in whole fingers from the E_R = E_G start, for the highest least efficiency over
+# the locked corners.
 SEARCH_STEPS = (16, 8, 4, 2, 1)
 SEARCHED = (("mls_um", 10), ("m1_um", 10), ("mb_um", 10))
 
