@@ -307,7 +307,7 @@ The on-resistance and off-current comparisons use the same models at the same bi
 
 ### The model
 
-`medwell/sizing/model.py` books, per packet: the inductor's ESR, each switch's conduction (i_pk^2/3 times its resistance and conduction time) and its gate with its driver, the level shifters, the VDDG doubler, the p-well switches MPW and MS, the C_VX loss 0.5*C_VX*((V_rail - VIN)^2 + VIN^2), the early turn-on loss 0.5*C_VX*(V_rail - VX_on)^2, the residual current at the zero-current decision (0.2 mA plus 3 ns of slope), and a 1:100 current sense. Idle leakage is bounded by the off current at 4.2 V.
+`medwell/sizing/model.py` books, per packet: the inductor's ESR, each switch's conduction (i_pk^2/3 times its resistance and conduction time) and its gate with its driver, the level shifters, the VDDG doubler, the p-well switches MPW and MS, the C_VX loss 0.5*C_VX*((V_rail - VIN)^2 + VIN^2), the early turn-on loss 0.5*C_VX*(V_rail - VX_on)^2, the residual current at the zero-current decision (0.2 mA plus 3 ns of slope), and the current sense: the references that the controller draws from VDDL, i_pk over 1746 into MLS's replica through t_E and the zero comparator's 0.2 mA over 1152 (M1) or 706 (MB) through t_D. The divisors are each switch's current over its 1 um replica's at tt 27 C (`benches/hand/sense_ratio.sp`); `SENSE_RATIOS` holds them, and `tests/test_sizing_model.py` holds them to the `bref_` lines of `benches/control/sido_control.sp`. The replicas' 1 um gates, 5 to 22 fJ a packet, are left out. Idle leakage is bounded by the off current at 4.2 V.
 
 The parts of the stage that are drawn enter as drawn (`medwell/sizing/drawn.py`). Their bench figures come from `medwell/sizing/cells.csv`, every figure of the doubler, drivers and window benches at all fifteen corners, which `make cell-figures` writes:
 
@@ -326,7 +326,7 @@ The design is chosen in this order:
 
 1. The ripple cap is the least i_pk whose VOUT1 ripple reaches 20 mV with the comparators at the table's worst end (peak 5 % high and 3 ns late, VIN 15 mV high, VOUT1 15 mV low), the wait for one VBAT packet at the 100 uA load, and 2.5 mV of margin. Three cases are run: charging at VBAT 4.0 V and at 3.0 V, and VIN held by the clamp at 1.115 V (1.1 V plus the comparator's offset) with no VBAT packet ahead.
 2. The optimum i_pk is the most efficient at tt 27 C, with the widths re-optimised at every point from 1 to 15 mA. i_pk is the optimum or the cap, whichever is lower.
-3. MLS, MB and M1 start from the width where conduction and gate energy are equal, at the locked corner that needs each widest. That width leaves out what a switch's width costs elsewhere (its drain on VX in every packet of either kind, the current sense, and for M1 the reservoir), so from there the three widths are searched in whole fingers for the highest least efficiency over the locked corners at VBAT 4.0 V. The least efficiency is flat near its peak, so each width is then taken at the narrowest within 0.01 points of the peak, and the widths now drawn (`sizes.toml`) are kept while they are within 0.01 points of the search. MD is the least width whose on-resistance is a tenth of sqrt(L/C_VX), at the worst corner and cell voltage.
+3. MLS, MB and M1 start from the width where conduction and gate energy are equal, at the locked corner that needs each widest. That width leaves out what a switch's width costs elsewhere (its drain on VX in every packet of either kind, and for M1 the reservoir), so from there the three widths are searched in whole fingers for the highest least efficiency over the locked corners at VBAT 4.0 V. The least efficiency is flat near its peak, so each width is then taken at the narrowest within 0.01 points of the peak, and the widths now drawn (`sizes.toml`) are kept while they are within 0.01 points of the search. MD is the least width whose on-resistance is a tenth of sqrt(L/C_VX), at the worst corner and cell voltage.
 4. M1 is sized together with the VDDG reservoir, which holds M1's gate charge within the allowed droop at the low cap corner. The loss is flat in the droop while the reservoir shrinks as its inverse, so we take the largest droop whose VOUT1 packet loss is within 0.1 % of the least, and raise it further, up to 0.2 V, while the area misses 0.05 mm2. The reservoir is then the fewest 20 um units, without the dummy ring, that hold it.
 5. C_X is added only if VX would pass a destination's rail plus 0.3 V before it turns on.
 
@@ -377,7 +377,23 @@ Loss per packet at tt 27 C, VBAT 4.0 V, in percent of the packet's input energy 
 
 The doubler's own clocks are most of its 0.84 %: four clocks of 4.4 pJ a VOUT1 packet, drawn from VDDL by the overlap of the charge switches at each clock edge (finding D9). MB's driver draws 1.5 times MB's gate energy, since its last stages are large for its 0.91 pF.
 
-The model is not yet compared with a simulation of the stage. That comparison, category by category against the power bench, is `todo:study:model_comparison` in `signoff/pending`. `make hand-compare` compares each figure that the model takes from a drawn cell with its cell bench at tt 27 C (`medwell/checks/hand_sizing.py`), and the conduction energy of the MLS tile's schematic under a 0 to 6 mA ramp over 282 ns in ngspice (`benches/hand/er_triangle.sp`, `tests/test_sizing_er.py`) is 8.58 pJ against the model's 8.89 pJ, within the test's 10 %.
+The drawn sense replaced an estimate of a hundredth of each switch's conduction and gate energy. It books 2.20 pJ a VBAT packet and 2.27 pJ a VOUT1 packet at tt 27 C, against 0.58 and 0.77 pJ before, so every efficiency above falls by 0.09 to 0.11 points (tt 27 C, VBAT 4.0 V: 92.38 %); i_pk, the widths, the reservoir and `sizes.toml` stay (`make sizing` before and after).
+
+`python -m medwell.checks.hand_stage [--log PATH]` compares the model with the power bench's offset-free run at tt 27 C (`build/stage-sim/tt_27_3n_free/run.log` by default) over the bench's window, one VOUT1 period: one VOUT1 packet and the run's `n_vbat_packets` VBAT packets of the design in `sizes.toml`, at VBAT 4.0 V. It prints the efficiency, each category as a share of E_IN, and E_IN per packet with the model at the bench's `il_start_ma`, each with a band of 2 points, and exits non-zero on a figure outside its band, a log that is missing, garbled, lacks a figure or comes from a run that did not complete. The bench's e_vddl + e_vddh is set against the model's gate and driver, level-shifter, doubler and p-well energies, which all come from VDDL, VDDG or VDDH, and the bench's rest with MD's conduction against C_VX, the early turn-on and the zero-current residual. The check is not in `make check`, which does not run the power bench. For the run `python -m medwell.benches.stage_sim --runs tt_27_3n_free` at 420207b (1 VOUT1 and 6 VBAT packets) it gives:
+
+| Figure | Bench | Model | Model less bench |
+|---|---|---|---|
+| efficiency | 91.17 % | 92.40 % | +1.23 |
+| ESR | 2.72 | 2.49 | -0.23 |
+| MLS conduction | 0.82 | 0.74 | -0.08 |
+| M1 conduction | 0.21 | 0.32 | +0.11 |
+| MB conduction | 0.75 | 0.78 | +0.03 |
+| drivers, shifters, doubler, p-well | 2.76 | 2.45 | -0.31 |
+| sense | 0.15 | 0.14 | -0.01 |
+| rest | 1.43 | 0.69 | -0.73 |
+| E_IN per packet, model at il_start | 1514.4 pJ | 1557.3 pJ | +2.83, outside the band |
+
+The E_IN row fails on the bench's input: its 1 kohm source and 10 nF let VIN fall to 0.843 V in a VOUT1 packet, 0.947 V on average weighted by the inductor's charge, where the model holds 1.0 V. A copy of the deck with 10 uF held VIN at 1.000 V (1 VOUT1 and 7 VBAT packets) and moved the row to -2.31 points, the bench now above the model. Half of that is the peak itself: i_L peaks at 6.773 mA, 0.04 mA past `il_start_ma`, while MLS turns off after the command, and the model there gives 1560.9 pJ against the bench's 1578.3 pJ. The remainder is the series drops, which the model's lossless E_IN, L*i_pk^2/2*V/(V - VIN), leaves out: ESR and MLS drawn from VIN while energizing add their energy, and ESR and the destination shorten t_D by their share times VIN/(V - VIN). With both, the model gives 1582.2 pJ, 0.24 % above the bench. `make hand-compare` compares each figure that the model takes from a drawn cell with its cell bench at tt 27 C (`medwell/checks/hand_sizing.py`), and the conduction energy of the MLS tile's schematic under a 0 to 6 mA ramp over 282 ns in ngspice (`benches/hand/er_triangle.sp`, `tests/test_sizing_er.py`) is 8.58 pJ against the model's 8.89 pJ, within the test's 10 %.
 
 Notes on the figures:
 
