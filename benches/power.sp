@@ -13,7 +13,8 @@ Power bench: the stage at its input power over one VOUT1 period, from a steady s
 .param r_src = {(2.0 - vdd) * vdd / (pin_uw * 1e-6)}
 vsrc src 0 2.0
 rsrc src vin {r_src}
-cin vin 0 10n
+* 1 uF holds VIN within about 2 mV over a packet, as the condition VIN = 1.0 V asks
+cin vin 0 1u
 
 * the inductor, metered
 vm_l vin l_in 0
@@ -39,7 +40,7 @@ xstage vx st_vin st_vout1 vbat vddl vddh 0 en_ls en_1 en_b en_d en_pw en_s en_cl
 xcontrol vin vout1 vbat vddl vddg vx sns_ls sns_1 sns_b vref 0
 + en_ls en_1 en_b en_d en_pw en_s en_cl ck_g sido_control
 
-.ic v(vin)={vdd} v(vout1)={vout1_start} v(vddg)=3.5 v(vx)={vdd}
+.ic v(vin)={vdd} v(vout1)={vout1_start} v(vddg)=3.53 v(vx)={vdd}
 
 .control
 save v(vin) v(vx) v(vout1) v(vbat) v(vddl) v(vddh) v(vref) v(vddg) v(en_1) v(en_b)
@@ -51,6 +52,7 @@ tran 1n 22u
 meas tran t_a when v(en_1)=0.9 rise=1
 meas tran t_b when v(en_1)=0.9 rise=2
 meas tran il_start find i(vm_l) at=t_a
+meas tran il_peak max i(vm_l) from=t_a to=t_b
 
 * power integrals over the window, one VOUT1 period between two M1 turn-on commands
 let p_in = v(vin) * (i(vm_l) + i(vm_vin))
@@ -116,6 +118,7 @@ let vx_least_v = vx_min
 let vddg_droop_v = vddg_before - vddg_low
 let period_us = 1e6 * (t_b - t_a)
 let il_start_ma = 1e3 * il_start
+let il_peak_ma = 1e3 * il_peak
 let e_in_pj = 1e12 * e_in
 let e_vout1_pj = 1e12 * e_vout1
 let e_vbat_pj = 1e12 * e_vbat
@@ -136,6 +139,7 @@ echo "vx_least_v = $&vx_least_v"
 echo "vddg_droop_v = $&vddg_droop_v"
 echo "period_us = $&period_us"
 echo "il_start_ma = $&il_start_ma"
+echo "il_peak_ma = $&il_peak_ma"
 echo "n_vout1_packets = $&n_vout1_packets"
 echo "n_vbat_packets = $&n_vbat_packets"
 echo "e_in_pj = $&e_in_pj"

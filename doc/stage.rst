@@ -1083,12 +1083,12 @@ Power bench
 
 ``benches/power.sp`` runs the stage and the controller from a 2.0 V source
 behind the resistance that gives ``pin_uw`` at VIN = ``vdd`` (1 kohm at
-1 mW), with 10 nF on VIN, the 47 uH inductor with its 5.6 ohm, VBAT and
+1 mW), with 1 uF on VIN, the 47 uH inductor with its 5.6 ohm, VBAT and
 VDDH as sources at ``vbat``, VDDL and the sense's reference at ``vout1``, and
 100 nF with a sink of 18 % of the input power on VOUT1. The conditions come
 with the corner, as signoff gives them, and the comparator case is the
 deck's ``td_cmp`` and ``offset``, which a run may set again after the
-deck's defaults. An ``.ic`` puts VIN at ``vdd``, VDDG at 3.5 V and VOUT1
+deck's defaults. An ``.ic`` puts VIN at ``vdd``, VDDG at 3.53 V (the doubler's settled level) and VOUT1
 2 mV above the VOUT1 comparator's threshold, so the first VOUT1 packet
 comes after a few VBAT packets. The run lasts 22 us with a 1 ns largest
 step and measures one VOUT1 period, between the first two M1 turn-on

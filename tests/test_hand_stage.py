@@ -136,7 +136,7 @@ def test_every_loss_of_the_model_is_compared(committed, monkeypatch):
 def test_peak_row_takes_the_bench_current(committed):
     figures = hand_stage.read_log(PASSES)
     _, predicted, at_peak = hand_stage.check(figures, *committed)
-    ratio = (figures["il_start_ma"] * 1e-3 / committed[1].i_pk) ** 2
+    ratio = (figures["il_peak_ma"] * 1e-3 / committed[1].i_pk) ** 2
     assert at_peak.e_in == pytest.approx(predicted.e_in * ratio, rel=1e-9)
 
 

@@ -23,7 +23,7 @@ RUN = "python -m medwell.benches.stage_sim --runs tt_27_3n_free"
 # every figure, in points of E_IN; the efficiency in points
 BAND = 2.0
 
-FIGURES = ("efficiency_pct", "il_start_ma", "n_vout1_packets", "n_vbat_packets", "e_in_pj", "e_vout1_pj",
+FIGURES = ("efficiency_pct", "il_start_ma", "il_peak_ma", "n_vout1_packets", "n_vbat_packets", "e_in_pj", "e_vout1_pj",
            "e_vbat_pj", "e_vddl_pj", "e_vddh_pj", "e_sense_pj", "e_esr_pj", "e_mls_pj", "e_m1_pj", "e_mb_pj",
            "e_md_pj", "e_rest_pj")
 
@@ -163,7 +163,7 @@ def compare(bench: Window, predicted: Window, at_peak: Window) -> list[Row]:
         rows.append(Row(f"{name} (% of E_IN)", bench.share(name), predicted.share(name),
                         predicted.share(name) - bench.share(name)))
     per_packet = bench.e_in_per_packet
-    rows.append(Row("E_IN per packet (pJ), model at il_start", per_packet, at_peak.e_in_per_packet,
+    rows.append(Row("E_IN per packet (pJ), model at il_peak", per_packet, at_peak.e_in_per_packet,
                     100 * (at_peak.e_in_per_packet - per_packet) / per_packet))
     return rows
 
@@ -172,7 +172,7 @@ def check(figures, stage_model: model.Model, design: model.Design):
     """(rows, the model's window at the design's i_pk, its window at the bench's i_L at M1's turn-on)."""
     vbat_packets = round(figures["n_vbat_packets"])
     predicted = model_window(stage_model, design, vbat_packets)
-    at_peak = model_window(stage_model, replace(design, i_pk=figures["il_start_ma"] * 1e-3), vbat_packets)
+    at_peak = model_window(stage_model, replace(design, i_pk=figures["il_peak_ma"] * 1e-3), vbat_packets)
     return compare(bench_window(figures), predicted, at_peak), predicted, at_peak
 
 
@@ -199,8 +199,8 @@ def main(argv=None) -> int:
         print(row.line(width))
     bench_per_packet = rows[-1].bench
     print(f"E_IN per packet with the model at the design's {design.i_pk * 1e3:.3f} mA: {predicted.e_in_per_packet:.1f} "
-          f"pJ, {100 * (predicted.e_in_per_packet / bench_per_packet - 1):+.2f} points; the bench's i_L at M1's "
-          f"turn-on command, {figures['il_start_ma']:.3f} mA, is past it by the peak comparator's delay")
+          f"pJ, {100 * (predicted.e_in_per_packet / bench_per_packet - 1):+.2f} points; the bench's peak i_L, "
+          f"{figures['il_peak_ma']:.3f} mA, is past it by the sense's ratio and the peak comparator's delay")
     return 0 if all(row.held for row in rows) else 1
 
 
