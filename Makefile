@@ -64,6 +64,7 @@ hand-compare: $(VENV)/.installed
 	$(PYTHON) -m medwell.checks.hand_devices
 	$(PYTHON) -m medwell.checks.hand_cells
 	$(PYTHON) -m medwell.checks.hand_sizing
+	$(PYTHON) -m medwell.checks.hand_stage
 
 # device data per micron: the five locked corners in CI against the committed fifteen
 DEVICES := medwell/sizing/devices.csv

@@ -40,7 +40,7 @@ xstage vx st_vin st_vout1 vbat vddl vddh 0 en_ls en_1 en_b en_d en_pw en_s en_cl
 xcontrol vin vout1 vbat vddl vddg vx sns_ls sns_1 sns_b vref 0
 + en_ls en_1 en_b en_d en_pw en_s en_cl ck_g sido_control
 
-.ic v(vin)={vdd} v(vout1)={vout1_start} v(vddg)=3.53 v(vx)={vdd}
+.ic v(vin)={vdd + 0.015 * offset} v(vout1)={vout1_start} v(vddg)=3.53 v(vx)={vdd}
 
 .control
 save v(vin) v(vx) v(vout1) v(vbat) v(vddl) v(vddh) v(vref) v(vddg) v(en_1) v(en_b)

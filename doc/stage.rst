@@ -1088,7 +1088,7 @@ VDDH as sources at ``vbat``, VDDL and the sense's reference at ``vout1``, and
 100 nF with a sink of 18 % of the input power on VOUT1. The conditions come
 with the corner, as signoff gives them, and the comparator case is the
 deck's ``td_cmp`` and ``offset``, which a run may set again after the
-deck's defaults. An ``.ic`` puts VIN at ``vdd``, VDDG at 3.53 V (the doubler's settled level) and VOUT1
+deck's defaults. An ``.ic`` puts VIN at the VIN comparator's threshold (``vdd`` plus its offset), VDDG at 3.53 V (the doubler's settled level) and VOUT1
 2 mV above the VOUT1 comparator's threshold, so the first VOUT1 packet
 comes after a few VBAT packets. The run lasts 22 us with a 1 ns largest
 step and measures one VOUT1 period, between the first two M1 turn-on

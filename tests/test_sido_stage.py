@@ -1,6 +1,7 @@
 """Static checks of the stage netlist against the sizing and of its controller."""
 
 import itertools
+from collections import Counter
 import re
 import tomllib
 from pathlib import Path
@@ -9,6 +10,7 @@ import pytest
 
 from medwell.benches.cell_sim import TILE_PREFIXES
 from medwell.cells import tile_subckt
+from medwell.sizing import drawn
 
 STAGE = Path("cells/sido_stage.spice")
 CONTROL = Path("benches/control/sido_control.sp")
@@ -148,3 +150,9 @@ def test_the_priority_tables_route_each_packet():
         assert state["route_b"] == ((vout1_hi and not vbat_hi) or exception), bits
         assert state["start_exception"] == exception, bits
         assert not (state["route_1"] and state["route_b"]), bits
+
+
+def test_the_area_model_counts_the_cells_of_the_stage_netlist():
+    _, instances = drawn.cell("sido_stage")
+    cells = Counter(item.cell for item in instances if not item.cell.startswith(TILE_PREFIXES))
+    assert cells == Counter(dict(drawn.STAGE_CELLS))

@@ -29,6 +29,9 @@ STAGE_CELLS = (
     ("turn_on_delay", 1), ("vddl_low_detect", 1), ("vddg_doubler", 1), ("pwell_network", 1), ("vin_clamp", 1),
 )
 
+# the stage's 1 um replicas beside MLS, M1 and MB
+SENSE_REPLICAS = ("XSLS", "XS1", "XSB")
+
 # tiles inside a cell whose size the sizing chooses, placed at the model's size instead
 SIZED_TILES = {("pwell_network", "XM1"): "m1", ("vddg_doubler", "XRES"): "reservoir"}
 

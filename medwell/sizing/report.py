@@ -49,6 +49,8 @@ def area_items(design: model.Design, stage_model: model.Model):
     }
     if design.c_x > 0:
         items["C_X"] = drawn.tile_area_um2(drawn.reservoir(design.c_x, CX_UNIT_UM)[0])
+    items["current sense replicas"] = sum(drawn.tile_area_um2(drawn.instance_cell("sido_stage", instance))
+                                          for instance in drawn.SENSE_REPLICAS)
     for name, count in drawn.STAGE_CELLS:
         items[name if count == 1 else f"{name} x{count}"] = count * drawn.cell_area_um2(name)
     return items

@@ -353,17 +353,19 @@ The design before is the one the model chose from estimates (`make sizing` at 1d
 | C_X | none | none |
 | Area | 0.0474 mm2 | 0.0554 mm2, every cell's tiles as drawn (limit 0.2 mm2, budget 0.05 mm2) |
 
-| Corner | Before, VBAT 4.0 V | VBAT 3.0 V | After, VBAT 4.0 V | VBAT 3.0 V |
-|---|---|---|---|---|
-| tt_27 | 92.69 % | 93.19 % | 92.48 % | 93.17 % |
-| ss_m20 | 92.89 % | 93.41 % | 92.74 % | 93.41 % |
-| ss_85 | 92.27 % | 92.64 % | 92.05 % | 92.60 % |
-| ff_85 | 92.43 % | 92.91 % | 92.16 % | 92.85 % |
-| sf_m20 | 93.02 % | 93.52 % | 92.82 % | 93.52 % |
+| Corner | Before, VBAT 4.0 V | VBAT 3.0 V | After, VBAT 4.0 V | VBAT 3.0 V | Now, VBAT 4.0 V | VBAT 3.0 V |
+|---|---|---|---|---|---|---|
+| tt_27 | 92.69 % | 93.19 % | 92.48 % | 93.17 % | 92.11 % | 92.94 % |
+| ss_m20 | 92.89 % | 93.41 % | 92.74 % | 93.41 % | 92.35 % | 93.20 % |
+| ss_85 | 92.27 % | 92.64 % | 92.05 % | 92.60 % | 91.74 % | 92.44 % |
+| ff_85 | 92.43 % | 92.91 % | 92.16 % | 92.85 % | 91.85 % | 92.63 % |
+| sf_m20 | 93.02 % | 93.52 % | 92.82 % | 93.52 % | 92.35 % | 93.24 % |
+
+The last two columns are `make sizing` after the stage netlist's two changes to what the model books, with the same widths, i_pk and reservoir. The drawn sense (below) costs about 0.1 points. MB now turns on with M1's delayed copy of EN_LS, at 0.88 to 2.22 V of VX over the fifteen corners rather than 2.57 to 3.73 V (window bench, `medwell/sizing/cells.csv`), so that VX stays within 0.3 V of a 3.0 V cell, and the early turn-on costs about 0.25 points more. The optimum at tt 27 C moves to 8.65 mA.
 
 The before widths, booked with the drawn cells, give 92.02 % (ss_85) to 92.71 % (sf_m20) at VBAT 4.0 V, so the estimates were 0.2 to 0.35 points optimistic and the new widths win back 0.03 to 0.11 points of it. The area before counted each capacitor's plates only. Drawn as the cells then were, with every MiM array in its dummy ring, the before design takes 0.104 mm2.
 
-Loss per packet at tt 27 C, VBAT 4.0 V, in percent of the packet's input energy (1389 pJ for VBAT, 2344 pJ for VOUT1):
+Loss per packet at tt 27 C, VBAT 4.0 V, in percent of the packet's input energy (1389 pJ for VBAT, 2344 pJ for VOUT1), from `make sizing` with the stage netlist's sense and turn-on:
 
 | Loss | VBAT | VOUT1 |
 |---|---|---|
@@ -373,13 +375,15 @@ Loss per packet at tt 27 C, VBAT 4.0 V, in percent of the packet's input energy 
 | M1 conduction, gate and driver | | 1.46, 0.89 |
 | VDDG doubler, p-well switches | | 0.84, 0.04 |
 | C_VX | 0.55 | 0.05 |
+| early turn-on | 0.38 | 0.01 |
 | zero-current residual | 0.26 | 0.06 |
-| MD, level shifters, early turn-on, sense | 0.21 | 0.17 |
-| total | 7.66 | 6.91 |
+| current sense | 0.16 | 0.10 |
+| MD, level shifters | 0.12 | 0.13 |
+| total | 8.11 | 6.98 |
 
 The doubler's own clocks are most of its 0.84 %: four clocks of 4.4 pJ a VOUT1 packet, drawn from VDDL by the overlap of the charge switches at each clock edge (finding D9). MB's driver draws 1.5 times MB's gate energy, since its last stages are large for its 0.91 pF.
 
-The drawn sense replaced an estimate of a hundredth of each switch's conduction and gate energy. It books 2.20 pJ a VBAT packet and 2.27 pJ a VOUT1 packet at tt 27 C, against 0.58 and 0.77 pJ before, so every efficiency above falls by 0.09 to 0.11 points (tt 27 C, VBAT 4.0 V: 92.38 %); i_pk, the widths, the reservoir and `sizes.toml` stay (`make sizing` before and after).
+The drawn sense replaced an estimate of a hundredth of each switch's conduction and gate energy. It books 2.20 pJ a VBAT packet and 2.27 pJ a VOUT1 packet at tt 27 C, against 0.58 and 0.77 pJ before, which lowered every efficiency by 0.09 to 0.11 points before MB's turn-on moved; i_pk, the widths, the reservoir and `sizes.toml` stayed (`make sizing` before and after).
 
 `python -m medwell.checks.hand_stage [--log PATH]` compares the model with the power bench's offset-free run at tt 27 C (`build/stage-sim/tt_27_3n_free/run.log` by default) over the bench's window, one VOUT1 period: one VOUT1 packet and the run's `n_vbat_packets` VBAT packets of the design in `sizes.toml`, at VBAT 4.0 V. It prints the efficiency, each category as a share of E_IN, and E_IN per packet with the model at the bench's `il_start_ma`, each with a band of 2 points, and exits non-zero on a figure outside its band, a log that is missing, garbled, lacks a figure or comes from a run that did not complete. The bench's e_vddl + e_vddh is set against the model's gate and driver, level-shifter, doubler and p-well energies, which all come from VDDL, VDDG or VDDH, and the bench's rest with MD's conduction against C_VX, the early turn-on and the zero-current residual. The check is not in `make check`, which does not run the power bench. For the run `python -m medwell.benches.stage_sim --runs tt_27_3n_free` at 420207b (1 VOUT1 and 6 VBAT packets) it gives:
 
