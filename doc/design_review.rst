@@ -81,15 +81,13 @@ it.
      - C_VX is mostly the switches' own capacitance. A MiM C_X is added only
        where the turn-on window needs it, and the sizing model books the
        whole term.
-     - The sizing model books the whole term (``vx_energy``, held at 5 pJ
-       per pF at VBAT 4.0 V by
-       ``tests/test_sizing_model.py::test_vx_loss_is_five_pj_per_pf_at_four_volts``)
-       with the switches' own drain capacitance from the device data, and adds
-       C_X only where the turn-on spread misses the VOUT1 window. The design
-       of ``make sizing`` puts 1.5 pF of switch capacitance on VX and needs
-       no C_X, which costs 0.62 % of a VBAT packet at tt 27 C. Power bench
-       ``model_error_pct`` and the efficiency row at ss_85 are held by
-       ``todo:study:model_comparison`` and ``sido:spec:efficiency``.
+     - The sizing model books the whole term (``vx_energy``) with the
+       switches' own drain capacitance and adds no C_X. The power bench's
+       rest (C_VX, transitions and MD) is 1.71 % of E_IN at tt_27 against the
+       model's 0.98 % (``make hand-compare``, ``medwell/checks/hand_stage.py``,
+       band 2 points), and the efficiency at ss_85 is 90.59 to 91.53 % over
+       both comparator ends and offset signs (``make stage-sim`` at 7a7ed07, ``doc/stage.rst``). The row on the extracted
+       stage is held by ``sido:spec:efficiency``.
    * - R6
      - major
      - If the destination switch is commanded when MLS turns off, 2 ns of
@@ -103,13 +101,12 @@ it.
        switch on. The benches report VX at turn-on, and the model books the
        residual loss.
      - The VX comparator was later replaced by the tracking turn-on delay
-       (B5). Cell bench ``window`` reports VX when M1 and MB reach half their
-       gate swing and the dead time after MLS's release: 1.0 to 1.4 V for M1
-       and 1.9 to 3.0 V for MB, with no overlap (0.17 ns at the least), at
-       the five locked corners. Power and body bench ``vx_on_v`` and
-       ``rating_margin_v``, and efficiency at ss_m20 and ff_85, are held by
-       ``sido:spec:ratings_power``, ``sido:spec:ratings_body``,
-       ``sido:spec:efficiency`` and ``todo:check:ratings``.
+       (B5). In the power bench, with the drivers, shifters and
+       ``turn_on_delay`` of the stage netlist, M1 turns on at VX 1.09 (ff_85)
+       to 1.72 V (ss_m20) and MB at 0.95 to 1.95 V at the locked corners, and
+       efficiency is 92.19 % at ss_m20 and 91.06 % at ff_85 (``make stage-sim`` at 7a7ed07, ``doc/stage.rst``). The
+       ratings rows are held by ``sido:spec:ratings_power``,
+       ``sido:spec:ratings_body`` and ``todo:check:ratings``.
    * - R7
      - major
      - The ripple cap on i_pk (8.2 mA) left out droop and controller latency,
@@ -119,12 +116,12 @@ it.
      - The cap is set from the packet charge, the latency droop and 2.5 mV
        of margin, which gives i_pk <= 7.3 mA.
      - The sizing model caps i_pk from the packet charge, one VBAT packet of
-       wait at the VOUT1 load and 2.5 mV (``model.ripple_cap``). Its tests
-       put a case just past the bound and one just inside it
-       (``test_cap_chosen_just_past_the_bound_optimum_just_inside``,
-       ``test_ripple_cap_sits_on_the_limit``). The design's i_pk is the cap,
-       6.659 mA, below the optimum of 7.19 mA at tt 27 C. Power bench
-       ``ripple_mv`` at every corner is held by ``sido:spec:ripple``.
+       wait at the VOUT1 load and 2.5 mV (``model.ripple_cap``), with a case
+       just past the bound and one just inside it in its tests. The power
+       bench's ripple is at most 15.32 mV at VBAT 4.0 V (ss_m20, the ripple's
+       worst offsets) and 14.91 mV with the battery full (ss_85), at the five
+       locked corners and the other ten (``make stage-sim`` at 7a7ed07, ``doc/stage.rst``). The row on the extracted stage
+       is held by ``sido:spec:ripple``.
    * - R8
      - major
      - With the battery full the stage only feeds VOUT1's 200 uW, so VIN on a
@@ -134,9 +131,12 @@ it.
      - When no rail may take a packet, the controller holds VIN with shunt
        packets (MLS energizes, MD freewheels). Ripple is a locked row at VBAT
        4.0 and 4.21 V.
-     - Power bench at VBAT 4.21 V (locked row ripple) and the stop rows of
-       the prio bench. Held now by ``sido:spec:ripple`` and
-       ``sido:spec:priority``.
+     - Shunt packets were later replaced by the VIN clamp (C1). The power
+       bench with the battery full (VBAT 4.21 V offset-free, 4.22 V at both
+       ends, tt_27 and ss_85) sends no VBAT packet, the clamp holds VIN, and
+       the ripple is 10.8 to 14.91 mV (``make stage-sim`` at 7a7ed07, ``doc/stage.rst``). The locked ripple row at 4.21 V
+       on the extracted stage is held by ``sido:spec:ripple`` and the prio
+       stop rows by ``sido:spec:priority``.
    * - R9
      - major
      - Slow corners ran only with high capacitance and Monte Carlo only at
@@ -207,11 +207,14 @@ shows it, one block at a time, with the kit's devices.
      - M1's gate is driven from VDDG = 2*VDDL, which gives 1.8 V of drive at
        any cell voltage, and M1 is sized there. The stage gets project rows
        at VBAT 3.0 V.
-     - Tile row ``ron_m1`` at 1.8 V of drive. Cell bench ``doubler`` at the
-       five locked corners: VDDG settles at 3.52 to 3.55 V and is back at
-       3.51 V or more four clock cycles after M1's gate charge, with the cell
-       at 4.2 V and at 3.0 V alike. The power and prio rows at VBAT 3.0 V
-       are held by ``todo:case:m1_drive_vbat_3v0``.
+     - Tile row ``ron_m1`` at 1.8 V of drive. Cell bench ``doubler``:
+       VDDG settles at 3.52 to 3.55 V with the cell at 4.2 V and at 3.0 V
+       alike. The power bench at VBAT 3.0 V, tt_27 and ss_m20: efficiency
+       92.94 and 93.24 %, ripple 14.05 and 16.43 mV, M1 on at VX 1.33 and
+       1.71 V (``make stage-sim`` at 7a7ed07, ``doc/stage.rst``). These project rows stay in ``signoff/pending`` as
+       ``todo:stage:vbat3_ripple`` and ``todo:stage:vbat3_efficiency`` until
+       the sido sign-off runs them; the prio and ratings rows at 3.0 V are
+       ``todo:stage:vbat3_priority`` and ``todo:stage:vbat3_ratings``.
    * - R13
      - major
      - A controller that sends shunt packets with VOUT1 at 1.79 V and VBAT at
@@ -258,8 +261,13 @@ shows it, one block at a time, with the kit's devices.
        that tracks the level shifters, with no comparator in that path.
      - Cell bench ``window``: M1 and MB turn on from EN_LS's fall through
        ``turn_on_delay``, with no comparator, before VX passes the rail plus
-       0.3 V at every locked corner. The power and body benches at both
-       comparator ends are held by ``todo:case:comparator_delay``.
+       0.3 V at all fifteen corners. The controller of the benches
+       (``benches/control/sido_control.sp``) gives every comparator the
+       deck's delay and offsets, and the power bench runs 1 and 3 ns with
+       both offset signs at tt_27 and ss_85 and the worse end at the other
+       locked corners: VX reaches at most 0.13 V above VBAT and M1 and MB
+       turn on before their rails (``make stage-sim`` at 7a7ed07, ``doc/stage.rst``). The body bench at both ends is
+       held by ``todo:case:comparator_delay``.
    * - R16
      - critical
      - At cold start the pump feeds VOUT1 and VDDL, and four steps of about
@@ -283,6 +291,23 @@ shows it, one block at a time, with the kit's devices.
        swing and the other's) and MPW's mean current over the quiet parts of
        both packets at most 0.38 uA (ff_85). The leak bench that meters every
        source is held by ``sido:spec:leakage``.
+   * - B3
+     - major
+     - A 15 mV offset on the current comparators means nothing without a
+       sense. Across MLS (2.6 ohm) it moves the peak trip from 0.2 to
+       11.8 mA, and across M1 it is 3 mA at the zero crossing. Checked by
+       recomputation only.
+     - The current comparators are specified in current (peak plus or
+       minus 5 % of i_pk, zero plus or minus 0.2 mA) through a sense that
+       the stage provides, and the sense's loss is in the sizing model.
+     - The stage has a 1 um replica beside MLS, M1 and MB, and the
+       controller puts the reference and the offsets into the replicas as
+       currents (ratios 1746, 1152 and 706 from
+       ``benches/hand/sense_ratio.sp``). The model books the references,
+       2.2 pJ a packet, and ``hand_stage`` holds it to the bench (0.14
+       against 0.15 % of E_IN). The power bench at both offset ends at
+       tt_27 and ss_85: efficiency 90.43 to 91.74 %, ripple 10.86 to
+       15.07 mV (``make stage-sim`` at 7a7ed07, ``doc/stage.rst``).
    * - B4
      - major
      - Clocked only by packet commands, the doubler leaves VDDG at VDDL or
@@ -306,13 +331,12 @@ shows it, one block at a time, with the kit's devices.
      - M1 and MB turn on from the MLS turn-off command through a delay that
        tracks MLS's release, with no comparator in the path. Any C_X is
        costed in the efficiency budget.
-     - Cell bench ``window`` at the five locked corners with no C_X: VX at
-       M1's half gate swing 1.0 to 1.4 V (bound 2.1 V), at MB's 2.2 to
-       3.0 V (bound 4.3 V) and 1.9 to 2.9 V at VBAT 3.0 V (bound 3.3 V),
-       dead time after MLS 0.17 to 0.24 ns (M1) and 0.54 to 0.83 ns (MB).
-       The body and power benches' ``vx_on_v`` for M1 and MB, ff_85 with the
-       fast comparator end and ss_m20 with the slow one, are held by
-       ``sido:spec:bodydiode`` and ``todo:case:comparator_delay``.
+     - Cell bench ``window`` at all fifteen corners with no C_X: VX at M1's
+       half gate swing 1.12 to 1.60 V (bound 2.1 V) and at MB's 0.88 to
+       2.22 V (bound 4.3 V). In the power bench, ff_85 with the fast end and
+       ss_m20 with the slow one: M1 at 1.09 and 1.72 V, MB at 1.63 and
+       1.56 V (``make stage-sim`` at 7a7ed07, ``doc/stage.rst``). The body bench's ``vx_on_v`` is held by
+       ``sido:spec:bodydiode``.
    * - C1
      - critical
      - With the battery full at 1 mW, shunt packets through MD must carry
@@ -322,9 +346,10 @@ shows it, one block at a time, with the kit's devices.
      - Shunt packets are dropped. A VIN clamp, MCL from VIN to GND, holds VIN
        at 1.05 to 1.1 V whenever the stage cannot take the power.
      - Cell bench ``clamp``: with MCL commanded on, VIN is at most 0.34 V
-       (ss_85, cell at 3.0 V) while sinking 2 mA, against 1.1 V. The battery-
-       full power runs are held by ``sido:spec:ripple`` and the prio stop row
-       by ``sido:spec:priority``.
+       (ss_85, cell at 3.0 V) while sinking 2 mA. In the power bench with the
+       battery full, the controller's clamp command (on above 1.1 V, off
+       below 1.05 V) takes the surplus and no VBAT packet is sent, at tt_27
+       and ss_85 (``make stage-sim`` at 7a7ed07, ``doc/stage.rst``). The prio stop row is held by ``sido:spec:priority``.
    * - C2
      - major
      - When VDDL becomes valid, VIN can sit at the source's open-circuit
@@ -337,6 +362,18 @@ shows it, one block at a time, with the kit's devices.
        between 1.109 V (ff_85, cell at 3.0 V) and 1.583 V (ss_m20, cell at
        4.2 V), against 1.1 to 1.6 V. The start-up runs with C_IN at the
        open-circuit voltage are held by ``todo:bench:startup``.
+   * - C3
+     - major
+     - The battery-full power point (4.21 V) lay inside the VBAT
+       comparator's 50 mV offset band, so at one end battery-full operation
+       was never exercised. Checked by recomputation only.
+     - The VBAT comparator is held at plus or minus 10 mV referred to VBAT
+       (a trimmed requirement), and the battery-full point is 4.21 V
+       offset-free and 4.22 V at both ends.
+     - The power bench at VBAT 4.21 V offset-free and 4.22 V at 1 ns with
+       offsets + and at 3 ns with offsets -, at tt_27 and ss_85: no VBAT
+       packet in any run, ripple at most 14.91 mV (``make stage-sim`` at 7a7ed07, ``doc/stage.rst``). The prio bench's
+       4.18 and 4.22 V points are held by ``sido:spec:priority``.
    * - C4
      - minor
      - The ripple cap of 7.3 mA left out the comparator table. With the peak
@@ -346,10 +383,12 @@ shows it, one block at a time, with the kit's devices.
      - The cap is computed at the table's worst end, and at the clamp's VIN
        where that is worse.
      - ``test_ripple_at_the_comparator_worst_end`` holds the model's ripple
-       at 7.3 mA to a hand calculation (7.73 mA, 18.2 mV step). The cap of
-       ``make sizing`` is 6.659 mA, set by VIN held by the clamp at 1.115 V,
-       against 6.8 mA charging at VBAT 4.0 V. Power bench ``ripple_mv`` at
-       the worst end is held by ``sido:spec:ripple``.
+       at 7.3 mA to a hand calculation. The cap of ``make sizing`` is
+       6.659 mA. The power bench at the worst end (peak 5 % high, VIN 15 mV
+       high, VOUT1 15 mV low, 3 ns) gives at most 15.32 mV at VBAT 4.0 V and
+       14.91 mV with the battery full, whose peak current rises to 7.38 mA
+       with the sense replica's ratio at ss_m20 (``make stage-sim`` at 7a7ed07, ``doc/stage.rst``). The row on the
+       extracted stage is held by ``sido:spec:ripple``.
 
 Findings from our own runs
 --------------------------
@@ -358,7 +397,7 @@ These faults of the plan were found by our own runs, not by a reviewer. D1
 and D2 came from the extracted M1 tile, and their figures are from
 ``signoff run signoff/primitives.toml`` and ``make hand-compare`` at commit
 f0a43c5. D3, D5 and D6 came from the cell benches, and D9 and D10 from the
-sizing taken from them. D4 and D7 were found by a reviewer of the budgets
+sizing taken from them, and D11 from the stage netlist. D4 and D7 were found by a reviewer of the budgets
 and checked against our cells. Each was checked against the runs' figures
 and the plan was fixed. No limit was changed.
 
@@ -525,3 +564,20 @@ and the plan was fixed. No limit was changed.
      - ``tests/test_sizing_model.py``: the searched widths are the
        narrowest near the peak, and drawn widths are kept exactly while
        they are within the tolerance.
+   * - D11
+     - major
+     - The stage netlist at ss_m20 with the cell at 3.0 V: MB turned on late
+       enough that VX peaked at 3.58 V, 0.58 V over the cell, so MB's body
+       diode conducted in every VBAT packet (``make stage-sim`` at
+       420207b). The window bench had printed 3.31 to 3.38 V at the ss
+       corners at 6.8 mA without a bound. MB's command came through two
+       more inverters than M1's, behind MB's own shifter and four-stage
+       driver on a 3.0 V VDDH.
+     - MB's turn-on takes the same delayed copy of EN_LS as M1's, and the
+       window bench bounds VX's peak at the rail plus 0.3 V.
+     - Cell bench ``window`` at all fifteen corners: VX's peak at most
+       3.09 V with the cell at 3.0 V and MB's dead time after MLS 0.21 to
+       0.42 ns. Power bench at VBAT 3.0 V, ss_m20: VX's peak 3.16 V
+       (``make stage-sim`` at 7a7ed07, ``doc/stage.rst``). MB's earlier
+       turn-on costs about 0.25 points of efficiency in the model's early
+       turn-on loss.

@@ -1115,3 +1115,126 @@ figures held to the table's bounds. ``make stage-sim`` runs all of them on
 the cores there are, and ``make check`` runs the two marked ``ci``. It
 prints each run's CPU time against the run table's 120 s a power run on the
 extracted stage.
+
+Power runs
+----------
+
+The table is ``make stage-sim`` at 7a7ed07 (``python -m medwell.benches.stage_sim --runs all``, eight
+runs at a time on eight cores, 512 s). All 30 runs completed and every figure held its bound. Offset +
+is the ripple's worst end (peak 5 % high, VIN 15 mV high, VOUT1 15 mV low, VBAT 10 mV high, zero
+comparator 0.2 mA early), and - the opposite sign. The runs at 4.21 and 4.22 V have the battery
+full, so the stage sends only VOUT1 packets and the clamp holds VIN. Their efficiency counts the
+clamp's current as input drawn at VIN and means little, since the efficiency row applies while
+charging. ``vx_peak_v`` is VX's greatest value over the window, which MB's drain junction sees above
+VBAT.
+
+===================  ======  ========  ==========  ======  ==================  =============  ==============  ==============  =============  ================  ===============  ==================
+Run                  Corner  VBAT (V)  Delay (ns)  Offset  ``efficiency_pct``  ``ripple_mv``  ``vx_on_m1_v``  ``vx_on_mb_v``  ``vx_peak_v``  ``vddg_droop_v``  ``il_start_ma``  ``n_vbat_packets``
+===================  ======  ========  ==========  ======  ==================  =============  ==============  ==============  =============  ================  ===============  ==================
+tt_27_3n_free        tt_27   4         3           none    91.19               12.29          1.2943          1.3603          4.0960         0.1141            6.73             7
+tt_27_3n_pos         tt_27   4         3           +       91.73               14.06          1.3489          1.4576          4.1107         0.1144            7.077            7
+tt_27_3n_neg         tt_27   4         3           -       90.56               11.02          1.2529          1.2750          4.0853         0.1112            6.409            7
+tt_27_1n_pos         tt_27   4         1           +       91.74               13.88          1.3425          1.4103          4.1153         0.1144            7.028            7
+tt_27_1n_neg         tt_27   4         1           -       90.43               10.86          1.2452          1.2691          4.0913         0.1950            6.35             7
+ss_85_3n_pos         ss_85   4         3           +       91.5                15.07          1.6838          1.9543          4.0990         0.1023            7.357            7
+ss_85_3n_neg         ss_85   4         3           -       90.59               11.94          1.5459          1.7554          4.0824         0.1013            6.655            7
+ss_85_1n_pos         ss_85   4         1           +       91.53               14.91          1.6758          1.9454          4.1047         0.1023            7.317            7
+ss_85_1n_neg         ss_85   4         1           -       90.72               11.8           1.5369          1.7460          4.0868         0.1012            6.608            7
+ss_m20_3n_pos        ss_m20  4         3           +       92.19               15.32          1.7230          1.5643          4.1239         0.1275            7.382            7
+sf_m20_3n_pos        sf_m20  4         3           +       91.9                13.77          1.2488          0.9464          4.1147         0.1369            6.979            7
+ff_85_1n_pos         ff_85   4         1           +       91.06               12.62          1.0907          1.6261          4.0942         0.1364            6.708            7
+tt_27_vbat3_3n_pos   tt_27   3         3           +       92.94               14.05          1.3279          1.1271          3.1397         0.1110            7.076            6
+ss_m20_vbat3_3n_pos  ss_m20  3         3           +       93.24               16.43          1.7066          1.4687          3.1558         0.1275            7.39             7
+tt_27_full_3n_free   tt_27   4.21      3           none    93.16               12.32          1.3045                          2.0591         0.1139            6.733            0
+tt_27_full_1n_pos    tt_27   4.22      1           +       93.18               13.85          1.3410                          2.1086         0.1144            7.017            0
+tt_27_full_3n_neg    tt_27   4.22      3           -       92.92               10.8           1.2615                          2.0304         0.1134            6.406            0
+ss_85_full_3n_free   ss_85   4.21      3           none    92.89               13.26          1.6164                          2.4461         0.1017            7.011            0
+ss_85_full_1n_pos    ss_85   4.22      1           +       92.23               14.91          1.6689                          2.5433         0.1003            7.318            0
+ss_85_full_3n_neg    ss_85   4.22      3           -       91.76               11.55          1.5376                          2.3819         0.1370            6.65             0
+tt_m20_3n_pos        tt_m20  4         3           +       91.96               14.16          1.3379          1.2566          4.1191         0.1133            7.086            7
+tt_85_3n_pos         tt_85   4         3           +       91.18               13.82          1.2984          1.6928          4.0945         0.1088            7.037            7
+ss_27_3n_pos         ss_27   4         3           +       91.8                15.21          1.7077          1.7822          4.1197         0.1125            7.371            7
+ff_m20_3n_pos        ff_m20  4         3           +       91.76               13.24          1.1399          1.1728          4.1167         0.1233            6.849            7
+ff_27_3n_pos         ff_27   4         3           +       91.62               13.02          1.1301          1.3508          4.1044         0.1171            6.8              7
+sf_27_3n_pos         sf_27   4         3           +       91.59               13.62          1.2355          1.0718          4.0993         0.1134            6.951            7
+sf_85_3n_pos         sf_85   4         3           +       91                  13.34          1.1707          1.2376          4.0928         0.1489            6.901            7
+fs_m20_3n_pos        fs_m20  4         3           +       92.17               14.79          1.6009          1.8331          4.1174         0.1140            7.264            7
+fs_27_3n_pos         fs_27   4         3           +       91.71               14.59          1.5773          2.0659          4.1071         0.1121            7.232            7
+fs_85_3n_pos         fs_85   4         3           +       91.21               14.35          1.5184          2.3173          4.0935         0.1086            7.197            7
+===================  ======  ========  ==========  ======  ==================  =============  ==============  ==============  =============  ================  ===============  ==================
+
+At VBAT 4.0 V the least efficiency is 90.43 % (tt_27, 1 ns, offset -), where the zero comparator
+turns each switch off 0.2 mA late and MD returns the reverse current to VIN. The greatest ripple
+is 16.43 mV, at ss_m20 with the cell at 3.0 V, and 15.32 mV at VBAT 4.0 V (ss_m20, 3 ns, offset +),
+against 20 mV. M1 turns on with VX at 1.09 V (ff_85) to 1.72 V (ss_m20) and MB at 0.95 to 1.96 V
+over the locked corners, both well before their rails. VX stays within 0.13 V of VBAT at 4.0 V and
+0.16 V at 3.0 V, and never goes below 0 V. The battery-full runs send no VBAT packet. Each run takes
+87 to 145 s of CPU at schematic level, already more than the run table's 120 s a power run, which
+was set for the extracted stage. So the table must be set again from timed runs, as the plan's
+finding D8 asks, before the stage is drawn.
+
+The start figure ``il_start_ma`` (the inductor current at M1's turn-on command) lies between 6.35
+and 7.39 mA in every run, against a bound of 6.0 to 7.6 mA, so no run started from a false operating
+point. The peak current follows the sense replica's ratio over the corners, 7.38 mA at ss_m20 (3 ns)
+and 6.71 mA at ff_85 (1 ns) with the same offsets, as ``benches/hand/sense_ratio.sp`` leads one to
+expect.
+
+Model against the bench
+-----------------------
+
+``python -m medwell.checks.hand_stage`` (part of ``make hand-compare``) compares the offset-free run
+at tt_27 with the sizing model over the same window, one VOUT1 packet and the run's seven VBAT
+packets of the design in ``sizes.toml``. Each category is a share of E_IN, and the difference is the
+model's less the bench's, in points, with a band of 2 points. The run is ``tt_27_3n_free`` of the
+table above.
+
+=========================================  =======  =======  ===========
+Figure                                     Bench    Model    Difference
+=========================================  =======  =======  ===========
+efficiency (%)                             91.19    92.11    +0.92
+ESR                                        2.55     2.49     -0.07
+MLS conduction                             0.76     0.75     -0.01
+M1 conduction                              0.20     0.28     +0.09
+MB conduction                              0.73     0.80     +0.08
+drivers, shifters, doubler, p-well         2.73     2.45     -0.28
+sense                                      0.14     0.15     +0.00
+rest (C_VX, transitions, MD)               1.71     0.98     -0.73
+E_IN per packet, pJ, model at the peak     1575.0   1559.8   -0.97
+=========================================  =======  =======  ===========
+
+Every line is within 2 points, so neither the model nor the bench was changed for it. The bench's
+supplies are set against the model's gate and driver, level-shifter, doubler and p-well energies,
+which all come from VDDL, VDDG or VDDH. The bench also draws there what the model leaves out: the
+turn-on delay cell, the p-well network's logic, the shifters' input inverters and the detector's
+0.2 uA from VDDH. The rest is what VX loses outside the conduction integrals: C_VX, the early
+turn-on, the zero-current residual, MLS's turn-off overlap and conduction while a gate is short of
+half its swing. The model books 0.98 points of it and the bench shows 1.71. The model's E_IN per
+packet is the lossless L*i_pk^2/2*V/(V - VIN) at the bench's peak current of 6.771 mA, 1.7 % above
+the design's i_pk by the sense's ratio and the peak comparator's delay. With the 10 nF of the first
+version of the bench, VIN fell to 0.84 V in a VOUT1 packet and this line was 2.83 points off, so the
+bench now holds VIN with 1 uF as the condition VIN = 1.0 V asks.
+
+Halving the largest step
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A copy of the run ``tt_27_3n_free`` at 7a7ed07 with ``tran 0.5n 22u`` in place of ``tran 1n 22u``
+took 158 s of CPU against 140 s. Efficiency moved from 91.188 to 91.206 % (0.02 points, against a
+margin of 11 points to the row), VX's peak from 4.096 to 4.093 V and VDDG's droop from 114.1 to
+113.6 mV. The ripple, VX at both turn-ons, the start and peak currents and the packet counts agreed
+to four digits. So no figure moved by a tenth of its margin, and the bench keeps 1 ns.
+
+Not run
+~~~~~~~
+
+* The stage's own benches other than the power bench. The body, leak, prio and startup benches, and
+  the ratings check, belong to later work, so ``rating_margin_v`` is not printed yet. Forward bias
+  of M1's junctions through the power runs was not measured.
+* The short form of the power bench for sign-off (one VOUT1 packet with the VBAT packets around it)
+  is not written. The runs here measure the long form, one whole VOUT1 period.
+* 50 uW. Only ``pin_uw = 1000`` was run.
+* Mismatch, and extracted netlists. These are schematic runs of our tiles.
+* A first run of the bench at a50278e started VIN 15 mV away from the VIN comparator's threshold,
+  so the window was not a steady state. In three of its runs with the offsets at - (tt_27 at 3 ns,
+  ss_85 at 1 and 3 ns) VX fell to -0.34 to -0.51 V, which forward-biases MLS's and MD's drains.
+  With the start at the threshold no run goes below 0 V, but the cause of those dips was not
+  traced.
