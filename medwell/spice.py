@@ -26,6 +26,30 @@ class SpiceError(Exception):
     pass
 
 
+def logical_lines(text: str, comment=None) -> list[tuple[int, str]]:
+    """(number of the first line, line) of a netlist, comments dropped and continuation lines joined.
+
+    comment, a pattern, removes inline comments. A continuation with nothing before it raises
+    ValueError naming its line number.
+    """
+    lines: list[tuple[int, str]] = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if comment is not None:
+            line = comment.sub("", line).strip()
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError(number)
+            first, previous = lines[-1]
+            lines[-1] = (first, f"{previous} {line[1:].strip()}")
+            continue
+        if line:
+            lines.append((number, line))
+    return lines
+
+
 def log_path(deck: Path) -> Path:
     return deck.with_suffix(".log")
 

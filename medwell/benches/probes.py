@@ -6,6 +6,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from medwell import spice
+
 KIT_PREFIX = "sky130_fd_pr__"
 MOSFET_MODEL = re.compile(rf"^{KIT_PREFIX}\w*fet\w*$")
 
@@ -60,20 +62,10 @@ def _read_text(netlist: str | Path) -> tuple[str, str]:
 
 def _logical_lines(text: str, where: str) -> list[tuple[int, str]]:
     """Comments dropped, continuation lines joined, everything lower case."""
-    lines: list[tuple[int, str]] = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        line = INLINE_COMMENT.sub("", line).strip()
-        if line.startswith("+"):
-            if not lines:
-                raise ProbeError(f"{where} line {number}: continuation line with nothing to continue")
-            first, previous = lines[-1]
-            lines[-1] = (first, f"{previous} {line[1:].strip()}")
-            continue
-        if line:
-            lines.append((number, line))
+    try:
+        lines = spice.logical_lines(text, INLINE_COMMENT)
+    except ValueError as error:
+        raise ProbeError(f"{where} line {error.args[0]}: continuation line with nothing to continue") from None
     return [(number, SPACED_EQUALS.sub("=", line.lower())) for number, line in lines]
 
 

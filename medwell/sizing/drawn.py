@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from medwell import cells
+from medwell import cells, spice
 from medwell.primitives import mim, resistor
 from medwell.primitives.params import ParameterError, um_value
 from medwell.sizing import area
@@ -57,20 +57,10 @@ _SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*)$", re.IGNORECASE)
 
 
 def _joined(text: str, source: str) -> list[tuple[int, str]]:
-    """(number of the first line, line) with comments dropped and continuation lines joined."""
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise DrawnError(f"{source}:{number}: continuation line with nothing to continue")
-            first, previous = lines[-1]
-            lines[-1] = (first, f"{previous} {line[1:].strip()}")
-            continue
-        lines.append((number, line))
-    return lines
+    try:
+        return spice.logical_lines(text)
+    except ValueError as error:
+        raise DrawnError(f"{source}:{error.args[0]}: continuation line with nothing to continue") from None
 
 
 def read_subckts(text: str, source: str) -> dict[str, tuple[tuple, list[Instance]]]:

@@ -257,6 +257,7 @@ The figures sit 0.2 points under the limit at ss 85 C. The estimate left out the
 | `hand_devices` | the sizing model's device data against signoff's rows and the kit, in the table under Sizing | | | | |
 | `hand_cells` | the cell benches' VX slope against i_L/C_VX, M1's driver delays against the same driver into a plain capacitor of M1's gate charge, the default state's VDDH current and release level against the detector alone at DC, the doubler's droop and start-up cycles against charge sharing, and the clamp's VIN against MCL's resistance and against its threshold at DC, and the clamp's DC trip against its trip pfet alone at the reference's current, in `doc/stage.rst` | | | | |
 | `hand_sizing` | each figure that the sizing takes from `medwell/sizing/cells.csv` against a fresh tt_27 run of its bench, the model's VX at turn-on and droop against the window and doubler benches, `e_mb_drv_pj` against C*V^2 of `driver_mb`'s nodes, our box of each signed-off capacitor against signoff's area, and the flying capacitor's bottom plate against its extraction, in `doc/stage.rst` | | | | |
+| `hand_stage` | the sizing model's efficiency, its losses by category and its E_IN per packet against the power bench's offset-free run at tt 27 C (`make stage-sim`), each within 2 points of E_IN, in `doc/stage.rst` | | | | |
 
 The figures are from the run of commit 09a83c7 named above. Most of the resistor's 0.48 % is the body's temperature coefficient from 25 to 27 C, which ngspice leaves out. The PNP's 2.8 % is high injection, the Early term and the emitter resistance.
 
@@ -264,7 +265,7 @@ The planted fault `guard_ring_deleted` (`tests/faults/guard_ring_deleted.patch`)
 
 ## ngspice runs
 
-Every ngspice run that medwell starts goes through `medwell/spice.py`: the selector bench, `ron_compare`, `hand_mirror`, `hand_devices`, `hand_cells`, the cell benches and the device data of the sizing. It runs one deck in batch mode in the deck's own folder and writes that folder's `.spiceinit` with one thread (`set num_threads=1`), ngspice's KLU solver (`option klu`) and the kit's compatibility settings (`set ngbehavior=hsa`, `set ng_nomodcheck`), which a caller may replace. The output is kept in a log beside the deck, so `ron_kit.sp` leaves `ron_kit.log`. A run raises `SpiceError`, naming the deck and quoting the log's last ten lines, when ngspice is not on PATH, PDK_ROOT is not set, the deck is missing, ngspice exits with a non-zero status, the hang guard stops it, or any line of the output reports an error. The last case matters because ngspice exits with 0 after an error in a `.control` block.
+Every ngspice run that medwell starts goes through `medwell/spice.py`: the selector bench, `ron_compare`, `hand_mirror`, `hand_devices`, `hand_cells`, the cell benches, the stage benches and the device data of the sizing. A caller may pass a dict to receive the run's CPU time, which `make stage-sim` prints. It runs one deck in batch mode in the deck's own folder and writes that folder's `.spiceinit` with one thread (`set num_threads=1`), ngspice's KLU solver (`option klu`) and the kit's compatibility settings (`set ngbehavior=hsa`, `set ng_nomodcheck`), which a caller may replace. The output is kept in a log beside the deck, so `ron_kit.sp` leaves `ron_kit.log`. A run raises `SpiceError`, naming the deck and quoting the log's last ten lines, when ngspice is not on PATH, PDK_ROOT is not set, the deck is missing, ngspice exits with a non-zero status, the hang guard stops it, or any line of the output reports an error. The last case matters because ngspice exits with 0 after an error in a `.control` block.
 
 signoff's own runs use KLU too: `[spice] options = "klu"` in `signoff/primitives.toml` puts `klu` on the `.option` line of the header that every deck and command bench includes. `make signoff` prints how many of the spec logs name the KLU solver (80 of 80 at commit f0a43c5).
 
@@ -385,21 +386,23 @@ The doubler's own clocks are most of its 0.84 %: four clocks of 4.4 pJ a VOUT1 p
 
 The drawn sense replaced an estimate of a hundredth of each switch's conduction and gate energy. It books 2.20 pJ a VBAT packet and 2.27 pJ a VOUT1 packet at tt 27 C, against 0.58 and 0.77 pJ before, which lowered every efficiency by 0.09 to 0.11 points before MB's turn-on moved; i_pk, the widths, the reservoir and `sizes.toml` stayed (`make sizing` before and after).
 
-`python -m medwell.checks.hand_stage [--log PATH]` compares the model with the power bench's offset-free run at tt 27 C (`build/stage-sim/tt_27_3n_free/run.log` by default) over the bench's window, one VOUT1 period: one VOUT1 packet and the run's `n_vbat_packets` VBAT packets of the design in `sizes.toml`, at VBAT 4.0 V. It prints the efficiency, each category as a share of E_IN, and E_IN per packet with the model at the bench's `il_start_ma`, each with a band of 2 points, and exits non-zero on a figure outside its band, a log that is missing, garbled, lacks a figure or comes from a run that did not complete. The bench's e_vddl + e_vddh is set against the model's gate and driver, level-shifter, doubler and p-well energies, which all come from VDDL, VDDG or VDDH, and the bench's rest with MD's conduction against C_VX, the early turn-on and the zero-current residual. The check is not in `make check`, which does not run the power bench. For the run `python -m medwell.benches.stage_sim --runs tt_27_3n_free` at 420207b (1 VOUT1 and 6 VBAT packets) it gives:
+`python -m medwell.checks.hand_stage [--log PATH]`, part of `make hand-compare`, compares the model with the power bench's offset-free run at tt 27 C (`build/stage-sim/tt_27_3n_free/run.log` by default, which `make check` makes) over the bench's window, one VOUT1 period: one VOUT1 packet and the run's `n_vbat_packets` VBAT packets of the design in `sizes.toml`, at VBAT 4.0 V. It prints the efficiency, each category as a share of E_IN, and E_IN per packet with the model at the bench's peak current `il_peak_ma`, each with a band of 2 points, and exits non-zero on a figure outside its band and on a log that is missing, garbled, lacks a figure or comes from a run that did not complete. The bench's e_vddl + e_vddh is set against the model's gate and driver, level-shifter, doubler and p-well energies, which all come from VDDL, VDDG or VDDH, and the bench's rest with MD's conduction against C_VX, the early turn-on and the zero-current residual. At 7a7ed07 (`make stage-sim`, 1 VOUT1 and 7 VBAT packets) it gives:
 
 | Figure | Bench | Model | Model less bench |
 |---|---|---|---|
-| efficiency | 91.17 % | 92.40 % | +1.23 |
-| ESR | 2.72 | 2.49 | -0.23 |
-| MLS conduction | 0.82 | 0.74 | -0.08 |
-| M1 conduction | 0.21 | 0.32 | +0.11 |
-| MB conduction | 0.75 | 0.78 | +0.03 |
-| drivers, shifters, doubler, p-well | 2.76 | 2.45 | -0.31 |
-| sense | 0.15 | 0.14 | -0.01 |
-| rest | 1.43 | 0.69 | -0.73 |
-| E_IN per packet, model at il_start | 1514.4 pJ | 1557.3 pJ | +2.83, outside the band |
+| efficiency | 91.19 % | 92.11 % | +0.92 |
+| ESR | 2.55 | 2.49 | -0.07 |
+| MLS conduction | 0.76 | 0.75 | -0.01 |
+| M1 conduction | 0.20 | 0.28 | +0.09 |
+| MB conduction | 0.73 | 0.80 | +0.08 |
+| drivers, shifters, doubler, p-well | 2.73 | 2.45 | -0.28 |
+| sense | 0.14 | 0.15 | +0.00 |
+| rest | 1.71 | 0.98 | -0.73 |
+| E_IN per packet, model at il_peak | 1575.0 pJ | 1559.8 pJ | -0.97 |
 
-The E_IN row fails on the bench's input: its 1 kohm source and 10 nF let VIN fall to 0.843 V in a VOUT1 packet, 0.947 V on average weighted by the inductor's charge, where the model holds 1.0 V. A copy of the deck with 10 uF held VIN at 1.000 V (1 VOUT1 and 7 VBAT packets) and moved the row to -2.31 points, the bench now above the model. Half of that is the peak itself: i_L peaks at 6.773 mA, 0.04 mA past `il_start_ma`, while MLS turns off after the command, and the model there gives 1560.9 pJ against the bench's 1578.3 pJ. The remainder is the series drops, which the model's lossless E_IN, L*i_pk^2/2*V/(V - VIN), leaves out: ESR and MLS drawn from VIN while energizing add their energy, and ESR and the destination shorten t_D by their share times VIN/(V - VIN). With both, the model gives 1582.2 pJ, 0.24 % above the bench. `make hand-compare` compares each figure that the model takes from a drawn cell with its cell bench at tt 27 C (`medwell/checks/hand_sizing.py`), and the conduction energy of the MLS tile's schematic under a 0 to 6 mA ramp over 282 ns in ngspice (`benches/hand/er_triangle.sp`, `tests/test_sizing_er.py`) is 8.58 pJ against the model's 8.89 pJ, within the test's 10 %.
+The first version of the bench fed VIN through 10 nF, and VIN fell to 0.843 V in a VOUT1 packet (0.947 V on average, weighted by the inductor's charge), where the model holds 1.0 V. E_IN per packet was then 2.83 points off, so the bench now holds VIN with 1 uF. The rest of the E_IN line is the series drops, which the model's lossless E_IN, L*i_pk^2/2*V/(V - VIN), leaves out: ESR and MLS drawn from VIN while energizing add their energy, and ESR and the destination shorten t_D. `doc/stage.rst` gives the comparison with the power runs.
+
+`make hand-compare` compares each figure that the model takes from a drawn cell with its cell bench at tt 27 C (`medwell/checks/hand_sizing.py`), and the conduction energy of the MLS tile's schematic under a 0 to 6 mA ramp over 282 ns in ngspice (`benches/hand/er_triangle.sp`, `tests/test_sizing_er.py`) is 8.58 pJ against the model's 8.89 pJ, within the test's 10 %.
 
 Notes on the figures:
 
