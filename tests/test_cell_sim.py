@@ -377,3 +377,13 @@ def test_a_slope_has_no_spread_column():
     rows = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("``")}
     assert rows["``vx_slope_v_per_ns``"] == ["4", "5"]
     assert rows["``tod_m1_ns``"] == ["1", "2", "2.00"]
+
+
+def test_a_continued_instance_names_its_cell_on_the_last_line():
+    text = "title\nxstage a b c\n+ d e sido_stage\nx2 a b\n+ c switch_n5_nf1_w1_l0p5 m=1\n"
+    assert cell_sim.instanced_cells(text) == {"sido_stage", "switch_n5_nf1_w1_l0p5"}
+
+
+def test_a_continuation_with_nothing_before_it_fails():
+    with pytest.raises(CellSimError, match="line 1: continuation"):
+        cell_sim.instanced_cells("+ a b c\n")

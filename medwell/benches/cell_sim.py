@@ -97,7 +97,11 @@ def outside(figures: dict[str, float], bounds: dict[str, Bound]) -> list[str]:
 # netlists
 def instanced_cells(text: str) -> set[str]:
     cells = set()
-    for line in text.splitlines():
+    try:
+        lines = [line for _, line in spice.logical_lines(text)]
+    except ValueError as error:
+        raise CellSimError(f"line {error.args[0]}: continuation line with nothing to continue") from None
+    for line in lines:
         if INSTANCE.match(line):
             tokens = [token for token in line.split() if "=" not in token]
             cells.add(tokens[-1])
