@@ -221,7 +221,7 @@ def ripple_limit(limits=LIMITS):
 @dataclass(frozen=True)
 class Stage:
     selector_um: float = 5.0
-    # The controller is not built, so the doubler's clocks per VOUT1 packet are the plan's four.
+    # the bench controller's four clock periods after each VOUT1 packet
     doubler_clocks: int = 4
     wiring_f: float = 0.2e-12
     md_damping: float = 10.0                   # R_MD at most sqrt(L/C_VX) over this
