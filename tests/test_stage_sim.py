@@ -97,7 +97,7 @@ def test_a_table_that_is_not_text_fails(tmp_path):
     ("td_cmp_ns = 3", "td_cmp_ns = 0.0999", "td_cmp_ns = 0.0999 is not between 0.1 and 10"),
     ("{min = 80}", "{min = 80, max = 79}", "efficiency_pct has min 80 above max 79"),
     ("{min = 80}", "{min = nan}", "nan is not a finite number"),
-    ("{max = 20}", "{max = inf}", "power.ripple_mv: inf is not a finite number"),
+    ("{max = 20}", "{max = inf}", "power.ripple_mv max = inf is not a finite number"),
     ("{max = 20}", "{most = 20}", "table of min and max only"),
     ('["vx_on_mb_v"]', '["vx_on_m1_v"]', "without names 'vx_on_m1_v', which power does not print"),
     ("offset = -1\n", "offset = -1\nbounds = {vx_on_mb_v = {max = 4.3}}\n",

@@ -32,10 +32,10 @@ acmp [c_vin c_vinhi c_vinlo c_vout1 c_vbat c_vddg c_start c_peak c_zero1 c_zerob
 
 * Reference and offset currents from VREF, each while its switch is commanded on: i_pk, and the
 * zero comparator's offset, over each replica's ratio. The ratios are the switches' current over
-* their replicas' at tt 27 C and 20 mV (benches/hand/sense_ratio.sp); a 1 um finger carries
-* 7 to 8 % less than a tenth of a 10 um one, and 3 to 4 % more or less at the other corners. Each fades out where its replica's drain
-* leaves the rail by 0.1 to 0.2 V (0.2 to 0.3 V for MLS's), so that a replica whose gate is still
-* low is not driven to a false voltage.
+* their replicas' at tt 27 C and 20 mV (benches/hand/sense_ratio.sp). A 1 um finger carries
+* 7 to 8 % less than a tenth of a 10 um one, and the ratio moves by up to 4.5 % over the other
+* corners. Each current fades out where its replica's drain leaves the rail by 0.1 to 0.2 V (0.2
+* to 0.3 V for MLS's), so that a replica whose gate is still low is not driven to a false voltage.
 bref_ls VREF SNS_LS i = {i_pk * (1 + o_peak) / 1746} * u(v(EN_LS) - 0.9) * max(0, min(1, (0.3 - v(SNS_LS)) / 0.1))
 bref_1 VREF SNS_1 i = {o_zero / 1152} * u(v(EN_1) - 0.9) * max(0, min(1, (0.2 - abs(v(SNS_1) - v(VOUT1))) / 0.1))
 bref_b VREF SNS_B i = {o_zero / 706} * u(v(EN_B) - 0.9) * max(0, min(1, (0.2 - abs(v(SNS_B) - v(VBAT))) / 0.1))

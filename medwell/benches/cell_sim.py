@@ -60,6 +60,20 @@ class Bound:
 
 
 # bounds
+def parse_bound(where: str, entry) -> Bound:
+    """A bound from a table of min and max, each a finite number if given."""
+    if not isinstance(entry, dict) or set(entry) - {"min", "max"}:
+        raise CellSimError(f"{where} must be a table of min and max only")
+    low, high = entry.get("min"), entry.get("max")
+    for key, value in (("min", low), ("max", high)):
+        if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))
+                                  or not math.isfinite(value)):
+            raise CellSimError(f"{where} {key} = {value!r} is not a finite number")
+    if low is not None and high is not None and low > high:
+        raise CellSimError(f"{where} has min {low} above max {high}")
+    return Bound(low, high)
+
+
 def read_bounds(path: Path = BOUNDS) -> dict[str, dict[str, Bound]]:
     """Every bench's figures in print order, each with its bound; a figure with {} is printed only."""
     try:
@@ -75,16 +89,7 @@ def read_bounds(path: Path = BOUNDS) -> dict[str, dict[str, Bound]]:
             raise CellSimError(f"{path}: [{bench}] lists no figure")
         benches[bench] = {}
         for name, entry in figures.items():
-            if not isinstance(entry, dict) or set(entry) - {"min", "max"}:
-                raise CellSimError(f"{path}: {bench}.{name} must be a table of min and max only")
-            low, high = entry.get("min"), entry.get("max")
-            for key, value in (("min", low), ("max", high)):
-                if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))
-                                          or not math.isfinite(value)):
-                    raise CellSimError(f"{path}: {bench}.{name} {key} = {value!r} is not a finite number")
-            if low is not None and high is not None and low > high:
-                raise CellSimError(f"{path}: {bench}.{name} has min {low} above max {high}")
-            benches[bench][name] = Bound(low, high)
+            benches[bench][name] = parse_bound(f"{path}: {bench}.{name}", entry)
     return benches
 
 

@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import argparse
-import math
 import re
 import sys
 import tomllib
@@ -12,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from medwell import spice
-from medwell.benches.cell_sim import Bound, CellSimError, cell_library, number, outside
+from medwell.benches.cell_sim import Bound, CellSimError, cell_library, number, outside, parse_bound
 from medwell.output import OutputError, read_figures
 from medwell.sizing import devices
 from medwell.sizing.devices import Corner, DeviceError
@@ -57,16 +56,10 @@ class Case:
 
 # runs table
 def _bound(where: str, entry) -> Bound:
-    if not isinstance(entry, dict) or set(entry) - {"min", "max"}:
-        raise StageSimError(f"{where} must be a table of min and max only")
-    low, high = entry.get("min"), entry.get("max")
-    for value in (low, high):
-        if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))
-                                  or not math.isfinite(value)):
-            raise StageSimError(f"{where}: {value!r} is not a finite number")
-    if low is not None and high is not None and low > high:
-        raise StageSimError(f"{where} has min {low} above max {high}")
-    return Bound(low, high)
+    try:
+        return parse_bound(where, entry)
+    except CellSimError as error:
+        raise StageSimError(str(error)) from None
 
 
 def read_runs(path: Path = RUNS) -> list[Case]:
