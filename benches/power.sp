@@ -6,6 +6,8 @@ Power bench: the stage at its input power over one VOUT1 period, from a steady s
 .param offset = 1
 .param i_pk = 6.6588m
 .param vout1_start = {1.8 - 0.015 * offset + 0.002}
+* VIN's start above its comparator's threshold; above it VBAT packets follow at the least gap
+.param vin_above = 0
 
 .include $ROOT/benches/control/sido_control.sp
 
@@ -40,10 +42,11 @@ xstage vx st_vin st_vout1 vbat vddl vddh 0 en_ls en_1 en_b en_d en_pw en_s en_cl
 xcontrol vin vout1 vbat vddl vddg vx sns_ls sns_1 sns_b vref 0
 + en_ls en_1 en_b en_d en_pw en_s en_cl ck_g sido_control
 
-.ic v(vin)={vdd + 0.015 * offset} v(vout1)={vout1_start} v(vddg)=3.53 v(vx)={vdd}
+.ic v(vin)={vdd + 0.015 * offset + vin_above} v(vout1)={vout1_start} v(vddg)=3.53
++ v(vx)={vdd + 0.015 * offset + vin_above}
 
 .control
-save v(vin) v(vx) v(vout1) v(vbat) v(vddl) v(vddh) v(vref) v(vddg) v(en_1) v(en_b)
+save v(vin) v(vx) v(vout1) v(vbat) v(vddl) v(vddh) v(vref) v(vddg) v(en_1) v(en_b) v(en_d)
 + v(xstage.g_1) v(xstage.g_b) v(xstage.g_ls) v(xstage.g_d)
 + i(vm_l) i(vm_vin) i(vm_vout1) i(vvbat) i(vvddh) i(vvddl) i(vvref)
 tran 1n 22u
@@ -97,6 +100,14 @@ let on_cmd = v(en_b) gt 0.9
 let rises = ((on_cmd[1,n_t-1] - on_cmd[0,n_t-2]) gt 0.5) * in_window
 let n_vbat_packets = mean(rises) * length(rises)
 
+* i_L at every packet's start (MD's turn-off command) over the whole run, least and greatest
+let i_mid = i(vm_l)[1,n_t-1]
+let on_cmd = v(en_d) lt 0.9
+let falls = (on_cmd[1,n_t-1] - on_cmd[0,n_t-2]) gt 0.5
+let n_starts = mean(falls) * length(falls)
+let il_residual_min = vecmin(falls * i_mid + (1 - falls))
+let il_residual_max = vecmax(falls * i_mid - (1 - falls))
+
 * VOUT1 ripple, VX's extremes and at M1's turn-on, VDDG's droop over the VOUT1 packet
 meas tran v_max max v(vout1) from=t_a to=t_b
 meas tran v_min min v(vout1) from=t_a to=t_b
@@ -105,6 +116,8 @@ let mb_half = v(xstage.g_b) - 0.5 * v(vddh)
 meas tran vx_m1 find v(vx) when m1_half=0 rise=1 from=t_a
 meas tran vx_max max v(vx) from=t_a to=t_b
 meas tran vx_min min v(vx) from=t_a to=t_b
+meas tran vx_max_run max v(vx) from=50n
+meas tran vx_min_run min v(vx) from=50n
 meas tran vddg_before find v(vddg) at=t_a
 let t_a1 = t_a + 1u
 meas tran vddg_low min v(vddg) from=t_a to=t_a1
@@ -115,6 +128,10 @@ let ripple_mv = 1e3 * (v_max - v_min)
 let vx_on_m1_v = vx_m1
 let vx_peak_v = vx_max
 let vx_least_v = vx_min
+let vx_peak_run_v = vx_max_run
+let vx_least_run_v = vx_min_run
+let il_residual_min_ma = 1e3 * il_residual_min
+let il_residual_max_ma = 1e3 * il_residual_max
 let vddg_droop_v = vddg_before - vddg_low
 let period_us = 1e6 * (t_b - t_a)
 let il_start_ma = 1e3 * il_start
@@ -136,10 +153,15 @@ echo "ripple_mv = $&ripple_mv"
 echo "vx_on_m1_v = $&vx_on_m1_v"
 echo "vx_peak_v = $&vx_peak_v"
 echo "vx_least_v = $&vx_least_v"
+echo "vx_peak_run_v = $&vx_peak_run_v"
+echo "vx_least_run_v = $&vx_least_run_v"
 echo "vddg_droop_v = $&vddg_droop_v"
 echo "period_us = $&period_us"
 echo "il_start_ma = $&il_start_ma"
 echo "il_peak_ma = $&il_peak_ma"
+echo "n_starts = $&n_starts"
+echo "il_residual_min_ma = $&il_residual_min_ma"
+echo "il_residual_max_ma = $&il_residual_max_ma"
 echo "n_vout1_packets = $&n_vout1_packets"
 echo "n_vbat_packets = $&n_vbat_packets"
 echo "e_in_pj = $&e_in_pj"

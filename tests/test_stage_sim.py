@@ -46,6 +46,7 @@ def test_the_committed_runs_print_the_bench_figures_in_order():
 
 def test_a_small_table_reads_with_its_own_bounds():
     first, full, cold = stage_sim.read_runs(CASES / "runs.toml")
+    assert (first.vin_above_mv, full.vin_above_mv, cold.vin_above_mv) == (0, 15, 0)
     assert first == Case("tt_27_3n_free", "power", TT, 4.0, 3.0, 0, True,
                          {"efficiency_pct": Bound(80, None), "ripple_mv": Bound(None, 20),
                           "vx_on_mb_v": Bound(None, None)})
@@ -95,6 +96,10 @@ def test_a_table_that_is_not_text_fails(tmp_path):
     ("vbat = 4.0", "vbat = '4.0'", "vbat = '4.0' is not between"),
     ("td_cmp_ns = 3", "td_cmp_ns = 10.001", "td_cmp_ns = 10.001 is not between 0.1 and 10"),
     ("td_cmp_ns = 3", "td_cmp_ns = 0.0999", "td_cmp_ns = 0.0999 is not between 0.1 and 10"),
+    ("vin_above_mv = 15", "vin_above_mv = 100.001", "vin_above_mv = 100.001 is not between 0 and 100"),
+    ("vin_above_mv = 15", "vin_above_mv = -0.001", "vin_above_mv = -0.001 is not between 0 and 100"),
+    ("vin_above_mv = 15", "vin_above_mv = '15'", "vin_above_mv = '15' is not between"),
+    ("vin_above_mv = 15", "vin_above_mv = true", "vin_above_mv = True is not between"),
     ("{min = 80}", "{min = 80, max = 79}", "efficiency_pct has min 80 above max 79"),
     ("{min = 80}", "{min = nan}", "nan is not a finite number"),
     ("{max = 20}", "{max = inf}", "power.ripple_mv max = inf is not a finite number"),
@@ -111,12 +116,14 @@ def test_a_bad_run_fails(tmp_path, old, new, message):
         stage_sim.read_runs(write_runs(tmp_path, text.replace(old, new, 1)))
 
 
-@pytest.mark.parametrize("key, value", [("vbat", 4.5), ("vbat", 2.5), ("td_cmp_ns", 10), ("td_cmp_ns", 0.1)])
+@pytest.mark.parametrize("key, value", [("vbat", 4.5), ("vbat", 2.5), ("td_cmp_ns", 10), ("td_cmp_ns", 0.1),
+                                        ("vin_above_mv", 100), ("vin_above_mv", 0)])
 def test_values_at_their_limits_pass(tmp_path, key, value):
     text = (CASES / "runs.toml").read_text()
     text = re.sub(rf"^{key} = .*$", f"{key} = {value}", text, count=1, flags=re.MULTILINE)
-    first = stage_sim.read_runs(write_runs(tmp_path, text))[0]
-    assert getattr(first, key) == value
+    # the first run that sets the key
+    changed = stage_sim.read_runs(write_runs(tmp_path, text))[1 if key == "vin_above_mv" else 0]
+    assert getattr(changed, key) == value
 
 
 # selection
@@ -230,9 +237,10 @@ def test_the_deck_takes_the_corner_after_its_title_and_the_case_last_before_cont
     assert len(delays) == len(offsets) == 2
     assert [lines[index] for index in (delays[1], offsets[1])] == [".param td_cmp = 3n", ".param offset = -1"]
     assert delays[0] < delays[1] < control and offsets[0] < offsets[1] < control
-    assert lines[control - 3] == "* run tt_27_3n_neg"
+    assert lines[control - 4] == "* run tt_27_3n_neg"
+    assert lines[control - 1] == ".param vin_above = 0m"
 
-    inserted = {1, control - 3, control - 2, control - 1}
+    inserted = {1, control - 4, control - 3, control - 2, control - 1}
     assert [line for index, line in enumerate(lines) if index not in inserted] == deck.splitlines()
 
 
@@ -281,6 +289,12 @@ def test_a_run_writes_its_folder_and_gives_every_figure(tmp_path, fake_kit):
     assert corner.startswith("* ss_85, res high, cap high: ")
     assert f"{tmp_path}/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice" in corner
     assert ".temp 85\n.param vdd = 1 vbat = 4 vout1 = 1.8 pin_uw = 1000\n.include cells.sp\n" in corner
+
+
+def test_a_run_started_above_the_vin_threshold_sets_the_deck_parameter():
+    high = [case for case in stage_sim.read_runs() if case.name == "tt_27_3n_neg_vin_high"][0]
+    lines = stage_sim.deck_text((stage_sim.BENCH_DIR / "power.sp").read_text(), high).splitlines()
+    assert lines[lines.index(".control") - 1] == ".param vin_above = 15m"
 
 
 def test_a_figure_past_its_bound_is_a_failure_naming_the_run(tmp_path, fake_kit):
@@ -354,12 +368,12 @@ def test_the_table_marks_failed_runs_and_leaves_unprinted_figures_blank():
 
     rule = lines[2]
     assert lines[4] == lines[-1] == rule
-    assert cells(rule, lines[3]) == ["Run", "Corner", "VBAT (V)", "Delay (ns)", "Offset",
+    assert cells(rule, lines[3]) == ["Run", "Corner", "VBAT (V)", "Delay (ns)", "Offset", "VIN start (mV)",
                                      "``efficiency_pct``", "``vx_on_mb_v``", "``ripple_mv``"]
     assert [cells(rule, line) for line in lines[5:-1]] == [
-        ["tt_27_3n_free", "tt_27", "4", "3", "none", "84.21", "3.9000", "14.6"],
-        ["ss_85_full_1n_neg", "ss_85", "4.22", "1", "-", "83", "", "12.5"],
-        ["ss_m20_3n_pos", "ss_m20", "4", "3", "+", "failed", "failed", "failed"]]
+        ["tt_27_3n_free", "tt_27", "4", "3", "none", "0", "84.21", "3.9000", "14.6"],
+        ["ss_85_full_1n_neg", "ss_85", "4.22", "1", "-", "15", "83", "", "12.5"],
+        ["ss_m20_3n_pos", "ss_m20", "4", "3", "+", "0", "failed", "failed", "failed"]]
 
 
 # CPU time of a run

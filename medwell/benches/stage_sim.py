@@ -52,6 +52,7 @@ class Case:
     offset: int
     ci: bool = False
     bounds: dict[str, Bound] = field(default_factory=dict)
+    vin_above_mv: float = 0.0
 
 
 # runs table
@@ -81,7 +82,8 @@ def read_runs(path: Path = RUNS) -> list[Case]:
     cases, names = [], set()
     for index, entry in enumerate(entries, start=1):
         where = f"{path}: run {index}"
-        unknown = set(entry) - {"name", "bench", "corner", "vbat", "td_cmp_ns", "offset", "ci", "bounds", "without"}
+        unknown = set(entry) - {"name", "bench", "corner", "vbat", "td_cmp_ns", "offset", "ci", "bounds", "without",
+                                "vin_above_mv"}
         if unknown:
             raise StageSimError(f"{where} has unknown keys {', '.join(sorted(unknown))}")
         try:
@@ -105,7 +107,9 @@ def read_runs(path: Path = RUNS) -> list[Case]:
             raise StageSimError(f"{where}: unknown corner {corner!r}")
         if not isinstance(offset, int) or isinstance(offset, bool) or offset not in (-1, 0, 1):
             raise StageSimError(f"{where}: offset {offset!r} must be 1, 0 or -1")
-        for key, value, low, high in (("vbat", vbat, 2.5, 4.5), ("td_cmp_ns", td_cmp_ns, 0.1, 10)):
+        vin_above_mv = entry.get("vin_above_mv", 0)
+        for key, value, low, high in (("vbat", vbat, 2.5, 4.5), ("td_cmp_ns", td_cmp_ns, 0.1, 10),
+                                      ("vin_above_mv", vin_above_mv, 0, 100)):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
                 raise StageSimError(f"{where}: {key} = {value!r} is not between {low} and {high}")
 
@@ -119,7 +123,7 @@ def read_runs(path: Path = RUNS) -> list[Case]:
                 raise StageSimError(f"{where}: bounds name {figure!r}, which this run does not print")
             bounds[figure] = _bound(f"{where}: {figure}", own)
         cases.append(Case(name, bench, known[corner], float(vbat), float(td_cmp_ns), offset,
-                          bool(entry.get("ci", False)), bounds))
+                          bool(entry.get("ci", False)), bounds, float(vin_above_mv)))
     return cases
 
 
@@ -216,7 +220,8 @@ def deck_text(deck: str, case: Case, root: Path | None = None) -> str:
     controls = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
     if len(controls) != 1:
         raise StageSimError(f"the bench has {len(controls)} .control lines, not one")
-    case_lines = [f"* run {case.name}", f".param td_cmp = {case.td_cmp_ns:g}n", f".param offset = {case.offset}"]
+    case_lines = [f"* run {case.name}", f".param td_cmp = {case.td_cmp_ns:g}n", f".param offset = {case.offset}",
+                  f".param vin_above = {case.vin_above_mv:g}m"]
     at = controls[0]
     return "\n".join([lines[0], ".include corner.sp", *lines[1:at], *case_lines, *lines[at:]]) + "\n"
 
@@ -275,14 +280,16 @@ def run_all(cases: list[Case], jobs: int, run_root: Path = RUN_DIR, timeout_s: f
 
 # report
 def rst_table(cases: list[Case], results, names: list[str], commit: str, runs: str = "all") -> str:
-    header = ["Run", "Corner", "VBAT (V)", "Delay (ns)", "Offset", *[f"``{name}``" for name in names]]
+    header = ["Run", "Corner", "VBAT (V)", "Delay (ns)", "Offset", "VIN start (mV)",
+              *[f"``{name}``" for name in names]]
     rows = []
     for case in cases:
         figures = results.get(case.name)
         values = [number(name, figures[name]) if figures and name in figures else ("failed" if not figures else "")
                   for name in names]
         sign = {1: "+", 0: "none", -1: "-"}[case.offset]
-        rows.append([case.name, case.corner.name, f"{case.vbat:g}", f"{case.td_cmp_ns:g}", sign, *values])
+        rows.append([case.name, case.corner.name, f"{case.vbat:g}", f"{case.td_cmp_ns:g}", sign,
+                     f"{case.vin_above_mv:g}", *values])
     widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
     lines = [f"Made by ``{COMMAND} --runs {runs}`` at {commit}.", "", rule,

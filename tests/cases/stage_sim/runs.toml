@@ -20,6 +20,7 @@ corner = "ss_85"
 vbat = 4.22
 td_cmp_ns = 1
 offset = -1
+vin_above_mv = 15
 without = ["vx_on_mb_v"]
 
 [[run]]
