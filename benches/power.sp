@@ -184,6 +184,20 @@ if vbat_set lt 4.205
   meas tran vx_mb find v(vx) at=t_b_on
   let vx_on_mb_v = vx_mb
   echo "vx_on_mb_v = $&vx_on_mb_v"
+
+  * MD's decay of the residual after the window's first VBAT packet, from 20 ns after MB's
+  * turn-off command, once VX has come down to VIN; printed only where a residual is left
+  meas tran t_mb_off when v(en_b)=0.9 fall=1 from=t_a
+  let t_decay0 = t_mb_off + 20n
+  meas tran il_decay0 find i(vm_l) at=t_decay0
+  if abs(il_decay0) gt 50u
+    let il_decay1 = il_decay0 * exp(-1)
+    let t_decay_end = t_decay0 + 1u
+    let il_rel = i(vm_l) - il_decay1
+    meas tran t_decay1 when il_rel=0 cross=1 from=t_decay0 to=t_decay_end
+    let md_decay_ns = 1e9 * (t_decay1 - t_decay0)
+    echo "md_decay_ns = $&md_decay_ns"
+  end
 end
 .endc
 

@@ -21,10 +21,14 @@ XLSB ON_B O_B OB_B GND VLOW VDDL VDDH GND level_shifter
 XDB OB_B G_B VDDH GND driver_mb
 XMB VX G_B VBAT VBAT switch_p5_nf66_w10_l0p5
 
-* MD, the damper from VX to VIN
+* MD, the damper from VX to VIN. The 1.1 kohm in series sets MD's resistance, near the critical
+* damping of L and C_VX, so that the inductor's residual current dies out in the controller's
+* 100 ns idle before the next packet lets VX float (finding D12). The switch is kept at under half
+* the resistor at every corner so that the gate drive hardly moves the damping.
 XLSD EN_D O_D OB_D VLOW GND VDDL VDDH GND level_shifter
 XDD OB_D G_D VDDH GND driver_md
-XMD VX G_D VIN GND switch_n5_nf2_w5_l0p5
+XMD VX G_D MDS GND switch_n5_nf2_w5_l0p5
+XRD MDS VIN GND resistor_string_n1_w2p85_l1p5
 
 * MCL and its coarse threshold
 XCL VIN EN_CL VLOW VDDL VDDH GND vin_clamp

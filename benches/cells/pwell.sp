@@ -45,7 +45,8 @@ xmb vx g_mb vddh vddh switch_p5_nf66_w10_l0p5
 * MD
 xls_md en_d o_md ob_md vlow 0 vddl vddh 0 level_shifter
 xdrv_md ob_md g_md vddh 0 driver_md
-xmd vx g_md vin 0 switch_n5_nf2_w5_l0p5
+xmd vx g_md mds 0 switch_n5_nf2_w5_l0p5
+xrd mds vin 0 resistor_string_n1_w2p85_l1p5
 
 .control
 * fingers of M1's tile in pwell_network, whose body diodes are summed below

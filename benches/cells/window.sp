@@ -49,7 +49,8 @@ xmb vx g_mb vddh vddh switch_p5_nf66_w10_l0p5
 * MD, held off
 xls_md en_d o_md ob_md vlow 0 vddl vddh 0 level_shifter
 xdrv_md ob_md g_md vddh 0 driver_md
-xmd vx g_md vin 0 switch_n5_nf2_w5_l0p5
+xmd vx g_md mds 0 switch_n5_nf2_w5_l0p5
+xrd mds vin 0 resistor_string_n1_w2p85_l1p5
 
 .control
 * source step that holds i_pk (6.6588 mA, make sizing) at the start

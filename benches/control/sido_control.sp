@@ -57,10 +57,13 @@ vpor por_a GND pwl(0 1 10n 1 10.1n 0)
 apor [por_a] [por] comparator_fast
 apor_b por por_b inv
 
-* a packet starts once VIN has recovered, at least 20 ns after the last one ended
+* A packet starts once VIN has recovered, at least 100 ns after the last one ended. MD needs that
+* long to damp the inductor's residual current, which would otherwise pull VX below 0 V while
+* VX floats between MD's turn-off and MLS's turn-on (finding D12).
 ainv_pkt pkt idle inv
 .model inv d_inverter(rise_delay=1p fall_delay=1p)
-aidle_d idle idle_d delay_20n
+aidle_d idle idle_d delay_100n
+.model delay_100n d_buffer(rise_delay=100n fall_delay=1p)
 .model delay_20n d_buffer(rise_delay=20n fall_delay=1p)
 astart [idle_d vin_ok go por_b] start and4
 .model and4 d_and(rise_delay=1p fall_delay=1p)
