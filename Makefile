@@ -108,7 +108,7 @@ STAGE_RUNS ?= all
 stage-sim: $(VENV)/.installed
 	@start=$$(date +%s); \
 	$(PYTHON) -m medwell.benches.stage_sim --runs $(STAGE_RUNS) --jobs $$(nproc) --rst build/stage-sim/table-$(STAGE_RUNS).rst \
-		--figures efficiency_pct,ripple_mv,vx_on_m1_v,vx_on_mb_v,vx_peak_v,vddg_droop_v,il_start_ma,n_vbat_packets \
+		--figures efficiency_pct,ripple_mv,vx_on_m1_v,vx_on_mb_v,vx_peak_run_v,vx_least_run_v,il_residual_min_ma,md_decay_ns,vddg_droop_v,il_start_ma,n_vbat_packets \
 		--commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown) || exit 1; \
 	echo "stage-sim wall time: $$(( $$(date +%s) - start )) s on $$(nproc) cores"
 
