@@ -68,7 +68,7 @@ hand-compare: $(VENV)/.installed
 
 # device data per micron: the five locked corners in CI against the committed fifteen
 DEVICES := medwell/sizing/devices.csv
-build/sizing/devices.csv: $(VENV)/.installed medwell/sizing/devices.py signoff/sido.limits.toml
+build/sizing/devices.csv: $(VENV)/.installed medwell/sizing/devices.py signoff/sido.limits.toml cells/sido_stage.spice
 	$(PYTHON) -m medwell.sizing.devices --out $@
 
 devices: build/sizing/devices.csv

@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
+from medwell.checks import hand_res
 from medwell.primitives.netlist import _junctions
-from medwell.sizing import devices
+from medwell.sizing import devices, drawn
 from medwell.sizing.devices import DeviceError, compare, compare_files, load
 
 from fake_ngspice import install as install_fake_ngspice
@@ -92,11 +93,33 @@ def test_deck_gives_every_figure_its_own_sources():
     assert ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss" in text
     assert ".temp 85" in text
     sources = re.findall(r"^(v\S+) (\S+) 0 ", text, re.MULTILINE)
-    assert len(sources) == 4 * len(devices.PROBES)
+    assert len(sources) == 4 * len(devices.PROBES) + 3
     assert len({name for name, _ in sources}) == len(sources)
     assert len({node for _, node in sources}) == len(sources)
     for figure in devices.FIGURES:
         assert text.count(f'echo "{figure} = ') == 1
+
+
+def test_series_resistor_is_the_stage_tile_at_md_bias():
+    tile = drawn.instance_cell("sido_stage", "XRD")
+    assert devices.series_tile() == tile
+    text = devices.deck(devices.select_corners("tt_27")[0])
+    node = f"p{len(devices.PROBES) + 1}"
+    assert f".subckt {tile} A B SUB" in text
+    assert f"x{node} {node}a {node}b {node}s {tile}" in text
+    assert f"v{node}a {node}a 0 1.05\nv{node}b {node}b 0 1\nv{node}s {node}s 0 0\n" in text
+    assert f"let r_md_series = 0.05 / abs(i(v{node}a))" in text
+
+
+def test_locked_corner_runs_at_its_resistor_and_capacitor_corner():
+    rescap = devices.locked_rescap(ROOT / devices.LIMITS)
+    assert rescap == {"ss_m20": ("low", "low"), "ss_85": ("high", "high"), "ff_85": ("low", "low")}
+    text = devices.deck(devices.select_corners("ss_85")[0], rescap=rescap["ss_85"])
+    assert ".lib " not in text
+    for name in ("parameters_fet_ss", "parameters_res_high", "parameters_cap_high", "res_high__cap_high"):
+        assert f"{name}.spice" in text
+    assert "_nom.spice" not in text and "res_typical" not in text
+    assert text.splitlines()[0].endswith("at ss_85, res high, cap high")
 
 
 def test_figure_names_stay_off_node_and_source_lines():
@@ -120,7 +143,8 @@ def test_contract_units():
     assert devices.FIGURES["cg_p5_vbat3v0"] == "fF/um"
     assert devices.FIGURES["cd_md"] == "fF/um"
     assert devices.FIGURES["ioff_p"] == "pA/um"
-    assert len(devices.FIGURES) == 27
+    assert devices.FIGURES["r_md_series"] == "ohm"
+    assert len(devices.FIGURES) == 28
 
 
 def test_m1_probes_differ_only_in_gate():
@@ -250,10 +274,13 @@ def test_run_writes_the_table(fake_ngspice, tmp_path):
     assert table.value("ss_85", "rsp_mls") == 3940.0
     assert table.value("tt_27", "ioff_p") == 0.037374
     assert "tt_27,tt,27,cd_mls,0.39326,fF/um" in out.read_text()
+    assert table.value("tt_27", "r_md_series") == 1120.2
     for corner in BOTH:
         folder = tmp_path / "runs" / corner
         assert "num_threads=1" in (folder / ".spiceinit").read_text()
         assert (folder / devices.DECK).is_file() and (folder / "devices.log").is_file()
+    assert "parameters_res_high.spice" in (tmp_path / "runs" / "ss_85" / devices.DECK).read_text()
+    assert "sky130.lib.spice tt\n" in (tmp_path / "runs" / "tt_27" / devices.DECK).read_text()
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -303,6 +330,7 @@ BOUNDS = {
     "cd_mb": (0.1, 1),
     "ioff_n": (1e-3, 1e3),
     "ioff_p": (1e-4, 1e2),
+    "r_md_series": (900, 1400),
 }
 
 
@@ -318,3 +346,8 @@ def test_tt_27_in_ngspice(tmp_path):
     assert figures["rsp_md_vgs2v0"] > figures["rsp_md_vgs3v0"]
     assert figures["cg_n5_1v8"] == figures["cg_mls"]
     assert figures["cg_p5_vbat4v0"] == figures["cg_mb_vbat4v0"]
+
+    # ngspice leaves out the body's temperature coefficients, so its body is the 25 C one
+    body, _ = hand_res.unit_ohm(2000.0, 1.0, 0.0, 2.85, 1.5, 25.0)
+    _, head = hand_res.unit_ohm(2000.0, 1.0, 0.0, 2.85, 1.5, 27.0)
+    assert figures["r_md_series"] == pytest.approx(body + 2 * head, rel=5e-3)

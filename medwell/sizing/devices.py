@@ -1,4 +1,4 @@
-"""Per-micron figures of the kit's 5 V devices at each corner, from ngspice, for the sizing model."""
+"""Per-micron figures of the kit's 5 V devices and MD's series resistor at each corner, from ngspice, for the sizing."""
 
 from __future__ import annotations
 
@@ -17,6 +17,9 @@ from medwell import cells, spice
 from medwell.output import OutputError, read_figures
 from medwell.primitives import switch
 from medwell.primitives.netlist import KIT_PREFIX, _junctions
+from medwell.primitives.params import ParameterError
+from medwell.sizing import drawn
+from medwell.sizing.drawn import DrawnError
 from medwell.tech.templates import SD_WIDTH
 
 LIMITS = Path("signoff/sido.limits.toml")
@@ -55,7 +58,13 @@ STEPS_PER_RAMP = 400
 # and 4 % at ss_m20.
 GMIN = 1e-15
 
-UNITS = {"rsp": "ohm*um", "cg": "fF/um", "cd": "fF/um", "ioff": "pA/um"}
+UNITS = {"rsp": "ohm*um", "cg": "fF/um", "cd": "fF/um", "ioff": "pA/um", "r": "ohm"}
+
+# MD's series resistor, the whole tile that the stage places as XRD, at MD's bias: VIN at 1.0 V,
+# 50 mV across and the substrate at 0 V
+SERIES = "r_md_series"
+SERIES_INSTANCE = ("sido_stage", "XRD")
+SERIES_BIAS = (1.05, 1.0, 0.0)
 
 
 @dataclass(frozen=True)
@@ -115,7 +124,7 @@ PROBES = (
     _p("ioff_p", "pfet", "mb", 0.0, 4.2, 4.2, 4.2),
 )
 
-FIGURES = {probe.figure: probe.unit for probe in PROBES}
+FIGURES = {**{probe.figure: probe.unit for probe in PROBES}, SERIES: UNITS["r"]}
 
 
 class DeviceError(Exception):
@@ -198,6 +207,14 @@ def finger(name: str) -> tuple[float, float, str]:
     return wf, l, _junctions(1, nf, width, length, "D")
 
 
+def series_tile() -> str:
+    """The resistor_string tile in series with MD in the stage netlist."""
+    try:
+        return drawn.instance_cell(*SERIES_INSTANCE)
+    except DrawnError as error:
+        raise DeviceError(f"MD's series resistor: {error}") from None
+
+
 # deck
 def _volts(value: float) -> str:
     return f"{value:g}"
@@ -210,11 +227,37 @@ def _ramp(start: float, stop: float, period_s: float) -> str:
             f"{1 / period_s:g} 0 0 {phase})")
 
 
-def deck(corner: Corner, ramp_s: float = RAMP_S, steps: int = STEPS_PER_RAMP) -> str:
+def kit_lines(corner: Corner, rescap: tuple[str, str] | None) -> str:
+    """The kit's section for the corner's process, its resistors and capacitors at rescap if given."""
+    if rescap is None:
+        return f".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {corner.process}"
+
+    # imported here, since stage_sim imports this module
+    from medwell.benches import stage_sim
+    from medwell.tech.kit import KitError, kit_root
+    try:
+        return stage_sim.kit_header(corner.process, rescap, kit_root() / stage_sim.KIT_LIB)
+    except (stage_sim.StageSimError, KitError) as error:
+        raise DeviceError(f"{corner.name}: {error}") from None
+
+
+def locked_rescap(limits: Path = LIMITS) -> dict[str, tuple[str, str]]:
+    """(res, cap) of each locked corner that sets them, as the stage benches take them."""
+    from medwell.benches import stage_sim
+    try:
+        return stage_sim.locked_rescap(limits)
+    except stage_sim.StageSimError as error:
+        raise DeviceError(str(error)) from None
+
+
+def deck(corner: Corner, ramp_s: float = RAMP_S, steps: int = STEPS_PER_RAMP,
+         rescap: tuple[str, str] | None = None) -> str:
     period = 2 * ramp_s
-    lines = [f"Per-micron figures of nfet_g5v0d10v5 and pfet_g5v0d10v5 at {corner.name}",
+    where = f", res {rescap[0]}, cap {rescap[1]}" if rescap else ""
+    lines = [f"Per-micron figures of nfet_g5v0d10v5 and pfet_g5v0d10v5 and MD's series resistor at "
+             f"{corner.name}{where}",
              "",
-             f".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {corner.process}",
+             kit_lines(corner, rescap),
              f".temp {corner.temp_c}",
              ""]
     op_lines, tran_lines = [], []
@@ -252,6 +295,22 @@ def deck(corner: Corner, ramp_s: float = RAMP_S, steps: int = STEPS_PER_RAMP) ->
         (op_lines if kind in ("rsp", "ioff") else tran_lines).append(
             f'echo "{probe.figure} = $&{probe.figure}"')
 
+    node = f"p{len(PROBES) + 1}"
+    tile = series_tile()
+    try:
+        subckt = cells.tile_subckt(tile)
+    except ParameterError as error:
+        raise DeviceError(f"{tile}: {error}") from None
+    high, low, substrate = SERIES_BIAS
+    lines += [f"* {SERIES}", subckt,
+              f"x{node} {node}a {node}b {node}s {tile}",
+              f"v{node}a {node}a 0 {_volts(high)}",
+              f"v{node}b {node}b 0 {_volts(low)}",
+              f"v{node}s {node}s 0 {_volts(substrate)}",
+              ""]
+    op_lines += [f"let {SERIES} = {_volts(high - low)} / abs(i(v{node}a))",
+                 f'echo "{SERIES} = $&{SERIES}"']
+
     lines += [".control",
               f"option gmin={GMIN:g}",
               "op",
@@ -284,17 +343,24 @@ def run_deck(text: str, run_dir: Path, names, label: str, timeout_s: float = TIM
 
 
 def run_corner(corner: Corner, run_root: Path, timeout_s: float = TIMEOUT_S,
-               ramp_s: float = RAMP_S) -> dict[str, float]:
-    return run_deck(deck(corner, ramp_s), run_root / corner.name, FIGURES, corner.name, timeout_s)
+               ramp_s: float = RAMP_S, rescap: tuple[str, str] | None = None) -> dict[str, float]:
+    return run_deck(deck(corner, ramp_s, rescap=rescap), run_root / corner.name, FIGURES, corner.name, timeout_s)
 
 
 def characterise(corners: list[Corner], run_root: Path = RUN_DIR, jobs: int = JOBS,
-                 timeout_s: float = TIMEOUT_S, ramp_s: float = RAMP_S) -> dict[str, dict[str, float]]:
-    """Every corner's figures, or DeviceError listing each corner that failed."""
+                 timeout_s: float = TIMEOUT_S, ramp_s: float = RAMP_S,
+                 limits: Path = LIMITS) -> dict[str, dict[str, float]]:
+    """Every corner's figures, or DeviceError listing each corner that failed.
+
+    A corner that the locked limits give with its own resistor and capacitor corner is run there,
+    as the stage benches run it.
+    """
     if jobs < 1:
         raise DeviceError(f"--jobs {jobs} is below 1")
+    rescap = locked_rescap(limits)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {corner.name: pool.submit(run_corner, corner, run_root, timeout_s, ramp_s)
+        futures = {corner.name: pool.submit(run_corner, corner, run_root, timeout_s, ramp_s,
+                                            rescap.get(corner.name))
                    for corner in corners}
     results, errors = {}, []
     for name, future in futures.items():
@@ -484,7 +550,7 @@ def main(argv=None) -> int:
             return 0
 
         start = time.monotonic()
-        results = characterise(corners, args.run_dir, args.jobs, args.timeout, args.ramp)
+        results = characterise(corners, args.run_dir, args.jobs, args.timeout, args.ramp, args.limits)
         write_table(args.out, corners, results, shlex.join([*COMMAND.split(), *argv]))
     except DeviceError as error:
         print(f"devices: ERROR {error}", file=sys.stderr)
