@@ -119,6 +119,10 @@ def test_cells_and_benches_name_the_sized_tiles():
              "m1": f"isolated_n5_nf{sizes['m1']['nf']}_w10_l0p5_sel", "md": f"switch_n5_nf{sizes['md']['nf']}_w5_l0p5"}
     assert drawn.instance_cell("pwell_network", "XM1") == tiles["m1"]
     assert drawn.instance_cell("vddg_doubler", "XRES") == sizes["vddg_reservoir"]["tile"]
+    assert drawn.instance_cell("sido_stage", "XMD") == tiles["md"]
+    assert drawn.instance_cell("sido_stage", "XRD") == sizes["md"]["series"]
+    for bench in ("window", "pwell"):
+        assert drawn.bench_tile(bench, "xrd") == sizes["md"]["series"], bench
     for bench, switches in (("window", "mls m1 mb md"), ("drivers", "mls m1 mb md"), ("default", "mls m1 mb md"),
                             ("pwell", "mls mb md"), ("doubler", "m1")):
         for switch in switches.split():

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from medwell.sizing import model
+from medwell.sizing import devices, model
 from medwell.sizing.area import fingers
 from medwell.sizing.model import Conditions, Design, Model, ModelError
 from tests import sizing_cells
@@ -194,7 +194,7 @@ def test_completed_design_damps_and_holds_the_droop():
                                                     droop=0.0), 0.15)
     assert design.droop == 0.15
     for stage_model in list(charging.values()) + list(low.values()):
-        assert stage_model.md_width(stage_model.vx_capacitance(design)) <= design.md_um
+        assert stage_model.md_rsp() / design.md_um <= 0.5 * 1100
         assert stage_model.droop(design) <= 0.15 + 1e-12
 
 
@@ -426,3 +426,138 @@ def test_drawn_widths_are_kept_only_within_the_tolerance():
         assert moved.design.mls_um == (design.mls_um + extra if inside else design.mls_um)
         outcomes.add(inside)
     assert outcomes == {True, False}
+
+
+# MD's damper
+
+START = Design(i_pk=6.6e-3, mls_um=1500, mb_um=500, m1_um=1000, md_um=1.0, droop=0.0)
+
+
+def test_idle_is_the_controllers():
+    text = CONTROL.read_text()
+    delay, = re.findall(r"^aidle_d\s+idle\s+idle_d\s+(\w+)\s*$", text, re.MULTILINE)
+    rise, = re.findall(rf"^\.model\s+{delay}\s+d_buffer\(rise_delay=([0-9.]+)n\b", text, re.MULTILINE)
+    assert model.IDLE == pytest.approx(float(rise) * 1e-9)
+
+
+def test_window_leaves_under_a_tenth_of_a_milliampere():
+    # 0.6 mA after the least idle at the longest decay the window allows
+    assert 0.6e-3 * math.exp(-model.IDLE / (model.IDLE / model.IDLE_TIME_CONSTANTS)) < 0.1e-3
+
+
+def test_damper_is_the_switch_and_its_series_resistor():
+    stage_model = Model(Table(), TT, drawn_stage=DRAWN)
+    resistance, decay = stage_model.damper(10)
+    assert resistance == pytest.approx(300 + 1100)
+    assert decay == pytest.approx(47e-6 / (1400 + 5.6))
+    low = Model(Table(), Conditions(corner="tt_27", vbat=3.0), drawn_stage=DRAWN)
+    assert low.damper(10)[0] == pytest.approx(480 + 1100)
+
+
+@pytest.mark.parametrize("rsp, md_um", [(5500.0, 10), (5500.6, 15)])
+def test_md_is_the_least_fingers_under_half_the_resistor(rsp, md_um):
+    # VBAT 3 V: 5500 ohm*um over 10 um is exactly half of 1100 ohm, and a little more takes a third finger
+    charging, low = models_of(Table(rsp_md_vgs2v0=rsp))
+    assert model.completed(charging, low, START, 0.15).md_um == md_um
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_md_follows_the_corner_of_the_least_resistor_in_both_orders(order):
+    series = {corner: 1100 for corner in CORNERS}
+    series["ff_85"] = 900
+    charging, low = models_of(Table(r_md_series=series))
+    charging = dict(list(charging.items())[::order])
+    low = dict(list(low.items())[::order])
+    # 4800 / (0.5 * 900) = 10.7 um at ff_85, VBAT 3 V; 8.7 um elsewhere
+    assert model.completed(charging, low, START, 0.15).md_um == 15
+    _, corner = model._widest(charging, low, 6.6e-3, 0.15)
+    assert corner["md_um"] == "ff_85, VBAT 3 V"
+
+
+def window_models(series, vbat=4.0):
+    table = Table(r_md_series=series, rsp_md_vgs3v0=3000, rsp_md_vgs2v0=3000)
+    return [Model(table, Conditions(corner=corner, vbat=vbat), drawn_stage=DRAWN) for corner in CORNERS]
+
+
+@pytest.mark.parametrize("series, refused", [(1699.9, False), (1700.1, True)])
+def test_damper_just_past_its_highest(series, refused):
+    # 3000 ohm*um over 10 um and the resistor, against 2000 ohm
+    models = window_models({corner: 1100 if corner != "ss_85" else series for corner in CORNERS})
+    if refused:
+        with pytest.raises(ModelError, match=r"ss_85, VBAT 4 V: MD's damper of 10 um is 2000.1 ohm, above 2000"):
+            model.damper_window(models, 10)
+    else:
+        assert model.damper_window(models, 10)[0] == pytest.approx(1999.9)
+
+
+@pytest.mark.parametrize("series, refused", [(634.4 + 0.1, False), (634.4 - 0.1, True)])
+def test_damper_just_past_its_slowest(series, refused):
+    # L/(R_MD + ESR) of 50 ns needs 940 ohm: 300 of the switch, 5.6 of the ESR and 634.4 of the resistor
+    models = window_models({corner: 1100 if corner != "sf_m20" else series for corner in CORNERS})
+    if refused:
+        with pytest.raises(ModelError, match=r"sf_m20, VBAT 4 V: .* decays in 50.01 ns, more than the least "
+                                             r"idle of 100 ns over 2"):
+            model.damper_window(models, 10)
+    else:
+        assert model.damper_window(models, 10)[1] == pytest.approx(47e-6 / (940 + 0.1), rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("values, limit, worst", [
+    ((1750, 1800), "above 2000", "ss_85"), ((1800, 1750), "above 2000", "ff_85"),
+    ((600, 620), "decays in", "ff_85"), ((620, 600), "decays in", "ss_85"),
+])
+def test_window_names_the_worst_corner_in_both_orders(order, values, limit, worst):
+    # ff_85 and ss_85 both past the limit, the other corners inside it
+    series = {corner: 1100 for corner in CORNERS}
+    series["ff_85"], series["ss_85"] = values
+    with pytest.raises(ModelError, match=rf"^{worst}, VBAT 4 V: .* {limit}"):
+        model.damper_window(window_models(series)[::order], 10)
+
+
+def test_sizing_refuses_a_damper_outside_the_window():
+    series = {corner: 1100 for corner in CORNERS}
+    series["ss_m20"] = 2500
+    with pytest.raises(ModelError, match="ss_m20, VBAT 3 V: MD's damper of 10 um is 2980.0 ohm"):
+        model.size_stage(Table(r_md_series=series), drawn_stage=DRAWN)
+    with pytest.raises(ModelError, match="ss_m20, VBAT 3 V: MD's damper of 10 um is 2980.0 ohm"):
+        model.completed(*models_of(Table(r_md_series=series)), START, 0.15)
+
+
+def test_packet_refuses_a_damper_outside_the_window():
+    stage_model = Model(Table(), TT, drawn_stage=DRAWN)
+    design = stage_model.sized(I_PK, 0.15)
+    assert stage_model.packet("vbat", design).loss > 0
+    with pytest.raises(ModelError, match="above 2000"):
+        stage_model.packet("vbat", replace_md(design, 3.0))
+
+
+def replace_md(design, md_um):
+    return Design(**{**design.__dict__, "md_um": md_um})
+
+
+@pytest.mark.parametrize("kind, v_rail", [("vbat", 4.0), ("vout1", 1.8)])
+def test_freewheel_is_burnt_in_md_and_the_esr(kind, v_rail):
+    stage_model = Model(Table(), TT, drawn_stage=DRAWN)
+    design = replace_md(stage_model.sized(I_PK, 0.15), 10)
+    losses = stage_model.packet(kind, design).losses
+    # 0.2 mA and 3 ns of the drain slope, 1400 ohm of MD against 5.6 ohm of ESR
+    residual = 0.2e-3 + (v_rail - 1.0) / L * 3e-9
+    energy = 0.5 * L * residual ** 2
+    assert losses["MD freewheel conduction"] == pytest.approx(energy * 1400 / 1405.6, rel=1e-12)
+    assert losses["ESR freewheel conduction"] == pytest.approx(energy * 5.6 / 1405.6, rel=1e-12)
+    assert "zero-current residual" not in losses
+
+
+def test_committed_data_give_two_fingers_of_md_inside_the_window():
+    table = devices.load("medwell/sizing/devices.csv")
+    charging = {c.corner: Model(table, c) for c in model.locked_conditions()}
+    low = {c.corner: Model(table, c) for c in model.locked_conditions(vbat=3.0)}
+    design = model.completed(charging, low, START, 0.2)
+    assert design.md_um == 10
+    every = list(charging.values()) + list(low.values())
+    assert all(stage_model.md_rsp() / 10 <= 0.5 * stage_model.figure("r_md_series") for stage_model in every)
+    # one finger would be past half the resistor at ff_85, VBAT 3 V, whose resistor is the least
+    assert low["ff_85"].md_rsp() / 5 > 0.5 * low["ff_85"].figure("r_md_series")
+    resistance, decay = model.damper_window(every, 10)
+    assert 1000 < resistance < 2000 and decay < 50e-9

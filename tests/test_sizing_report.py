@@ -19,6 +19,13 @@ def test_committed_sizes_agree_and_the_report_has_every_section(capsys):
     assert "ripple cap" in out and "VDDG reservoir" in out and "total, routing" in out
     assert out.count("== ") == 10                       # five corners at VBAT 4.0 and 3.0 V
     assert out.count("  total loss ") == 10
+    assert out.count("  MD's damper: ") == 10
+    assert "MD series resistor" in out
+
+
+def test_sizes_file_names_md_and_its_series_resistor():
+    sizes = report.SIZES.read_text()
+    assert '[md]\ndevice = "nfet_g5v0d10v5"\nnf = 2\nwf = 5\nl = 0.5\nseries = "resistor_string_n1_w2p85_l1p5"\n' in sizes
 
 
 def test_stale_sizes_file_fails(tmp_path, capsys):

@@ -38,7 +38,7 @@ COMPLETED = "No. of Data Rows"
 # a gate is short of half swing.
 CATEGORIES = (
     # name, the bench's figures, the model's losses
-    ("ESR", ("e_esr_pj",), ("inductor ESR",)),
+    ("ESR", ("e_esr_pj",), ("inductor ESR", "ESR freewheel conduction")),
     ("MLS conduction", ("e_mls_pj",), ("MLS conduction",)),
     ("M1 conduction", ("e_m1_pj",), ("M1 conduction",)),
     ("MB conduction", ("e_mb_pj",), ("MB conduction",)),
@@ -46,7 +46,7 @@ CATEGORIES = (
      ("MLS gate and driver", "M1 gate and driver", "MB gate and driver", "MD gate and driver", "level shifters",
       "VDDG doubler", "p-well switches")),
     ("sense", ("e_sense_pj",), ("current sense",)),
-    ("rest", ("e_rest_pj", "e_md_pj"), ("C_VX", "early turn-on", "zero-current residual")),
+    ("rest", ("e_rest_pj", "e_md_pj"), ("C_VX", "early turn-on", "MD freewheel conduction")),
 )
 
 

@@ -29,6 +29,18 @@ RIPPLE_MARGIN = 2.5e-3
 
 VBAT_LEAST = 3.0
 
+# MD's damper window. The controller leaves at least IDLE between packets (delay_100n in
+# benches/control/sido_control.sp), and the inductor's residual current must have died out by then,
+# because the next packet lets VX float until MLS turns on (finding D12). L/(R_MD + ESR) of at most
+# half the idle takes a 0.6 mA residual under 0.1 mA. Above DAMPER_MAX the damper no longer holds
+# VX's ring on MD's return above -0.3 V.
+IDLE = 100e-9
+IDLE_TIME_CONSTANTS = 2.0
+DAMPER_MAX = 2000.0
+
+# MD's switch is held to this share of its series resistor, so that the resistor sets the damping
+MD_SWITCH_SHARE = 0.5
+
 # current sense, each switch's current over its 1 um replica's at tt_27 and 20 mV: the divisors of
 # the controller's references (benches/hand/sense_ratio.sp)
 SENSE_RATIOS = {"mls": 1746, "m1": 1152, "mb": 706}
@@ -224,7 +236,6 @@ class Stage:
     # the bench controller's four clock periods after each VOUT1 packet
     doubler_clocks: int = 4
     wiring_f: float = 0.2e-12
-    md_damping: float = 10.0                   # R_MD at most sqrt(L/C_VX) over this
     window_margin_v: float = 0.3               # latest turn-on, above the rail
     bottom_plate_f_per_um2: float = 12.37e-18  # met3 to substrate, sky130A.tech defaultareacap allm3
     mim_low_fraction: float = 0.88             # low cap corner over tt, signoff rows mim_ca and mim_cb
@@ -396,12 +407,20 @@ class Model:
     def vx_capacitance(self, design: Design):
         return self.switch_capacitance(design) + self.stage.wiring_f + design.c_x
 
-    def md_width(self, c_vx):
-        """Least MD width whose on-resistance is sqrt(L/C_VX)/damping at this corner and cell voltage."""
+    # MD's damper: the switch at the cell's drive and the resistor_string tile in series with it
+
+    def md_rsp(self):
+        return self.figure("rsp_md_vgs3v0" if self.conditions.vbat == 4.0 else "rsp_md_vgs2v0")
+
+    def md_width(self):
+        """Least MD width whose switch is MD_SWITCH_SHARE of its series resistor at this corner and cell voltage."""
+        return self.md_rsp() / (MD_SWITCH_SHARE * self.figure("r_md_series"))
+
+    def damper(self, md_um):
+        """(R_MD, the switch and its series resistor, and the residual's decay time L/(R_MD + ESR))."""
         c = self.conditions
-        rsp = self.figure("rsp_md_vgs3v0" if c.vbat == 4.0 else "rsp_md_vgs2v0")
-        r_max = math.sqrt(c.inductance / c_vx) / self.stage.md_damping
-        return rsp / r_max
+        resistance = self.md_rsp() / _positive("MD's width", md_um) + self.figure("r_md_series")
+        return resistance, c.inductance / (resistance + c.esr)
 
     def turn_on_vx(self, switch, design: Design):
         """VX at the destination's turn-on: the window bench's, scaled by the slew here over the bench's."""
@@ -425,15 +444,10 @@ class Model:
         return max(0.0, needed - c_vx)
 
     def sized(self, i_pk, droop):
-        """Optimum widths at this i_pk; MD from the damping bound, found by fixed point on C_VX."""
+        """Optimum widths at this i_pk, MD from its series resistor."""
         widths = self.optimum_widths(i_pk, droop)
         design = Design(i_pk=i_pk, mls_um=widths["mls"], mb_um=widths["mb"], m1_um=widths["m1"],
-                        md_um=1.0, droop=droop)
-        for _ in range(20):
-            md = self.md_width(self.vx_capacitance(design))
-            if abs(md - design.md_um) < 1e-6 * md:
-                break
-            design.md_um = md
+                        md_um=self.md_width(), droop=droop)
         design.c_x = self.least_c_x(design)
         design.c_res = self.reservoir_needed(design.m1_um, droop)
         return design
@@ -471,8 +485,15 @@ class Model:
         losses["C_VX"] = vx_energy(c_vx, v_rail, c.vin)
         losses["early turn-on"] = early_turn_on_energy(c_vx, v_rail, self.turn_on_vx(
             "mb" if kind == "vbat" else "m1", design))
+
+        # The residual at the zero-current decision freewheels through MD and the ESR. The window
+        # holds its decay time to half the least idle, so at most e^-4 of its energy is left when the
+        # next packet starts, and all of it is booked here, split as the two resistances.
+        r_md, _ = damper_window([self], design.md_um)
         residual = ZERO_OFFSET + (v_rail - c.vin) / c.inductance * COMPARATOR_DELAY
-        losses["zero-current residual"] = 0.5 * c.inductance * residual ** 2
+        freewheel = 0.5 * c.inductance * residual ** 2
+        losses["MD freewheel conduction"] = freewheel * r_md / (r_md + c.esr)
+        losses["ESR freewheel conduction"] = freewheel * c.esr / (r_md + c.esr)
         losses["current sense"] = sense_energy(c.vddl, i_pk, t_e, t_d, "mb" if kind == "vbat" else "m1")
         return packet
 
@@ -542,6 +563,24 @@ class Mix:
     vout1_rate: float
     vbat: Packet
     vout1: Packet
+
+
+def damper_window(stage_models, md_um):
+    """(R_MD, L/(R_MD + ESR)), each at its highest over the models.
+
+    Either past its limit raises ModelError, naming the corner and cell voltage where it is worst.
+    """
+    dampers = [(stage_model.damper(md_um), stage_model.conditions) for stage_model in stage_models]
+    (highest, _), where = greatest(dampers, key=lambda item: item[0][0])
+    if highest > DAMPER_MAX:
+        raise ModelError(f"{where.corner}, VBAT {where.vbat:g} V: MD's damper of {md_um:g} um is "
+                         f"{highest:.1f} ohm, above {DAMPER_MAX:g} ohm")
+    (_, slowest), where = greatest(dampers, key=lambda item: item[0][1])
+    if slowest > IDLE / IDLE_TIME_CONSTANTS:
+        raise ModelError(f"{where.corner}, VBAT {where.vbat:g} V: MD's damper of {md_um:g} um decays in "
+                         f"{slowest * 1e9:.2f} ns, more than the least idle of {IDLE * 1e9:g} ns over "
+                         f"{IDLE_TIME_CONSTANTS:g}")
+    return highest, slowest
 
 
 # ripple cap on i_pk
@@ -693,17 +732,16 @@ WIDTH_TOLERANCE = 1e-4
 
 
 def completed(models, low_cell, design: Design, droop):
-    """The design with MD, C_X and the reservoir that its three widths need at every corner."""
+    """The design with MD, C_X and the reservoir that its three widths need at every corner.
+
+    MD is the least whole number of 5 um fingers that holds MD_SWITCH_SHARE at every corner and
+    cell voltage, and its damper must lie in the window at each of them.
+    """
     design = replace(design, droop=droop)
     every = list(models.values()) + list(low_cell.values())
-    design.c_x = 0.0
-    for _ in range(20):
-        needed = max(stage_model.md_width(stage_model.vx_capacitance(design)) for stage_model in every)
-        md = 5 * fingers(needed, 5)
-        c_x = max(stage_model.least_c_x(replace(design, md_um=md)) for stage_model in every)
-        if md == design.md_um and c_x == design.c_x:
-            break
-        design.md_um, design.c_x = md, c_x
+    design.md_um = 5 * fingers(max(stage_model.md_width() for stage_model in every), 5)
+    damper_window(every, design.md_um)
+    design.c_x = max(stage_model.least_c_x(design) for stage_model in every)
     needed = max(stage_model.reservoir_needed(design.m1_um, droop) for stage_model in models.values())
     unit = next(iter(models.values())).stage.reservoir_unit_um
     try:

@@ -27,7 +27,8 @@ CX_UNIT_UM = 10
 CATEGORIES = (
     "inductor ESR", "MLS conduction", "MLS gate and driver", "MB conduction", "MB gate and driver",
     "M1 conduction", "M1 gate and driver", "VDDG doubler", "p-well switches", "MD gate and driver",
-    "level shifters", "C_VX", "early turn-on", "zero-current residual", "current sense",
+    "level shifters", "C_VX", "early turn-on", "MD freewheel conduction", "ESR freewheel conduction",
+    "current sense",
 )
 
 
@@ -45,6 +46,7 @@ def area_items(design: model.Design, stage_model: model.Model):
         "MB": _switch("pfet_g5v0d10v5", design.mb_um),
         "M1 and selector": area.isolated_area_um2(area.fingers(design.m1_um, 10), 10),
         "MD": _switch("nfet_g5v0d10v5", design.md_um, 5),
+        "MD series resistor": drawn.tile_area_um2(devices.series_tile()),
         "VDDG reservoir": drawn.tile_area_um2(design.reservoir_tile),
     }
     if design.c_x > 0:
@@ -79,7 +81,10 @@ def sizes_text(sizing: model.Sizing, stage_model: model.Model, source: Path):
     for name, field, device, finger in SWITCHES:
         width = getattr(design, field)
         lines += [f"[{name.lower()}]", f'device = "{device}"', f"nf = {area.fingers(width, finger)}",
-                  f"wf = {finger}", "l = 0.5", ""]
+                  f"wf = {finger}", "l = 0.5"]
+        if name == "MD":
+            lines.append(f'series = "{devices.series_tile()}"')
+        lines.append("")
     lines += ["[vddg_reservoir]", f'tile = "{design.reservoir_tile}"', f"capacitance_pf = {design.c_res * 1e12:.2f}",
               f"droop_v = {design.droop:.2f}", "", "[c_x]", f"capacitance_pf = {design.c_x * 1e12:.2f}", ""]
     return "\n".join(lines)
@@ -108,7 +113,8 @@ def print_design(sizing, stage_model, limits, out):
     kept = ("the drawn widths kept, within "
             f"{model.WIDTH_TOLERANCE * 100:g} points of the search" if sizing.sizing_corner["kept"] else "searched")
     out(f"MLS, MB and M1 in whole fingers for the highest least efficiency ({kept}), least at "
-        f"{sizing.sizing_corner['efficiency']} at VBAT 4 V; MD from the damping bound")
+        f"{sizing.sizing_corner['efficiency']} at VBAT 4 V; MD in whole 5 um fingers, its switch at most "
+        f"{model.MD_SWITCH_SHARE:g} of the series {devices.series_tile()} at every corner")
     out(f"VDDG reservoir {design.c_res * 1e12:.2f} pF drawn ({design.reservoir_tile}): M1's gate charge with "
         f"its driver {stage_model.m1_gate_charge(design.m1_um) * 1e12:.2f} pC, sized for "
         f"{design.droop:.2f} V droop ({sizing.droop_why}) at the low cap corner "
@@ -158,6 +164,10 @@ def print_condition(stage_model, design, limits, out):
         f"V_GS {stage_model.m1_drive(droop):.3f} V, {stage_model.m1_rsp(droop):.0f} ohm*um")
     out(f"  VX at turn-on (window bench, scaled): M1 {stage_model.turn_on_vx('m1', design):.2f} V, "
         f"MB {stage_model.turn_on_vx('mb', design):.2f} V")
+    r_md, decay = stage_model.damper(design.md_um)
+    out(f"  MD's damper: switch {stage_model.md_rsp() / design.md_um:.0f} ohm and resistor "
+        f"{stage_model.figure('r_md_series'):.0f} ohm, R_MD {r_md:.0f} ohm (at most {model.DAMPER_MAX:g}), "
+        f"L/(R_MD + ESR) {decay * 1e9:.1f} ns (at most {model.IDLE / model.IDLE_TIME_CONSTANTS * 1e9:g})")
     out(f"  {'loss per packet':<24}{'VBAT pJ':>9}{'%':>7}{'VOUT1 pJ':>10}{'%':>7}")
     for name in CATEGORIES:
         cells_text = ""
