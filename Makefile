@@ -65,6 +65,7 @@ hand-compare: $(VENV)/.installed
 	$(PYTHON) -m medwell.checks.hand_cells
 	$(PYTHON) -m medwell.checks.hand_sizing
 	$(PYTHON) -m medwell.checks.hand_stage
+	$(PYTHON) -m medwell.checks.hand_md
 
 # device data per micron: the five locked corners in CI against the committed fifteen
 DEVICES := medwell/sizing/devices.csv

@@ -85,8 +85,8 @@ class Row:
 
 # the bench
 
-def read_log(path: Path) -> dict[str, float]:
-    """The power bench's figures from a run that completed, its window one VOUT1 period."""
+def read_log(path: Path, extra=()) -> dict[str, float]:
+    """The power bench's figures, and the extra ones named, from a run that completed, its window one VOUT1 period."""
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
@@ -94,7 +94,7 @@ def read_log(path: Path) -> dict[str, float]:
     if COMPLETED not in text:
         raise HandError(f"{path}: the run did not complete (ngspice printed no '{COMPLETED}')")
     try:
-        figures = read_figures(text, FIGURES)
+        figures = read_figures(text, FIGURES + tuple(extra))
     except OutputError as error:
         raise HandError(f"{path}: {error}") from None
 
