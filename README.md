@@ -258,6 +258,7 @@ The figures sit 0.2 points under the limit at ss 85 C. The estimate left out the
 | `hand_cells` | the cell benches' VX slope against i_L/C_VX, M1's driver delays against the same driver into a plain capacitor of M1's gate charge, the default state's VDDH current and release level against the detector alone at DC, the doubler's droop and start-up cycles against charge sharing, and the clamp's VIN against MCL's resistance and against its threshold at DC, and the clamp's DC trip against its trip pfet alone at the reference's current, in `doc/stage.rst` | | | | |
 | `hand_sizing` | each figure that the sizing takes from `medwell/sizing/cells.csv` against a fresh tt_27 run of its bench, the model's VX at turn-on and droop against the window and doubler benches, `e_mb_drv_pj` against C*V^2 of `driver_mb`'s nodes, our box of each signed-off capacitor against signoff's area, and the flying capacitor's bottom plate against its extraction, in `doc/stage.rst` | | | | |
 | `hand_stage` | the sizing model's efficiency, its losses by category and its E_IN per packet against the power bench's offset-free run at tt 27 C (`make stage-sim`), each within 2 points of E_IN, in `doc/stage.rst` | | | | |
+| `hand_md` | L/(R_MD + ESR) at tt 27 C and VBAT 4.0 V, R_MD from the device data (`rsp_md_vgs3v0` over MD's 10 um and `r_md_series`), against `md_decay_ns` of the same power run (`python -m medwell.benches.stage_sim --runs tt_27_3n_free` at 43b7b5f, model at 2a266b1) | 34.09 ns | 32.46 (bench) | 0.952 | 0.7 to 1.4 |
 
 The figures are from the run of commit 09a83c7 named above. Most of the resistor's 0.48 % is the body's temperature coefficient from 25 to 27 C, which ngspice leaves out. The PNP's 2.8 % is high injection, the Early term and the emitter resistance.
 
@@ -289,11 +290,14 @@ The stage's widths, its peak current and its expected losses come from `medwell/
 | `rsp_mb_vbat4v0`, `rsp_mb_vbat3v0` | V_GS -4.0 and -3.0 V, body at VBAT |
 | `rsp_m1_vgs1v8`, `rsp_m1_vgs1v7`, `rsp_m1_vgs1v6`, `rsp_m1_vgs1v5`, `rsp_m1_vgs1v4` | source at VOUT1, V_SB 0.75 V, V_GS 1.8 to 1.4 V in steps of 0.1 V (the gate at 3.6 down to 3.2 V) |
 | `rsp_md_vgs3v0`, `rsp_md_vgs2v0` | source at VIN, V_SB 1.0 V, V_GS 3.0 and 2.0 V (VDDH at 4.0 and 3.0 V) |
+| `r_md_series` | the whole resistor_string tile in series with MD (XRD of `cells/sido_stage.spice`), in ohm, 50 mV across from VIN at 1.0 V with the substrate at 0 V |
 | `cg_*` | gate charge over the swing divided by the swing, drain and source at their conducting bias |
 | `cd_*` | drain charge over a 0 to 4.2 V ramp divided by 4.2 V, switch off |
 | `ioff_n`, `ioff_p` | V_DS 4.2 V, V_GS 0 |
 
 M1 sees less than 1.8 V of drive, since the drawn doubler settles below 2*VDDL and droops by each gate charge, and its on-resistance bends up steeply as the drive falls. The table therefore holds M1 every 0.1 V down to 1.4 V, so the sizing should interpolate between neighbouring points only. A straight line from 1.8 to 1.4 V would read 7.7 % (ff_85) to 19.8 % (ss_m20) above the 1.6 V point at the locked corners, and 27.5 % above it at fs_m20 (`python -m medwell.sizing.devices --corners all --out medwell/sizing/devices.csv --jobs 2` at commit 1882d8b).
+
+The decks of ss_m20, ss_85 and ff_85 take the resistor and capacitor corners that the locked limits give them (low, high and low), as the stage benches do. The transistor rows came out the same as before to the table's five digits. `r_md_series` is 1120.2 ohm at tt 27 C and 953.9, 1278.8, 948.8 and 1119.6 ohm at ss_m20, ss_85, ff_85 and sf_m20 (`python -m medwell.sizing.devices --corners all --out medwell/sizing/devices.csv --jobs 2` at ac1ece7). ngspice leaves out the temperature coefficients of the resistor's body (see `hand_res` above), so the figure moves with temperature only through the heads. By the kit's equations with those coefficients (`unit_ohm` of `medwell/checks/hand_res.py`), the resistor would be 10 to 11 % higher at -20 C and 12 to 14 % lower at 85 C. Scaled so, the damper would still lie in the model's window at the locked corners (R_MD 1126 to 1642 ohm, L/(R_MD + ESR) at most 41.5 ns), but MD's switch would be 0.54 of the resistor at ff_85 and VBAT 3.0 V.
 
 Charges are taken from a slow raised-cosine ramp up and down, so the leakage cancels. `make hand-compare` holds one figure of each kind at tt 27 C against a second source (`medwell/checks/hand_devices.py`, run at e97859f with the signoff figures of 09a83c7):
 
@@ -310,7 +314,18 @@ The on-resistance and off-current comparisons use the same models at the same bi
 
 ### The model
 
-`medwell/sizing/model.py` books, per packet: the inductor's ESR, each switch's conduction (i_pk^2/3 times its resistance and conduction time) and its gate with its driver, the level shifters, the VDDG doubler, the p-well switches MPW and MS, the C_VX loss 0.5*C_VX*((V_rail - VIN)^2 + VIN^2), the early turn-on loss 0.5*C_VX*(V_rail - VX_on)^2, the residual current at the zero-current decision (0.2 mA plus 3 ns of slope), and the current sense: the references that the controller draws from VDDL, i_pk over 1746 into MLS's replica through t_E and the zero comparator's 0.2 mA over 1152 (M1) or 706 (MB) through t_D. The divisors are each switch's current over its 1 um replica's at tt 27 C (`benches/hand/sense_ratio.sp`); `SENSE_RATIOS` holds them, and `tests/test_sizing_model.py` holds them to the `bref_` lines of `benches/control/sido_control.sp`. The replicas' 1 um gates, 5 to 22 fJ a packet, are left out. Idle leakage is bounded by the off current at 4.2 V.
+`medwell/sizing/model.py` books, per packet: the inductor's ESR, each switch's conduction (i_pk^2/3 times its resistance and conduction time) and its gate with its driver, the level shifters, the VDDG doubler, the p-well switches MPW and MS, the C_VX loss 0.5*C_VX*((V_rail - VIN)^2 + VIN^2), the early turn-on loss 0.5*C_VX*(V_rail - VX_on)^2, the freewheel of the residual current left at the zero-current decision (0.2 mA plus 3 ns of slope), and the current sense: the references that the controller draws from VDDL, i_pk over 1746 into MLS's replica through t_E and the zero comparator's 0.2 mA over 1152 (M1) or 706 (MB) through t_D. The divisors are each switch's current over its 1 um replica's at tt 27 C (`benches/hand/sense_ratio.sp`); `SENSE_RATIOS` holds them, and `tests/test_sizing_model.py` holds them to the `bref_` lines of `benches/control/sido_control.sp`. The replicas' 1 um gates, 5 to 22 fJ a packet, are left out. Idle leakage is bounded by the off current at 4.2 V.
+
+MD damps the residual between packets. Its resistance R_MD is the switch's, `rsp_md_vgs3v0` or `rsp_md_vgs2v0` over its width, plus the resistor_string tile in series with it, `r_md_series`. The damper must lie in the window below at every locked corner and cell voltage, and the model refuses (`ModelError`) a design whose damper does not, naming the corner and cell voltage where it is worst. `IDLE`, `IDLE_TIME_CONSTANTS` and `DAMPER_MAX` in `model.py` hold the window, and `tests/test_sizing_model.py` holds the idle to `delay_100n` of `benches/control/sido_control.sp`.
+
+| Limit | Value | Reason |
+|---|---|---|
+| R_MD | at most 2.0 kohm | above it VX rings below -0.3 V on MD's return |
+| L/(R_MD + ESR) | at most 50 ns, half the controller's least idle of 100 ns between packets | a 0.6 mA residual falls under 0.1 mA before the next packet lets VX float (finding D12) |
+
+Inside the window at most e^-4 of the residual's energy, 0.5*L*i_res^2, is left when the next packet starts, so the whole of it is booked, split as R_MD to the ESR, as "MD freewheel conduction" and "ESR freewheel conduction". The ESR's share is 0.01 to 0.02 pJ a packet. At the locked corners R_MD is 1179 to 1602 ohm at VBAT 4.0 V and 1329 to 1818 ohm at 3.0 V, and L/(R_MD + ESR) is 25.8 to 39.7 ns (`make sizing` at 2a266b1).
+
+C_VX's booking is kept. Once MD is on, L, C_VX and the damper are a linear network whose stored energy all ends in R_MD and the ESR, so within the model the damper's value moves none of C_VX's loss. The bench's gain from the series resistor, 91.19 to 91.68 % at tt 27 C, lies outside this picture and is not booked. `hand_stage`'s rest, where C_VX and MD's freewheel are compared, went from 0.73 points below the bench (7a7ed07) to 0.28 (the run of 43b7b5f against the model at 2a266b1).
 
 The parts of the stage that are drawn enter as drawn (`medwell/sizing/drawn.py`). Their bench figures come from `medwell/sizing/cells.csv`, every figure of the doubler, drivers and window benches at all fifteen corners, which `make cell-figures` writes:
 
@@ -329,7 +344,7 @@ The design is chosen in this order:
 
 1. The ripple cap is the least i_pk whose VOUT1 ripple reaches 20 mV with the comparators at the table's worst end (peak 5 % high and 3 ns late, VIN 15 mV high, VOUT1 15 mV low), the wait for one VBAT packet at the 100 uA load, and 2.5 mV of margin. Three cases are run: charging at VBAT 4.0 V and at 3.0 V, and VIN held by the clamp at 1.115 V (1.1 V plus the comparator's offset) with no VBAT packet ahead.
 2. The optimum i_pk is the most efficient at tt 27 C, with the widths re-optimised at every point from 1 to 15 mA. i_pk is the optimum or the cap, whichever is lower.
-3. MLS, MB and M1 start from the width where conduction and gate energy are equal, at the locked corner that needs each widest. That width leaves out what a switch's width costs elsewhere (its drain on VX in every packet of either kind, and for M1 the reservoir), so from there the three widths are searched in whole fingers for the highest least efficiency over the locked corners at VBAT 4.0 V. The least efficiency is flat near its peak, so each width is then taken at the narrowest within 0.01 points of the peak, and the widths now drawn (`sizes.toml`) are kept while they are within 0.01 points of the search. MD is the least width whose on-resistance is a tenth of sqrt(L/C_VX), at the worst corner and cell voltage.
+3. MLS, MB and M1 start from the width where conduction and gate energy are equal, at the locked corner that needs each widest. That width leaves out what a switch's width costs elsewhere (its drain on VX in every packet of either kind, and for M1 the reservoir), so from there the three widths are searched in whole fingers for the highest least efficiency over the locked corners at VBAT 4.0 V. The least efficiency is flat near its peak, so each width is then taken at the narrowest within 0.01 points of the peak, and the widths now drawn (`sizes.toml`) are kept while they are within 0.01 points of the search. MD is the least whole number of 5 um fingers whose switch is at most half of its series resistor at every locked corner and cell voltage, so that the resistor sets the damping.
 4. M1 is sized together with the VDDG reservoir, which holds M1's gate charge within the allowed droop at the low cap corner. The loss is flat in the droop while the reservoir shrinks as its inverse, so we take the largest droop whose VOUT1 packet loss is within 0.1 % of the least, and raise it further, up to 0.2 V, while the area misses 0.05 mm2. The reservoir is then the fewest 20 um units, without the dummy ring, that hold it.
 5. C_X is added only if VX would pass a destination's rail plus 0.3 V before it turns on.
 
@@ -348,7 +363,7 @@ The design before is the one the model chose from estimates (`make sizing` at 1d
 | MLS | 1860 um (186 x 10 um) | 1620 um (162 x 10 um) |
 | MB | 600 um (60 x 10 um) | 660 um (66 x 10 um) |
 | M1 | 1370 um (137 x 10 um) at 1.61 V of drive (1.8 V less 0.19 V) | 1060 um (106 x 10 um) at 1.54 to 1.58 V over the locked corners, VDDG 3.525 to 3.552 V from the doubler bench less 0.17 to 0.19 V of droop at the low cap corner |
-| MD | 15 um (3 x 5 um) | 10 um (2 x 5 um) |
+| MD | 15 um (3 x 5 um) | 10 um (2 x 5 um), and the same by the series resistor's rule: its switch 0.48 of `resistor_string_n1_w2p85_l1p5` at ff_85 and VBAT 3.0 V, the most of any corner, R_MD 1.18 to 1.82 kohm, and 104 um2 for the resistor, which takes the area to 0.0555 mm2 (`make sizing` at 2a266b1) |
 | VDDG reservoir | 39.1 pF, 6.40 pC at 0.19 V droop | 36.59 pF drawn (5 x 9 units of 20 um without the ring), 5.85 pC with M1's driver, sized for 0.20 V |
 | Flying capacitors | a quarter of the reservoir, one counted | two of 10.13 pF as drawn (2 x 4 units of 25 um without the ring) |
 | C_X | none | none |
@@ -377,7 +392,7 @@ Loss per packet at tt 27 C, VBAT 4.0 V, in percent of the packet's input energy 
 | VDDG doubler, p-well switches | | 0.84, 0.04 |
 | C_VX | 0.55 | 0.05 |
 | early turn-on | 0.38 | 0.01 |
-| zero-current residual | 0.26 | 0.06 |
+| MD and ESR freewheel conduction | 0.26 | 0.06 |
 | current sense | 0.16 | 0.10 |
 | MD, level shifters | 0.12 | 0.13 |
 | total | 8.11 | 6.98 |
@@ -386,7 +401,7 @@ The doubler's own clocks are most of its 0.84 %: four clocks of 4.4 pJ a VOUT1 p
 
 The drawn sense replaced an estimate of a hundredth of each switch's conduction and gate energy. It books 2.20 pJ a VBAT packet and 2.27 pJ a VOUT1 packet at tt 27 C, against 0.58 and 0.77 pJ before, which lowered every efficiency by 0.09 to 0.11 points before MB's turn-on moved; i_pk, the widths, the reservoir and `sizes.toml` stayed (`make sizing` before and after).
 
-`python -m medwell.checks.hand_stage [--log PATH]`, part of `make hand-compare`, compares the model with the power bench's offset-free run at tt 27 C (`build/stage-sim/tt_27_3n_free/run.log` by default, which `make check` makes) over the bench's window, one VOUT1 period: one VOUT1 packet and the run's `n_vbat_packets` VBAT packets of the design in `sizes.toml`, at VBAT 4.0 V. It prints the efficiency, each category as a share of E_IN, and E_IN per packet with the model at the bench's peak current `il_peak_ma`, each with a band of 2 points, and exits non-zero on a figure outside its band and on a log that is missing, garbled, lacks a figure or comes from a run that did not complete. The bench's e_vddl + e_vddh is set against the model's gate and driver, level-shifter, doubler and p-well energies, which all come from VDDL, VDDG or VDDH, and the bench's rest with MD's conduction against C_VX, the early turn-on and the zero-current residual. At 7a7ed07 (`make stage-sim`, 1 VOUT1 and 7 VBAT packets) it gives:
+`python -m medwell.checks.hand_stage [--log PATH]`, part of `make hand-compare`, compares the model with the power bench's offset-free run at tt 27 C (`build/stage-sim/tt_27_3n_free/run.log` by default, which `make check` makes) over the bench's window, one VOUT1 period: one VOUT1 packet and the run's `n_vbat_packets` VBAT packets of the design in `sizes.toml`, at VBAT 4.0 V. It prints the efficiency, each category as a share of E_IN, and E_IN per packet with the model at the bench's peak current `il_peak_ma`, each with a band of 2 points, and exits non-zero on a figure outside its band and on a log that is missing, garbled, lacks a figure or comes from a run that did not complete. The bench's e_vddl + e_vddh is set against the model's gate and driver, level-shifter, doubler and p-well energies, which all come from VDDL, VDDG or VDDH, and the bench's rest with MD's conduction against C_VX, the early turn-on and MD's freewheel conduction. The ESR's share of the freewheel goes with the ESR. At 7a7ed07 (`make stage-sim`, 1 VOUT1 and 7 VBAT packets) it gives:
 
 | Figure | Bench | Model | Model less bench |
 |---|---|---|---|
