@@ -38,7 +38,7 @@ COMPLETED = "No. of Data Rows"
 # a gate is short of half swing.
 CATEGORIES = (
     # name, the bench's figures, the model's losses
-    ("ESR", ("e_esr_pj",), ("inductor ESR",)),
+    ("ESR", ("e_esr_pj",), ("inductor ESR", "ESR freewheel conduction")),
     ("MLS conduction", ("e_mls_pj",), ("MLS conduction",)),
     ("M1 conduction", ("e_m1_pj",), ("M1 conduction",)),
     ("MB conduction", ("e_mb_pj",), ("MB conduction",)),
@@ -46,7 +46,7 @@ CATEGORIES = (
      ("MLS gate and driver", "M1 gate and driver", "MB gate and driver", "MD gate and driver", "level shifters",
       "VDDG doubler", "p-well switches")),
     ("sense", ("e_sense_pj",), ("current sense",)),
-    ("rest", ("e_rest_pj", "e_md_pj"), ("C_VX", "early turn-on", "zero-current residual")),
+    ("rest", ("e_rest_pj", "e_md_pj"), ("C_VX", "early turn-on", "MD freewheel conduction")),
 )
 
 
@@ -85,8 +85,8 @@ class Row:
 
 # the bench
 
-def read_log(path: Path) -> dict[str, float]:
-    """The power bench's figures from a run that completed, its window one VOUT1 period."""
+def read_log(path: Path, extra=()) -> dict[str, float]:
+    """The power bench's figures, and the extra ones named, from a run that completed, its window one VOUT1 period."""
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
@@ -94,7 +94,7 @@ def read_log(path: Path) -> dict[str, float]:
     if COMPLETED not in text:
         raise HandError(f"{path}: the run did not complete (ngspice printed no '{COMPLETED}')")
     try:
-        figures = read_figures(text, FIGURES)
+        figures = read_figures(text, FIGURES + tuple(extra))
     except OutputError as error:
         raise HandError(f"{path}: {error}") from None
 
