@@ -13,8 +13,9 @@ M1_SELECTOR = (
     Extra("SB", d="S", g="D", s="SEL", wf=5, l=0.5),
     Extra("MS", d="SEL", g="GMS", s="PW", wf=5, l=0.5),
 )
-M1 = dict(device="nfet_g5v0d10v5", nf=90, wf=10, l=0.5, extras=M1_SELECTOR, tag="sel")
+M1 = dict(device="nfet_g5v0d10v5", nf=106, wf=10, l=0.5, extras=M1_SELECTOR, tag="sel")
 ISOLATED_MIN = dict(device="nfet_g5v0d10v5", nf=1, wf=0.42, l=0.5)
+M1_REPLICA = dict(device="nfet_g5v0d10v5", nf=1, wf=1, l=0.5)
 PUMP_DIODE = dict(device="nfet_01v8_lvt", nf=1, wf=1, l=0.15)
 BIAS_MIRROR = dict(inputs=1, outputs=4, nf=2, wf=2, l=16)
 
@@ -29,20 +30,41 @@ FLYING_MIM = dict(pattern=("ABBA", "BAAB"), w=25, l=25, dummy_ring=False)
 
 RESISTOR_STRING = dict(units=8, w=0.35, l=50)
 
+# MD's series resistor, about 1.1 kohm at tt
+MD_RESISTOR = dict(units=1, w=2.85, l=1.5)
+
 # name in the plan: (layout builder, netlist writer)
 CELLS = {
-    "mls": (partial(switch.switch_n5, nf=150, wf=10, l=0.5),
-            partial(netlist.switch_subckt, "nfet_g5v0d10v5", 150, 10, 0.5)),
-    "mb": (partial(switch.switch_p5, nf=50, wf=10, l=0.5),
-           partial(netlist.switch_subckt, "pfet_g5v0d10v5", 50, 10, 0.5)),
+    "mls": (partial(switch.switch_n5, nf=162, wf=10, l=0.5),
+            partial(netlist.switch_subckt, "nfet_g5v0d10v5", 162, 10, 0.5)),
+    "mb": (partial(switch.switch_p5, nf=66, wf=10, l=0.5),
+           partial(netlist.switch_subckt, "pfet_g5v0d10v5", 66, 10, 0.5)),
+    # MPW, MCL and the doubler's switches. The key stays "md" because the sizing's device data
+    # take MD's 5 um interior finger from this tile; MD itself is md_switch with md_resistor.
     "md": (partial(switch.switch_n5, nf=4, wf=5, l=0.5),
            partial(netlist.switch_subckt, "nfet_g5v0d10v5", 4, 5, 0.5)),
+    "md_switch": (partial(switch.switch_n5, nf=2, wf=5, l=0.5),
+                  partial(netlist.switch_subckt, "nfet_g5v0d10v5", 2, 5, 0.5)),
+    "md_resistor": (partial(resistor.build_string, **MD_RESISTOR), partial(netlist.resistor_subckt, **MD_RESISTOR)),
     "n5_min": (partial(switch.switch_n5, nf=1, wf=0.42, l=0.5),
                partial(netlist.switch_subckt, "nfet_g5v0d10v5", 1, 0.42, 0.5)),
     "p5_min": (partial(switch.switch_p5, nf=1, wf=0.42, l=0.5),
                partial(netlist.switch_subckt, "pfet_g5v0d10v5", 1, 0.42, 0.5)),
+
+    # the sense replicas and the p-well network's gates
+    "n5_w1": (partial(switch.switch_n5, nf=1, wf=1, l=0.5),
+              partial(netlist.switch_subckt, "nfet_g5v0d10v5", 1, 1, 0.5)),
+    "p5_w1": (partial(switch.switch_p5, nf=1, wf=1, l=0.5),
+              partial(netlist.switch_subckt, "pfet_g5v0d10v5", 1, 1, 0.5)),
+    "p5_w3": (partial(switch.switch_p5, nf=1, wf=3, l=0.5),
+              partial(netlist.switch_subckt, "pfet_g5v0d10v5", 1, 3, 0.5)),
+    "p5_w4": (partial(switch.switch_p5, nf=1, wf=4, l=0.5),
+              partial(netlist.switch_subckt, "pfet_g5v0d10v5", 1, 4, 0.5)),
+    "p5_w8": (partial(switch.switch_p5, nf=1, wf=8, l=0.5),
+              partial(netlist.switch_subckt, "pfet_g5v0d10v5", 1, 8, 0.5)),
     "m1": (partial(isolated.build_isolated, **M1), partial(netlist.isolated_subckt, **M1)),
     "iso_min": (partial(isolated.build_isolated, **ISOLATED_MIN), partial(netlist.isolated_subckt, **ISOLATED_MIN)),
+    "iso_w1": (partial(isolated.build_isolated, **M1_REPLICA), partial(netlist.isolated_subckt, **M1_REPLICA)),
     "pump_diode": (partial(isolated.build_isolated, **PUMP_DIODE), partial(netlist.isolated_subckt, **PUMP_DIODE)),
     "pair_n": (partial(pair.build_pair, "nfet_01v8", **PAIR), partial(netlist.pair_subckt, "nfet_01v8", **PAIR)),
     "pair_p": (partial(pair.build_pair, "pfet_01v8", **PAIR), partial(netlist.pair_subckt, "pfet_01v8", **PAIR)),
