@@ -1,7 +1,7 @@
 M1 on-resistance at 50 mV drain-source with the p-well a threshold below VOUT1
 
 * M1 tile, gate at VDDG, MS off, SEL left to the selector pair
-xm1 m1_d m1_g m1_s m1_sel 0 m1_pw m1_dnw 0 isolated_n5_nf90_w10_l0p5_sel
+xm1 m1_d m1_g m1_s m1_sel 0 m1_pw m1_dnw 0 isolated_n5_nf106_w10_l0p5_sel
 vm1_s m1_s 0 1.8
 vm1_d m1_d 0 1.85
 vm1_g m1_g 0 3.6

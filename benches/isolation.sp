@@ -1,7 +1,7 @@
 Current into M1's p-well while MPW holds it at 0 V, MS open
 
 * M1 tile off, MS off, SEL left to the selector pair
-xm1 m1_d 0 m1_s m1_sel 0 m1_pw m1_dnw 0 isolated_n5_nf90_w10_l0p5_sel
+xm1 m1_d 0 m1_s m1_sel 0 m1_pw m1_dnw 0 isolated_n5_nf106_w10_l0p5_sel
 vm1_s m1_s 0 1.8
 vm1_d m1_d 0 1.0
 vm1_dnw m1_dnw 0 4.2

@@ -10,7 +10,7 @@ from pathlib import Path
 from medwell import output, spice
 from medwell.benches import probes
 
-CELL = "isolated_n5_nf90_w10_l0p5_sel"
+CELL = "isolated_n5_nf106_w10_l0p5_sel"
 INSTANCE = "xdut"
 BODY = "pw"
 FIGURES = ("fwd_bias_v", "diode_peak_ua")
