@@ -61,15 +61,15 @@ def verdicts(values):
 # tiles against signoff's rows
 def test_tile_rows_inside():
     rows = {row.figure: row for row in tile_rows(devices.load(TABLE), case("values_inside.csv"))}
-    assert rows["rsp_mls"].ours == pytest.approx(3940.0 / 1500)
-    assert rows["rsp_m1_vgs1v8"].ours == pytest.approx(4629.8 / 900)
-    assert rows["ioff_p"].ours == pytest.approx(0.037374 * 500 / 1000)
+    assert rows["rsp_mls"].ours == pytest.approx(3940.0 / 1620)
+    assert rows["rsp_m1_vgs1v8"].ours == pytest.approx(4629.8 / 1060)
+    assert rows["ioff_p"].ours == pytest.approx(0.037374 * 660 / 1000)
     assert rows["rsp_mb_vbat4v0"].ratio == pytest.approx(1.10, rel=1e-6)
     assert all(row.inside for row in rows.values())
 
 
 def test_tile_widths_come_from_the_cells():
-    assert [hand_devices.tile_width_um(name) for name in ("mls", "mb", "m1")] == [1500, 500, 900]
+    assert [hand_devices.tile_width_um(name) for name in ("mls", "mb", "m1")] == [1620, 660, 1060]
 
 
 @pytest.mark.parametrize("values, figure, inside", [

@@ -11,7 +11,7 @@ from fake_ngspice import install as install_fake_ngspice
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "ron_compare"
 DECK = ROOT / "benches" / "hand" / "ron_kit.sp"
-KIT = {"ron_mls_ohm": 2.62668, "ron_mb_ohm": 11.8221, "ron_md_ohm": 199.767}
+KIT = {"ron_mls_ohm": 2.43211, "ron_mb_ohm": 8.95614, "ron_md_switch_ohm": 399.535, "ron_md_ohm": 199.767}
 
 
 def case(name):
@@ -60,7 +60,7 @@ def test_parse_ignores_other_assignments():
 # signoff values table
 def test_report_inside_reads_tt_27():
     extracted = read_values(case("values_inside.csv"))
-    assert extracted["ron_mls_ohm"] == pytest.approx(2.62668 * 1.10, rel=1e-5)
+    assert extracted["ron_mls_ohm"] == pytest.approx(2.43211 * 1.10, rel=1e-5)
 
 
 @pytest.mark.parametrize("report", [
@@ -106,8 +106,8 @@ def test_ratio_outside_fails(report, bad):
 def test_ratio_is_extracted_over_kit():
     extracted = dict(KIT, ron_mb_ohm=KIT["ron_mb_ohm"] * 1.2)
     swapped = compare(extracted, KIT)
-    assert [row[4] for row in compare(KIT, extracted)] == [True, True, True]
-    assert [row[4] for row in swapped] == [True, False, True]
+    assert [row[4] for row in compare(KIT, extracted)] == [True, True, True, True]
+    assert [row[4] for row in swapped] == [True, False, True, True]
 
 
 # whole command with a stand-in ngspice
@@ -165,7 +165,7 @@ def test_kit_deck_in_ngspice(tmp_path, capsys):
 # M1 tile against its own kit deck
 M1_DECK = ROOT / "benches" / "hand" / "ron_m1_kit.sp"
 M1_NAMES = ron_compare.M1_FIGURES
-M1_KIT = {"ron_m1_ohm": 5.14417}
+M1_KIT = {"ron_m1_ohm": 4.36769}
 
 
 def run_m1(tmp_path, report, *extra):
@@ -195,7 +195,7 @@ def test_m1_parse_bad_output_fails(log):
 
 def test_m1_report_reads_tt_27_layout():
     extracted = read_values(case("values_m1_inside.csv"), names=M1_NAMES)
-    assert extracted == {"ron_m1_ohm": pytest.approx(5.14417 * 1.10, rel=1e-5)}
+    assert extracted == {"ron_m1_ohm": pytest.approx(4.36769 * 1.10, rel=1e-5)}
 
 
 @pytest.mark.parametrize("report", [

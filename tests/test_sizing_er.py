@@ -8,7 +8,7 @@ from medwell.primitives import netlist
 from medwell.sizing import devices, model
 
 DECK = Path("benches/hand/er_triangle.sp")
-MLS = ("nfet_g5v0d10v5", 150, 10, 0.5)
+MLS = ("nfet_g5v0d10v5", 162, 10, 0.5)
 
 
 def test_conduction_energy_against_a_transient(tmp_path):
@@ -19,4 +19,5 @@ def test_conduction_energy_against_a_transient(tmp_path):
 
     rsp = devices.load(Path("medwell/sizing/devices.csv")).value("tt_27", "rsp_mls")
     predicted = model.resistive_energy(6e-3, rsp / (MLS[1] * MLS[2]), 282e-9)
+    print(f"MLS tile {simulated * 1e12:.2f} pJ, model {predicted * 1e12:.2f} pJ")
     assert simulated == pytest.approx(predicted, rel=0.10)

@@ -4,7 +4,7 @@ Conduction energy of the MLS tile under one energize ramp, 0 to 6 mA in 282 ns, 
 .temp 27
 .include tile.spice
 
-xmls d g 0 0 switch_n5_nf150_w10_l0p5
+xmls d g 0 0 switch_n5_nf162_w10_l0p5
 vg g 0 1.8
 vsense d ramp 0
 iramp 0 ramp pwl(0 0 282n 6m)

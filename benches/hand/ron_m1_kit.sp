@@ -10,11 +10,11 @@ vm1_d m1_d 0 1.85
 vm1_g m1_g 0 3.6
 vm1_pw m1_pw 0 1.05
 
-* M1 is 90 such fingers (900 um)
+* M1 is 106 such fingers (1060 um)
 .control
 op
 let ron_finger = 0.05 / abs(i(vm1_d))
-let ron_m1 = ron_finger / 90
+let ron_m1 = ron_finger / 106
 let rsp_m1 = ron_finger * 10 / 1000
 echo "ron_m1_ohm = $&ron_m1"
 echo "rsp_m1_kohm_um = $&rsp_m1"

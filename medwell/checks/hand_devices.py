@@ -34,7 +34,7 @@ TILE_ROWS = {
 RON_BAND = (1.0, 1.3)
 
 # The off current scales with width, apart from the junctions of the two end columns in each
-# row (2 of 75 fingers in MLS, 2 of 25 in MB), which carry a whole diffusion column. Signoff's
+# row (2 of 81 fingers in MLS, 2 of 33 in MB), which carry a whole diffusion column. Signoff's
 # tt_27 rows came out 0.9999 and 1.0000 of ours, so the junctions add next to nothing, and
 # 0.8 to 1.25 still fails a factor of two or a wrong unit prefix.
 IOFF_BAND = (0.8, 1.25)

@@ -12,7 +12,7 @@ from pathlib import Path
 from medwell import spice
 from medwell.output import OutputError, read_figures
 
-FIGURES = ("ron_mls_ohm", "ron_mb_ohm", "ron_md_ohm")
+FIGURES = ("ron_mls_ohm", "ron_mb_ohm", "ron_md_switch_ohm", "ron_md_ohm")
 M1_FIGURES = ("ron_m1_ohm",)
 
 # Extracted wiring can only add resistance, and a factor of two either way must fail.
@@ -104,10 +104,10 @@ def compare(kit: dict[str, float], extracted: dict[str, float],
 
 
 def print_rows(rows) -> None:
-    print(f"{'figure':<14}{'kit_ohm':>12}{'extracted_ohm':>15}{'ratio':>8}")
+    print(f"{'figure':<18}{'kit_ohm':>12}{'extracted_ohm':>15}{'ratio':>8}")
     for name, kit, extracted, ratio, inside in rows:
         verdict = "ok" if inside else f"outside {LOW_RATIO:g} to {HIGH_RATIO:g}"
-        print(f"{name:<14}{kit:>12.5g}{extracted:>15.5g}{ratio:>8.3f}  {verdict}")
+        print(f"{name:<18}{kit:>12.5g}{extracted:>15.5g}{ratio:>8.3f}  {verdict}")
 
 
 def main(argv=None) -> int:
