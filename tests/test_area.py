@@ -25,8 +25,9 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 
 # the stage's tiles as medwell.cells builds them
 STAGE = {
-    "mls": (NMOS, 150, 10, 0.5),
-    "mb": (PMOS, 50, 10, 0.5),
+    "mls": (NMOS, 162, 10, 0.5),
+    "mb": (PMOS, 66, 10, 0.5),
+    "md_switch": (NMOS, 2, 5, 0.5),
     "md": (NMOS, 4, 5, 0.5),
 }
 

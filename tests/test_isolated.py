@@ -94,7 +94,7 @@ def test_m1_netlist_devices_and_ports():
     lines = text.splitlines()
     assert lines[1] == f".subckt {name} D G S SEL GMS PW DNW SUB"
     devices = [line.split() for line in lines if line.startswith("X")]
-    assert len(devices) == 93
+    assert len(devices) == 109
     assert all(device[4] == "PW" and device[5] == "sky130_fd_pr__nfet_g5v0d10v5" for device in devices)
     alone = ["ad=1.4", "as=1.4", "pd=10.56", "ps=10.56"]
     assert devices[-3:] == [
@@ -102,7 +102,7 @@ def test_m1_netlist_devices_and_ports():
         ["XSB", "S", "D", "SEL", "PW", "sky130_fd_pr__nfet_g5v0d10v5", "L=0.5", "W=5", *alone],
         ["XMS", "SEL", "GMS", "PW", "PW", "sky130_fd_pr__nfet_g5v0d10v5", "L=0.5", "W=5", *alone],
     ]
-    assert sum(1 for device in devices[:90] if device[1:4] == ["D", "G", "S"]) == 45
+    assert sum(1 for device in devices[:106] if device[1:4] == ["D", "G", "S"]) == 53
 
 
 def test_layout_and_netlist_agree_on_ports():
@@ -169,7 +169,7 @@ def test_m1_ports_and_devices(gds):
         "SUB": "met1"}
     gates = (region(layout, "poly") & region(layout, "diff")).merged()
     heights = sorted(round(polygon.bbox().height() * layout.dbu, 3) for polygon in gates.each())
-    assert heights == [5.0] * 3 + [10.0] * 90
+    assert heights == [5.0] * 3 + [10.0] * 106
     assert all(round(polygon.bbox().width() * layout.dbu, 3) == 0.5 for polygon in gates.each())
     assert found["D"][1].y > found["S"][1].y
 
@@ -189,9 +189,9 @@ def test_junction_geometry_of_a_four_finger_row():
 
 
 def test_junction_geometry_follows_the_rows():
-    # M1 folds 90 fingers into two rows of 45, so XM45 starts the second row with its first node
-    # (S, an odd finger) on the row's end column, and XM44 ends the first row on its drain
+    # M1 folds 106 fingers into two rows of 53, so XM53 starts the second row with its first node
+    # (S, an odd finger) on the row's end column, and XM52 ends the first row on its drain
     text = netlist.isolated_subckt(**M1)[1]
-    assert geometry(text, "XM44") == {"ad": "2.8", "as": "1.4", "pd": "20.56", "ps": "10.28"}
-    assert geometry(text, "XM45") == {"ad": "2.8", "as": "1.4", "pd": "20.56", "ps": "10.28"}
-    assert geometry(text, "XM46") == {"ad": "1.4", "as": "1.4", "pd": "10.28", "ps": "10.28"}
+    assert geometry(text, "XM52") == {"ad": "2.8", "as": "1.4", "pd": "20.56", "ps": "10.28"}
+    assert geometry(text, "XM53") == {"ad": "2.8", "as": "1.4", "pd": "20.56", "ps": "10.28"}
+    assert geometry(text, "XM54") == {"ad": "1.4", "as": "1.4", "pd": "10.28", "ps": "10.28"}

@@ -198,7 +198,7 @@ def test_probe_sum_matches_ammeter(tmp_path, pw_v, drain_v, source_v):
     netlist_path = tmp_path / f"{cell}.spice"
     netlist_path.write_text(text)
     devices = body_devices(netlist_path, cell, "PW", "xdut")
-    assert len(devices) == 93
+    assert len(devices) == 109
 
     run_dir = tmp_path / "run"
     run_dir.mkdir()

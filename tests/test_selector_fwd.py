@@ -222,7 +222,7 @@ def test_main_fails_with_reason(signoff_env, capsys, setting, value, cause):
 
 def test_main_fails_on_a_cell_not_in_the_netlist(signoff_env, capsys):
     assert selector_fwd.main([]) == 1
-    assert "subcircuit isolated_n5_nf90_w10_l0p5_sel is not in" in capsys.readouterr().err
+    assert "subcircuit isolated_n5_nf106_w10_l0p5_sel is not in" in capsys.readouterr().err
 
 
 # one real schematic run at tt, through the system python3 as signoff starts it
