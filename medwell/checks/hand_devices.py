@@ -30,7 +30,7 @@ TILE_ROWS = {
 }
 
 # Extracted wiring and contacts only add on-resistance, and a factor of two either way must
-# fail. The band is ron_compare's, and signoff's tt_27 rows gave 1.087 (M1) to 1.161 (MB).
+# fail. The band is ron_compare's, and signoff's tt_27 rows gave 1.091 (M1) to 1.164 (MB).
 RON_BAND = (1.0, 1.3)
 
 # The off current scales with width, apart from the junctions of the two end columns in each

@@ -22,15 +22,15 @@ make stage-sim     # every run of benches/stage_runs.toml, the stage and its con
 
 | Primitive | Cells signed off | Export path |
 |---|---|---|
-| `switch_n5` | `switch_n5_nf150_w10_l0p5` (MLS), `switch_n5_nf4_w5_l0p5` (MD), `switch_n5_nf1_w0p42_l0p5` | laygo2 Magic interface, GDS written by Magic |
-| `switch_p5` | `switch_p5_nf50_w10_l0p5` (MB), `switch_p5_nf1_w0p42_l0p5` | laygo2 Magic interface, GDS written by Magic |
+| `switch_n5` | `switch_n5_nf162_w10_l0p5` (MLS), `switch_n5_nf2_w5_l0p5` (MD's switch), `switch_n5_nf4_w5_l0p5` (MPW, MCL and the doubler's switches), `switch_n5_nf1_w1_l0p5` (MLS's sense replica, the p-well network's gates), `switch_n5_nf1_w0p42_l0p5` | laygo2 Magic interface, GDS written by Magic |
+| `switch_p5` | `switch_p5_nf66_w10_l0p5` (MB), `switch_p5_nf1_w1_l0p5` (MB's sense replica, the p-well network's gates), `switch_p5_nf1_w3_l0p5`, `switch_p5_nf1_w4_l0p5`, `switch_p5_nf1_w8_l0p5` (the p-well network's gates), `switch_p5_nf1_w0p42_l0p5` | laygo2 Magic interface, GDS written by Magic |
 | `ptap_ring` | `ptap_ring_w5_h5` | laygo2 Magic interface, GDS written by Magic |
 | `nwell_ring` | `nwell_ring_w5_h5` | laygo2 Magic interface, GDS written by Magic |
-| `isolated_nfet` | `isolated_n5_nf90_w10_l0p5_sel` (M1 with its selector pair and MS), `isolated_n5_nf1_w0p42_l0p5`, `isolated_lvt_nf1_w1_l0p15` (pump diode) | laygo2 Magic interface, GDS written by Magic |
+| `isolated_nfet` | `isolated_n5_nf106_w10_l0p5_sel` (M1 with its selector pair and MS), `isolated_n5_nf1_w1_l0p5` (M1's sense replica), `isolated_n5_nf1_w0p42_l0p5`, `isolated_lvt_nf1_w1_l0p15` (pump diode) | laygo2 Magic interface, GDS written by Magic |
 | `matched_pair` | `matched_pair_n_nf8_w4_l1`, `matched_pair_p_nf8_w4_l1` (comparator input pairs) | laygo2 Magic interface, GDS written by Magic |
 | `current_mirror` | `current_mirror_n_1to4_nf2_w2_l16` (next release's bias) | laygo2 Magic interface, GDS written by Magic |
 | `mim_array` | `mim_array_w10_l10_bbab_abbb_bbba_babb` (pump capacitors, C_X), `mim_array_w25_l25_abba_baab_nodummy` (a VDDG doubler flying capacitor, no dummy ring) | laygo2 Magic interface, GDS written by Magic |
-| `resistor_string` | `resistor_string_n8_w0p35_l50` (pump gate bias, next release reference) | laygo2 Magic interface, GDS written by Magic |
+| `resistor_string` | `resistor_string_n8_w0p35_l50` (pump gate bias, next release reference), `resistor_string_n1_w2p85_l1p5` (MD's series resistor) | laygo2 Magic interface, GDS written by Magic |
 | `pnp_array` | `pnp_array_w0p68_1to8` (the next release's bandgap reference) | laygo2 Magic interface, GDS written by Magic |
 
 ### Switch tiles
@@ -167,20 +167,24 @@ A bad parameter raises `ParameterError`: an emitter the kit has no model for (an
 
 ## Rows of our own
 
-Every row is measured by signoff on the extracted netlist, at the five locked corners unless the table says otherwise. The figures below are from `signoff run signoff/primitives.toml -j 2` at commit 09a83c7, which ended in SIGNOFF OPEN on the two bare-ring LVS items alone. "Worst" is the corner nearest a limit.
+Every row is measured by signoff on the extracted netlist, at the five locked corners unless the table says otherwise. The figures below are from `signoff run signoff/primitives.toml -j 2` at commit 40e3bdd, which ended in SIGNOFF OPEN on the two bare-ring LVS items alone. `tests/test_signed_tiles.py` fails when a switch, isolated or resistor-string tile of `cells/sido_stage.spice` or `cells/pwell_network.spice` is not in the configuration's cell list. "Worst" is the corner nearest a limit.
 
 | Row | Limit | tt_27 | Worst (corner) |
 |---|---|---|---|
-| `ron_mls` (MLS, V_GS 1.8 V, V_DS 50 mV, `benches/ron.sp`) | at most 3.91 ohm | 2.991 | 3.760 (ss_85) |
-| `ron_mb` (MB, V_GS -4.0 V) | at most 16.33 ohm | 13.72 | 16.15 (ss_85) |
-| `ron_md` (MD) | at most 293.25 ohm | 223.7 | 283.0 (ss_85) |
-| `ioff_mls` (V_DS 4.2 V, `benches/ioff.sp`) | at most 500 nA | 1.70 | 113.3 (ff_85) |
-| `ioff_mb` | at most 500 nA | 0.019 | 0.48 (ff_85) |
+| `ron_mls` (MLS, 162 x 10 um, V_GS 1.8 V, V_DS 50 mV, `benches/ron.sp`) | at most 3.620 ohm | 2.784 | 3.497 (ss_85) |
+| `ron_mb` (MB, 66 x 10 um, V_GS -4.0 V) | at most 12.37 ohm | 10.43 | 12.27 (ss_85) |
+| `ron_md_switch` (MD's switch, 2 x 5 um) | at most 586.5 ohm | 462.6 | 581.2 (ss_85) |
+| `ron_md` (4 x 5 um, the tile of MPW, MCL and the doubler) | at most 293.25 ohm | 223.7 | 283.0 (ss_85) |
+| `ioff_mls` (V_DS 4.2 V, `benches/ioff.sp`) | at most 500 nA | 1.83 | 122.4 (ff_85) |
+| `ioff_mb` | at most 500 nA | 0.025 | 0.64 (ff_85) |
+| `ioff_md_switch` | at most 500 nA | 0.016 | 1.05 (ff_85) |
 | `ioff_md` | at most 500 nA | 0.032 | 2.10 (ff_85) |
-| `ron_m1` | at most 7.78 ohm | 5.594 | 7.216 (ss_85) |
-| `selector_fwd_bias` | at most 0.3 V | 0.207 | 0.231 (ff_85) |
-| `selector_fwd_diode` | at most 10 uA | 3.3e-6 | 0.0020 (ff_85) |
-| `selector_isolation` | at most 1 uA | 5.8e-6 | 3.2e-4 (ff_85) |
+| `r_md_vbat4` (MD's switch and resistor, gate at 4.0 V, `benches/md_damper.sp`) | 934 to 2000 ohm | 1441 | 1247 (ss_m20), 1670 at ss_85 |
+| `r_md_vbat3` (gate at 3.0 V) | 934 to 2000 ohm | 1600 | 1891 (ss_85), 1399 at ss_m20 |
+| `ron_m1` | at most 6.607 ohm | 4.764 | 6.142 (ss_85) |
+| `selector_fwd_bias` | at most 0.3 V | 0.203 | 0.225 (ff_85) |
+| `selector_fwd_diode` | at most 10 uA | 3.0e-6 | 0.0017 (ff_85) |
+| `selector_isolation` | at most 1 uA | 6.2e-6 | 3.4e-4 (ff_85) |
 | `pair_offset_n` | -3.87 to 3.87 mV, tt only | -3.09 to 3.05 (mean and 3 sigma of 30 samples) | |
 | `pair_offset_p` | -6.15 to 6.15 mV, tt only | -4.90 to 4.44 (mean and 3 sigma of 30 samples) | |
 | `mirror_err_eq` | -2 to 2 % | -0.025 | -0.029 (sf_m20) |
@@ -194,7 +198,11 @@ Every row is measured by signoff on the extracted netlist, at the five locked co
 | `pnp_dvbe_error` | -6 to 6 % | 5.68 | 5.80 (ss_85) |
 | `pnp_dvbe` | 42.7 to 68.0 mV | 56.84 | 67.90 (ss_85) |
 
-The on-resistance limits of the switches are 5.1 kohm*um (n) and 7.1 kohm*um (p) of the bare kit devices at ss 85 C over the total width, plus 15 % for wiring. The stretch rows `selector_held_bias` and `selector_held_diode` are described under the isolated tile below.
+The on-resistance limits of the switches are 5.1 kohm*um (n) and 7.1 kohm*um (p) of the bare kit devices at ss 85 C over the total width, plus 15 % for wiring. `ron_md` and `ioff_md` keep their names from when the four-finger tile was MD.
+
+MD is the two-finger switch with `resistor_string_n1_w2p85_l1p5` (about 1.1 kohm of res_xhigh_po) from its source to VIN. `benches/md_damper.sp` holds VX 50 mV above VIN (1.0 V), with the switch's gate at VDDH of a full cell (4.0 V, `r_md_vbat4`) and of a discharged one (3.0 V, `r_md_vbat3`). The upper limit keeps the MD return after a VBAT packet from ringing VX below -0.3 V. An ideal parallel RLC of 47 uH and 1.5 pF, started with VX 3 V above VIN and -0.55 mA in the inductor, takes VX down to -0.05 V at 2.0 kohm and to -0.37 V at 2.8 kohm (a hand calculation, not committed). The lower limit keeps L/(R + 5.6 ohm) at 50 ns or under, so that a 0.6 mA residual falls under 0.1 mA in the controller's 100 ns idle. ngspice leaves out the temperature coefficients of the resistor's body (see Resistor string below), so these rows move with the sheet-resistance corner and the switch alone.
+
+The stretch rows `selector_held_bias` and `selector_held_diode` are described under the isolated tile below.
 
 ### Isolated tile
 
@@ -202,7 +210,7 @@ M1's cell is signed off by four rows of our own, each on its extracted netlist a
 
 | Row | Bench | Limit | Condition |
 |---|---|---|---|
-| `ron_m1` | `benches/iso_ron.sp` | 7.78 ohm | V_GS 1.8 V, V_SB 0.75 V, V_DS 50 mV. The limit is 6.09 kohm*um of the bare kit device at ss 85 C over 900 um, plus 15 % for wiring |
+| `ron_m1` | `benches/iso_ron.sp` | 6.607 ohm | V_GS 1.8 V, V_SB 0.75 V, V_DS 50 mV. The limit is 6.09 kohm*um of the bare kit device at ss 85 C over 1060 um, plus 15 % for wiring |
 | `selector_fwd_bias`, `selector_fwd_diode` | `medwell/benches/selector_fwd.py` | 0.3 V, 10 uA | M1 off, VOUT1 1.8 V, MS closed, the p-well released from 0 V 1 ns before VX rises from 0 to 2.0 V in 1 ns. VX is held 300 ns, then MS opens, MPW takes the p-well to 0 V and VX falls to 1.0 V in 2 ns (the MD return) |
 | `selector_isolation` | `benches/isolation.sp` | 1 uA | MS open, the p-well held at 0 V, VOUT1 1.8 V, VX at 1.0 V and at 4.2 V |
 
@@ -259,9 +267,9 @@ The figures sit 0.2 points under the limit at ss 85 C. The estimate left out the
 | `hand_sizing` | each figure that the sizing takes from `medwell/sizing/cells.csv` against a fresh tt_27 run of its bench, the model's VX at turn-on and droop against the window and doubler benches, `e_mb_drv_pj` against C*V^2 of `driver_mb`'s nodes, our box of each signed-off capacitor against signoff's area, and the flying capacitor's bottom plate against its extraction, in `doc/stage.rst` | | | | |
 | `hand_stage` | the sizing model's efficiency, its losses by category and its E_IN per packet against the power bench's offset-free run at tt 27 C (`make stage-sim`), each within 2 points of E_IN, in `doc/stage.rst` | | | | |
 
-The figures are from the run of commit 09a83c7 named above. Most of the resistor's 0.48 % is the body's temperature coefficient from 25 to 27 C, which ngspice leaves out. The PNP's 2.8 % is high injection, the Early term and the emitter resistance.
+The figures are from the run of commit 40e3bdd named above. Most of the resistor's 0.48 % is the body's temperature coefficient from 25 to 27 C, which ngspice leaves out. The PNP's 2.8 % is high injection, the Early term and the emitter resistance.
 
-The planted fault `guard_ring_deleted` (`tests/faults/guard_ring_deleted.patch`) removes the ring of the MD tile, and `signoff run` confirms that the ring check catches it.
+The planted fault `guard_ring_deleted` (`tests/faults/guard_ring_deleted.patch`) removes the ring of the four-finger tile `switch_n5_nf4_w5_l0p5` (MPW, MCL and the doubler's switches), and `signoff run` confirms that the ring check catches it (faults, 1 of 1, at 40e3bdd).
 
 ## ngspice runs
 
@@ -295,14 +303,14 @@ The stage's widths, its peak current and its expected losses come from `medwell/
 
 M1 sees less than 1.8 V of drive, since the drawn doubler settles below 2*VDDL and droops by each gate charge, and its on-resistance bends up steeply as the drive falls. The table therefore holds M1 every 0.1 V down to 1.4 V, so the sizing should interpolate between neighbouring points only. A straight line from 1.8 to 1.4 V would read 7.7 % (ff_85) to 19.8 % (ss_m20) above the 1.6 V point at the locked corners, and 27.5 % above it at fs_m20 (`python -m medwell.sizing.devices --corners all --out medwell/sizing/devices.csv --jobs 2` at commit 1882d8b).
 
-Charges are taken from a slow raised-cosine ramp up and down, so the leakage cancels. `make hand-compare` holds one figure of each kind at tt 27 C against a second source (`medwell/checks/hand_devices.py`, run at e97859f with the signoff figures of 09a83c7):
+Charges are taken from a slow raised-cosine ramp up and down, so the leakage cancels. `make hand-compare` holds one figure of each kind at tt 27 C against a second source (`medwell/checks/hand_devices.py`, run at 40e3bdd with the signoff figures of the same commit):
 
 | Figure | Second source | Ours | Reference | Ratio | Band |
 |---|---|---|---|---|---|
-| `rsp_mls` | signoff `ron_mls` over 1500 um | 2.627 ohm | 2.991 | 1.139 | 1.0 to 1.3 |
-| `rsp_mb_vbat4v0` | signoff `ron_mb` over 500 um | 11.82 ohm | 13.72 | 1.161 | 1.0 to 1.3 |
-| `rsp_m1_vgs1v8` | signoff `ron_m1` over 900 um | 5.144 ohm | 5.594 | 1.087 | 1.0 to 1.3 |
-| `ioff_n`, `ioff_p` | signoff `ioff_mls`, `ioff_mb` | 1.698, 0.01869 nA | 1.698, 0.01869 | 1.000 | 0.8 to 1.25 |
+| `rsp_mls` | signoff `ron_mls` over 1620 um | 2.432 ohm | 2.784 | 1.145 | 1.0 to 1.3 |
+| `rsp_mb_vbat4v0` | signoff `ron_mb` over 660 um | 8.956 ohm | 10.43 | 1.164 | 1.0 to 1.3 |
+| `rsp_m1_vgs1v8` | signoff `ron_m1` over 1060 um | 4.368 ohm | 4.764 | 1.091 | 1.0 to 1.3 |
+| `ioff_n`, `ioff_p` | signoff `ioff_mls`, `ioff_mb` | 1.834, 0.02467 nA | 1.834, 0.02467 | 1.000 | 0.8 to 1.25 |
 | `cg_mls` | C_ox*(L - 2*DLC) + 2*(CGSO + CGSL) of the kit's model | 1.516 fF/um | 1.736 | 1.145 | 1.0 to 1.43 |
 | `cd_mls` | small-signal drain capacitance averaged over 11 biases | 0.3933 fF/um | 0.3954 | 1.005 | 0.9 to 1.1 |
 
@@ -402,7 +410,7 @@ The drawn sense replaced an estimate of a hundredth of each switch's conduction 
 
 The first version of the bench fed VIN through 10 nF, and VIN fell to 0.843 V in a VOUT1 packet (0.947 V on average, weighted by the inductor's charge), where the model holds 1.0 V. E_IN per packet was then 2.83 points off, so the bench now holds VIN with 1 uF. The rest of the E_IN line is the series drops, which the model's lossless E_IN, L*i_pk^2/2*V/(V - VIN), leaves out: ESR and MLS drawn from VIN while energizing add their energy, and ESR and the destination shorten t_D. `doc/stage.rst` gives the comparison with the power runs.
 
-`make hand-compare` compares each figure that the model takes from a drawn cell with its cell bench at tt 27 C (`medwell/checks/hand_sizing.py`), and the conduction energy of the MLS tile's schematic under a 0 to 6 mA ramp over 282 ns in ngspice (`benches/hand/er_triangle.sp`, `tests/test_sizing_er.py`) is 8.58 pJ against the model's 8.89 pJ, within the test's 10 %.
+`make hand-compare` compares each figure that the model takes from a drawn cell with its cell bench at tt 27 C (`medwell/checks/hand_sizing.py`), and the conduction energy of the MLS tile's schematic (162 x 10 um) under a 0 to 6 mA ramp over 282 ns in ngspice (`benches/hand/er_triangle.sp`, `tests/test_sizing_er.py`) is 7.94 pJ against the model's 8.23 pJ, within the test's 10 % (`pytest -s tests/test_sizing_er.py` at 40e3bdd).
 
 Notes on the figures:
 
@@ -415,7 +423,7 @@ The drivers, the level shifters with their default state, the turn-on delay, the
 
 ## Power stage
 
-`cells/sido_stage.spice` is the SIDO stage as one subcircuit of our tiles and cells: MLS, MB and MD as switch tiles at the widths of `make sizing`, M1 in `pwell_network`, the drivers, level shifters, turn-on delay, doubler, clamp, VDDL-low detector and a 1 um sense replica beside MLS, M1 and MB. `benches/control/sido_control.sp` is the XSPICE controller that the benches instance, and `benches/power.sp` runs both over one VOUT1 period. `doc/stage.rst` gives the ports, the controller's comparators and sequence, and the figures of every run of `make stage-sim`.
+`cells/sido_stage.spice` is the SIDO stage as one subcircuit of our tiles and cells: MLS, MB and MD's switch as switch tiles at the widths of `make sizing`, MD's series resistor as a resistor-string tile, M1 in `pwell_network`, the drivers, level shifters, turn-on delay, doubler, clamp, VDDL-low detector and a 1 um sense replica beside MLS, M1 and MB. `benches/control/sido_control.sp` is the XSPICE controller that the benches instance, and `benches/power.sp` runs both over one VOUT1 period. `doc/stage.rst` gives the ports, the controller's comparators and sequence, and the figures of every run of `make stage-sim`.
 
 ## Layout
 
