@@ -63,9 +63,11 @@ it.
      - MD is a plain ``switch_n5`` with its body at GND. This is safe because
        VX and VIN stay at or above 0 V once the ring is damped. M1's selector
        is sized for the same edge.
-     - MD as ``switch_n5_nf4_w5_l0p5`` (body tie, the p-tap ring) in
-       ``signoff/primitives.toml``, which passes DRC, LVS and its ron and
-       ioff rows. M1's selector meets a 1 ns VX edge in the tile rows
+     - MD as ``switch_n5_nf2_w5_l0p5`` (body tie, the p-tap ring) with its
+       series ``resistor_string_n1_w2p85_l1p5`` in
+       ``signoff/primitives.toml``, which pass DRC, LVS and their rows
+       ``ron_md_switch``, ``ioff_md_switch``, ``r_md_vbat4`` and
+       ``r_md_vbat3``. M1's selector meets a 1 ns VX edge in the tile rows
        ``selector_fwd_bias`` and ``selector_fwd_diode`` (bench
        ``selector_fwd``, extracted, five corners). Body and power bench
        ``rating_margin_v``, and ``body.diode_peak_ua``. Held now by
@@ -397,7 +399,7 @@ These faults of the plan were found by our own runs, not by a reviewer. D1
 and D2 came from the extracted M1 tile, and their figures are from
 ``signoff run signoff/primitives.toml`` and ``make hand-compare`` at commit
 f0a43c5. D3, D5 and D6 came from the cell benches, and D9 and D10 from the
-sizing taken from them, and D11 from the stage netlist. D4 and D7 were found by a reviewer of the budgets
+sizing taken from them, and D11 and D12 from the stage netlist. D4 and D7 were found by a reviewer of the budgets
 and checked against our cells. Each was checked against the runs' figures
 and the plan was fixed. No limit was changed.
 
@@ -581,3 +583,31 @@ and the plan was fixed. No limit was changed.
        (``make stage-sim`` at 7a7ed07, ``doc/stage.rst``). MB's earlier
        turn-on costs about 0.25 points of efficiency in the model's early
        turn-on loss.
+   * - D12
+     - major
+     - Packets that follow within the damper's decay. A VBAT packet ended
+       late (zero comparator 0.2 mA and 3 ns late) leaves -0.54 to -0.58 mA
+       in the inductor, which the 250 ohm MD let circulate with a time
+       constant of about 180 ns. The next packet's MD turn-off left that
+       current on C_VX for the 5 ns before MLS turned on, and VX fell to
+       -0.43 to -0.59 V at the five locked corners with VIN started 15 mV
+       above its threshold (``make stage-sim`` runs ``*_3n_neg_vin_high``
+       at 425f32b, ``doc/stage.rst``). The runs started at the threshold
+       space their packets about 1.3 us apart and did not show it.
+     - MD is its 2 x 5 um switch with 1.1 kohm of res_xhigh_po in series,
+       1.1 to 1.9 kohm in all, just overdamped with L and C_VX, and the
+       controller waits at least 100 ns between packets, over twice MD's
+       time constant of 26 to 40 ns. A damper near critical damping alone,
+       a longer idle alone (600 ns needed) and MLS taking over from MD
+       without a gap were run as well (``doc/stage.rst``, "The damper and
+       close packets"). The sizing refuses a damper above 2.0 kohm or with
+       L/(R_MD + ESR) over 50 ns.
+     - Power bench runs ``*_3n_neg_vin_high`` at the five locked corners
+       and ``*_1n_pos_vin_high`` at tt_27 and ff_85, held to every bound of
+       the bench (``make stage-sim`` at f63bd98: VX at least -0.1 mV, the
+       residual at a packet's start at most 0.062 mA). Rows ``r_md_vbat4``
+       and ``r_md_vbat3`` (934 to 2000 ohm) in ``signoff/primitives.toml``.
+       ``hand_md`` holds the bench's decay time against L/(R_MD + ESR)
+       (0.952, band 0.7 to 1.4). The startup bench's C2 case through the
+       ratings check is held by ``todo:bench:startup`` and
+       ``todo:check:ratings``.

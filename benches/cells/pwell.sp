@@ -47,6 +47,10 @@ xls_md en_d o_md ob_md vlow 0 vddl vddh 0 level_shifter
 xdrv_md ob_md g_md vddh 0 driver_md
 xmd vx g_md mds 0 switch_n5_nf2_w5_l0p5
 xrd mds vin 0 resistor_string_n1_w2p85_l1p5
+* The kit's res_xhigh_po falls in resistance with the voltage across it and turns negative past
+* about 12 V, so the loop of the inductor, MD and the resistor has a second DC solution with
+* 13 V across the resistor. Three of the fifteen corners found it without this guess.
+.nodeset v(mds)=1.0
 
 .control
 * fingers of M1's tile in pwell_network, whose body diodes are summed below

@@ -440,6 +440,8 @@ The drivers, the level shifters with their default state, the turn-on delay, the
 
 `cells/sido_stage.spice` is the SIDO stage as one subcircuit of our tiles and cells: MLS, MB and MD's switch as switch tiles at the widths of `make sizing`, MD's series resistor as a resistor-string tile, M1 in `pwell_network`, the drivers, level shifters, turn-on delay, doubler, clamp, VDDL-low detector and a 1 um sense replica beside MLS, M1 and MB. `benches/control/sido_control.sp` is the XSPICE controller that the benches instance, and `benches/power.sp` runs both over one VOUT1 period. `doc/stage.rst` gives the ports, the controller's comparators and sequence, and the figures of every run of `make stage-sim`.
 
+MD damps the switch node after each packet through about 1.1 kohm of res_xhigh_po in series with its switch, 1.1 to 1.9 kohm in all, and the controller leaves at least 100 ns between packets. The inductor's residual current then dies out before the next packet lets VX float, also when packets follow each other at the least gap (finding D12). The power bench's runs ending in `_vin_high` start VIN 15 mV above its threshold to hold that case. `doc/stage.rst` ("The damper and close packets") gives the runs that chose this over a longer idle alone and over MLS taking the current from MD without a gap.
+
 ## Layout
 
 | Path | Contents |
