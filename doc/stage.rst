@@ -504,7 +504,7 @@ at 3.525 to 3.556 V, and one gate charge of the 106-finger M1 lowers it by
 0.143 to 0.151 V (most at ff_85). No junction of the doubler is
 forward-biased by more than 0.26 V (fs_85, cell at 3.0 V, at the first
 clock edges). In the ``pwell`` run M1's largest forward bias is 0.08 V
-(ss_m20) and its body current stays below 0.0001 uA at every corner. MPW
+(ss_m20; 0.097 V in the run at b714be5 with MD's resistor) and its body current stays below 0.0001 uA at every corner. MPW
 carries up to 5.3 mA while VX swings past the p-well's capacitance, which is
 what it is there for, and at most 0.30 uA on average when nothing switches.
 MPW turns on 0.85 to 1.56 ns before MD, and MD 1.25 to 1.80 ns after M1
@@ -513,9 +513,10 @@ within 0.2 mV of VDDH, the lower of the two gates never exceeds 0.020 V,
 M1's junctions are at most 0.043 V forward, and when EN_PW is released first
 MS closes 0.61 to 0.86 ns after MPW has opened.
 
-M1 turns on with VX at 1.10 to 1.57 V and MB at 2.57 to 3.73 V (2.23 to
-3.19 V with the cell at 3.0 V), 0.16 to 0.27 ns and 0.53 to 0.82 ns after
-MLS's gate passes half its swing.
+M1 turns on with VX at 1.12 to 1.75 V and MB at 0.88 to 2.22 V (0.44 to
+1.67 V with the cell at 3.0 V), 0.17 to 0.28 ns and 0.21 to 0.35 ns after
+MLS's gate passes half its swing (the ``window`` table below, at 43b7b5f, with
+MB's turn-on from M1's delayed command of finding D11).
 
 The clamp holds VIN at 0.34 V or less when commanded. The coarse threshold
 holds it between 1.212 V (fs_27, cell at 4.2 V) and 1.492 V (sf_m20, cell at
@@ -528,6 +529,10 @@ the same.
 All fifteen corners
 ~~~~~~~~~~~~~~~~~~~
 
+The ``drivers``, ``window`` and ``pwell`` tables were run again after MD gained its series
+resistor, with ``python -m medwell.benches.cell_sim --corners all --bench NAME`` at 43b7b5f
+(``pwell`` at b714be5, with its guess for MD's source). Every bound held at every corner. The
+``default``, ``doubler`` and ``clamp`` tables are from the run at efca60e described above.
 
 ``drivers``
 ^^^^^^^^^^^
@@ -600,24 +605,24 @@ Figure                    tt_m20   tt_27    tt_85    ss_m20   ss_27    ss_85    
 ======================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ===========
 Figure                  tt_m20  tt_27   tt_85   ss_m20  ss_27   ss_85   ff_m20  ff_27   ff_85   sf_m20  sf_27   sf_85   fs_m20  fs_27   fs_85   Spread  Bound
 ======================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ===========
-``il_release_ma``       6.785   6.785   6.783   6.789   6.788   6.786   6.782   6.782   6.781   6.788   6.787   6.786   6.784   6.783   6.781           6.6 to 7
-``vx_on_m1_v``          1.2953  1.3056  1.2863  1.5650  1.5682  1.5461  1.1431  1.1352  1.0982  1.2291  1.2196  1.1778  1.5011  1.5036  1.4748          at most 2.1
-``dead_m1_ns``          0.1925  0.2053  0.2237  0.2355  0.2489  0.2675  0.1601  0.1725  0.1909  0.203   0.2126  0.23    0.1878  0.1977  0.2145  1.67    at least 0
-``vg_mls_at_m1_v``      0.6007  0.6251  0.6404  0.5399  0.5766  0.6072  0.6500  0.6607  0.6625  0.5365  0.5639  0.5777  0.6614  0.6874  0.7076
-``vx_peak_m1_v``        2.0168  2.0297  2.0118  2.3155  2.3330  2.3211  1.8954  1.9039  1.9026  1.9251  1.9295  1.9227  2.2606  2.2778  2.2565
-``tod_m1_ns``           1.175   1.202   1.226   1.383   1.406   1.423   1.006   1.036   1.062   1.306   1.308   1.304   1.118   1.161   1.2     1.41
-``vx_on_mb_v``          2.9679  3.1175  3.3063  3.5478  3.6337  3.7255  2.5707  2.7492  2.9906  2.9054  2.9738  3.0883  3.2864  3.4484  3.6240          at most 4.3
-``dead_mb_ns``          0.6267  0.6576  0.6961  0.7498  0.7822  0.8245  0.5336  0.5622  0.5984  0.6599  0.6751  0.6985  0.6211  0.6574  0.7067  1.55    at least 0
-``vg_mls_at_mb_v``      0.1869  0.2271  0.2816  0.1409  0.1683  0.2045  0.2297  0.2750  0.3372  0.1430  0.1787  0.2301  0.2358  0.2767  0.3253
-``vx_peak_mb_v``        4.0519  4.0594  4.0684  4.0541  4.0621  4.0714  4.0497  4.0569  4.0654  4.0537  4.0615  4.0707  4.0501  4.0575  4.0661
-``tod_mb_ns``           1.57    1.607   1.64    1.854   1.885   1.909   1.341   1.381   1.416   1.734   1.737   1.733   1.503   1.561   1.614   1.42
-``vx_on_mb_vbat3_v``    2.7631  2.8691  2.9471  3.1815  3.1922  3.1908  2.2301  2.3911  2.5713  2.8525  2.8900  2.9203  2.8695  2.9608  3.0212          at most 3.3
-``dead_mb_vbat3_ns``    0.6725  0.7155  0.7663  0.8032  0.8476  0.9     0.5733  0.6101  0.6542  0.7129  0.74    0.7744  0.655   0.7054  0.7661  1.57    at least 0
-``vx_peak_mb_vbat3_v``  3.0653  3.0748  3.0857  3.3110  3.3593  3.3801  3.0619  3.0709  3.0813  3.0687  3.0785  3.0899  3.0622  3.0713  3.0819
-``vx_on_m1_vbat3_v``    1.2877  1.2984  1.2802  1.5517  1.5554  1.5349  1.1379  1.1306  1.0949  1.2219  1.2131  1.1729  1.4909  1.4939  1.4665          at most 2.1
-``dead_m1_vbat3_ns``    0.1929  0.2058  0.2242  0.236   0.2494  0.268   0.1605  0.1729  0.1912  0.2035  0.2131  0.2304  0.1882  0.1981  0.215   1.67    at least 0
-``vx_peak_m1_vbat3_v``  2.0042  2.0182  2.0031  2.2931  2.3098  2.2992  1.8915  1.9007  1.9012  1.9193  1.9246  1.9197  2.2430  2.2603  2.2404
-``vx_slope_v_per_ns``   4.906   4.835   4.767   4.775   4.712   4.662   5.021   4.949   4.874   5.191   5.118   5.046   4.583   4.53    4.492
+``il_release_ma``       6.785   6.785   6.783   6.789   6.788   6.786   6.782   6.782   6.781   6.788   6.787   6.786   6.81    6.834   6.781           6.6 to 7
+``vx_on_m1_v``          1.3150  1.3260  1.3086  1.5997  1.6016  1.5789  1.1584  1.1529  1.1158  1.2459  1.2395  1.1993  1.7496  1.7405  1.5004          at most 2.1
+``dead_m1_ns``          0.1993  0.2118  0.2297  0.2445  0.2576  0.2757  0.1657  0.1776  0.1957  0.209   0.2183  0.2355  0.1836  0.192   0.2214  1.66    at least 0
+``vg_mls_at_m1_v``      0.5849  0.6124  0.6310  0.5220  0.5620  0.5957  0.6368  0.6507  0.6545  0.5217  0.5524  0.5687  0.6934  0.7196  0.6985
+``vx_peak_m1_v``        2.0341  2.0456  2.0306  2.3493  2.3664  2.3549  1.9008  1.9094  1.9080  1.9358  1.9385  1.9285  2.5522  2.5649  2.2847
+``tod_m1_ns``           1.186   1.213   1.237   1.396   1.419   1.437   1.015   1.044   1.07    1.316   1.318   1.314   1.131   1.173   1.212   1.42
+``vx_on_mb_v``          1.2348  1.3943  1.6376  1.4645  1.6033  1.9945  1.1600  1.3373  1.5991  0.8796  0.9937  1.1812  2.0247  2.2155  2.2176          at most 4.3
+``dead_mb_ns``          0.2405  0.2614  0.2913  0.2907  0.3138  0.3451  0.2057  0.2239  0.2507  0.2402  0.254   0.2775  0.2403  0.2609  0.3019  1.68    at least 0
+``vg_mls_at_mb_v``      0.4664  0.5172  0.5748  0.3897  0.4488  0.5335  0.5341  0.5808  0.6368  0.3822  0.4358  0.4925  0.6104  0.6617  0.6834
+``vx_peak_mb_v``        4.0518  4.0594  4.0683  4.0542  4.0621  4.0774  4.0496  4.0568  4.0654  4.0537  4.0615  4.0707  4.0572  4.0658  4.0660          at most 4.3
+``tod_mb_ns``           1.186   1.213   1.237   1.397   1.419   1.437   1.015   1.045   1.071   1.317   1.319   1.316   1.131   1.173   1.212   1.42
+``vx_on_mb_vbat3_v``    0.9209  1.0583  1.2463  1.2657  1.6215  1.5751  0.6851  0.8338  1.0377  0.7210  0.4395  0.9417  0.9005  1.5462  1.6653          at most 3.3
+``dead_mb_vbat3_ns``    0.2832  0.314   0.3531  0.3346  0.367   0.4158  0.2427  0.269   0.3033  0.2893  0.3122  0.3459  0.2848  0.3074  0.3545  1.71    at least 0
+``vx_peak_mb_vbat3_v``  3.0654  3.0748  3.0858  3.0690  3.0865  3.0905  3.0619  3.0709  3.0813  3.0688  3.0551  3.0900  3.0471  3.0755  3.0819          at most 3.3
+``vx_on_m1_vbat3_v``    1.3072  1.3186  1.3022  1.5859  1.7336  1.5670  1.1531  1.1481  1.0268  1.2386  1.0787  1.1940  1.2632  1.5985  1.4916          at most 2.1
+``dead_m1_vbat3_ns``    0.1997  0.2123  0.2302  0.2449  0.2505  0.2762  0.1661  0.178   0.204   0.2095  0.231   0.2359  0.2114  0.2006  0.2219  1.66    at least 0
+``vx_peak_m1_vbat3_v``  2.0222  2.0341  2.0195  2.3268  2.5152  2.3328  1.8976  1.9065  1.8732  1.9270  1.8716  1.9256  1.9823  2.3847  2.2665
+``vx_slope_v_per_ns``   4.906   4.835   4.767   4.775   5.072   4.662   5.021   4.949   4.874   5.191   3.89    5.046   3.823   4.745   4.492
 ======================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ===========
 
 ``default``
@@ -692,21 +697,21 @@ Figure                      tt_m20  tt_27   tt_85   ss_m20  ss_27   ss_85   ff_m
 =====================  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  ======  ===========
 Figure                 tt_m20     tt_27      tt_85      ss_m20     ss_27      ss_85      ff_m20     ff_27      ff_85      sf_m20     sf_27      sf_85      fs_m20     fs_27      fs_85      Spread  Bound
 =====================  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  ======  ===========
-``fwd_v``              0.0395     0.0382     0.0405     0.0794     0.0584     0.0390     0.0690     0.0417     0.0416     0.0481     0.0388     0.0417     0.0555     0.0461     0.0389             at most 0.3
+``fwd_v``              0.0376     0.0399     0.0397     0.0969     0.0675     0.0394     0.0700     0.0409     0.0416     0.0379     0.0399     0.0417     0.0813     0.0479     0.0398             at most 0.3
 ``body_ua``            0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0001     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000             at most 10
-``bbm_start_ns``       0.6847     0.6998     0.72       0.7971     0.807      0.8261     0.5957     0.6187     0.6462     0.7514     0.7478     0.7506     0.672      0.6987     0.7348     1.39    at least 0
-``bbm_end_ns``         0.8558     0.8698     0.9098     0.9852     0.9982     1.034      0.7328     0.7656     0.7907     0.8882     0.9016     0.9238     0.8562     0.8856     0.9121     1.41    at least 0
-``mpw_before_md_ns``   1.294      1.242      1.148      0.9942     0.9471     0.8513     1.562      1.477      1.399      1.237      1.18       1.127      1.302      1.207      1.115      1.83    at least 0
-``md_after_m1_ns``     1.644      1.556      1.449      1.457      1.363      1.25       1.802      1.716      1.615      1.6        1.52       1.435      1.656      1.549      1.437      1.44    at least 0
-``mpw_discharge_ua``   1088.1100  999.4650   809.7390   1056.7300  1039.1400  870.1580   965.6490   1009.6000  802.7220   1152.1300  986.4740   784.6510   1024.5600  1080.6900  832.4910
-``mpw_peak_ua``        5107.8000  4572.7900  3970.5700  4853.6300  4392.5800  3840.5600  5151.2900  4821.6400  3730.8900  3470.2800  3905.7200  3935.2200  5265.5900  4664.1200  4052.6600
-``mpw_quiet_ua``       0.1083     0.1155     0.2260     0.0749     0.0354     0.0974     0.1436     0.1440     0.2581     0.0851     0.2991     0.1089     0.1048     0.0607     0.0764             at most 1
-``both_gms_max_v``     0.0325     0.0403     0.0489     0.0302     0.0318     0.0376     0.0315     0.0333     0.0444     0.0271     0.0359     0.0434     0.0384     0.0439     0.0538             at most 0.2
+``bbm_start_ns``       0.6838     0.7003     0.7198     0.7997     0.8095     0.8239     0.592      0.6189     0.6421     0.7522     0.7466     0.7515     0.6672     0.6983     0.7335     1.39    at least 0
+``bbm_end_ns``         0.8536     0.8729     0.9103     0.9825     1          1.035      0.7329     0.7596     0.7907     0.8907     0.8995     0.9238     0.8354     0.8737     0.9219     1.41    at least 0
+``mpw_before_md_ns``   1.311      1.232      1.149      1.007      0.9393     0.8484     1.562      1.484      1.4        1.229      1.191      1.128      1.316      1.219      1.101      1.84    at least 0
+``md_after_m1_ns``     1.646      1.556      1.446      1.456      1.375      1.249      1.802      1.716      1.615      1.591      1.525      1.436      1.662      1.563      1.437      1.44    at least 0
+``mpw_discharge_ua``   989.7000   1071.1800  804.5460   1009.1200  1058.3200  874.6010   976.3640   980.8120   808.7930   1020.2300  972.7840   788.0500   1028.1700  842.0560   810.2870
+``mpw_peak_ua``        5489.5500  4569.8200  4112.9900  4988.8100  4391.8100  3887.7600  5151.5500  4838.4400  4036.1500  5274.2500  4457.8700  3920.8500  5308.3400  4664.2400  4062.2400
+``mpw_quiet_ua``       0.0681     0.1173     0.0583     0.0750     0.0360     0.0439     0.1193     0.0446     0.0776     0.0286     0.1198     0.1310     0.1396     0.0613     0.0823             at most 1
+``both_gms_max_v``     0.0325     0.0403     0.0489     0.0302     0.0336     0.0376     0.0315     0.0333     0.0444     0.0271     0.0331     0.0434     0.0383     0.0439     0.0532             at most 0.2
 ``both_gpw_drop_v``    0.0001     0.0001     0.0002     0.0001     0.0001     0.0001     0.0001     0.0001     0.0002     0.0001     0.0001     0.0001     0.0001     0.0002     0.0002             at most 0.1
-``both_mpw_on_ns``     1.033      1.077      1.112      1.199      1.237      1.278      0.89       0.933      0.981      1.074      1.091      1.109      1.06       1.102      1.157      1.44
-``both_lower_gate_v``  0.0131     0.0161     0.0179     0.0125     0.0157     0.0175     0.0133     0.0148     0.0187     0.0125     0.0134     0.0159     0.0136     0.0163     0.0197             at most 0.2
-``both_fwd_v``         0.0391     0.0409     0.0387     0.0381     0.0384     0.0383     0.0429     0.0407     0.0386     0.0400     0.0388     0.0350     0.0403     0.0405     0.0391             at most 0.3
-``both_bbm_ns``        0.709      0.735      0.755      0.827      0.852      0.863      0.613      0.648      0.676      0.77       0.781      0.777      0.695      0.73       0.768      1.41    at least 0
+``both_mpw_on_ns``     1.033      1.077      1.112      1.199      1.239      1.278      0.892      0.933      0.981      1.074      1.091      1.109      1.06       1.101      1.162      1.43
+``both_lower_gate_v``  0.0137     0.0143     0.0179     0.0123     0.0157     0.0175     0.0133     0.0148     0.0187     0.0129     0.0134     0.0159     0.0136     0.0172     0.0197             at most 0.2
+``both_fwd_v``         0.0398     0.0408     0.0390     0.0378     0.0384     0.0384     0.0431     0.0410     0.0389     0.0408     0.0390     0.0352     0.0403     0.0413     0.0392             at most 0.3
+``both_bbm_ns``        0.709      0.735      0.755      0.827      0.852      0.863      0.613      0.651      0.676      0.776      0.791      0.777      0.7        0.73       0.768      1.41    at least 0
 =====================  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  ======  ===========
 
 ``clamp``
@@ -941,7 +946,10 @@ The stage netlist
 switches into the subcircuit ``sido_stage``, which the layout will draw and
 LVS will hold. MLS (``switch_n5_nf162_w10_l0p5``), MB
 (``switch_p5_nf66_w10_l0p5``) and MD (``switch_n5_nf2_w5_l0p5``) are
-instances of our switch tiles at the widths of ``make sizing``. M1 is the
+instances of our switch tiles at the widths of ``make sizing``. MD's source
+reaches VIN through ``resistor_string_n1_w2p85_l1p5``, about 1.1 kohm of
+res_xhigh_po, which sets the damper's resistance (see "The damper and close
+packets" below). M1 is the
 106-finger isolated tile inside ``pwell_network``, and the VDDG reservoir
 is inside ``vddg_doubler``. The netlist holds no ideal element, no
 behavioural source and no ``m=``.
@@ -1056,8 +1064,9 @@ The signs at ``offset = 1`` are the ripple's worst end: a late VOUT1
 request, a packet started at a high VIN and a high peak. Every comparator
 has the same delay, 1 or 3 ns. A packet runs as follows.
 
-#. A packet starts when VIN has recovered to 1.0 V, at least 20 ns after
-   the last one ended. The route is taken from the priority table then and
+#. A packet starts when VIN has recovered to 1.0 V, at least 100 ns after
+   the last one ended, so that MD has damped the inductor's residual
+   current (finding D12). The route is taken from the priority table then and
    held to the packet's end. EN_D falls.
 #. EN_LS rises 5 ns later, MD's slowest turn-off. In a VOUT1 packet EN_PW
    falls 10 ns into the energize phase. The peak comparator is ignored for
@@ -1088,9 +1097,16 @@ VDDH as sources at ``vbat``, VDDL and the sense's reference at ``vout1``, and
 100 nF with a sink of 18 % of the input power on VOUT1. The conditions come
 with the corner, as signoff gives them, and the comparator case is the
 deck's ``td_cmp`` and ``offset``, which a run may set again after the
-deck's defaults. An ``.ic`` puts VIN at the VIN comparator's threshold (``vdd`` plus its offset), VDDG at 3.53 V (the doubler's settled level) and VOUT1
-2 mV above the VOUT1 comparator's threshold, so the first VOUT1 packet
-comes after a few VBAT packets. The run lasts 22 us with a 1 ns largest
+deck's defaults. An ``.ic`` puts VIN and VX at the VIN comparator's
+threshold (``vdd`` plus its offset), plus ``vin_above``, VDDG at 3.53 V
+(the doubler's settled level) and VOUT1 2 mV above the VOUT1 comparator's
+threshold, so the first VOUT1 packet comes after a few VBAT packets. With
+``vin_above`` at 0 the packets are about 1.3 us apart from the start. A run
+with ``vin_above`` at 15 mV starts with VBAT packets at the least gap, as
+at start-up with C_IN charged, until VIN has come down. VX starts at VIN's
+value so that the inductor starts without current. An earlier version
+started VX at ``vdd``, which put 15 mV across the 5.6 ohm and started the
+first packet with 2.5 mA in the inductor. The run lasts 22 us with a 1 ns largest
 step and measures one VOUT1 period, between the first two M1 turn-on
 commands.
 
@@ -1102,7 +1118,14 @@ its swing), VX's greatest and least values, VDDG's droop in the microsecond
 after M1's command, the inductor current at M1's command (the start figure,
 which a false operating point would move), the packets in the window, and
 energies in pJ: each supply's, the ESR's, and each switch's conduction
-while its gate is past half its swing. ``e_rest_pj`` is what remains of
+while its gate is past half its swing. Over the whole run it prints VX's
+greatest and least values from 50 ns (``vx_peak_run_v``, ``vx_least_run_v``)
+and the inductor current at each packet's start, when EN_D falls, least and
+greatest (``il_residual_min_ma``, ``il_residual_max_ma``). ``md_decay_ns`` is
+the time for the inductor current to fall to 1/e of its value 20 ns after
+MB's turn-off command, after the window's first VBAT packet. It is printed
+only where more than 50 uA is left then, so a run that loses it fails.
+``e_rest_pj`` is what remains of
 the input: C_VX, the switching transitions and the gate charge that the
 inductor supplies. With the battery full (``vbat`` above 4.205 V) MB's
 turn-on is not measured and the run must send no VBAT packet.
@@ -1119,65 +1142,180 @@ extracted stage.
 Power runs
 ----------
 
-The table is ``make stage-sim`` at 7a7ed07 (``python -m medwell.benches.stage_sim --runs all``, eight
-runs at a time on eight cores, 512 s). All 30 runs completed and every figure held its bound. Offset +
-is the ripple's worst end (peak 5 % high, VIN 15 mV high, VOUT1 15 mV low, VBAT 10 mV high, zero
-comparator 0.2 mA early), and - the opposite sign. The runs at 4.21 and 4.22 V have the battery
-full, so the stage sends only VOUT1 packets and the clamp holds VIN. Their efficiency counts the
-clamp's current as input drawn at VIN and means little, since the efficiency row applies while
-charging. ``vx_peak_v`` is VX's greatest value over the window, which MB's drain junction sees above
-VBAT.
+The table is ``make stage-sim`` at f63bd98 (``python -m medwell.benches.stage_sim --runs all``, eight
+runs at a time on eight cores shared with other simulations, 1682 s). All 37 runs completed and every
+figure held its bound. Offset + is the ripple's worst end (peak 5 % high, VIN 15 mV high, VOUT1 15 mV
+low, VBAT 10 mV high, zero comparator 0.2 mA early), and - the opposite sign. The runs at 4.21 and
+4.22 V have the battery full, so the stage sends only VOUT1 packets and the clamp holds VIN. Their
+efficiency counts the clamp's current as input drawn at VIN and means little, since the efficiency
+row applies while charging. The runs ending in ``_vin_high`` start VIN 15 mV above its threshold, so
+their window does not start at steady state and their efficiency is printed, not a steady figure.
+``vx_peak_run_v`` and ``vx_least_run_v`` are VX's extremes over the whole run, and
+``il_residual_min_ma`` the most negative inductor current at any packet's start.
 
-===================  ======  ========  ==========  ======  ==================  =============  ==============  ==============  =============  ================  ===============  ==================
-Run                  Corner  VBAT (V)  Delay (ns)  Offset  ``efficiency_pct``  ``ripple_mv``  ``vx_on_m1_v``  ``vx_on_mb_v``  ``vx_peak_v``  ``vddg_droop_v``  ``il_start_ma``  ``n_vbat_packets``
-===================  ======  ========  ==========  ======  ==================  =============  ==============  ==============  =============  ================  ===============  ==================
-tt_27_3n_free        tt_27   4         3           none    91.19               12.29          1.2943          1.3603          4.0960         0.1141            6.73             7
-tt_27_3n_pos         tt_27   4         3           +       91.73               14.06          1.3489          1.4576          4.1107         0.1144            7.077            7
-tt_27_3n_neg         tt_27   4         3           -       90.56               11.02          1.2529          1.2750          4.0853         0.1112            6.409            7
-tt_27_1n_pos         tt_27   4         1           +       91.74               13.88          1.3425          1.4103          4.1153         0.1144            7.028            7
-tt_27_1n_neg         tt_27   4         1           -       90.43               10.86          1.2452          1.2691          4.0913         0.1950            6.35             7
-ss_85_3n_pos         ss_85   4         3           +       91.5                15.07          1.6838          1.9543          4.0990         0.1023            7.357            7
-ss_85_3n_neg         ss_85   4         3           -       90.59               11.94          1.5459          1.7554          4.0824         0.1013            6.655            7
-ss_85_1n_pos         ss_85   4         1           +       91.53               14.91          1.6758          1.9454          4.1047         0.1023            7.317            7
-ss_85_1n_neg         ss_85   4         1           -       90.72               11.8           1.5369          1.7460          4.0868         0.1012            6.608            7
-ss_m20_3n_pos        ss_m20  4         3           +       92.19               15.32          1.7230          1.5643          4.1239         0.1275            7.382            7
-sf_m20_3n_pos        sf_m20  4         3           +       91.9                13.77          1.2488          0.9464          4.1147         0.1369            6.979            7
-ff_85_1n_pos         ff_85   4         1           +       91.06               12.62          1.0907          1.6261          4.0942         0.1364            6.708            7
-tt_27_vbat3_3n_pos   tt_27   3         3           +       92.94               14.05          1.3279          1.1271          3.1397         0.1110            7.076            6
-ss_m20_vbat3_3n_pos  ss_m20  3         3           +       93.24               16.43          1.7066          1.4687          3.1558         0.1275            7.39             7
-tt_27_full_3n_free   tt_27   4.21      3           none    93.16               12.32          1.3045                          2.0591         0.1139            6.733            0
-tt_27_full_1n_pos    tt_27   4.22      1           +       93.18               13.85          1.3410                          2.1086         0.1144            7.017            0
-tt_27_full_3n_neg    tt_27   4.22      3           -       92.92               10.8           1.2615                          2.0304         0.1134            6.406            0
-ss_85_full_3n_free   ss_85   4.21      3           none    92.89               13.26          1.6164                          2.4461         0.1017            7.011            0
-ss_85_full_1n_pos    ss_85   4.22      1           +       92.23               14.91          1.6689                          2.5433         0.1003            7.318            0
-ss_85_full_3n_neg    ss_85   4.22      3           -       91.76               11.55          1.5376                          2.3819         0.1370            6.65             0
-tt_m20_3n_pos        tt_m20  4         3           +       91.96               14.16          1.3379          1.2566          4.1191         0.1133            7.086            7
-tt_85_3n_pos         tt_85   4         3           +       91.18               13.82          1.2984          1.6928          4.0945         0.1088            7.037            7
-ss_27_3n_pos         ss_27   4         3           +       91.8                15.21          1.7077          1.7822          4.1197         0.1125            7.371            7
-ff_m20_3n_pos        ff_m20  4         3           +       91.76               13.24          1.1399          1.1728          4.1167         0.1233            6.849            7
-ff_27_3n_pos         ff_27   4         3           +       91.62               13.02          1.1301          1.3508          4.1044         0.1171            6.8              7
-sf_27_3n_pos         sf_27   4         3           +       91.59               13.62          1.2355          1.0718          4.0993         0.1134            6.951            7
-sf_85_3n_pos         sf_85   4         3           +       91                  13.34          1.1707          1.2376          4.0928         0.1489            6.901            7
-fs_m20_3n_pos        fs_m20  4         3           +       92.17               14.79          1.6009          1.8331          4.1174         0.1140            7.264            7
-fs_27_3n_pos         fs_27   4         3           +       91.71               14.59          1.5773          2.0659          4.1071         0.1121            7.232            7
-fs_85_3n_pos         fs_85   4         3           +       91.21               14.35          1.5184          2.3173          4.0935         0.1086            7.197            7
-===================  ======  ========  ==========  ======  ==================  =============  ==============  ==============  =============  ================  ===============  ==================
+======================  ======  ========  ==========  ======  ==============  ==================  =============  ==============  ==============  =================  ==================  ======================  ===============  ================  ===============  ==================
+Run                     Corner  VBAT (V)  Delay (ns)  Offset  VIN start (mV)  ``efficiency_pct``  ``ripple_mv``  ``vx_on_m1_v``  ``vx_on_mb_v``  ``vx_peak_run_v``  ``vx_least_run_v``  ``il_residual_min_ma``  ``md_decay_ns``  ``vddg_droop_v``  ``il_start_ma``  ``n_vbat_packets``
+======================  ======  ========  ==========  ======  ==============  ==================  =============  ==============  ==============  =================  ==================  ======================  ===============  ================  ===============  ==================
+tt_27_3n_free           tt_27   4         3           none    0               91.68               12.3           1.2946          1.3604          4.1996             0.0001              6.082e-07               32.46            0.1116            6.732            7
+tt_27_3n_pos            tt_27   4         3           +       0               92.02               13.98          1.3368          1.4164          4.2170             0.0001              6.071e-07               32.92            0.1121            7.058            7
+tt_27_3n_neg            tt_27   4         3           -       0               90.93               11             1.2504          1.2752          4.1846             0.0001              6.094e-07               32.66            0.1179            6.393            7
+tt_27_1n_pos            tt_27   4         1           +       0               91.87               13.83          1.3314          1.4092          4.2259             0.0001              -1.604e-05              32.76            0.1586            7.017            7
+tt_27_1n_neg            tt_27   4         1           -       0               91.14               10.87          1.2453          1.2715          4.1935             0.0001              6.094e-07               32.52            0.1111            6.354            7
+ss_85_3n_pos            ss_85   4         3           +       0               91.86               15.07          1.6840          1.9545          4.1961             0.0001              2.456e-06               27.32            0.1023            7.358            7
+ss_85_3n_neg            ss_85   4         3           -       0               91.04               11.96          1.5447          1.7574          4.1667             0.0001              2.423e-06               27.41            0.1013            6.649            7
+ss_85_1n_pos            ss_85   4         1           +       0               91.87               14.91          1.6760          1.9451          4.2126             0.0001              -2.283e-05              27.84            0.1023            7.318            7
+ss_85_1n_neg            ss_85   4         1           -       0               91.21               11.82          1.5386          1.7462          4.1710             0.0001              2.423e-06               27.3             0.1013            6.617            7
+ss_m20_3n_pos           ss_m20  4         3           +       0               92.55               15.32          1.7232          1.5651          4.2276             0.0001              5.058e-07               38.46            0.1275            7.383            7
+sf_m20_3n_pos           sf_m20  4         3           +       0               92.42               13.7           1.2467          0.9453          4.2366             0.0000              5.285e-07               33.7             0.1369            6.961            7
+ff_85_1n_pos            ff_85   4         1           +       0               91.38               12.62          1.0907          1.6058          4.1892             0.0001              7.9e-06                 37.12            0.1528            6.709            7
+tt_27_vbat3_3n_pos      tt_27   3         3           +       0               93.03               14.05          1.3290          1.1272          3.2119             0.0001              -1.672e-05              29.89            0.1110            7.077            6
+ss_m20_vbat3_3n_pos     ss_m20  3         3           +       0               93.36               15.33          1.7030          1.4689          3.2155             0.0001              4.908e-07               34.58            0.1271            7.382            6
+tt_27_full_3n_free      tt_27   4.21      3           none    0               93.12               12.33          1.3047                          2.0593             0.0001              2.622e-06                                0.1139            6.734            0
+tt_27_full_1n_pos       tt_27   4.22      1           +       0               93.17               13.85          1.3411                          2.1088             0.0001              2.621e-06                                0.1144            7.018            0
+tt_27_full_3n_neg       tt_27   4.22      3           -       0               92.91               10.8           1.2616                          2.0305             0.0001              2.659e-06                                0.1134            6.407            0
+ss_85_full_3n_free      ss_85   4.21      3           none    0               92.89               13.26          1.6166                          2.4464             0.0002              9.824e-06                                0.1017            7.012            0
+ss_85_full_1n_pos       ss_85   4.22      1           +       0               92.35               14.92          1.6692                          2.5436             0.0001              9.52e-06                                 0.1003            7.32             0
+ss_85_full_3n_neg       ss_85   4.22      3           -       0               91.78               11.55          1.5378                          2.3822             0.0001              9.434e-06                                0.1367            6.651            0
+tt_27_3n_neg_vin_high   tt_27   4         3           -       15              90.96               11.18          1.2414          1.3513          4.1863             0.0000              -0.03929                32.62            0.1241            6.39             16
+ss_m20_3n_neg_vin_high  ss_m20  4         3           -       15              91.54               12.28          1.5588          1.3905          4.1973             0.0000              -0.06172                38.64            0.1254            6.676            15
+ss_85_3n_neg_vin_high   ss_85   4         3           -       15              90.73               12.15          1.5399          1.7613          4.1709             0.0001              -0.0241                 27.4             0.1062            6.658            15
+ff_85_3n_neg_vin_high   ff_85   4         3           -       15              90.04               10.02          1.0535          1.5272          4.1489             0.0000              -0.05139                36.77            0.1518            6.11             17
+sf_m20_3n_neg_vin_high  sf_m20  4         3           -       15              91.2                11.7           1.1788          0.8111          4.2083             0.0000              -0.04264                33.88            0.1358            6.319            17
+tt_27_1n_pos_vin_high   tt_27   4         1           +       15              91.94               15.32          1.3366          1.4178          4.2272             0.0001              -0.01187                32.61            0.1128            7.025            15
+ff_85_1n_pos_vin_high   ff_85   4         1           +       15              91.23               14.01          1.0921          1.6071          4.1894             0.0001              -0.01613                37.1             0.1527            6.721            16
+tt_m20_3n_pos           tt_m20  4         3           +       0               92.41               14.16          1.3381          1.2568          4.2314             0.0000              -3.771e-07              33.79            0.1133            7.088            7
+tt_85_3n_pos            tt_85   4         3           +       0               91.54               13.78          1.2970          1.6915          4.1834             0.0001              4.287e-06               31.24            0.1088            7.025            7
+ss_27_3n_pos            ss_27   4         3           +       0               92.23               15.21          1.7078          1.7825          4.2205             0.0001              -1.697e-06              32.5             0.1125            7.372            7
+ff_m20_3n_pos           ff_m20  4         3           +       0               92.12               13.22          1.1399          1.1729          4.2268             0.0000              4.283e-07               34.1             0.1248            6.843            7
+ff_27_3n_pos            ff_27   4         3           +       0               91.95               13.03          1.1302          1.3510          4.2095             0.0001              7.818e-07               32.78            0.1172            6.801            7
+sf_27_3n_pos            sf_27   4         3           +       0               91.89               13.63          1.2355          1.0720          4.2207             0.0001              1.288e-06               32.66            0.1569            6.953            7
+sf_85_3n_pos            sf_85   4         3           +       0               91.45               13.38          1.1796          1.2377          4.1979             0.0001              2.097e-05               31.54            0.1060            6.907            7
+fs_m20_3n_pos           fs_m20  4         3           +       0               92.42               14.8           1.6011          1.8511          4.2244             0.0000              4.807e-07               33.22            0.1140            7.265            7
+fs_27_3n_pos            fs_27   4         3           +       0               92.06               14.6           1.5767          2.0524          4.2054             0.0001              9.827e-08               32.34            0.1121            7.233            7
+fs_85_3n_pos            fs_85   4         3           +       0               91.53               14.36          1.5185          2.3199          4.1846             0.0001              1.079e-06               31.39            0.1086            7.198            7
+======================  ======  ========  ==========  ======  ==============  ==================  =============  ==============  ==============  =================  ==================  ======================  ===============  ================  ===============  ==================
 
-At VBAT 4.0 V the least efficiency is 90.43 % (tt_27, 1 ns, offset -), where the zero comparator
-turns each switch off 0.2 mA late and MD returns the reverse current to VIN. The greatest ripple
-is 16.43 mV, at ss_m20 with the cell at 3.0 V, and 15.32 mV at VBAT 4.0 V (ss_m20, 3 ns, offset +),
-against 20 mV. M1 turns on with VX at 1.09 V (ff_85) to 1.72 V (ss_m20) and MB at 0.95 to 1.96 V
-over the locked corners, both well before their rails. VX stays within 0.13 V of VBAT at 4.0 V and
-0.16 V at 3.0 V, and never goes below 0 V. The battery-full runs send no VBAT packet. Each run takes
-87 to 145 s of CPU at schematic level, already more than the run table's 120 s a power run, which
-was set for the extracted stage. So the table must be set again from timed runs, as the plan's
-finding D8 asks, before the stage is drawn.
+At VBAT 4.0 V the least efficiency of a run started at steady state is 90.93 % (tt_27, 3 ns, offset
+-), where the zero comparator turns each switch off late and MD returns the reverse current to VIN.
+The runs started with VIN high give 90.04 % (ff_85) to 91.94 %. The greatest ripple is 15.33 mV, at
+ss_m20 with the cell at 3.0 V, and 15.32 mV at VBAT 4.0 V, against 20 mV. M1 turns on with VX at
+1.05 to 1.72 V and MB at 0.81 to 2.32 V, both well before their rails. VX never goes below 0 V by
+more than 0.1 mV, and the inductor carries at most 0.062 mA backwards when a packet starts. VX
+rises at most 0.24 V above VBAT (4.237 V at sf_m20), at MB's turn-off (see "The damper and close
+packets"). The battery-full runs send no VBAT packet. Each run takes 135 to 221 s of CPU at
+schematic level on the loaded machine, more than the run table's 120 s a power run, which was set
+for the extracted stage. So the table must be set again from timed runs, as the plan's finding D8
+asks, before the stage is drawn.
 
-The start figure ``il_start_ma`` (the inductor current at M1's turn-on command) lies between 6.35
-and 7.39 mA in every run, against a bound of 6.0 to 7.6 mA, so no run started from a false operating
+The start figure ``il_start_ma`` (the inductor current at M1's turn-on command) lies between 6.11
+and 7.38 mA in every run, against a bound of 6.0 to 7.6 mA, so no run started from a false operating
 point. The peak current follows the sense replica's ratio over the corners, 7.38 mA at ss_m20 (3 ns)
 and 6.71 mA at ff_85 (1 ns) with the same offsets, as ``benches/hand/sense_ratio.sp`` leads one to
 expect.
+
+Against the table of 7a7ed07 (before the damper's resistor), efficiency rose by 0.13 to 0.71
+points in every run at VBAT 4.0 V and by 0.09 and 0.12 points at 3.0 V. The power bench shows where: the energy left after the conduction terms
+(``e_rest_pj``) fell from 211 to 169 pJ over the window of ``tt_27_3n_neg``. MD's command rises with
+MB's turn-off command, and MD's short path turns it on about 1.4 ns before MB's gate has risen, so
+for that time VBAT feeds VIN through MB and MD. The 250 ohm damper carried about 2.7 mA of it, and
+the damper with its resistor carries 0.9 mA, so each VBAT packet loses about 7 pJ less (waveforms of
+``tt_27_3n_neg`` at 425f32b and at 43b7b5f, written out once with ``wrdata`` and not committed).
+
+The damper and close packets
+----------------------------
+
+A packet that starts while the inductor still carries current from the last one is the hard case
+for MD (finding D12). With the zero comparator late (offset -, 3 ns) a VBAT packet ends with -0.4 to
+-0.6 mA in the inductor. While the stage idles that current circulates through MD into VIN. At the
+next packet's start MD turns off, and for the 5 ns until MLS turns on nothing but C_VX carries it,
+so VX falls by about i*5 ns/C_VX, 1.7 V at 0.5 mA and 1.5 pF, and the drain junctions of MLS and MD
+clamp it near -0.5 V. The runs started with VIN at its threshold space their packets about 1.3 us
+apart, and the old damper's 180 ns had let the current die out. The runs ``*_vin_high`` start VIN
+15 mV above the threshold, so VBAT packets follow each other at the controller's least idle until
+VIN has come down, as they do at start-up with C_IN charged (finding C2).
+
+The stage before the change (``make stage-sim``'s runs at 425f32b, with MD a 2 x 5 um switch
+straight to VIN, about 250 ohm, and a least idle of 20 ns) gave:
+
+========================  ==============  ======================  ======================  ==================
+Run                       ``vx_least_v``  ``il_residual_min_ma``  ``il_residual_max_ma``  ``efficiency_pct``
+========================  ==============  ======================  ======================  ==================
+tt_27_3n_neg_vin_high     -0.507          -0.555                  0.000                   90.78
+ss_m20_3n_neg_vin_high    -0.590          -0.584                  0.000                   91.38
+ss_85_3n_neg_vin_high     -0.473          -0.565                  0.000                   90.64
+ff_85_3n_neg_vin_high     -0.426          -0.544                  0.000                   89.97
+sf_m20_3n_neg_vin_high    -0.506          -0.565                  0.000                   90.98
+tt_27_1n_pos_vin_high     -0.00004        -0.073                  0.128                   91.54
+ff_85_1n_pos_vin_high     -0.00006        -0.092                  0.122                   90.87
+========================  ==============  ======================  ======================  ==================
+
+Every run at the late end fails the bench's bound of -0.3 V, and the early end passes, because its
+residual is small and positive. The two runs at the early end are from the bench with VX started at
+VIN, the others from the bench before that change, which leaves a run at the late end as it was.
+
+Three ways out were tried on copies of the stage and controller (not committed), each at the three
+late-end runs of tt_27, ss_m20 and sf_m20, the corner with the strongest MD:
+
+=====================================================  ================  ==================  ==================
+Change                                                 ``vx_least_v``    residual at start   ``efficiency_pct``
+=====================================================  ================  ==================  ==================
+none                                                   -0.51 to -0.59    -0.56 to -0.58 mA   90.78 to 91.38
+MD with 1.1 kohm in series, idle 20 ns                 -0.50 to -0.60    -0.46 to -0.49 mA   91.17 to 91.74
+idle 100 ns                                            -0.18 to -0.32    -0.36 to -0.40 mA   90.61 to 91.23
+idle 200 ns                                            -0.0003           -0.21 to -0.26 mA   90.51 to 91.15
+idle 600 ns                                            0.000             -0.03 to -0.04 mA   90.67 to 91.08
+EN_LS with EN_D, no gap                                -0.001            -0.56 to -0.58 mA   90.68 to 91.35
+MD with 1.1 kohm in series, idle 100 ns (chosen)       0.000             -0.04 to -0.06 mA   90.96 to 91.54
+=====================================================  ================  ==================  ==================
+
+A damper near critical damping does not help alone. VX swings from VBAT to VIN at MD's turn-on, and
+with a weaker MD that swing leaves as much current in the inductor as the residual it damps, which
+still flows when the next packet starts 20 ns later. A longer idle helps alone, but with the 250 ohm
+damper it must be about 600 ns (200 ns still leaves a quarter of a milliampere at a packet's
+start), which caps the packet rate near 1 MHz at start-up. Starting MLS
+before MD is off carries the residual into the packet, but relies on MD's shifter being slower than
+MLS's driver at every corner and shorts C_IN through both for that time, which the plan forbids.
+The two together give the largest margin. With about 1.1 kohm in series, the damper is 1.1 to 1.8
+kohm over the corners and cell voltages (``signoff`` rows ``r_md_vbat4`` and ``r_md_vbat3``), 0.2 to
+0.35 times sqrt(L/C_VX), so it is just overdamped, and its slow time constant L/(R_MD + ESR) is 26 to
+40 ns in the sizing's device data. A 100 ns idle is then more than twice that, and the residual at a packet's start is at most
+0.062 mA. The least idle is a requirement on the next release's controller and goes into its
+datasheet.
+
+The resistor is ``resistor_string_n1_w2p85_l1p5`` on MD's VIN side, where its capacitance to the
+substrate sits on a quiet node. MD's switch stays at 2 x 5 um, under half the resistor at every
+locked corner, so the damping hardly follows the cell voltage. The sizing now takes MD from this
+rule and refuses a damper above 2.0 kohm or with L/(R_MD + ESR) over 50 ns (README, Sizing).
+
+With the change, every ``_vin_high`` run keeps VX above -0.1 mV and the residual at a packet's start
+is -0.012 to -0.062 mA (table above). The inductor's decay after a VBAT packet, ``md_decay_ns``, is
+27.3 to 38.6 ns over all runs. ``python -m medwell.checks.hand_md`` (``make hand-compare``) compares
+the offset-free tt_27 run's 32.46 ns with L/(R_MD + ESR) = 34.09 ns, with R_MD = 252.7 + 1120.2 ohm
+from the sizing's device data, a ratio of 0.952 against a band of 0.7 to 1.4. The overdamped
+network's slow root is 0.935 of L/(R_MD + ESR) at the model's C_VX of 1.52 pF.
+
+Two effects came with it. MD's command rises with MB's turn-off command, and MD's shorter path turns
+it on about 1.4 ns before MB's gate has risen, so VBAT feeds VIN through MB and MD for that time.
+With the resistor this costs about 3.5 pJ a VBAT packet instead of about 10.5 pJ, which is most of
+the 0.13 to 0.71 points that efficiency gained. A turn-on of MD that waits for MB's gate is not drawn
+yet. And MB's gate, rising 4 V in about 0.3 ns, kicks VX upward through MB's gate-drain
+capacitance, which the 250 ohm damper used to absorb. VX now peaks at up to 0.24 V above VBAT
+(4.237 V at sf_m20, against 4.124 V before), inside the bound of the rail plus 0.3 V.
+
+The kit's res_xhigh_po model lowers its resistance with the voltage across it, and for this short
+body it turns negative past about 12 V. The loop of the inductor, MD and the resistor therefore has a
+second DC solution with 13 V across the resistor. The ``pwell`` bench found it at tt_m20, tt_85 and
+sf_85, with either solver, and failed those runs because its first measurement found no zero
+crossing. The bench now gives the operating point a guess of 1.0 V for MD's source
+(``.nodeset``). A resistor of 5.73 by 3 um moves the second solution to about 25 V and the bench
+still found it at sf_85, so the short resistor was kept. The power runs start from an ``.ic`` and
+bound their start figure, and none of them found it. An extracted netlist must keep MD's source net
+reachable by name for the same guess.
+
+M1's largest forward bias over the whole ``pwell`` sequence, which includes the MD return after each
+packet, is 0.097 V (ss_m20) at the fifteen corners after the change, and was 0.097 V (ss_m20) before it
+(``python -m medwell.benches.cell_sim --corners all --bench pwell`` at 425f32b and at b714be5).
+MPW turns on 0.85 to 1.56 ns before MD, and MD 1.25 to 1.80 ns after M1 turns off.
 
 Model against the bench
 -----------------------
@@ -1191,28 +1329,31 @@ table above.
 =========================================  =======  =======  ===========
 Figure                                     Bench    Model    Difference
 =========================================  =======  =======  ===========
-efficiency (%)                             91.19    92.11    +0.92
-ESR                                        2.55     2.49     -0.07
-MLS conduction                             0.76     0.75     -0.01
+efficiency (%)                             91.68    92.11    +0.43
+ESR                                        2.55     2.49     -0.06
+MLS conduction                             0.75     0.75     -0.01
 M1 conduction                              0.20     0.28     +0.09
-MB conduction                              0.73     0.80     +0.08
-drivers, shifters, doubler, p-well         2.73     2.45     -0.28
+MB conduction                              0.73     0.80     +0.07
+drivers, shifters, doubler, p-well         2.69     2.45     -0.25
 sense                                      0.14     0.15     +0.00
-rest (C_VX, transitions, MD)               1.71     0.98     -0.73
-E_IN per packet, pJ, model at the peak     1575.0   1559.8   -0.97
+rest (C_VX, transitions, MD)               1.26     0.98     -0.28
+E_IN per packet, pJ, model at the peak     1578.2   1560.3   -1.14
 =========================================  =======  =======  ===========
 
-Every line is within 2 points, so neither the model nor the bench was changed for it. The bench's
-supplies are set against the model's gate and driver, level-shifter, doubler and p-well energies,
-which all come from VDDL, VDDG or VDDH. The bench also draws there what the model leaves out: the
-turn-on delay cell, the p-well network's logic, the shifters' input inverters and the detector's
-0.2 uA from VDDH. The rest is what VX loses outside the conduction integrals: C_VX, the early
-turn-on, the zero-current residual, MLS's turn-off overlap and conduction while a gate is short of
-half its swing. The model books 0.98 points of it and the bench shows 1.71. The model's E_IN per
-packet is the lossless L*i_pk^2/2*V/(V - VIN) at the bench's peak current of 6.771 mA, 1.7 % above
-the design's i_pk by the sense's ratio and the peak comparator's delay. With the 10 nF of the first
-version of the bench, VIN fell to 0.84 V in a VOUT1 packet and this line was 2.83 points off, so the
-bench now holds VIN with 1 uF as the condition VIN = 1.0 V asks.
+The figures are from the run at f63bd98. Every line is within 2 points, so neither the model nor
+the bench was changed for it. The bench's supplies are set against the model's gate and driver,
+level-shifter, doubler and p-well energies, which all come from VDDL, VDDG or VDDH. The bench also
+draws there what the model leaves out: the turn-on delay cell, the p-well network's logic, the
+shifters' input inverters and the detector's 0.2 uA from VDDH. The rest is what VX loses outside the
+conduction integrals: C_VX, the early turn-on, the freewheel of the zero-current residual, MLS's
+turn-off overlap, MB and MD conducting together at MB's turn-off, and conduction while a gate is
+short of half its swing. The model books 0.98 points of it and the bench shows 1.26, against 1.71
+with the 250 ohm damper at 7a7ed07. Most of that drop is the overlap of MB and MD (see "The damper
+and close packets"), which the model does not book. The model's E_IN per packet is the lossless
+L*i_pk^2/2*V/(V - VIN) at the bench's peak current of 6.772 mA, 1.7 % above the design's i_pk by
+the sense's ratio and the peak comparator's delay. With the 10 nF of the first version of the
+bench, VIN fell to 0.84 V in a VOUT1 packet and this line was 2.83 points off, so the bench now
+holds VIN with 1 uF as the condition VIN = 1.0 V asks.
 
 Halving the largest step
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1233,8 +1374,9 @@ Not run
   is not written. The runs here measure the long form, one whole VOUT1 period.
 * 50 uW. Only ``pin_uw = 1000`` was run.
 * Mismatch, and extracted netlists. These are schematic runs of our tiles.
-* A first run of the bench at a50278e started VIN 15 mV away from the VIN comparator's threshold,
-  so the window was not a steady state. In three of its runs with the offsets at - (tt_27 at 3 ns,
-  ss_85 at 1 and 3 ns) VX fell to -0.34 to -0.51 V, which forward-biases MLS's and MD's drains.
-  With the start at the threshold no run goes below 0 V, but the cause of those dips was not
-  traced.
+* The ``_vin_high`` runs at the ten other corners, and at 1 ns with the offsets at -. The late
+  end at 3 ns leaves the largest residual, and the 1 ns runs at + check the early end.
+* A turn-on of MD that waits for MB's gate after a VBAT packet (see "The damper and close
+  packets").
+* The probe runs of the other ways out of finding D12 ran on copies of the stage and controller,
+  which are not committed; their figures are in the table of that section.

@@ -333,7 +333,7 @@ MD damps the residual between packets. Its resistance R_MD is the switch's, `rsp
 
 Inside the window at most e^-4 of the residual's energy, 0.5*L*i_res^2, is left when the next packet starts, so the whole of it is booked, split as R_MD to the ESR, as "MD freewheel conduction" and "ESR freewheel conduction". The ESR's share is 0.01 to 0.02 pJ a packet. At the locked corners R_MD is 1179 to 1602 ohm at VBAT 4.0 V and 1329 to 1818 ohm at 3.0 V, and L/(R_MD + ESR) is 25.8 to 39.7 ns (`make sizing` at 2a266b1).
 
-C_VX's booking is kept. Once MD is on, L, C_VX and the damper are a linear network whose stored energy all ends in R_MD and the ESR, so within the model the damper's value moves none of C_VX's loss. The bench's gain from the series resistor, 91.19 to 91.68 % at tt 27 C, lies outside this picture and is not booked. `hand_stage`'s rest, where C_VX and MD's freewheel are compared, went from 0.73 points below the bench (7a7ed07) to 0.28 (the run of 43b7b5f against the model at 2a266b1).
+C_VX's booking is kept. Once MD is on, L, C_VX and the damper are a linear network whose stored energy all ends in R_MD and the ESR, so within the model the damper's value moves none of C_VX's loss. The bench's gain from the series resistor, 91.19 to 91.68 % at tt 27 C, comes mostly from the 1.4 ns in which MD is already on while MB turns off, which draws about 10.5 pJ a VBAT packet from VBAT through the 250 ohm damper and about 3.5 pJ through the new one (`doc/stage.rst`, "The damper and close packets"). The model books neither. `hand_stage`'s rest, where C_VX and MD's freewheel are compared, went from 0.73 points below the bench (7a7ed07) to 0.28 (the run of 43b7b5f against the model at 2a266b1).
 
 The parts of the stage that are drawn enter as drawn (`medwell/sizing/drawn.py`). Their bench figures come from `medwell/sizing/cells.csv`, every figure of the doubler, drivers and window benches at all fifteen corners, which `make cell-figures` writes:
 
@@ -409,19 +409,19 @@ The doubler's own clocks are most of its 0.84 %: four clocks of 4.4 pJ a VOUT1 p
 
 The drawn sense replaced an estimate of a hundredth of each switch's conduction and gate energy. It books 2.20 pJ a VBAT packet and 2.27 pJ a VOUT1 packet at tt 27 C, against 0.58 and 0.77 pJ before, which lowered every efficiency by 0.09 to 0.11 points before MB's turn-on moved; i_pk, the widths, the reservoir and `sizes.toml` stayed (`make sizing` before and after).
 
-`python -m medwell.checks.hand_stage [--log PATH]`, part of `make hand-compare`, compares the model with the power bench's offset-free run at tt 27 C (`build/stage-sim/tt_27_3n_free/run.log` by default, which `make check` makes) over the bench's window, one VOUT1 period: one VOUT1 packet and the run's `n_vbat_packets` VBAT packets of the design in `sizes.toml`, at VBAT 4.0 V. It prints the efficiency, each category as a share of E_IN, and E_IN per packet with the model at the bench's peak current `il_peak_ma`, each with a band of 2 points, and exits non-zero on a figure outside its band and on a log that is missing, garbled, lacks a figure or comes from a run that did not complete. The bench's e_vddl + e_vddh is set against the model's gate and driver, level-shifter, doubler and p-well energies, which all come from VDDL, VDDG or VDDH, and the bench's rest with MD's conduction against C_VX, the early turn-on and MD's freewheel conduction. The ESR's share of the freewheel goes with the ESR. At 7a7ed07 (`make stage-sim`, 1 VOUT1 and 7 VBAT packets) it gives:
+`python -m medwell.checks.hand_stage [--log PATH]`, part of `make hand-compare`, compares the model with the power bench's offset-free run at tt 27 C (`build/stage-sim/tt_27_3n_free/run.log` by default, which `make check` makes) over the bench's window, one VOUT1 period: one VOUT1 packet and the run's `n_vbat_packets` VBAT packets of the design in `sizes.toml`, at VBAT 4.0 V. It prints the efficiency, each category as a share of E_IN, and E_IN per packet with the model at the bench's peak current `il_peak_ma`, each with a band of 2 points, and exits non-zero on a figure outside its band and on a log that is missing, garbled, lacks a figure or comes from a run that did not complete. The bench's e_vddl + e_vddh is set against the model's gate and driver, level-shifter, doubler and p-well energies, which all come from VDDL, VDDG or VDDH, and the bench's rest with MD's conduction against C_VX, the early turn-on and MD's freewheel conduction. The ESR's share of the freewheel goes with the ESR. At f63bd98 (`make stage-sim`, 1 VOUT1 and 7 VBAT packets) it gives:
 
 | Figure | Bench | Model | Model less bench |
 |---|---|---|---|
-| efficiency | 91.19 % | 92.11 % | +0.92 |
-| ESR | 2.55 | 2.49 | -0.07 |
-| MLS conduction | 0.76 | 0.75 | -0.01 |
+| efficiency | 91.68 % | 92.11 % | +0.43 |
+| ESR | 2.55 | 2.49 | -0.06 |
+| MLS conduction | 0.75 | 0.75 | -0.01 |
 | M1 conduction | 0.20 | 0.28 | +0.09 |
-| MB conduction | 0.73 | 0.80 | +0.08 |
-| drivers, shifters, doubler, p-well | 2.73 | 2.45 | -0.28 |
+| MB conduction | 0.73 | 0.80 | +0.07 |
+| drivers, shifters, doubler, p-well | 2.69 | 2.45 | -0.25 |
 | sense | 0.14 | 0.15 | +0.00 |
-| rest | 1.71 | 0.98 | -0.73 |
-| E_IN per packet, model at il_peak | 1575.0 pJ | 1559.8 pJ | -0.97 |
+| rest | 1.26 | 0.98 | -0.28 |
+| E_IN per packet, model at il_peak | 1578.2 pJ | 1560.3 pJ | -1.14 |
 
 The first version of the bench fed VIN through 10 nF, and VIN fell to 0.843 V in a VOUT1 packet (0.947 V on average, weighted by the inductor's charge), where the model holds 1.0 V. E_IN per packet was then 2.83 points off, so the bench now holds VIN with 1 uF. The rest of the E_IN line is the series drops, which the model's lossless E_IN, L*i_pk^2/2*V/(V - VIN), leaves out: ESR and MLS drawn from VIN while energizing add their energy, and ESR and the destination shorten t_D. `doc/stage.rst` gives the comparison with the power runs.
 
