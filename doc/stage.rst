@@ -896,6 +896,37 @@ bottom plate, met3 to substrate over its drawn plate, is 0.84 times its
 extracted capacitance to the substrate (69.9 against 82.9 fF, band 0.7 to
 1.05).
 
+Mutants of the random draw
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A random draw on the cells' netlists, scored by the six benches at tt_27,
+left four changed tiles that nothing caught. Each was run again in a copy of
+the cells at 43b7b5f, on the bench of its cell at all fifteen corners
+(``python -m medwell.benches.cell_sim --corners all --bench NAME``), with
+every other bench at tt_27 unchanged.
+
+* ``vddg_doubler`` XNA1 at 2 fingers instead of 1 is caught at fs_85: with
+  the cell at 3.0 V the top plate's junction to its n-well is 0.323 V
+  forward at the first clock edge (``fwd_vbat3_v``, 0.253 V unchanged),
+  against the bench's bound of 0.3 V. The draw ran tt_27 only, where it
+  gives 0.211 V.
+* ``pwell_network`` XPP1 at 2 um instead of 4 um slows MPW's NOR, so MPW
+  closes 0.18 to 0.32 ns later. MPW still leads MD by 0.59 ns or more,
+  M1's p-well is at most 0.102 V forward and every bound holds.
+* ``pwell_network`` XPS2 at 4 um instead of 8 um moves MS's and MPW's
+  edges by at most 0.09 ns, and M1's p-well is at most 0.103 V forward.
+* ``vin_clamp`` XMCL at 8 fingers instead of 4 holds VIN lower when
+  commanded and lowers the coarse band's bottom to 1.139 V, still above
+  1.1 V.
+
+The last three do no harm that a bound of the design would show, and each
+is a ``todo:miss:`` row in ``signoff/pending`` with its figures. The same
+probe with the controller's own command times at the end of a VOUT1 packet
+(EN_PW 0.5 ns and EN_D 1.5 ns after EN_1) found that MD's gate leads MPW's
+by 0.44 to 0.98 ns at the locked corners, because MD's command path is the
+faster. M1's p-well stays at most 0.097 V forward, since MD now pulls VX
+down slowly, and the row ``todo:miss:md_before_mpw`` records it.
+
 Not run
 -------
 
