@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import argparse
-import re
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -15,6 +14,7 @@ from medwell.benches.cell_sim import Bound, CellSimError, cell_library, number, 
 from medwell.output import OutputError, read_figures
 from medwell.sizing import devices
 from medwell.sizing.devices import Corner, DeviceError
+from medwell.tech import kit
 from medwell.tech.kit import KitError, kit_root
 
 RUNS = Path("benches/stage_runs.toml")
@@ -23,7 +23,7 @@ RUN_DIR = Path("build/stage-sim")
 LIMITS = Path("signoff/sido.limits.toml")
 DECK = "run.sp"
 TIMEOUT_S = 1800
-KIT_LIB = "libs.tech/combined/sky130.lib.spice"
+KIT_LIB = kit.COMBINED_LIB
 COMMAND = "python -m medwell.benches.stage_sim"
 
 # CPU a run in the plan's run table, set for the extracted stage; a schematic run should be well inside it
@@ -34,8 +34,6 @@ VIN_V = 1.0
 VOUT1_V = 1.8
 PIN_UW = 1000
 
-RESCAP = ("low", "high")
-LIB_SECTION = re.compile(r"^\.lib\s+(\w+)\s*$(.*?)^\.endl\s+\1\s*$", re.MULTILINE | re.DOTALL)
 
 
 class StageSimError(Exception):
@@ -150,46 +148,17 @@ def select(cases: list[Case], spec: str) -> list[Case]:
 def locked_rescap(path: Path = LIMITS) -> dict[str, tuple[str, str]]:
     """(res, cap) of each locked corner that sets them."""
     try:
-        entries = tomllib.loads(path.read_text()).get("corner", [])
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise StageSimError(f"{path} cannot be read: {error}") from None
-    rescap = {}
-    for entry in entries:
-        if "name" not in entry:
-            raise StageSimError(f"{path}: a [[corner]] has no name")
-        res, cap = entry.get("res"), entry.get("cap")
-        if res is None and cap is None:
-            continue
-        if res not in RESCAP or cap not in RESCAP:
-            raise StageSimError(f"{path}: corner {entry.get('name')} has res {res!r} and cap {cap!r}")
-        rescap[entry["name"]] = (res, cap)
-    return rescap
+        return kit.locked_rescap(path)
+    except KitError as error:
+        raise StageSimError(str(error)) from None
 
 
 def kit_header(process: str, rescap: tuple[str, str] | None, library: Path) -> str:
     """The kit's section for the process, with its resistors and capacitors at rescap if given."""
     try:
-        text = library.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise StageSimError(f"the kit's library cannot be read: {error}") from None
-    sections = {match.group(1): match.group(2) for match in LIB_SECTION.finditer(text)}
-    if process not in sections:
-        raise StageSimError(f"{library} has no section {process}")
-    body = sections[process]
-    if rescap is not None:
-        res, cap = rescap
-        for nominal in ("parameters_res_nom", "parameters_cap_nom", "res_typical__cap_typical"):
-            if nominal not in body:
-                raise StageSimError(f"{library}: section {process} does not name {nominal}")
-        body = body.replace("parameters_res_nom", f"parameters_res_{res}")
-        body = body.replace("parameters_cap_nom", f"parameters_cap_{cap}")
-        body = body.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
-    lines = []
-    for line in body.strip().splitlines():
-        if line.startswith(".include "):
-            line = f".include {library.parent / line.split(maxsplit=1)[1]}"
-        lines.append(line)
-    return "\n".join(lines)
+        return kit.kit_header(process, rescap, library)
+    except KitError as error:
+        raise StageSimError(str(error)) from None
 
 
 def corner_text(case: Case, rescap: dict[str, tuple[str, str]]) -> str:

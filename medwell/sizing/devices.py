@@ -20,6 +20,8 @@ from medwell.primitives.netlist import KIT_PREFIX, _junctions
 from medwell.primitives.params import ParameterError
 from medwell.sizing import drawn
 from medwell.sizing.drawn import DrawnError
+from medwell.tech import kit
+from medwell.tech.kit import KitError
 from medwell.tech.templates import SD_WIDTH
 
 LIMITS = Path("signoff/sido.limits.toml")
@@ -231,22 +233,17 @@ def kit_lines(corner: Corner, rescap: tuple[str, str] | None) -> str:
     """The kit's section for the corner's process, its resistors and capacitors at rescap if given."""
     if rescap is None:
         return f".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {corner.process}"
-
-    # imported here, since stage_sim imports this module
-    from medwell.benches import stage_sim
-    from medwell.tech.kit import KitError, kit_root
     try:
-        return stage_sim.kit_header(corner.process, rescap, kit_root() / stage_sim.KIT_LIB)
-    except (stage_sim.StageSimError, KitError) as error:
+        return kit.kit_header(corner.process, rescap, kit.kit_root() / kit.COMBINED_LIB)
+    except KitError as error:
         raise DeviceError(f"{corner.name}: {error}") from None
 
 
 def locked_rescap(limits: Path = LIMITS) -> dict[str, tuple[str, str]]:
     """(res, cap) of each locked corner that sets them, as the stage benches take them."""
-    from medwell.benches import stage_sim
     try:
-        return stage_sim.locked_rescap(limits)
-    except stage_sim.StageSimError as error:
+        return kit.locked_rescap(limits)
+    except KitError as error:
         raise DeviceError(str(error)) from None
 
 

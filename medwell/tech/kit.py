@@ -4,10 +4,15 @@ from __future__ import annotations
 
 import os
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 KIT = "sky130A"
+COMBINED_LIB = "libs.tech/combined/sky130.lib.spice"
+
+RESCAP = ("low", "high")
+LIB_SECTION = re.compile(r"^\.lib\s+(\w+)\s*$(.*?)^\.endl\s+\1\s*$", re.MULTILINE | re.DOTALL)
 
 
 class KitError(Exception):
@@ -88,3 +93,50 @@ def read_mim_model(root: Path) -> MimModel:
         path = root / "libs.tech" / "combined" / relative
         values[name] = parameter(read_text(path), name, path)
     return MimModel(values["camimc"], values["cpmimc"], (values["m3_dw"] + values["tol_m3"]) * 1e6)
+
+
+# corner sections of the combined library
+
+def locked_rescap(path: Path) -> dict[str, tuple[str, str]]:
+    """(res, cap) of each corner of a limits file that sets them."""
+    try:
+        entries = tomllib.loads(path.read_text()).get("corner", [])
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"{path} cannot be read: {error}") from None
+    rescap = {}
+    for entry in entries:
+        if "name" not in entry:
+            raise KitError(f"{path}: a [[corner]] has no name")
+        res, cap = entry.get("res"), entry.get("cap")
+        if res is None and cap is None:
+            continue
+        if res not in RESCAP or cap not in RESCAP:
+            raise KitError(f"{path}: corner {entry.get('name')} has res {res!r} and cap {cap!r}")
+        rescap[entry["name"]] = (res, cap)
+    return rescap
+
+
+def kit_header(process: str, rescap: tuple[str, str] | None, library: Path) -> str:
+    """The library's section for the process, with its resistors and capacitors at rescap if given."""
+    try:
+        text = library.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"the kit's library cannot be read: {error}") from None
+    sections = {match.group(1): match.group(2) for match in LIB_SECTION.finditer(text)}
+    if process not in sections:
+        raise KitError(f"{library} has no section {process}")
+    body = sections[process]
+    if rescap is not None:
+        res, cap = rescap
+        for nominal in ("parameters_res_nom", "parameters_cap_nom", "res_typical__cap_typical"):
+            if nominal not in body:
+                raise KitError(f"{library}: section {process} does not name {nominal}")
+        body = body.replace("parameters_res_nom", f"parameters_res_{res}")
+        body = body.replace("parameters_cap_nom", f"parameters_cap_{cap}")
+        body = body.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
+    lines = []
+    for line in body.strip().splitlines():
+        if line.startswith(".include "):
+            line = f".include {library.parent / line.split(maxsplit=1)[1]}"
+        lines.append(line)
+    return "\n".join(lines)
