@@ -396,6 +396,28 @@ temperature and our cells.
    ``*_iddh_ua`` is the mean current from VDDH over the last 5 us, at most
    1 uA. ``release_vddl_v`` is VDDL when VLOW falls through half of VDDH.
 
+``stopped``
+   The stage netlist itself, stopped, with every command low and EN_PW
+   following VDDL. VIN is held at 1.0 V behind the inductor, VOUT1 at 0 V,
+   and every source is metered by itself. Where ``default`` wires shifters
+   of its own, this bench takes the wiring of ``cells/sido_stage.spice``.
+   VDDL stays at 0 V while the cell (VBAT and VDDH) rises from 0 V in
+   10 us, to 4.2 V and again to 3.0 V. ``held_*_v``, ``held_mb_drop_v``
+   and ``held_mpw_drop_v`` are taken as in ``default``, except MCL's gate,
+   which is the coarse threshold's output. That threshold has no headroom
+   while the cell is near 1 V and its gate may pulse on there, so MCL is
+   held from the cell's 3.0 V on and its peak over the whole ramp is
+   printed as ``ramp_mcl_peak_v``. ``held_ibat_ua`` and ``held_iddh_ua``
+   are the mean currents out of VBAT and VDDH over the last 5 us. The
+   current out of VBAT is held to the leakage row's 5 uA, and VDDH's is
+   printed only, since the leak bench holds the two together. The ``dip``
+   case starts from an operating point with the cell at 4.2 V and VDDL
+   valid, drops VDDL to 0 V for 10 us and brings it back.
+   ``dip_il_start_ma`` is the inductor current at that operating point,
+   which a false one (such as the damper loop's second DC solution) moves,
+   ``dip_mb_drop_v`` MB's gate drop over the run and ``dip_ibat_ua`` the
+   mean current out of VBAT while VDDL is down.
+
 ``doubler``
    ``vddg_doubler`` with VDDG at 0 V (``.ic``), VDDL 1.8 V and the cell at
    4.2 V, then at 3.0 V. The load is M1's tile through its shifter and
