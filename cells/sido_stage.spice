@@ -17,7 +17,7 @@ XD1 OB_1 G_1 VDDG GND driver_m1
 XPW VX VOUT1 G_1 EN_S EN_PW VLOW VDDL VDDG VDDH GND pwell_network
 
 * MB on VDDH, held off while VDDL is low
-XLSB ON_B O_B OB_B GND VLOW VDDL VDDH GND level_shifter
+XLSB ON_B O_B OB_B VLOW GND VDDL VDDH GND level_shifter
 XDB OB_B G_B VDDH GND driver_mb
 XMB VX G_B VBAT VBAT switch_p5_nf66_w10_l0p5
 
