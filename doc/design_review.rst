@@ -50,9 +50,12 @@ it.
        ramped, every n-channel gate stays at or below 0.22 V, MB's and
        MPW's gates within 2 mV of VDDH, and VDDH draws at most 0.25 uA, at
        the five locked corners (``vddl_low_detect`` and the shifters' RST
-       and SET inputs). The leak bench at VOUT1 = 0 V (locked row leakage)
-       and the startup bench with both ramp orders are held by
-       ``sido:spec:leakage`` and ``todo:bench:startup``.
+       and SET inputs). Cell bench ``stopped`` holds the stage netlist
+       itself the same way at all fifteen corners: MB's gate within 0.53 mV
+       of VDDH and at most 0.0011 uA out of VBAT (``doc/stage.rst``). The
+       leak bench at VOUT1 = 0 V (locked row leakage) and the startup bench
+       with both ramp orders are held by ``sido:spec:leakage`` and
+       ``todo:bench:startup``.
    * - R4
      - critical
      - With MD in deep n-well behind a selector, VX falls from 1.0 V to 0 V
@@ -399,7 +402,7 @@ These faults of the plan were found by our own runs, not by a reviewer. D1
 and D2 came from the extracted M1 tile, and their figures are from
 ``signoff run signoff/primitives.toml`` and ``make hand-compare`` at commit
 f0a43c5. D3, D5 and D6 came from the cell benches, and D9 and D10 from the
-sizing taken from them, and D11 and D12 from the stage netlist. D4 and D7 were found by a reviewer of the budgets
+sizing taken from them, and D11 to D13 from the stage netlist. D4 and D7 were found by a reviewer of the budgets
 and checked against our cells. Each was checked against the runs' figures
 and the plan was fixed. No limit was changed.
 
@@ -611,3 +614,9 @@ and the plan was fixed. No limit was changed.
        (0.952, band 0.7 to 1.4). The startup bench's C2 case through the
        ratings check is held by ``todo:bench:startup`` and
        ``todo:check:ratings``.
+   * - D13
+     - critical
+     - MB's shifter had VLOW on SET, so MB stayed on while VDDL was low:
+       128 to 150 mA from the cell into VIN.
+     - None in the plan. VLOW moved to RST.
+     - Cell bench ``stopped``, fifteen corners.

@@ -548,13 +548,24 @@ VIN rises to at most 1.538 V (ss_85) before the logic on VDDH works. The
 clamp cell and its bench did not change since cc80f58, and its figures are
 the same.
 
+With VDDL at 0 V the stage netlist itself holds MB's gate within 0.53 mV
+of VDDH, MPW on and every n-channel gate at or below 0.22 V, with the cell
+at 4.2 and 3.0 V at the fifteen corners (the ``stopped`` table below). The
+cell draws at most 0.0011 uA from VBAT and 0.42 uA from VDDH, and a 10 us
+dip of VDDL leaves MB off. Early in the cell's ramp, before the coarse
+threshold has headroom, MCL's gate pulses to 1.19 to 1.60 V. At tt_27 this
+happens while the cell passes 1.04 to 1.35 V, and MCL then draws at most
+11.4 uA from the held VIN (a probe of the bench). From the cell's 3.0 V on
+MCL's gate stays at 0 V.
+
 All fifteen corners
 ~~~~~~~~~~~~~~~~~~~
 
 The ``drivers``, ``window`` and ``pwell`` tables were run again after MD gained its series
 resistor, with ``python -m medwell.benches.cell_sim --corners all --bench NAME`` at 43b7b5f
 (``pwell`` at b714be5, with its guess for MD's source). Every bound held at every corner. The
-``default``, ``doubler`` and ``clamp`` tables are from the run at efca60e described above.
+``default``, ``doubler`` and ``clamp`` tables are from the run at efca60e described above, and the
+``stopped`` table from ``python -m medwell.benches.cell_sim --corners all --bench stopped`` at a52f762.
 
 ``drivers``
 ^^^^^^^^^^^
@@ -769,6 +780,37 @@ Figure                           tt_m20     tt_27      tt_85      ss_m20     ss_
 ``ramp_max_vbat3_v``             1.4303     1.4756     1.5244     1.4645     1.4937     1.5381     1.4208      1.4605     1.4699     1.4757    1.4763     1.5071     1.4611     1.4651     1.4751             at most 1.6
 ``ramp_min_vbat3_v``             1.3193     1.3093     1.3053     1.3757     1.3655     1.3659     1.2673      1.2626     1.2459     1.3871    1.3711     1.3712     1.2527     1.2412     1.2384             at least 1.1
 ===============================  =========  =========  =========  =========  =========  =========  ==========  =========  =========  ========  =========  =========  =========  =========  =========  ======  ============
+
+
+``stopped``
+^^^^^^^^^^^
+
+=========================  =========  =========  =========  =========  ========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  ======  =============
+Figure                     tt_m20     tt_27      tt_85      ss_m20     ss_27     ss_85      ff_m20     ff_27      ff_85      sf_m20     sf_27      sf_85      fs_m20     fs_27      fs_85      Spread  Bound
+=========================  =========  =========  =========  =========  ========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  ======  =============
+``held_mls_v``             0.0320     0.0521     0.1133     0.0262     0.0520    0.1139     0.0336     0.0515     0.1451     0.0238     0.0547     0.1121     0.0389     0.0470     0.1405             at most 0.3
+``held_m1_v``              0.0340     0.0734     0.1538     0.0322     0.0757    0.1592     0.0465     0.0702     0.1885     0.0292     0.0732     0.1444     0.0577     0.0692     0.1969             at most 0.3
+``held_ms_v``              0.0472     0.0522     0.0526     0.0443     0.0508    0.0585     0.0484     0.0511     0.0505     0.0406     0.0278     0.0416     0.0350     0.0360     0.0566             at most 0.3
+``held_md_v``              0.1906     0.1557     0.1732     0.2139     0.1808    0.1832     0.1669     0.1318     0.1569     0.1553     0.1122     0.1401     0.1881     0.1688     0.1795             at most 0.3
+``held_mcl_v``             0.0000     0.0000     0.0000     0.0000     0.0000    0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000             at most 0.3
+``ramp_mcl_peak_v``        1.3851     1.3470     1.2978     1.4368     1.4003    1.3506     1.3372     1.2948     1.2477     1.3076     1.1901     1.3634     1.3740     1.2898     1.6000
+``held_mb_drop_v``         0.0004     0.0002     0.0003     0.0004     0.0002    0.0001     0.0002     0.0002     0.0003     0.0003     0.0002     0.0000     0.0003     0.0001     0.0005             at most 0.3
+``held_mpw_drop_v``        0.0000     0.0000     0.0000     0.0000     0.0000    0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000             at most 0.1
+``held_ibat_ua``           0.0000     0.0001     0.0003     0.0004     0.0003    0.0003     0.0003     0.0002     0.0006     0.0003     0.0002     0.0002     0.0002     0.0002     0.0010             at most 5
+``held_iddh_ua``           0.2885     0.3363     0.3979     0.2888     0.3333    0.3923     0.2916     0.3414     0.4065     0.3464     0.3971     0.4228     0.2841     0.3296     0.3887
+``held_mls_vbat3_v``       0.0329     0.0425     0.0943     0.0227     0.0424    0.0945     0.0366     0.0420     0.1229     0.0295     0.0447     0.0934     0.0428     0.0383     0.1290             at most 0.3
+``held_m1_vbat3_v``        0.0393     0.0602     0.1293     0.0319     0.0620    0.1335     0.0505     0.0576     0.1614     0.0272     0.0602     0.1216     0.0630     0.0566     0.1820             at most 0.3
+``held_ms_vbat3_v``        0.0441     0.0472     0.0498     0.0412     0.0464    0.0544     0.0460     0.0478     0.0423     0.0389     0.0247     0.0357     0.0318     0.0331     0.0525             at most 0.3
+``held_md_vbat3_v``        0.1850     0.1482     0.1463     0.2085     0.1736    0.1544     0.1612     0.1226     0.1329     0.1487     0.1049     0.1205     0.1840     0.1644     0.1797             at most 0.3
+``held_mcl_vbat3_v``       0.0000     0.0000     0.0000     0.0000     0.0000    0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000             at most 0.3
+``held_mb_drop_vbat3_v``   0.0003     0.0002     0.0002     0.0003     0.0002    0.0001     0.0003     0.0002     0.0001     0.0003     0.0001     0.0000     0.0001     0.0000     0.0003             at most 0.3
+``held_mpw_drop_vbat3_v``  0.0000     0.0000     0.0000     0.0000     0.0000    0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000             at most 0.1
+``held_ibat_vbat3_ua``     0.0000     0.0001     0.0002     0.0001     0.0001    0.0002     0.0002     0.0001     0.0004     0.0001     0.0001     0.0001     0.0001     0.0001     0.0006             at most 5
+``held_iddh_vbat3_ua``     0.2801     0.3245     0.3848     0.2813     0.3231    0.3803     0.2802     0.3269     0.3918     0.3130     0.3539     0.4039     0.2788     0.3216     0.3790
+``dip_il_start_ma``        7.721e-08  9.352e-07  2.733e-05  6.592e-08  4.08e-07  1.262e-05  1.104e-07  2.276e-06  5.975e-05  2.442e-07  6.639e-06  0.0001492  6.174e-08  1.687e-07  4.345e-06          -0.01 to 0.01
+``dip_mb_drop_v``          0.0000     0.0000     0.0000     0.0000     0.0000    0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000     0.0000             at most 0.3
+``dip_ibat_ua``            0.0002     0.0002     0.0003     0.0002     0.0002    0.0003     0.0002     0.0002     0.0006     0.0002     0.0002     0.0002     0.0002     0.0002     0.0010             at most 5
+=========================  =========  =========  =========  =========  ========  =========  =========  =========  =========  =========  =========  =========  =========  =========  =========  ======  =============
 
 
 Checks of the benches
@@ -1195,9 +1237,8 @@ extracted stage.
 Power runs
 ----------
 
-The table is ``make stage-sim`` at f63bd98 (``python -m medwell.benches.stage_sim --runs all``, eight
-runs at a time on eight cores shared with other simulations, 1682 s). All 37 runs completed and every
-figure held its bound. Offset + is the ripple's worst end (peak 5 % high, VIN 15 mV high, VOUT1 15 mV
+The table is ``make stage-sim`` at a52f762 (``python -m medwell.benches.stage_sim --runs all``, eight
+runs at a time on eight cores, 751 s). All 37 runs completed and every figure held its bound. Offset + is the ripple's worst end (peak 5 % high, VIN 15 mV high, VOUT1 15 mV
 low, VBAT 10 mV high, zero comparator 0.2 mA early), and - the opposite sign. The runs at 4.21 and
 4.22 V have the battery full, so the stage sends only VOUT1 packets and the clamp holds VIN. Their
 efficiency counts the clamp's current as input drawn at VIN and means little, since the efficiency
@@ -1209,55 +1250,58 @@ their window does not start at steady state and their efficiency is printed, not
 ======================  ======  ========  ==========  ======  ==============  ==================  =============  ==============  ==============  =================  ==================  ======================  ===============  ================  ===============  ==================
 Run                     Corner  VBAT (V)  Delay (ns)  Offset  VIN start (mV)  ``efficiency_pct``  ``ripple_mv``  ``vx_on_m1_v``  ``vx_on_mb_v``  ``vx_peak_run_v``  ``vx_least_run_v``  ``il_residual_min_ma``  ``md_decay_ns``  ``vddg_droop_v``  ``il_start_ma``  ``n_vbat_packets``
 ======================  ======  ========  ==========  ======  ==============  ==================  =============  ==============  ==============  =================  ==================  ======================  ===============  ================  ===============  ==================
-tt_27_3n_free           tt_27   4         3           none    0               91.68               12.3           1.2946          1.3604          4.1996             0.0001              6.082e-07               32.46            0.1116            6.732            7
-tt_27_3n_pos            tt_27   4         3           +       0               92.02               13.98          1.3368          1.4164          4.2170             0.0001              6.071e-07               32.92            0.1121            7.058            7
-tt_27_3n_neg            tt_27   4         3           -       0               90.93               11             1.2504          1.2752          4.1846             0.0001              6.094e-07               32.66            0.1179            6.393            7
-tt_27_1n_pos            tt_27   4         1           +       0               91.87               13.83          1.3314          1.4092          4.2259             0.0001              -1.604e-05              32.76            0.1586            7.017            7
-tt_27_1n_neg            tt_27   4         1           -       0               91.14               10.87          1.2453          1.2715          4.1935             0.0001              6.094e-07               32.52            0.1111            6.354            7
-ss_85_3n_pos            ss_85   4         3           +       0               91.86               15.07          1.6840          1.9545          4.1961             0.0001              2.456e-06               27.32            0.1023            7.358            7
+tt_27_3n_free           tt_27   4         3           none    0               91.83               12.31          1.3036          1.3604          4.1995             0.0001              6.076e-07               32.46            0.1139            6.732            7
+tt_27_3n_pos            tt_27   4         3           +       0               92.09               13.99          1.3464          1.4164          4.2171             0.0001              6.065e-07               32.92            0.1144            7.058            7
+tt_27_3n_neg            tt_27   4         3           -       0               91.13               11             1.2597          1.2752          4.1871             0.0001              6.089e-07               32.66            0.1134            6.393            7
+tt_27_1n_pos            tt_27   4         1           +       0               92.13               13.83          1.3410          1.4091          4.2259             0.0001              -1.604e-05              32.76            0.1144            7.017            7
+tt_27_1n_neg            tt_27   4         1           -       0               91.28               10.87          1.2546          1.2715          4.1935             0.0001              6.089e-07               32.52            0.1134            6.354            7
+ss_85_3n_pos            ss_85   4         3           +       0               91.74               15.04          1.6675          1.9543          4.1967             0.0001              2.37e-06                27.32            0.0987            7.358            7
 ss_85_3n_neg            ss_85   4         3           -       0               91.04               11.96          1.5447          1.7574          4.1667             0.0001              2.423e-06               27.41            0.1013            6.649            7
-ss_85_1n_pos            ss_85   4         1           +       0               91.87               14.91          1.6760          1.9451          4.2126             0.0001              -2.283e-05              27.84            0.1023            7.318            7
+ss_85_1n_pos            ss_85   4         1           +       0               91.61               14.89          1.6624          1.9454          4.2126             0.0001              -2.335e-05              27.83            0.1247            7.318            7
 ss_85_1n_neg            ss_85   4         1           -       0               91.21               11.82          1.5386          1.7462          4.1710             0.0001              2.423e-06               27.3             0.1013            6.617            7
-ss_m20_3n_pos           ss_m20  4         3           +       0               92.55               15.32          1.7232          1.5651          4.2276             0.0001              5.058e-07               38.46            0.1275            7.383            7
-sf_m20_3n_pos           sf_m20  4         3           +       0               92.42               13.7           1.2467          0.9453          4.2366             0.0000              5.285e-07               33.7             0.1369            6.961            7
-ff_85_1n_pos            ff_85   4         1           +       0               91.38               12.62          1.0907          1.6058          4.1892             0.0001              7.9e-06                 37.12            0.1528            6.709            7
-tt_27_vbat3_3n_pos      tt_27   3         3           +       0               93.03               14.05          1.3290          1.1272          3.2119             0.0001              -1.672e-05              29.89            0.1110            7.077            6
-ss_m20_vbat3_3n_pos     ss_m20  3         3           +       0               93.36               15.33          1.7030          1.4689          3.2155             0.0001              4.908e-07               34.58            0.1271            7.382            6
+ss_m20_3n_pos           ss_m20  4         3           +       0               92.55               15.32          1.7232          1.5662          4.2276             0.0001              5.058e-07               38.46            0.1275            7.383            7
+sf_m20_3n_pos           sf_m20  4         3           +       0               92.42               13.7           1.2467          0.9453          4.2365             0.0000              5.285e-07               33.7             0.1369            6.961            7
+ff_85_1n_pos            ff_85   4         1           +       0               91.25               12.62          1.0740          1.6277          4.1875             0.0001              7.836e-06               37.12            0.1254            6.709            7
+tt_27_vbat3_3n_pos      tt_27   3         3           +       0               93.03               14.05          1.3234          1.1554          3.2119             0.0001              -1.707e-05              29.89            0.1116            7.077            6
+ss_m20_vbat3_3n_pos     ss_m20  3         3           +       0               93.36               15.33          1.7030          1.4691          3.2155             0.0001              4.908e-07               34.58            0.1271            7.382            6
 tt_27_full_3n_free      tt_27   4.21      3           none    0               93.12               12.33          1.3047                          2.0593             0.0001              2.622e-06                                0.1139            6.734            0
-tt_27_full_1n_pos       tt_27   4.22      1           +       0               93.17               13.85          1.3411                          2.1088             0.0001              2.621e-06                                0.1144            7.018            0
-tt_27_full_3n_neg       tt_27   4.22      3           -       0               92.91               10.8           1.2616                          2.0305             0.0001              2.659e-06                                0.1134            6.407            0
+tt_27_full_1n_pos       tt_27   4.22      1           +       0               92.55               13.85          1.3296                          2.0897             0.0001              2.271e-06                                0.1136            7.018            0
+tt_27_full_3n_neg       tt_27   4.22      3           -       0               92.47               10.8           1.2551                          2.0416             0.0001              2.659e-06                                0.1554            6.407            0
 ss_85_full_3n_free      ss_85   4.21      3           none    0               92.89               13.26          1.6166                          2.4464             0.0002              9.824e-06                                0.1017            7.012            0
 ss_85_full_1n_pos       ss_85   4.22      1           +       0               92.35               14.92          1.6692                          2.5436             0.0001              9.52e-06                                 0.1003            7.32             0
 ss_85_full_3n_neg       ss_85   4.22      3           -       0               91.78               11.55          1.5378                          2.3822             0.0001              9.434e-06                                0.1367            6.651            0
-tt_27_3n_neg_vin_high   tt_27   4         3           -       15              90.96               11.18          1.2414          1.3513          4.1863             0.0000              -0.03929                32.62            0.1241            6.39             16
-ss_m20_3n_neg_vin_high  ss_m20  4         3           -       15              91.54               12.28          1.5588          1.3905          4.1973             0.0000              -0.06172                38.64            0.1254            6.676            15
-ss_85_3n_neg_vin_high   ss_85   4         3           -       15              90.73               12.15          1.5399          1.7613          4.1709             0.0001              -0.0241                 27.4             0.1062            6.658            15
-ff_85_3n_neg_vin_high   ff_85   4         3           -       15              90.04               10.02          1.0535          1.5272          4.1489             0.0000              -0.05139                36.77            0.1518            6.11             17
-sf_m20_3n_neg_vin_high  sf_m20  4         3           -       15              91.2                11.7           1.1788          0.8111          4.2083             0.0000              -0.04264                33.88            0.1358            6.319            17
-tt_27_1n_pos_vin_high   tt_27   4         1           +       15              91.94               15.32          1.3366          1.4178          4.2272             0.0001              -0.01187                32.61            0.1128            7.025            15
-ff_85_1n_pos_vin_high   ff_85   4         1           +       15              91.23               14.01          1.0921          1.6071          4.1894             0.0001              -0.01613                37.1             0.1527            6.721            16
-tt_m20_3n_pos           tt_m20  4         3           +       0               92.41               14.16          1.3381          1.2568          4.2314             0.0000              -3.771e-07              33.79            0.1133            7.088            7
-tt_85_3n_pos            tt_85   4         3           +       0               91.54               13.78          1.2970          1.6915          4.1834             0.0001              4.287e-06               31.24            0.1088            7.025            7
-ss_27_3n_pos            ss_27   4         3           +       0               92.23               15.21          1.7078          1.7825          4.2205             0.0001              -1.697e-06              32.5             0.1125            7.372            7
-ff_m20_3n_pos           ff_m20  4         3           +       0               92.12               13.22          1.1399          1.1729          4.2268             0.0000              4.283e-07               34.1             0.1248            6.843            7
-ff_27_3n_pos            ff_27   4         3           +       0               91.95               13.03          1.1302          1.3510          4.2095             0.0001              7.818e-07               32.78            0.1172            6.801            7
-sf_27_3n_pos            sf_27   4         3           +       0               91.89               13.63          1.2355          1.0720          4.2207             0.0001              1.288e-06               32.66            0.1569            6.953            7
-sf_85_3n_pos            sf_85   4         3           +       0               91.45               13.38          1.1796          1.2377          4.1979             0.0001              2.097e-05               31.54            0.1060            6.907            7
-fs_m20_3n_pos           fs_m20  4         3           +       0               92.42               14.8           1.6011          1.8511          4.2244             0.0000              4.807e-07               33.22            0.1140            7.265            7
-fs_27_3n_pos            fs_27   4         3           +       0               92.06               14.6           1.5767          2.0524          4.2054             0.0001              9.827e-08               32.34            0.1121            7.233            7
-fs_85_3n_pos            fs_85   4         3           +       0               91.53               14.36          1.5185          2.3199          4.1846             0.0001              1.079e-06               31.39            0.1086            7.198            7
+tt_27_3n_neg_vin_high   tt_27   4         3           -       15              91.01               11.19          1.2502          1.3232          4.1863             0.0000              -0.03929                32.61            0.1134            6.39             16
+ss_m20_3n_neg_vin_high  ss_m20  4         3           -       15              91.54               12.28          1.5588          1.3903          4.1973             0.0000              -0.06172                38.64            0.1254            6.676            15
+ss_85_3n_neg_vin_high   ss_85   4         3           -       15              90.75               12.16          1.5382          1.7511          4.1709             0.0001              -0.0241                 27.4             0.1133            6.658            15
+ff_85_3n_neg_vin_high   ff_85   4         3           -       15              90.04               10.02          1.0535          1.5271          4.1489             0.0000              -0.05139                36.77            0.1518            6.11             17
+sf_m20_3n_neg_vin_high  sf_m20  4         3           -       15              91.2                11.7           1.1788          0.8230          4.2082             0.0000              -0.04266                33.89            0.1358            6.319            17
+tt_27_1n_pos_vin_high   tt_27   4         1           +       15              92.04               15.32          1.3428          1.4372          4.2271             0.0001              -0.01253                32.74            0.1144            7.025            15
+ff_85_1n_pos_vin_high   ff_85   4         1           +       15              91.17               14             1.0732          1.6345          4.1894             0.0001              -0.01613                37.1             0.1263            6.721            16
+tt_m20_3n_pos           tt_m20  4         3           +       0               92.41               14.16          1.3381          1.2568          4.2314             0.0000              -3.769e-07              33.79            0.1133            7.088            7
+tt_85_3n_pos            tt_85   4         3           +       0               91.54               13.78          1.2970          1.6914          4.1834             0.0001              4.287e-06               31.24            0.1088            7.025            7
+ss_27_3n_pos            ss_27   4         3           +       0               92.24               15.21          1.7078          1.7825          4.2203             0.0001              -1.761e-06              32.5             0.1125            7.372            7
+ff_m20_3n_pos           ff_m20  4         3           +       0               92.14               13.22          1.1268          1.1734          4.2268             0.0000              5.187e-07               34.1             0.1165            6.843            7
+ff_27_3n_pos            ff_27   4         3           +       0               91.77               13.02          1.1132          1.3510          4.2095             0.0001              7.835e-07               32.78            0.1118            6.801            7
+sf_27_3n_pos            sf_27   4         3           +       0               91.89               13.63          1.2355          1.0719          4.2207             0.0001              1.288e-06               32.66            0.1569            6.953            7
+sf_85_3n_pos            sf_85   4         3           +       0               91.45               13.38          1.1796          1.2376          4.1979             0.0001              2.097e-05               31.54            0.1060            6.907            7
+fs_m20_3n_pos           fs_m20  4         3           +       0               92.42               14.8           1.6011          1.8513          4.2244             0.0000              4.807e-07               33.22            0.1140            7.265            7
+fs_27_3n_pos            fs_27   4         3           +       0               92.06               14.6           1.5767          2.0518          4.2054             0.0001              9.828e-08               32.34            0.1121            7.233            7
+fs_85_3n_pos            fs_85   4         3           +       0               91.5                14.36          1.5197          2.3200          4.1851             0.0001              9.982e-07               31.28            0.1078            7.198            7
 ======================  ======  ========  ==========  ======  ==============  ==================  =============  ==============  ==============  =================  ==================  ======================  ===============  ================  ===============  ==================
 
-At VBAT 4.0 V the least efficiency of a run started at steady state is 90.93 % (tt_27, 3 ns, offset
+At VBAT 4.0 V the least efficiency of a run started at steady state is 91.04 % (ss_85, 3 ns, offset
 -), where the zero comparator turns each switch off late and MD returns the reverse current to VIN.
-The runs started with VIN high give 90.04 % (ff_85) to 91.94 %. The greatest ripple is 15.33 mV, at
+The runs started with VIN high give 90.04 % (ff_85) to 92.04 %. The greatest ripple is 15.33 mV, at
 ss_m20 with the cell at 3.0 V, and 15.32 mV at VBAT 4.0 V, against 20 mV. M1 turns on with VX at
-1.05 to 1.72 V and MB at 0.81 to 2.32 V, both well before their rails. VX never goes below 0 V by
+1.05 to 1.72 V and MB at 0.82 to 2.32 V, both well before their rails. VX never goes below 0 V by
 more than 0.1 mV, and the inductor carries at most 0.062 mA backwards when a packet starts. VX
 rises at most 0.24 V above VBAT (4.237 V at sf_m20), at MB's turn-off (see "The damper and close
-packets"). The battery-full runs send no VBAT packet. Each run takes 135 to 221 s of CPU at
-schematic level on the loaded machine, more than the run table's 120 s a power run, which was set
-for the extracted stage. So the table must be set again from timed runs, as the plan's finding D8
+packets"). The battery-full runs send no VBAT packet. A change of the netlist that does not act
+while VDDL is valid (MB's shifter default, between f63bd98 and a52f762) moved the efficiency of
+single runs by up to 0.62 points (tt_27_full_1n_pos) and 0.15 points at tt_27_3n_free, with VLOW
+within 18 mV of 0 V in both (a probe of tt_27_3n_free), so a single run's efficiency is not
+repeatable to better than that. Each run takes 100 to 185 s of CPU at schematic level, more than
+the run table's 120 s a power run, which was set for the extracted stage. So the table must be set again from timed runs, as the plan's finding D8
 asks, before the stage is drawn.
 
 The start figure ``il_start_ma`` (the inductor current at M1's turn-on command) lies between 6.11

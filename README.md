@@ -434,7 +434,7 @@ Notes on the figures:
 
 ## Stage cells
 
-The drivers, the level shifters with their default state, the turn-on delay, the VDDG doubler, M1's p-well network and the VIN clamp of the power stage are SPICE subcircuits in `cells/`, built only from instances of our switch, isolated, MiM and resistor-string tiles and of each other. `doc/stage.rst` describes them, with their ports and sizes, and gives the figures of their six benches (`benches/cells/drivers.sp`, `window.sp`, `default.sp`, `doubler.sp`, `pwell.sp` and `clamp.sp`) at all fifteen corners, from `python -m medwell.benches.cell_sim --corners all` at the cells of efca60e, which the widths of `make sizing` name. Every bound holds at every corner. `make check` runs the benches at tt_27 through `make cell-sim`. `python -m medwell.benches.cell_sim --corners all --csv FILE` also writes every figure of every bench that ran to one CSV table (corner, bench, figure, value) whose first line quotes the command, and writes nothing and exits non-zero if a run fails or a figure is missing.
+The drivers, the level shifters with their default state, the turn-on delay, the VDDG doubler, M1's p-well network and the VIN clamp of the power stage are SPICE subcircuits in `cells/`, built only from instances of our switch, isolated, MiM and resistor-string tiles and of each other. `doc/stage.rst` describes them, with their ports and sizes, and gives the figures of their seven benches (`benches/cells/drivers.sp`, `window.sp`, `default.sp`, `doubler.sp`, `pwell.sp`, `clamp.sp` and `stopped.sp`, the last on the stage netlist itself) at all fifteen corners, from `python -m medwell.benches.cell_sim --corners all` at the cells of efca60e, which the widths of `make sizing` name (`stopped.sp` at a52f762). Every bound holds at every corner. `make check` runs the benches at tt_27 through `make cell-sim`. `python -m medwell.benches.cell_sim --corners all --csv FILE` also writes every figure of every bench that ran to one CSV table (corner, bench, figure, value) whose first line quotes the command, and writes nothing and exits non-zero if a run fails or a figure is missing.
 
 ## Power stage
 
