@@ -210,9 +210,14 @@ driver's input has fallen. With the opposite order both top plates are low
 for a moment, both output switches open onto VDDG, and the well was pulled
 0.35 to 0.50 V below VDDG in the first trials of the ``doubler`` bench.
 Source followers from VDDH precharge VDDG and the n-well, to about a
-threshold below VDDH, before the clock starts. Without the precharge, the
-first clock edges take a top plate that has just shared its charge with an
-empty reservoir below GND.
+threshold below VDDH, before the clock starts. With VDDL at 0 V the
+followers, the output pfets and the charge nfets form a path from VDDH into
+VDDL, which carries 80 to 230 uA at the stopped stage's operating point with
+both top plates near 1 V (an operating-point probe of the stage at a52f762,
+the locked corners, cell at 4.0 and 4.2 V), so the stopped stage fails the
+leakage row at cold start. Without the precharge, the first clock edges take
+a top plate that has just shared its charge with an empty reservoir below
+GND.
 
 With no load VDDG settles at 3.52 to 3.56 V, not 3.6 V. The top plates'
 own capacitance is not the cause. The switches put about 41 fF on each top
@@ -551,8 +556,9 @@ the same.
 With VDDL at 0 V the stage netlist itself holds MB's gate within 0.53 mV
 of VDDH, MPW on and every n-channel gate at or below 0.22 V, with the cell
 at 4.2 and 3.0 V at the fifteen corners (the ``stopped`` table below). The
-cell draws at most 0.0011 uA from VBAT and 0.42 uA from VDDH, and a 10 us
-dip of VDDL leaves MB off. Early in the cell's ramp, before the coarse
+cell draws at most 0.0011 uA from VBAT and 0.42 uA from VDDH, because the
+doubler's top plates latch apart during the ramp, and a 10 us dip of VDDL
+leaves MB off. Early in the cell's ramp, before the coarse
 threshold has headroom, MCL's gate pulses to 1.19 to 1.60 V. At tt_27 this
 happens while the cell passes 1.04 to 1.35 V, and MCL then draws at most
 11.4 uA from the held VIN (a probe of the bench). From the cell's 3.0 V on
