@@ -421,7 +421,7 @@ temperature and our cells.
    ``dip_il_start_ma`` is the inductor current at that operating point,
    which a false one (such as the damper loop's second DC solution) moves,
    ``dip_mb_drop_v`` MB's gate drop over the run and ``dip_ibat_ua`` the
-   mean current out of VBAT while VDDL is down.
+   mean current out of VBAT from 5 to 20 us, over the dip and its edges.
 
 ``doubler``
    ``vddg_doubler`` with VDDG at 0 V (``.ic``), VDDL 1.8 V and the cell at
