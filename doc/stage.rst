@@ -553,16 +553,16 @@ VIN rises to at most 1.538 V (ss_85) before the logic on VDDH works. The
 clamp cell and its bench did not change since cc80f58, and its figures are
 the same.
 
-With VDDL at 0 V the stage netlist itself holds MB's gate within 0.53 mV
-of VDDH, MPW on and every n-channel gate at or below 0.22 V, with the cell
-at 4.2 and 3.0 V at the fifteen corners (the ``stopped`` table below). The
-cell draws at most 0.0011 uA from VBAT and 0.42 uA from VDDH, because the
-doubler's top plates latch apart during the ramp, and a 10 us dip of VDDL
-leaves MB off. Early in the cell's ramp, before the coarse
-threshold has headroom, MCL's gate pulses to 1.19 to 1.60 V. At tt_27 this
-happens while the cell passes 1.04 to 1.35 V, and MCL then draws at most
-11.4 uA from the held VIN (a probe of the bench). From the cell's 3.0 V on
-MCL's gate stays at 0 V.
+With VDDL at 0 V the stage netlist itself holds MB's gate within 0.53 mV of
+VDDH, MPW on and every n-channel gate at or below 0.22 V, with the cell at
+4.2 and 3.0 V at the fifteen corners (the ``stopped`` table below). The cell
+draws at most 0.0011 uA from VBAT and 0.42 uA from VDDH, since the doubler's
+top plates latch apart during the ramp (its operating point draws far more,
+see "VDDG doubler"), and a 10 us dip of VDDL leaves MB off. Early in the
+cell's ramp, before the coarse threshold has headroom, MCL's gate pulses to
+1.19 to 1.60 V. At tt_27 this happens while the cell passes 1.04 to 1.35 V,
+and MCL then draws at most 11.4 uA from the held VIN (a probe of the bench).
+From the cell's 3.0 V on MCL's gate stays at 0 V.
 
 All fifteen corners
 ~~~~~~~~~~~~~~~~~~~
@@ -1243,15 +1243,16 @@ extracted stage.
 Power runs
 ----------
 
-The table is ``make stage-sim`` at a52f762 (``python -m medwell.benches.stage_sim --runs all``, eight
-runs at a time on eight cores, 751 s). All 37 runs completed and every figure held its bound. Offset + is the ripple's worst end (peak 5 % high, VIN 15 mV high, VOUT1 15 mV
-low, VBAT 10 mV high, zero comparator 0.2 mA early), and - the opposite sign. The runs at 4.21 and
-4.22 V have the battery full, so the stage sends only VOUT1 packets and the clamp holds VIN. Their
-efficiency counts the clamp's current as input drawn at VIN and means little, since the efficiency
-row applies while charging. The runs ending in ``_vin_high`` start VIN 15 mV above its threshold, so
-their window does not start at steady state and their efficiency is printed, not a steady figure.
-``vx_peak_run_v`` and ``vx_least_run_v`` are VX's extremes over the whole run, and
-``il_residual_min_ma`` the most negative inductor current at any packet's start.
+The table is ``make stage-sim`` at a52f762 (``python -m medwell.benches.stage_sim --runs all``,
+eight runs at a time on eight cores, 751 s). All 37 runs completed and every figure held its bound.
+Offset + is the ripple's worst end (peak 5 % high, VIN 15 mV high, VOUT1 15 mV low, VBAT 10 mV high,
+zero comparator 0.2 mA early), and - the opposite sign. The runs at 4.21 and 4.22 V have the battery
+full, so the stage sends only VOUT1 packets and the clamp holds VIN. Their efficiency counts the
+clamp's current as input drawn at VIN and means little, since the efficiency row applies while
+charging. The runs ending in ``_vin_high`` start VIN 15 mV above its threshold, so their window does
+not start at steady state and their efficiency is printed, not a steady figure. ``vx_peak_run_v``
+and ``vx_least_run_v`` are VX's extremes over the whole run, and ``il_residual_min_ma`` the most
+negative inductor current at any packet's start.
 
 ======================  ======  ========  ==========  ======  ==============  ==================  =============  ==============  ==============  =================  ==================  ======================  ===============  ================  ===============  ==================
 Run                     Corner  VBAT (V)  Delay (ns)  Offset  VIN start (mV)  ``efficiency_pct``  ``ripple_mv``  ``vx_on_m1_v``  ``vx_on_mb_v``  ``vx_peak_run_v``  ``vx_least_run_v``  ``il_residual_min_ma``  ``md_decay_ns``  ``vddg_droop_v``  ``il_start_ma``  ``n_vbat_packets``
@@ -1300,15 +1301,15 @@ At VBAT 4.0 V the least efficiency of a run started at steady state is 91.04 % (
 The runs started with VIN high give 90.04 % (ff_85) to 92.04 %. The greatest ripple is 15.33 mV, at
 ss_m20 with the cell at 3.0 V, and 15.32 mV at VBAT 4.0 V, against 20 mV. M1 turns on with VX at
 1.05 to 1.72 V and MB at 0.82 to 2.32 V, both well before their rails. VX never goes below 0 V by
-more than 0.1 mV, and the inductor carries at most 0.062 mA backwards when a packet starts. VX
-rises at most 0.24 V above VBAT (4.237 V at sf_m20), at MB's turn-off (see "The damper and close
+more than 0.1 mV, and the inductor carries at most 0.062 mA backwards when a packet starts. VX rises
+at most 0.24 V above VBAT (4.237 V at sf_m20), at MB's turn-off (see "The damper and close
 packets"). The battery-full runs send no VBAT packet. A change of the netlist that does not act
 while VDDL is valid (MB's shifter default, between f63bd98 and a52f762) moved the efficiency of
 single runs by up to 0.62 points (tt_27_full_1n_pos) and 0.15 points at tt_27_3n_free, with VLOW
-within 18 mV of 0 V in both (a probe of tt_27_3n_free), so a single run's efficiency is not
-repeatable to better than that. Each run takes 100 to 185 s of CPU at schematic level, more than
-the run table's 120 s a power run, which was set for the extracted stage. So the table must be set again from timed runs, as the plan's finding D8
-asks, before the stage is drawn.
+within 18 mV of 0 V in both (a probe of tt_27_3n_free), so a difference of that size between single
+runs says nothing about the stage. Each run takes 100 to 185 s of CPU at schematic level, and most
+take more than the run table's 120 s a power run, which was set for the extracted stage. So the
+table must be set again from timed runs, as the plan's finding D8 asks, before the stage is drawn.
 
 The start figure ``il_start_ma`` (the inductor current at M1's turn-on command) lies between 6.11
 and 7.38 mA in every run, against a bound of 6.0 to 7.6 mA, so no run started from a false operating
