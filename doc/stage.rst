@@ -1433,25 +1433,25 @@ table above.
 =========================================  =======  =======  ===========
 Figure                                     Bench    Model    Difference
 =========================================  =======  =======  ===========
-efficiency (%)                             91.68    92.11    +0.43
+efficiency (%)                             91.83    92.11    +0.28
 ESR                                        2.55     2.49     -0.06
 MLS conduction                             0.75     0.75     -0.01
-M1 conduction                              0.20     0.28     +0.09
-MB conduction                              0.73     0.80     +0.07
-drivers, shifters, doubler, p-well         2.69     2.45     -0.25
+M1 conduction                              0.19     0.28     +0.09
+MB conduction                              0.72     0.80     +0.08
+drivers, shifters, doubler, p-well         2.55     2.45     -0.11
 sense                                      0.14     0.15     +0.00
-rest (C_VX, transitions, MD)               1.26     0.98     -0.28
+rest (C_VX, transitions, MD)               1.25     0.98     -0.28
 E_IN per packet, pJ, model at the peak     1578.2   1560.3   -1.14
 =========================================  =======  =======  ===========
 
-The figures are from the run at f63bd98. Every line is within 2 points, so neither the model nor
+The figures are ``make hand-compare`` in CI at c21d118, on the run of the table above. Every line is within 2 points, so neither the model nor
 the bench was changed for it. The bench's supplies are set against the model's gate and driver,
 level-shifter, doubler and p-well energies, which all come from VDDL, VDDG or VDDH. The bench also
 draws there what the model leaves out: the turn-on delay cell, the p-well network's logic, the
 shifters' input inverters and the detector's 0.2 uA from VDDH. The rest is what VX loses outside the
 conduction integrals: C_VX, the early turn-on, the freewheel of the zero-current residual, MLS's
 turn-off overlap, MB and MD conducting together at MB's turn-off, and conduction while a gate is
-short of half its swing. The model books 0.98 points of it and the bench shows 1.26, against 1.71
+short of half its swing. The model books 0.98 points of it and the bench shows 1.25, against 1.71
 with the 250 ohm damper at 7a7ed07. Most of that drop is the overlap of MB and MD (see "The damper
 and close packets"), which the model does not book. The model's E_IN per packet is the lossless
 L*i_pk^2/2*V/(V - VIN) at the bench's peak current of 6.772 mA, 1.7 % above the design's i_pk by

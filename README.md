@@ -409,18 +409,18 @@ The doubler's own clocks are most of its 0.84 %: four clocks of 4.4 pJ a VOUT1 p
 
 The drawn sense replaced an estimate of a hundredth of each switch's conduction and gate energy. It books 2.20 pJ a VBAT packet and 2.27 pJ a VOUT1 packet at tt 27 C, against 0.58 and 0.77 pJ before, which lowered every efficiency by 0.09 to 0.11 points before MB's turn-on moved; i_pk, the widths, the reservoir and `sizes.toml` stayed (`make sizing` before and after).
 
-`python -m medwell.checks.hand_stage [--log PATH]`, part of `make hand-compare`, compares the model with the power bench's offset-free run at tt 27 C (`build/stage-sim/tt_27_3n_free/run.log` by default, which `make check` makes) over the bench's window, one VOUT1 period: one VOUT1 packet and the run's `n_vbat_packets` VBAT packets of the design in `sizes.toml`, at VBAT 4.0 V. It prints the efficiency, each category as a share of E_IN, and E_IN per packet with the model at the bench's peak current `il_peak_ma`, each with a band of 2 points, and exits non-zero on a figure outside its band and on a log that is missing, garbled, lacks a figure or comes from a run that did not complete. The bench's e_vddl + e_vddh is set against the model's gate and driver, level-shifter, doubler and p-well energies, which all come from VDDL, VDDG or VDDH, and the bench's rest with MD's conduction against C_VX, the early turn-on and MD's freewheel conduction. The ESR's share of the freewheel goes with the ESR. At f63bd98 (`make stage-sim`, 1 VOUT1 and 7 VBAT packets) it gives:
+`python -m medwell.checks.hand_stage [--log PATH]`, part of `make hand-compare`, compares the model with the power bench's offset-free run at tt 27 C (`build/stage-sim/tt_27_3n_free/run.log` by default, which `make check` makes) over the bench's window, one VOUT1 period: one VOUT1 packet and the run's `n_vbat_packets` VBAT packets of the design in `sizes.toml`, at VBAT 4.0 V. It prints the efficiency, each category as a share of E_IN, and E_IN per packet with the model at the bench's peak current `il_peak_ma`, each with a band of 2 points, and exits non-zero on a figure outside its band and on a log that is missing, garbled, lacks a figure or comes from a run that did not complete. The bench's e_vddl + e_vddh is set against the model's gate and driver, level-shifter, doubler and p-well energies, which all come from VDDL, VDDG or VDDH, and the bench's rest with MD's conduction against C_VX, the early turn-on and MD's freewheel conduction. The ESR's share of the freewheel goes with the ESR. At c21d118 (`make check` in CI, 1 VOUT1 and 7 VBAT packets) it gives:
 
 | Figure | Bench | Model | Model less bench |
 |---|---|---|---|
-| efficiency | 91.68 % | 92.11 % | +0.43 |
+| efficiency | 91.83 % | 92.11 % | +0.28 |
 | ESR | 2.55 | 2.49 | -0.06 |
 | MLS conduction | 0.75 | 0.75 | -0.01 |
-| M1 conduction | 0.20 | 0.28 | +0.09 |
-| MB conduction | 0.73 | 0.80 | +0.07 |
-| drivers, shifters, doubler, p-well | 2.69 | 2.45 | -0.25 |
+| M1 conduction | 0.19 | 0.28 | +0.09 |
+| MB conduction | 0.72 | 0.80 | +0.08 |
+| drivers, shifters, doubler, p-well | 2.55 | 2.45 | -0.11 |
 | sense | 0.14 | 0.15 | +0.00 |
-| rest | 1.26 | 0.98 | -0.28 |
+| rest | 1.25 | 0.98 | -0.28 |
 | E_IN per packet, model at il_peak | 1578.2 pJ | 1560.3 pJ | -1.14 |
 
 The first version of the bench fed VIN through 10 nF, and VIN fell to 0.843 V in a VOUT1 packet (0.947 V on average, weighted by the inductor's charge), where the model holds 1.0 V. E_IN per packet was then 2.83 points off, so the bench now holds VIN with 1 uF. The rest of the E_IN line is the series drops, which the model's lossless E_IN, L*i_pk^2/2*V/(V - VIN), leaves out: ESR and MLS drawn from VIN while energizing add their energy, and ESR and the destination shorten t_D. `doc/stage.rst` gives the comparison with the power runs.
