@@ -19,7 +19,8 @@ ven_pw en_pw 0 pwl(0 0 1 0)
 xstage vx vin vout1 vbat vddl vddh 0 en en en en en_pw en en en vddg
 + sns_ls sns_1 sns_b sido_stage
 
-* MD's damper loop has a second DC solution with 13 V across its resistor (see pwell.sp)
+* MD's damper loop has a second DC solution (see pwell.sp). The guess does not always keep
+* Newton off it, so the dip case bounds the inductor's current at its operating point.
 .nodeset v(xstage.mds)=1.0
 
 .control
